@@ -1,0 +1,47 @@
+# meitune make targets
+
+CONFIG  ?= signoff/meitune.toml
+CORNER  ?= tt
+BLOCK   ?= dtc
+TEMP    ?=
+FRAC    ?= 0x9000
+PYTHON  ?= python3
+AT       = $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: test unit signoff bench loop settle pending model fit tempsweep logic layout datasheet clean
+
+# Unit tests, then sign-off of every configuration
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests tb
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# One block's bench at one corner
+bench:
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(AT)
+
+# Transistor loop, with its lock transient as a plot
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER) $(AT)
+	$(PYTHON) benches/loop_plot.py build/signoff/meitune.sim.loop/spec/loop/$(CORNER)*/cycles.csv doc/plots/loop_$(CORNER).png
+
+# Behavioural settling run of the two-run fallback
+settle:
+	$(PYTHON) benches/settle.py --corner $(CORNER) --frac $(FRAC)
+
+model fit tempsweep logic layout datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+* lock detector window
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/pfd.spice
+.include ../cells/lockdet.spice
+.param vdd=1.8
+.param period=10n step=10p start=0.5n
+
+* supplies
+vsup vdd 0 {vdd}
+
+.subckt driver in out vdd vss
+XM1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM2 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM3 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends driver
+
+.subckt gate in vdd vss
+XM1 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends gate
+
+* reference, shared by both cases
+bref ref_in 0 v={vdd/2*(1+tanh(20*sin(2*pi*(time-20n)/period)))}
+Xdr ref_in ref vdd 0 driver
+
+* feedback lagging, one step later every cycle
+blag lag_in 0 v={vdd/2*(1+tanh(20*sin(2*pi*(time-20n-start)/(period+step))))}
+Xdl lag_in fb_lag vdd 0 driver
+Xpl ref fb_lag up_lag upb_lag dn_lag dnb_lag vdd 0 pfd
+Xll ref fb_lag up_lag dn_lag q_lag vdd 0 lockdet
+
+* feedback leading, one step earlier every cycle
+blead lead_in 0 v={vdd/2*(1+tanh(20*sin(2*pi*(time-20n+start)/(period-step))))}
+Xde lead_in fb_lead vdd 0 driver
+Xpe ref fb_lead up_lead upb_lead dn_lead dnb_lead vdd 0 pfd
+Xle ref fb_lead up_lead dn_lead q_lead vdd 0 lockdet
+
+* pump switch gates and logic inputs as loads
+Xgl1 up_lag vdd 0 gate
+Xgl2 upb_lag vdd 0 gate
+Xgl3 dn_lag vdd 0 gate
+Xgl4 dnb_lag vdd 0 gate
+Xgl5 q_lag vdd 0 gate
+Xge1 up_lead vdd 0 gate
+Xge2 upb_lead vdd 0 gate
+Xge3 dn_lead vdd 0 gate
+Xge4 dnb_lead vdd 0 gate
+Xge5 q_lead vdd 0 gate
+
+.control
+set num_threads=1
+echo lockdet: phase ramps of 10 ps a cycle in both directions
+tran 10p 1.5u 0 50p
+let half = v(vdd)[0] / 2
+
+* measure the reset pulse near lock
+meas tran reset_ps trig v(dn_lag) val=$&half rise=3 targ v(dn_lag) val=$&half fall=3
+let reset_ps = reset_ps * 1e12
+print reset_ps
+
+* find where q first reads high after a quiet start
+foreach case lag lead
+  let settled = (v(q_$case) lt half) and (time gt 40e-9)
+  let quiet = vecmin(time * settled + 1 * (1 - settled))
+  let high = (v(q_$case) gt half) and (time gt quiet)
+  let first = vecmin(time * high + 1 * (1 - high))
+  if first lt 1.5e-6
+    let from = first - 4e-9
+    meas tran edge_ref when v(ref)=$&half rise=1 td=$&from
+    meas tran edge_fb when v(fb_$case)=$&half rise=1 td=$&from
+    let window_{$case}_ns = abs(edge_fb - edge_ref) * 1e9
+    print window_{$case}_ns
+  else
+    echo lockdet: q never read high in the $case case
+  end
+end
+.endc
+.end

@@ -1,0 +1,35 @@
+"""Lock transient plot"""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main(table, picture):
+    # Read the per-cycle table that the loop bench writes
+    data = np.genfromtxt(table, delimiter=",", names=True)
+    if data.size < 2:
+        sys.exit(f"{table}: no cycles")
+    time_us = data["time_s"] * 1e6
+
+    # Plot tune voltage and phase error against time
+    figure, (tune, error) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=90)
+    tune.plot(time_us, data["vtune_v"], color="tab:blue")
+    tune.set_ylabel("vtune (V)")
+    error.plot(time_us, data["phase_error_s"] * 1e12, ".", markersize=2, color="tab:red")
+    error.set_ylabel("phase error (ps)")
+    error.set_xlabel("time (us)")
+    figure.suptitle("Transistor loop lock transient (schematic)")
+    figure.tight_layout()
+    figure.savefig(picture)
+    print(f"loop_plot: wrote {picture}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: loop_plot.py CYCLES_CSV PNG")
+    main(sys.argv[1], sys.argv[2])

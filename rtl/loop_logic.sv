@@ -1,0 +1,55 @@
+// Loop logic for co-simulation
+
+`timescale 1ps/1ps
+
+module loop_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        q,
+    input  logic        int_mode,
+    input  logic        lms_en,
+    input  logic [2:0]  lms_mu,
+    input  logic [15:0] frac,
+    input  logic [13:0] g_preset,
+    output logic [2:0]  p,
+    output logic [7:0]  d,
+    output logic [3:0]  o,
+    output logic        byp
+);
+
+    logic [14:0] residue;
+    logic [14:0] residue_next;
+    logic        frac_zero;
+    logic [13:0] g;
+    logic        lms_sat;
+
+    frac_acc accumulator (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .int_mode     (int_mode),
+        .frac         (frac),
+        .p            (p),
+        .residue      (residue),
+        .residue_next (residue_next),
+        .frac_zero    (frac_zero)
+    );
+
+    dtc_lms lms (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .int_mode     (int_mode),
+        .lms_en       (lms_en),
+        .lms_mu       (lms_mu),
+        .g_preset     (g_preset),
+        .residue      (residue),
+        .residue_next (residue_next),
+        .frac_zero    (frac_zero),
+        .q            (q),
+        .d            (d),
+        .o            (o),
+        .byp          (byp),
+        .g            (g),
+        .lms_sat      (lms_sat)
+    );
+
+endmodule
