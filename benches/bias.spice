@@ -3,21 +3,21 @@
 .include ../cells/bias.spice
 .param vdd=1.8
 
-* supplies
+* feed the supplies
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* enable edge through two inverters
+* drive en through two inverters
 ven en_in 0 pulse(0 {vdd} 200n 100p 100p 10u 20u)
 XMd1 en_mid en_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd2 en_mid en_in vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMd3 en en_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd4 en en_mid vdrv vdrv sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* device under test
+* place the bias
 Xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias
 
-* consumer diodes behind ammeters
+* load each output with a consumer diode
 vm_vco ib_vco d_vco 0
 XMl1 d_vco d_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vm_cp ib_cp d_cp 0
@@ -36,19 +36,20 @@ tran 0.2n 3u
 let half = v(vdd)[0] / 2
 meas tran t_en when v(en)=$&half rise=1
 
-* settle currents and supply
+* average the settled currents
 meas tran i_vco avg i(vm_vco) from=2.5u to=3u
 meas tran i_cp avg i(vm_cp) from=2.5u to=3u
 meas tran i_div avg i(vm_div) from=2.5u to=3u
 meas tran i_buf avg i(vm_buf) from=2.5u to=3u
 meas tran i_sup avg i(vsup) from=2.5u to=3u
 
-* leakage while disabled
+* measure leakage while disabled
 meas tran off_vco max i(vm_vco) from=100n to=190n
 meas tran off_cp max i(vm_cp) from=100n to=190n
 meas tran off_div max i(vm_div) from=100n to=190n
 meas tran off_buf max i(vm_buf) from=100n to=190n
 
+* report in uA and nA
 let ib_vco_ua = i_vco * 1e6
 let ib_cp_ua = i_cp * 1e6
 let ib_div_ua = i_div * 1e6

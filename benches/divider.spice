@@ -1,11 +1,12 @@
-* divider bench: cml2cmos and mmd at 1.2 GHz, mmd alone at 1.5 GHz
+Divider and converter bench
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cml2cmos.spice
 .include ../cells/div23.spice
+* For a run by hand, replace $ROOT with the project root
 .include $ROOT/cells/mmd.spice
 
-.param tclk=833.33p tfast=666.67p swing=0.5 pdelay=2.4n
+.param tclk=833.33p tfast=666.67p swing=0.25 pdelay=2.4n
 .param rload=1k
 
 * Kit inverter for clock edges and p bits
@@ -20,7 +21,9 @@ Vconv vdd_conv 0 {vdd}
 Vmmd vdd_mmd 0 {vdd}
 Vfast vdd_fast 0 {vdd}
 
-* CML-like source, 1 kohm loads and 10 fF of div2 output on each side
+* CML-like source
+* Each side swings 0.25 V below vdd behind 1 kohm and 10 fF, which is 0.5 V
+* differential peak to peak, the low end of what the div2 delivers.
 Vcp sp 0 pulse({vdd} {vdd-swing} 0 150p 150p {tclk/2-150p} {tclk})
 Vcn sn 0 pulse({vdd-swing} {vdd} 0 150p 150p {tclk/2-150p} {tclk})
 Rp sp inp {rload}
@@ -44,6 +47,7 @@ Adiv [div] [div_d] adc_in
 Aq0 q0_n div_d null null q0 nq0 dff_p
 Aq1 q1_n div_d null null q1 nq1 dff_p
 Aq2 q2_n div_d null null q2 nq2 dff_p
+Ai0 q0 q0_n inv_fast
 Ax1 [q1 q0] q1_n xor_fast
 Aa1 [q1 q0] c01 and_fast
 Ax2 [q2 c01] q2_n xor_fast
@@ -68,6 +72,7 @@ Afdiv [fdiv] [fdiv_d] adc_in
 Ag0 g0_n fdiv_d null null g0 ng0 dff_p
 Ag1 g1_n fdiv_d null null g1 ng1 dff_p
 Ag2 g2_n fdiv_d null null g2 ng2 dff_p
+Ai1 g0 g0_n inv_fast
 Ay1 [g1 g0] g1_n xor_fast
 Ab1 [g1 g0] h01 and_fast
 Ay2 [g2 h01] g2_n xor_fast
@@ -79,19 +84,15 @@ Xg0 fi0 f0 vdd 0 bench_inv
 Xg1 fi1 f1 vdd 0 bench_inv
 Xg2 fi2 f2 vdd 0 bench_inv
 
+* Bridge and gate models with the delays set
 .model adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p)
+.model dff_p d_dff(clk_delay={pdelay} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model inv_fast d_inverter(rise_delay=1p fall_delay=1p)
 .model xor_fast d_xor(rise_delay=1p fall_delay=1p)
 .model and_fast d_and(rise_delay=1p fall_delay=1p)
-.model dff_p d_dff(clk_delay={pdelay} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
-
-* Inverter q0 into q0_n for bit 0
-Ai0 q0 q0_n inv_fast
-Ai1 g0 g0_n inv_fast
-.model inv_fast d_inverter(rise_delay=1p fall_delay=1p)
 
 .csparam vhalf={vdd/2}
-.csparam vfull={vdd}
 .csparam tclk={tclk}
 .csparam tfast={tfast}
 
@@ -99,7 +100,11 @@ Ai1 g0 g0_n inv_fast
 set num_threads=1
 option method=trap
 echo "divider: transient, 1.2 GHz through the converter and 1.5 GHz on the divider alone"
-tran 13p 260n
+
+* Start from zero with uic
+* The dynamic TSPC nodes leave the operating point unsolved at ff, 1.71 V and
+* 125 C, where ngspice then stalls, so the run starts without one.
+tran 13p 260n 0 13p uic
 
 * Measure duty cycle of clk and clkout over 20 cycles
 echo "divider: duty cycle"

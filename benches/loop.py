@@ -1,6 +1,8 @@
-"""Transistor loop run"""
+"""Loop bench: settling run and transistor run"""
 
+import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,33 +16,36 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 LEAF_CELLS = ["bias", "vco", "vco_wires", "coil", "div2", "cml2cmos", "div23", "dtc", "bbpd", "pfd", "cp", "lpf", "lockdet"]
 
-# Start-up state at each corner: band, tune voltage and DTC gain (1/32 step)
-PRESETS = {
-    "tt": {"band": 15, "vtune": 0.9, "g_preset": 5865},
-    "ss": {"band": 15, "vtune": 0.9, "g_preset": 5865},
-    "ff": {"band": 15, "vtune": 0.9, "g_preset": 5865},
-}
+# Preset band at each corner, chosen for 2.425 GHz at vdd/2 in the osc bench
+BANDS = {"tt": 15, "ss": 15, "ff": 15}
 
 FRAC = 0x9000
+G_PRESET = 4738
 LMS_MU = 4
-REF_DELAY_NS = 20.3
-STOP_US = 4.0
-POWER_WINDOW_US = 1.0
-LOCK_CYCLES = 64
-SETTLED_PS = 25.0
 PUMP_TRIM = 5
-WAVES = ["ref", "fb", "clk_out", "vtune", "lock", "supply"]
+REFERENCE_HZ = 100e6
+FIT_VOLTS = (0.8, 1.0)
+FIT_NS = 45.0
+CLOSE_NS = 40.0
+FIRST_ERROR_PS = 300.0
+TRANSISTOR_ERROR_PS = 50.0
+SETTLE_US = 3.0
+TRANSISTOR_CYCLES = 10
+LOCK_CYCLES = 64
+SETTLED_PS = 20.0
+WINDOW_NS = 0.6
 
 DRIVER = """\
 .subckt loop_driver in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends loop_driver
-"""
+.ends loop_driver"""
+
+CODES = ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "o3", "o2", "o1", "o0", "byp"]
 
 
 def setting():
-    """Corner, supply and the files that sign-off hands over, or the kit at tt for a run by hand."""
+    """Run folder, corner, supply and the files that sign-off hands over, or the kit at tt for a run by hand."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -52,129 +57,318 @@ def setting():
     return folder, corner, vdd, [str(header), *(str(ROOT / "cells" / f"{cell}.spice") for cell in LEAF_CELLS)]
 
 
-def bit_nets(prefix, count):
-    return [f"{prefix}{bit}" for bit in range(count)]
+def levels(value, count, vdd):
+    return [f"{vdd}" if value >> bit & 1 else "0" for bit in range(count)]
 
 
-def deck(vdd, includes, preset):
-    """The loop deck: meitune, its reference, static pins and the logic in d_cosim."""
-    band = [f"{vdd}" if preset["band"] >> bit & 1 else "0" for bit in range(5)]
-    trim = [f"{vdd}" if PUMP_TRIM >> bit & 1 else "0" for bit in range(4)]
-    logic_out = ["p2", "p1", "p0", *reversed(bit_nets("d", 8)), "o3", "o2", "o1", "o0", "byp"]
-    lines = ["meitune transistor loop", *(f".include {path}" for path in includes),
-             f".include {ROOT}/cells/mmd.spice", f".include {ROOT}/cells/meitune.spice", DRIVER,
-             f"vdd vdd 0 {vdd}",
-             "",
-             "* reference through a driver pair",
-             f"vrefsrc refsrc 0 pulse(0 {vdd} {REF_DELAY_NS}n 50p 50p 4.95n 10n)",
-             "xref1 refsrc refb vdd 0 loop_driver",
-             "xref2 refb ref vdd 0 loop_driver",
-             "",
-             "* static pins",
-             *(f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(band)),
-             *(f"vt{bit} t{bit} 0 {level}" for bit, level in enumerate(trim)),
-             f"ven en 0 {vdd}",
-             "vlow low 0 0",
-             "",
-             "* analog top",
-             "xdut ref clk_out fb q lock vtune ib_buf en en en low low b0 b1 b2 b3 b4 t0 t1 t2 t3",
-             "+ p0 p1 p2 d0 d1 d2 d3 d4 d5 d6 d7 byp o0 o1 o2 o3 vdd 0 meitune",
-             "cload clk_out 0 100f",
-             "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-             "",
-             "* reset, released before the first feedback edge",
-             f"vrst rst 0 pwl(0 0 15n 0 15.1n {vdd})",
-             "",
-             "* logic in Icarus",
-             f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-15 fall_delay=1e-15",
-             f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-             ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"loop.vvp\"] delay=300p",
-             "ain [fb q rst] [fb_d q_d rst_d] to_logic",
-             f"alogic [fb_d q_d rst_d] [{' '.join(net + '_d' for net in logic_out)}] logic",
-             f"aout [{' '.join(net + '_d' for net in logic_out)}] [{' '.join(net + '_a' for net in logic_out)}] from_logic",
-             *(f"x{net}1 {net}_a {net}_b vdd 0 loop_driver\nx{net}2 {net}_b {net} vdd 0 loop_driver" for net in logic_out),
-             "",
-             "* oscillator kick and tune preset",
-             f".ic v(xdut.outp)={vdd / 2 + 0.2} v(xdut.outn)={vdd / 2 - 0.2} v(vtune)={preset['vtune']}",
-             "",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "save v(ref) v(fb) v(clk_out) v(vtune) v(lock) i(vdd)",
-             f"tran 5p {STOP_US}u",
-             "wrdata waves.txt v(ref) v(fb) v(clk_out) v(vtune) v(lock) i(vdd)",
-             "quit",
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
+def common(vdd, includes, title):
+    return [title, *(f".include {path}" for path in includes), f".include {ROOT}/cells/mmd.spice",
+            f".include {ROOT}/cells/meitune.spice", DRIVER, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vlow low 0 0"]
 
 
-def compile_logic(folder, preset):
-    sources = [ROOT / "rtl" / "frac_acc.sv", ROOT / "rtl" / "dtc_lms.sv", ROOT / "rtl" / "loop_logic.sv", ROOT / "benches" / "loop_cosim.sv"]
-    parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{preset['g_preset']}", "LMS_MU": f"3'd{LMS_MU}"}
-    command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(folder / "loop.vvp"),
-               *(f"-Ploop_cosim.{name}={value}" for name, value in parameters.items()), *map(str, sources)]
+def driven(net, vdd):
+    """A logic output through a bridge and a driver pair."""
+    return [f"x{net}1 {net}_a {net}_b vdd 0 loop_driver", f"x{net}2 {net}_b {net} vdd 0 loop_driver"]
+
+
+def reference(vdd, first_ns):
+    return [f"vrefsrc refsrc 0 pulse(0 {vdd} {first_ns % 10:.4f}n 50p 50p 4.95n 10n)",
+            "xref1 refsrc refb vdd 0 loop_driver", "xref2 refb ref vdd 0 loop_driver",
+            f"vclose closesrc 0 pwl(0 0 {first_ns - 1:.4f}n 0 {first_ns - 0.95:.4f}n {vdd})",
+            "xclose1 closesrc closeb vdd 0 loop_driver", "xclose2 closeb close vdd 0 loop_driver"]
+
+
+def bridges(vdd, inputs, outputs, program, digital=()):
+    """The logic in Icarus, with its reset pulsed at the start. Digital inputs come first."""
+    logic_in = [*digital, *(net + "_d" for net in inputs)]
+    return [f"vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})",
+            f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-15 fall_delay=1e-15",
+            f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+            f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{program}\"] delay=300p",
+            f"ain [{' '.join(inputs)}] [{' '.join(net + '_d' for net in inputs)}] to_logic",
+            f"alogic [{' '.join(logic_in)}] [{' '.join(net + '_d' for net in outputs)}] logic",
+            f"aout [{' '.join(net + '_d' for net in outputs)}] [{' '.join(net + '_a' for net in outputs)}] from_logic",
+            *(line for net in outputs for line in driven(net, vdd))]
+
+
+def control(vectors, stop_ns, step_ps):
+    return [".control", "set num_threads=1", "set wr_singlescale", f"save {' '.join(vectors)}",
+            f"tran {step_ps}p {stop_ns}n", f"wrdata waves.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
+
+
+def fit_deck(vdd, includes, band):
+    """Oscillator and dividers on transistors, at two tune voltages, modulus 12."""
+    low, high = FIT_VOLTS
+    lines = common(vdd, includes, "meitune loop fit: oscillator and dividers")
+    lines += [*(f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(levels(band, 5, vdd))),
+              f"vtune vtune 0 pwl(0 {low} {FIT_NS}n {low} {FIT_NS + 0.1}n {high})",
+              "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
+              "xvco outp outn vtune b0 b1 b2 b3 b4 ib_vco en low vdd 0 vco",
+              "xwires outp outn 0 vco_wires", "xcoil outp outn 0 coil",
+              "xdiv2 outp outn ip in qp qn ib_div vdd 0 div2", "cqp qp 0 2f", "cqn qn 0 2f",
+              "xbuf ip in clk clk_out vdd 0 cml2cmos", "cload clk_out 0 100f",
+              f"vp0 p0 0 0", "vp1 p1 0 0", f"vp2 p2 0 {vdd}",
+              "xmmd clk p0 p1 p2 div vdd 0 mmd", "cdiv div 0 25f",
+              "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+              "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+              f".ic v(outp)={vdd / 2 + 0.2} v(outn)={vdd / 2 - 0.2}"]
+    return "\n".join(lines + control(["v(clk)", "v(div)"], 2 * FIT_NS, 5)) + "\n"
+
+
+def fit(folder, vdd):
+    """Output frequency at the two tune voltages, and the delay from clk to div."""
+    time, waves = measure.read_columns(folder / "waves.txt", ["clk", "div"])
+    clock = measure.crossings(time, waves["clk"], vdd / 2)
+    divided = measure.crossings(time, waves["div"], vdd / 2)
+    frequencies = []
+    for start in (FIT_NS * 0.5, FIT_NS * 1.5):
+        edges = clock[(clock > start * 1e-9) & (clock < (start + FIT_NS * 0.5) * 1e-9)]
+        if edges.size < 10:
+            raise measure.MeasureError(f"the fit run has {edges.size} clk edges from {start:g} ns")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    late = divided[divided > FIT_NS * 0.5e-9]
+    if late.size < 2:
+        raise measure.MeasureError("the fit run has no div edges")
+    ends = clock[np.searchsorted(clock, late) - 1]
+    delay_ps = float(np.median(late - ends)) * 1e12
+    slope = (frequencies[1] - frequencies[0]) / (FIT_VOLTS[1] - FIT_VOLTS[0])
+    if slope <= 0:
+        raise measure.MeasureError(f"the oscillator gain is {slope:g} Hz/V")
+    return frequencies[0], slope, delay_ps
+
+
+def settle_deck(vdd, includes, fitted, first_ns, stop_ns, vtune, vectors):
+    """Behavioural oscillator and dividers, every other block on transistors."""
+    f0, slope, _ = fitted
+    lowest = f0 - slope * FIT_VOLTS[0]
+    lines = common(vdd, includes, "meitune loop settling run")
+    lines += reference(vdd, first_ns)
+    lines += [*(f"vt{bit} t{bit} 0 {level}" for bit, level in enumerate(levels(PUMP_TRIM, 4, vdd))),
+              "* oscillator and divide by two, fitted",
+              "avco vtf clk oscillator",
+              f".model oscillator d_osc cntl_array=[0 {vdd}] freq_array=[{lowest:.9g} {lowest + slope * vdd:.9g}]",
+              "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13",
+              "* tune input of the vco",
+              "xrtune vtune vtf 0 sky130_fd_pr__res_high_po w=2 l=4.92",
+              "xctune vtf 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
+              "* transistor blocks",
+              "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
+              "xdtc div fb d0 d1 d2 d3 d4 d5 d6 d7 byp vdd 0 dtc", "cdiv div 0 5f", "cfb fb 0 10f",
+              "xbbpd ref fb o0 o1 o2 o3 q vdd 0 bbpd",
+              "xpfd ref fb up upb dn dnb vdd 0 pfd",
+              "xcp up upb dn dnb vtune ib_cp close low t0 t1 t2 t3 vdd 0 cp",
+              "xlpf vtune 0 lpf", "cvtune vtune 0 10f",
+              "xlockdet ref fb up dn lock vdd 0 lockdet",
+              "xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
+              "xdivload ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
+              "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
+              f".ic v(vtune)={vtune:.5f} v(vtf)={vtune:.5f}"]
+    lines += bridges(vdd, ["fb", "q", "rst"], ["div", *CODES], "settle_cosim.vvp", digital=["clk"])
+    return "\n".join(lines + control(vectors, stop_ns, 20)) + "\n"
+
+
+def transistor_deck(vdd, includes, band, first_ns, stop_ns, vtune, vectors):
+    """The whole analog top on transistors, with the logic in Icarus."""
+    lines = common(vdd, includes, "meitune loop transistor run")
+    lines += reference(vdd, first_ns)
+    lines += [*(f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(levels(band, 5, vdd))),
+              *(f"vt{bit} t{bit} 0 {level}" for bit, level in enumerate(levels(PUMP_TRIM, 4, vdd))),
+              "xdut ref clk_out fb q lock vtune ib_buf en en low close low b0 b1 b2 b3 b4 t0 t1 t2 t3",
+              "+ p0 p1 p2 d0 d1 d2 d3 d4 d5 d6 d7 byp o0 o1 o2 o3 vdd 0 meitune",
+              "cload clk_out 0 100f",
+              "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
+              f".ic v(xdut.outp)={vdd / 2 + 0.2} v(xdut.outn)={vdd / 2 - 0.2} v(vtune)={vtune:.5f}"]
+    lines += bridges(vdd, ["fb", "q", "rst"], ["p2", "p1", "p0", *CODES], "loop_cosim.vvp")
+    return "\n".join(lines + control(vectors, stop_ns, 5)) + "\n"
+
+
+def compile_logic(folder, top, sources, parameters):
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp"),
+               *(f"-P{top}.{name}={value}" for name, value in parameters.items()), *map(str, sources)]
     subprocess.run(command, check=True)
 
 
-def figures(folder, vdd):
-    """Phase error a reference cycle, lock, and power over the last microsecond."""
-    time, waves = measure.read_columns(folder / "waves.txt", WAVES)
-    reference = measure.crossings(time, waves["ref"], vdd / 2)
+def simulate(folder, name, text, program=None):
+    """Run one deck in a folder of its own; a failed run stops the bench."""
+    place = folder / name
+    place.mkdir(exist_ok=True)
+    (place / "run.spice").write_text(text)
+    if program:
+        link = place / program.name
+        link.unlink(missing_ok=True)
+        link.symlink_to(program)
+    with open(place / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    text = (place / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or not (place / "waves.txt").exists() or re.search(r"(?m)^Error", text):
+        sys.exit(f"loop: ngspice failed in the {name} run (exit {done.returncode}); see {place / 'run.log'}")
+    return place
+
+
+def feedback_after(folder, vdd, start_ns):
+    time, waves = measure.read_columns(folder / "waves.txt", ["fb"])
     feedback = measure.crossings(time, waves["fb"], vdd / 2)
-    clock = measure.crossings(time, waves["clk_out"], vdd / 2)
-    errors = measure.phase_errors(reference, feedback)
-    print(f"loop: {reference.size} reference edges, {feedback.size} feedback edges, {clock.size} output edges")
+    after = feedback[feedback > start_ns * 1e-9]
+    if after.size < 2:
+        raise measure.MeasureError(f"only {after.size} feedback edges after {start_ns} ns in {folder.name}")
+    return after
 
-    # Read the lock detector mid-cycle, and the count over each 64-cycle span
-    window = np.interp(reference + 5e-9, time, waves["lock"]) < vdd / 2
+
+def read_codes(path):
+    """Logged time (s), modulus, gain word and output-cycle count at each feedback edge."""
+    rows = []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 7 or not all(word.isdigit() for word in words):
+            continue
+        rows.append([int(word) for word in words])
+    if len(rows) < 2:
+        raise measure.MeasureError(f"{path}: fewer than two logged edges")
+    table = np.array(rows)
+    return table[:, 0] * 1e-12, 8 + table[:, 1], table[:, 4], table[:, 6]
+
+
+def judge_settling(folder, vdd, close_ns):
+    """Lock, settling and the final tune voltage of the settling run."""
+    time, waves = measure.read_columns(folder / "waves.txt", ["ref", "fb", "vtune", "lock"])
+    edges = measure.crossings(time, waves["ref"], vdd / 2)
+    edges = edges[edges > close_ns * 1e-9]
+    feedback = measure.crossings(time, waves["fb"], vdd / 2)
+    errors = measure.phase_errors(edges, feedback)
+    window = np.interp(edges + 5e-9, time, waves["lock"]) < vdd / 2
+
+    # Check the count over each 64-cycle span from the logged output cycles
+    logged, _, gain, counts = read_codes(folder / "codes.txt")
     ratio = 11 + FRAC / 2**15
-    paired = np.isfinite(errors)
-    spans = measure.counts_right(clock, feedback, ratio, LOCK_CYCLES)
-    count_ok = np.zeros(reference.size, bool)
-    for index, edge in enumerate(feedback[LOCK_CYCLES:]):
-        cycle = int(np.argmin(np.abs(reference - edge)))
-        count_ok[cycle] = spans[index]
-    inside = window & paired & count_ok
+    spans = np.abs(counts[LOCK_CYCLES:] - counts[:-LOCK_CYCLES] - LOCK_CYCLES * ratio) < 1.0
+    count_ok = np.zeros(edges.size, bool)
+    for when, right in zip(logged[LOCK_CYCLES:], spans):
+        index = int(np.argmin(np.abs(edges - when)))
+        if abs(edges[index] - when) < 5e-9:
+            count_ok[index] = right
+    inside = window & np.isfinite(errors) & count_ok
     lock_index = measure.first_lock(inside, LOCK_CYCLES)
-    held = lock_index is not None and bool(np.all(paired[lock_index:] & window[lock_index:]))
+    held = lock_index is not None and bool(np.all(np.isfinite(errors[lock_index:]) & window[lock_index:]))
 
-    # Judge settling on the last microsecond's phase error
-    stop = time[-1]
-    start = stop - POWER_WINDOW_US * 1e-6
-    last = errors[reference >= start]
-    settled = last.size > 0 and bool(np.all(np.abs(last) < SETTLED_PS * 1e-12))
-    lock_time = reference[lock_index] if lock_index is not None else None
-    locked = held and settled and lock_time is not None and lock_time <= start
-
-    power = measure.mean_power(time, -waves["supply"], vdd, start, stop)
+    # Settle on the 64-cycle mean of the phase error
+    kernel = np.ones(LOCK_CYCLES) / LOCK_CYCLES
+    mean = np.convolve(np.nan_to_num(errors, nan=1.0), kernel, mode="valid") * 1e12
+    settled = measure.settled_cycle(mean, SETTLED_PS, LOCK_CYCLES)
+    vtune = float(np.mean(np.interp(edges[-LOCK_CYCLES:] + 5e-9, time, waves["vtune"])))
     with open(folder / "cycles.csv", "w") as table:
         table.write("time_s,phase_error_s,vtune_v,inside\n")
-        vtune = np.interp(reference, time, waves["vtune"])
-        for row in zip(reference, errors, vtune, inside):
-            table.write(",".join(f"{value:.6g}" for value in row[:3]) + f",{int(row[3])}\n")
+        for when, error, volts, flag in zip(edges, errors, np.interp(edges + 5e-9, time, waves["vtune"]), inside):
+            table.write(f"{when:.6g},{error:.6g},{volts:.6g},{int(flag)}\n")
+    return {
+        "settle_first_error_ps": errors[0] * 1e12,
+        "settle_lock_us": edges[lock_index] * 1e6 if lock_index is not None else None,
+        "settle_settled_us": edges[settled + LOCK_CYCLES - 1] * 1e6 if settled is not None else None,
+        "settle_final_error_ps": float(np.nanmax(np.abs(errors[-LOCK_CYCLES:]))) * 1e12,
+        "settle_gain_word": int(gain[-1]),
+        "settle_vtune_v": vtune,
+        "settle_locked": int(held and settled is not None),
+    }
 
-    print(f"first_error_ps = {errors[np.isfinite(errors)][0] * 1e12:.4g}")
-    if lock_time is not None:
-        print(f"lock_us = {lock_time * 1e6:.4g}")
-    if last.size:
-        print(f"final_error_ps = {np.nanmax(np.abs(last)) * 1e12:.4g}")
-    print(f"locked = {int(locked)}")
-    print(f"power_mw = {power * 1e3:.4g}")
+
+def judge_transistors(folder, vdd, close_ns):
+    """Count, correction sign and power of the transistor run."""
+    time, waves = measure.read_columns(folder / "waves.txt", ["ref", "fb", "clk_out", "vtune", "supply"])
+    edges = measure.crossings(time, waves["ref"], vdd / 2)
+    edges = edges[edges > close_ns * 1e-9 - 0.5e-9]
+    feedback = measure.crossings(time, waves["fb"], vdd / 2)
+    clock = measure.crossings(time, waves["clk_out"], vdd / 2)
+    errors = measure.phase_errors(edges, feedback)
+    if edges.size < TRANSISTOR_CYCLES or not np.all(np.isfinite(errors[:TRANSISTOR_CYCLES])):
+        raise measure.MeasureError(f"the transistor run has {edges.size} reference edges after closing, with a slip among them")
+
+    # Compare each cycle's output count with the modulus that the logic set
+    logged, modulus, _, _ = read_codes(folder / "codes.txt")
+    compared = feedback[(feedback > close_ns * 1e-9 - 1e-9)][:TRANSISTOR_CYCLES + 1]
+    wrong = 0
+    for start, stop in zip(compared[:-1], compared[1:]):
+        made = np.count_nonzero((clock > start) & (clock <= stop))
+        index = int(np.argmin(np.abs(logged - start)))
+        wrong += made != modulus[index]
+
+    # Correction: a late feedback edge must raise the tune voltage
+    middle = np.interp(edges[:TRANSISTOR_CYCLES] + 5e-9, time, waves["vtune"])
+    before = float(np.interp(edges[0] - 0.5e-9, time, waves["vtune"]))
+    rise = middle[-1] - before
+    right = bool(np.sign(rise) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
+
+    # Average the supply over whole reference cycles after the first two
+    power = measure.mean_power(time, -waves["supply"], vdd, edges[2], edges[TRANSISTOR_CYCLES - 1])
+    return {
+        "tran_first_error_ps": errors[0] * 1e12,
+        "tran_last_error_ps": errors[TRANSISTOR_CYCLES - 1] * 1e12,
+        "tran_vtune_rise_mv": rise * 1e3,
+        "tran_count_errors": wrong,
+        "tran_correction_right": int(right),
+        "power_mw": power * 1e3,
+    }
+
+
+def behavioural_blocks(text):
+    """Behavioural elements in a transistor deck, other than the logic's bridges."""
+    return re.findall(r"(?im)^\s*(a\w+\s.*\b(?:d_osc|oscillator)\b.*|b\w+\s.*|[eghf]\w*\s.*)$", text)
 
 
 def main():
+    parser = argparse.ArgumentParser(description="loop bench")
+    parser.add_argument("--settle-us", type=float, default=SETTLE_US)
+    args = parser.parse_args()
     folder, corner, vdd, includes = setting()
-    preset = PRESETS[corner]
-    print(f"loop: corner {corner}, {vdd} V, band {preset['band']}, vtune {preset['vtune']} V, G {preset['g_preset']}", flush=True)
-    compile_logic(folder, preset)
-    (folder / "loop.spice").write_text(deck(vdd, includes, preset))
-    print("loop: running ngspice", flush=True)
-    with open(folder / "loop.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "loop.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or not (folder / "waves.txt").exists():
-        sys.exit(f"loop: ngspice failed (exit {done.returncode}); see {folder / 'loop.log'}")
-    figures(folder, vdd)
+    band = BANDS[corner]
+    print(f"loop: corner {corner}, {vdd} V, band {band}, FRAC 0x{FRAC:04X}, G {G_PRESET}", flush=True)
+    ratio = 11 + FRAC / 2**15
+    sources = [ROOT / "rtl" / "frac_acc.sv", ROOT / "rtl" / "dtc_lms.sv", ROOT / "rtl" / "loop_logic.sv"]
+    parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{G_PRESET}", "LMS_MU": f"3'd{LMS_MU}"}
+
+    # Fit the oscillator and dividers on transistors
+    print("loop: fit run of the oscillator and dividers", flush=True)
+    fitted = fit(simulate(folder, "fit", fit_deck(vdd, includes, band)), vdd)
+    f0, slope, delay_ps = fitted
+    lock_volts = FIT_VOLTS[0] + (ratio * REFERENCE_HZ - f0) / slope
+    print(f"fit_kout_mhz_v = {slope / 1e6:.4g}")
+    print(f"fit_mmd_delay_ps = {delay_ps:.4g}")
+    print(f"fit_vtune_v = {lock_volts:.4g}")
+
+    # Settling run: probe the feedback edges, then close the loop 300 ps off
+    compile_logic(folder, "settle_cosim", [*sources, ROOT / "benches" / "settle" / "mmd_model.sv", ROOT / "benches" / "settle" / "settle_cosim.sv"],
+                  parameters | {"MMD_PS": f"{delay_ps:.1f}"})
+    program = folder / "settle_cosim.vvp"
+    print("loop: settling run, probe", flush=True)
+    probe = simulate(folder, "settle_probe", settle_deck(vdd, includes, fitted, 1e6, CLOSE_NS + 20, lock_volts, ["v(fb)"]), program)
+    close_ns = feedback_after(probe, vdd, CLOSE_NS)[0] * 1e9 - FIRST_ERROR_PS * 1e-3
+    print(f"loop: settling run to {args.settle_us} us, first reference edge at {close_ns:.4f} ns", flush=True)
+    settling = simulate(folder, "settle", settle_deck(vdd, includes, fitted, close_ns, args.settle_us * 1e3, lock_volts,
+                                                        ["v(ref)", "v(fb)", "v(vtune)", "v(lock)"]), program)
+    settled = judge_settling(settling, vdd, close_ns)
+    for name, value in settled.items():
+        if value is not None:
+            print(f"{name} = {value:.5g}")
+
+    # Transistor run: probe, then close in lock with a small error
+    compile_logic(folder, "loop_cosim", [*sources, ROOT / "benches" / "loop_cosim.sv"], parameters)
+    program = folder / "loop_cosim.vvp"
+    vtune = settled["settle_vtune_v"]
+    print("loop: transistor run, probe", flush=True)
+    probe = simulate(folder, "tran_probe", transistor_deck(vdd, includes, band, 1e6, CLOSE_NS + 20, vtune, ["v(fb)"]), program)
+    close_ns = feedback_after(probe, vdd, CLOSE_NS)[0] * 1e9 - TRANSISTOR_ERROR_PS * 1e-3
+    stop_ns = close_ns + TRANSISTOR_CYCLES * 10 + 2
+    print(f"loop: transistor run to {stop_ns:.1f} ns, first reference edge at {close_ns:.4f} ns", flush=True)
+    deck = transistor_deck(vdd, includes, band, close_ns, stop_ns, vtune, ["v(ref)", "v(fb)", "v(clk_out)", "v(vtune)", "i(vdd)"])
+    if extra := behavioural_blocks(deck):
+        sys.exit(f"loop: the transistor run holds behavioural elements: {extra[:3]}")
+    transistors = judge_transistors(simulate(folder, "tran", deck, program), vdd, close_ns)
+    for name, value in transistors.items():
+        print(f"{name} = {value:.5g}")
+
+    # Lock needs both runs
+    locked = settled["settle_locked"] and transistors["tran_count_errors"] == 0 and transistors["tran_correction_right"]
+    print(f"locked = {int(bool(locked))}")
 
 
 if __name__ == "__main__":

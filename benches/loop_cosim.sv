@@ -26,5 +26,5 @@ module loop_cosim #(
   // Log the codes at every feedback edge
   initial log_file = $fopen("codes.txt", "w");
   always @(posedge clk)
-    $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d", $time, p, d, o, logic_core.lms.g, q);
+    $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d 0", $time, p, d, o, logic_core.lms.g, q);
 endmodule

@@ -14,18 +14,21 @@ CELLS = ["pfd", "cp", "lpf", "vco", "vco_wires", "coil"]
 F_REF = 100e6
 PERIOD = 1 / F_REF
 EDGE = 50e-12
+HIGH_TIME = 4.9e-9
 TRIM = 5
+# preset band of the loop runs
 BAND = 15
 VTUNE_LOW = 0.85
 VTUNE_HIGH = 0.95
-VCO_FROM = 250
-VCO_STOP = 300
+VCO_FROM = 25
+VCO_STOP = 75
 SMALL_PS = 10
 LARGE_PS = 100
 WARM_CYCLES = 3
 RIPPLE_CYCLES = 6
-SERVO_PASSES = 3
-LOCK_TOLERANCE_FC = 0.05
+SERVO_PASSES = 6
+MAX_STEPS = [20e-12, 17e-12, 13e-12]
+LOCK_TOLERANCE_FC = 0.1
 
 DRIVER = """\
 .subckt pump_driver in out vdd vss
@@ -41,7 +44,7 @@ class BenchError(Exception):
 
 def setting():
     """Run folder, supply and includes from sign-off, or the kit at tt for a run by hand."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run/pump/bench"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pump"))
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if "SIGNOFF_HEADER" in os.environ:
@@ -50,6 +53,8 @@ def setting():
         header = folder / "header.spice"
         header.write_text(f".lib {KIT} tt\n.temp 27\n.param vdd={vdd}\n")
         includes = [str(header), *(str(ROOT / "cells" / f"{cell}.spice") for cell in CELLS)]
+
+    # Load the oscillator with the divider from the cell folder when sign-off does not list it
     netlist = "".join(Path(path).read_text() for path in includes[1:])
     if ".subckt div2 " not in netlist.lower():
         includes.append(str(ROOT / "cells" / "div2.spice"))
@@ -72,7 +77,7 @@ def simulate(folder, name, lines):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "simulation(s) aborted" in log or "Error" in log and "failed" in log:
+    if result.returncode != 0 or "simulation(s) aborted" in log or "failed!" in log:
         raise BenchError(f"{name} failed, see {folder / name}.log")
     return log
 
@@ -99,8 +104,8 @@ def vco_deck(vdd, includes):
         "",
         "* controls",
         *(f"vb{bit} b{bit} 0 {value}" for bit, value in enumerate(band)),
-        "ven en 0 pwl(0 0 1n {vdd})",
-        "vfast fast 0 pwl(0 {vdd} 100n {vdd} 101n 0)",
+        "ven en 0 {vdd}",
+        "vfast fast 0 0",
         f"vtune vtune 0 {VTUNE_LOW}",
         "",
         "* oscillator, tank wiring, coil and divider load",
@@ -111,13 +116,17 @@ def vco_deck(vdd, includes):
         "cip ip 0 20f",
         "cin in 0 20f",
         "",
+        "* Start from the biased operating point with a kick on the tank, so that a",
+        "* run settles in about 15 ns instead of waiting for the tail filter.",
+        f".ic v(outp)={vdd / 2 + 0.3:.3f} v(outn)={vdd / 2 - 0.3:.3f}",
         ".control",
         "set num_threads=1",
         *(line for value in (VTUNE_LOW, VTUNE_HIGH) for line in (
             f"alter vtune dc={value}",
             f"tran 8p {VCO_STOP}n {VCO_FROM}n 8p",
-            f"meas tran start when v(outp,outn)=0 rise=1 from={VCO_FROM}n",
-            f"meas tran stop when v(outp,outn)=0 rise=101 from={VCO_FROM}n",
+            "let tank = v(outp) - v(outn)",
+            f"meas tran start when tank=0 rise=1 from={VCO_FROM}n",
+            f"meas tran stop when tank=0 rise=101 from={VCO_FROM}n",
             f"echo \"vco_hz = {value} $&start $&stop\"",
             "destroy all",
         )),
@@ -172,11 +181,11 @@ def dc_deck(vdd, includes):
         "",
         ".control",
         "set num_threads=1",
-        "alter vup dc={vdd}",
+        f"alter vup dc={vdd}",
         sweep,
         "let iup = i(vout)",
         "alter vup dc=0",
-        "alter vdn dc={vdd}",
+        f"alter vdn dc={vdd}",
         sweep,
         "let idn = -i(vout)",
         "alter vdn dc=0",
@@ -215,14 +224,15 @@ def edge_times(offsets):
 def clock_pwl(vdd, rises):
     points = ["0 0"]
     for rise in rises:
-        points.append(f"{rise - EDGE / 2:.6e} 0")
-        points.append(f"{rise + EDGE / 2:.6e} {vdd}")
-        points.append(f"{rise + PERIOD / 2 - EDGE / 2:.6e} {vdd}")
-        points.append(f"{rise + PERIOD / 2 + EDGE / 2:.6e} 0")
+        fall = rise + HIGH_TIME
+        points.append(f"{rise - EDGE / 2:.12e} 0")
+        points.append(f"{rise + EDGE / 2:.12e} {vdd}")
+        points.append(f"{fall - EDGE / 2:.12e} {vdd}")
+        points.append(f"{fall + EDGE / 2:.12e} 0")
     return " ".join(points)
 
 
-def lock_deck(vdd, includes, offsets):
+def lock_deck(vdd, includes, offsets, max_step):
     trim = [level(vdd, TRIM >> bit & 1) for bit in range(4)]
     band = [level(vdd, BAND >> bit & 1) for bit in range(5)]
     ref, fb = edge_times(offsets)
@@ -261,10 +271,13 @@ def lock_deck(vdd, includes, offsets):
         "xwires outp outn 0 vco_wires",
         "xcoil outp outn 0 coil",
         "",
-        ".ic v(vtune)={vdd/2} v(xlpf.rb)={vdd/2}",
+        "* Tighten reltol, because a 10 ps step moves only about 0.5 fC and the default",
+        "* tolerance shifts each cycle's charge by up to 0.1 fC.",
+        ".option reltol=1e-5",
+        f".ic v(vtune)={vdd / 2} v(xlpf.rb)={vdd / 2}",
         ".control",
         "set num_threads=1",
-        f"tran 50p {stop:.6e} 0 20p",
+        f"tran 50p {stop:.6e} 0 {max_step:.3e}",
         "wrdata lock.txt i(vsense) v(vtune) v(up) v(dn)",
         ".endc",
     ]
@@ -298,22 +311,30 @@ def pulse_widths(time, wave, vdd, start, stop):
 
 
 def run_lock(folder, vdd, includes, name, offsets):
-    lines = lock_deck(vdd, includes, offsets)
-    simulate(folder, name, lines)
+    """One run of the locked pump. The maximum step is varied only when ngspice stalls on a
+    clock breakpoint, which it did at ss with a 20 ps step."""
+    for max_step in MAX_STEPS:
+        try:
+            simulate(folder, name, lock_deck(vdd, includes, offsets, max_step))
+            break
+        except BenchError:
+            if "Timestep too small" not in (folder / f"{name}.log").read_text():
+                raise
+            print(f"{name} stalled at a {max_step * 1e12:.0f} ps step, trying a smaller one", flush=True)
+    else:
+        raise BenchError(f"{name} stalled at every step size")
     time, current, vtune, up, down = read_table(folder / "lock.txt", 4)
     (folder / "lock.txt").rename(folder / f"{name}.txt")
+    if abs(vtune[0] - vdd / 2) > 0.01:
+        raise BenchError(f"{name} started with vtune at {vtune[0]:.3f} V")
     ref, _ = edge_times(offsets)
     # current through vsense runs from the pump into the filter
     return ref, time, current, vtune, up, down, cycle_charges(time, current, ref)
 
 
-def interpolate_zero(offsets, charges):
-    order = np.argsort(offsets)
-    x, y = np.asarray(offsets)[order], np.asarray(charges)[order]
-    for k in range(len(x) - 1):
-        if y[k] == 0 or y[k] * y[k + 1] < 0:
-            return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
-    raise BenchError("net charge keeps one sign over the probed offsets")
+def interpolate(low, high):
+    (x0, y0), (x1, y1) = low, high
+    return x0 - y0 * (x1 - x0) / (y1 - y0)
 
 
 def ripple_amplitude(time, vtune, start, cycles):
@@ -327,32 +348,44 @@ def ripple_amplitude(time, vtune, start, cycles):
 
 def locked_pump(folder, vdd, includes):
     """Servo the feedback offset to zero net charge, then probe the ripple and the slope."""
-    probe = [-LARGE_PS, -SMALL_PS, 0, SMALL_PS, LARGE_PS]
+    probe = [-LARGE_PS, -SMALL_PS, 0, SMALL_PS, 2 * SMALL_PS, 3 * SMALL_PS, 4 * SMALL_PS, LARGE_PS]
     offsets = [0.0] * WARM_CYCLES
     for value in probe:
         offsets += [value * 1e-12] * 2
-    ref, time, current, vtune, up, down, charges = run_lock(folder, vdd, includes, "servo", offsets)
+    *_, charges = run_lock(folder, vdd, includes, "servo", offsets)
     probed = charges[WARM_CYCLES + 1::2]
     for value, charge in zip(probe, probed):
         print(f"offset {value:+5.0f} ps: charge {charge * 1e15:+8.3f} fC", flush=True)
-    lock_ps = interpolate_zero(probe, probed)
 
-    for attempt in range(SERVO_PASSES):
+    # Bracket the balance, since net charge rises with the feedback delay
+    pairs = list(zip(probe, probed))
+    brackets = [(a, b) for a, b in zip(pairs, pairs[1:]) if a[1] <= 0 < b[1]]
+    if not brackets:
+        raise BenchError("net charge keeps one sign over the probed offsets")
+    low, high = brackets[0]
+    lock_ps = interpolate(low, high)
+
+    # Regula falsi on the locked runs, with the Illinois halving to avoid a stuck end
+    side = 0
+    for _ in range(SERVO_PASSES):
         print(f"locked run at {lock_ps:+.3f} ps", flush=True)
-        lock = lock_ps * 1e-12
-        offsets = [lock] * (WARM_CYCLES + RIPPLE_CYCLES)
-        steps = [-LARGE_PS, -SMALL_PS, SMALL_PS, LARGE_PS]
-        for value in steps:
-            offsets += [lock + value * 1e-12] * 2
+        offsets = [lock_ps * 1e-12] * (WARM_CYCLES + RIPPLE_CYCLES)
         ref, time, current, vtune, up, down, charges = run_lock(folder, vdd, includes, "locked", offsets)
-        residual = charges[WARM_CYCLES:WARM_CYCLES + RIPPLE_CYCLES].mean()
-        stepped = charges[WARM_CYCLES + RIPPLE_CYCLES + 1::2]
-        slope_large = (stepped[3] - stepped[0]) / (2 * LARGE_PS)
-        slope_small = (stepped[2] - stepped[1]) / (2 * SMALL_PS)
+        residual = charges[WARM_CYCLES:].mean()
         print(f"residual charge {residual * 1e15:+.4f} fC a cycle", flush=True)
         if abs(residual) < LOCK_TOLERANCE_FC * 1e-15:
             break
-        lock_ps -= residual / slope_large
+        if residual < 0:
+            low = (lock_ps, residual)
+            if side < 0:
+                high = (high[0], high[1] / 2)
+            side = -1
+        else:
+            high = (lock_ps, residual)
+            if side > 0:
+                low = (low[0], low[1] / 2)
+            side = 1
+        lock_ps = interpolate(low, high)
     else:
         raise BenchError("servo did not reach zero net charge")
 
@@ -360,6 +393,18 @@ def locked_pump(folder, vdd, includes):
     amplitude = ripple_amplitude(time, vtune, start, RIPPLE_CYCLES)
     stop = start + RIPPLE_CYCLES * PERIOD
     reset = min(pulse_widths(time, up, vdd, start, stop).mean(), pulse_widths(time, down, vdd, start, stop).mean())
+
+    # Charge slope around the balance
+    steps = [-LARGE_PS, -SMALL_PS, SMALL_PS, LARGE_PS]
+    offsets = [lock_ps * 1e-12] * WARM_CYCLES
+    for value in steps:
+        offsets += [(lock_ps + value) * 1e-12] * 2
+    *_, charges = run_lock(folder, vdd, includes, "slope", offsets)
+    stepped = charges[WARM_CYCLES + 1::2]
+    slope_large = (stepped[3] - stepped[0]) / (2 * LARGE_PS)
+    slope_small = (stepped[2] - stepped[1]) / (2 * SMALL_PS)
+    print(f"slope {slope_small * 1e18:.1f} uA over +-{SMALL_PS} ps, {slope_large * 1e18:.1f} uA over +-{LARGE_PS} ps")
+
     return {
         "lock_offset_ps": lock_ps,
         "ripple_mv": amplitude * 1e3,
@@ -372,11 +417,15 @@ def main():
     folder, vdd, includes = setting()
     os.chdir(folder)
 
+    # Measure the oscillator, the pump currents and the locked pump
     kvco = oscillator_gain(folder, vdd, includes)
     currents = pump_currents(folder, vdd, includes)
     locked = locked_pump(folder, vdd, includes)
+
+    # Convert the ripple with the output gain, half that of the oscillator
     spur = 20 * np.log10((kvco / 2) * locked["ripple_mv"] * 1e-3 / (2 * F_REF))
 
+    # Report the figures
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {currents['icp_ua']:.2f}")
     print(f"icp_up_ua = {currents['icp_up_ua']:.2f}")

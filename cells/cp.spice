@@ -26,14 +26,14 @@ XM16 pb en ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.5
 XM17 pm pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ two units of 10 uA
 XM18 pb pc pm vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XM19 pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sources off
-XM20 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets about 0.15 V across the sources
+XM20 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets about 0.2 V across the sources
 XM21 pc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4 uA
 
 * nmos reference, wide-swing cascode
 XM22 rm pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XM23 nb pc rm vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-XM24 nb nc nm vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XM25 nm nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two units of 10 uA
+XM24 nb nc nm vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM25 nm nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two units of 10 uA
 XM26 nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the sinks off
 XM27 nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA
 XM28 nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets about 0.15 V across the sinks
@@ -45,8 +45,8 @@ XM31 out upb us vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 XM32 dump up us vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * down sink
-XM33 dm nb vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ five units, 50 uA at code 5
-XM34 ds nc dm vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XM33 dm nb vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ five units, 50 uA at code 5
+XM34 ds nc dm vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XM35 out dn ds vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM36 dump dnb ds vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -59,8 +59,8 @@ XM56 tee preset mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XM57 tee presetb mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM58 tee presetb dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the tee on dump to keep leakage off out
 XM59 tee preset dump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1 vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=35 $ about 200 kohm
-XR2 mid rb vss sky130_fd_pr__res_high_po w=0.35 l=35
+XR1 vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
+XR2 mid rb vss sky130_fd_pr__res_high_po w=0.35 l=100
 XM41 rb preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider draws only in preset
 
 * buffer bias
@@ -70,6 +70,8 @@ XM44 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.1
 XM45 ptl pt vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9 $ 20 uA tail
 
 * nmos input pair
+* The two pairs drive dump together. Each pair cuts off near one end of the
+* 0.35 to 1.45 V range, where the other pair still follows out.
 XM46 na bin nt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM47 dump dump nt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM48 na na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -82,6 +84,8 @@ XM52 pa pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XM53 dump pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dump hold and preset drive
+* The buffer can source or sink only its tail current. The capacitor holds dump
+* through up or dn pulses longer than that allows.
 XC1 dump vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ about 1 pF
 XM54 out preset dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM55 out presetb dump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

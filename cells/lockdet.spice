@@ -1,32 +1,39 @@
 * meitune lock detector
 .subckt lockdet ref fb up dn q vdd vss
 
+* Two RC stages carry most of each delay, because a plain inverter chain slowed too much at ss and
+* spread the window from 0.55 ns or less at ff to 1.65 ns at ss.
+
 * delay the reference
-XMr1 r1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on ref
-XMr2 r1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCr1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ slows the falling edge of r1 for most of the delay
-XMr3 r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMr4 r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMr5 r3 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMr6 r3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCr3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as XCr1
-XMr7 ref_late r3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMr8 ref_late r3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMr1 ref_1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on the input
+XMr2 ref_1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMr3 ref_2 ref_1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, so its on-resistance stays small against the resistor at ss and -40 C
+XMr4 ref_2 ref_1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRr1 ref_2 ref_rc1 vss sky130_fd_pr__res_high_po w=0.69 l=31.4 $ 15 kohm, with the capacitor a time constant near 0.7 ns
+XCr1 ref_rc1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ about 45 fF
+XMr5 ref_3 ref_rc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr6 ref_3 ref_rc1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRr2 ref_3 ref_rc2 vss sky130_fd_pr__res_high_po w=0.69 l=31.4
+XCr2 ref_rc2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XMr7 ref_late ref_rc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMr8 ref_late ref_rc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * delay the feedback
-XMf1 f1 fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same chain as the reference
-XMf2 f1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCf1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMf3 f2 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf4 f2 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMf5 f3 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf6 f3 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCf3 f3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMf7 fb_late f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf8 fb_late f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMf1 fb_1 fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMf2 fb_1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMf3 fb_2 fb_1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf4 fb_2 fb_1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRf1 fb_2 fb_rc1 vss sky130_fd_pr__res_high_po w=0.69 l=31.4
+XCf1 fb_rc1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XMf5 fb_3 fb_rc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf6 fb_3 fb_rc1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRf2 fb_3 fb_rc2 vss sky130_fd_pr__res_high_po w=0.69 l=31.4
+XCf2 fb_rc2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XMf7 fb_late fb_rc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMf8 fb_late fb_rc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * sample up at the late reference
-XMa1 ua_clkb ref_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMa1 ua_clkb ref_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum throughout, a static flop at 100 MHz needs no more
 XMa2 ua_clkb ref_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMa3 ua_clk ua_clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMa4 ua_clk ua_clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -48,7 +55,7 @@ XMa19 ua_slavek ua_clkb ua_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 
 XMa20 ua_slavek ua_clk ua_slave vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * sample dn at the late feedback
-XMb1 db_clkb fb_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMb1 db_clkb fb_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same flop as for up
 XMb2 db_clkb fb_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMb3 db_clk db_clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMb4 db_clk db_clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26

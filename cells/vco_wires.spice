@@ -1,4 +1,5 @@
-* tank node wiring
+* Tank node wiring
+
 .subckt vco_wires p n vss
 
 * wire load

@@ -1,0 +1,10 @@
+# DTC capacitor units did not scale with fingers
+
+Scaling each bit capacitor by its finger count (w and nf both times 2^k) gave unequal units. An AC
+check of the gate capacitance per finger at 1.35 V (hand run `capscale.sp`, tt, schematic) showed
+3.51 fF on and 0.92 fF off for one finger, but 3.56 fF on and 1.37 fF off for four fingers, while 16
+to 128 fingers all gave 3.51 fF and 0.87 fF. The kit's nfet_01v8 model picks its bin by the total
+width, so small multi-finger devices fall into other bins. Bits 0 to 3 are now repeated single-finger
+units and bits 4 to 7 are repeated 16-finger units, which share one bin. The same check showed that a
+total width of 5 to 7 um with fingers (6.72 um, nf 4 or 8) stops the simulator with a negative
+mobility, so no device uses that range.
