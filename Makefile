@@ -4,11 +4,10 @@ CONFIG  ?= signoff/meitune.toml
 CORNER  ?= tt
 BLOCK   ?= dtc
 TEMP    ?=
-FRAC    ?= 0x9000
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff bench loop settle pending model fit tempsweep logic layout datasheet clean
+.PHONY: test unit signoff bench loop pending model fit tempsweep logic layout datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -31,14 +30,11 @@ pending:
 bench:
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(AT)
 
-# Transistor loop, with its lock transient as a plot
+# Loop bench, with the lock transient of its settling run as a plot
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) $(AT)
-	$(PYTHON) benches/loop_plot.py build/signoff/meitune.sim.loop/spec/loop/$(CORNER)*/cycles.csv doc/plots/loop_$(CORNER).png
-
-# Behavioural settling run of the two-run fallback
-settle:
-	$(PYTHON) benches/settle.py --corner $(CORNER) --frac $(FRAC)
+	$(PYTHON) benches/loop_plot.py build/signoff/meitune.sim.loop/spec/loop/$(CORNER)/settle/cycles.csv \
+	  doc/plots/loop_$(CORNER).png $(CORNER)
 
 model fit tempsweep logic layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 LEAF_CELLS = ["bias", "vco", "vco_wires", "coil", "div2", "cml2cmos", "div23", "dtc", "bbpd", "pfd", "cp", "lpf", "lockdet"]
 
-# Preset band at each corner, chosen for 2.425 GHz at vdd/2 in the osc bench
-BANDS = {"tt": 15, "ss": 15, "ff": 15}
+# Preset band at each corner: band_2425 of the osc bench (tt between its -40 and 125 C bands)
+BANDS = {"tt": 12, "ss": 8, "ff": 17}
 
 FRAC = 0x9000
 G_PRESET = 4738
@@ -29,7 +29,7 @@ FIT_NS = 45.0
 CLOSE_NS = 40.0
 FIRST_ERROR_PS = 300.0
 TRANSISTOR_ERROR_PS = 50.0
-SETTLE_US = 3.0
+SETTLE_US = 2.0
 TRANSISTOR_CYCLES = 10
 LOCK_CYCLES = 64
 SETTLED_PS = 20.0
@@ -54,6 +54,8 @@ def setting():
         return folder, corner, vdd, [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     header = folder / "header.spice"
     header.write_text(f".lib {KIT} tt\n.temp 27\n.param vdd={vdd}\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
     return folder, corner, vdd, [str(header), *(str(ROOT / "cells" / f"{cell}.spice") for cell in LEAF_CELLS)]
 
 
@@ -82,7 +84,7 @@ def bridges(vdd, inputs, outputs, program, digital=()):
     """The logic in Icarus, with its reset pulsed at the start. Digital inputs come first."""
     logic_in = [*digital, *(net + "_d" for net in inputs)]
     return [f"vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})",
-            f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-15 fall_delay=1e-15",
+            f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
             f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{program}\"] delay=300p",
             f"ain [{' '.join(inputs)}] [{' '.join(net + '_d' for net in inputs)}] to_logic",
@@ -177,7 +179,10 @@ def transistor_deck(vdd, includes, band, first_ns, stop_ns, vtune, vectors):
               "+ p0 p1 p2 d0 d1 d2 d3 d4 d5 d6 d7 byp o0 o1 o2 o3 vdd 0 meitune",
               "cload clk_out 0 100f",
               "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
-              f".ic v(xdut.outp)={vdd / 2 + 0.2} v(xdut.outn)={vdd / 2 - 0.2} v(vtune)={vtune:.5f}"]
+              f".ic v(vtune)={vtune:.5f}",
+              # Only guess the tank voltages, because forcing them apart keeps the operating point
+              # from converging. The guess is unequal, so the oscillator still starts.
+              f".nodeset v(xdut.outp)={vdd * 0.58:.3f} v(xdut.outn)={vdd * 0.53:.3f}"]
     lines += bridges(vdd, ["fb", "q", "rst"], ["p2", "p1", "p0", *CODES], "loop_cosim.vvp")
     return "\n".join(lines + control(vectors, stop_ns, 5)) + "\n"
 
@@ -188,8 +193,8 @@ def compile_logic(folder, top, sources, parameters):
     subprocess.run(command, check=True)
 
 
-def simulate(folder, name, text, program=None):
-    """Run one deck in a folder of its own; a failed run stops the bench."""
+def simulate(folder, name, text, stop_ns, program=None):
+    """Run one deck in a folder of its own; a failed or cut-short run stops the bench."""
     place = folder / name
     place.mkdir(exist_ok=True)
     (place / "run.spice").write_text(text)
@@ -200,30 +205,41 @@ def simulate(folder, name, text, program=None):
     with open(place / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
     text = (place / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or not (place / "waves.txt").exists() or re.search(r"(?m)^Error", text):
+    if done.returncode != 0 or not (place / "waves.txt").exists() or re.search(r"(?m)^Error|aborted", text):
         sys.exit(f"loop: ngspice failed in the {name} run (exit {done.returncode}); see {place / 'run.log'}")
+    last = np.loadtxt(place / "waves.txt", ndmin=2)[-1, 0]
+    if last < stop_ns * 0.999e-9:
+        sys.exit(f"loop: the {name} run stopped at {last * 1e9:.4g} ns of {stop_ns:.4g} ns; see {place / 'run.log'}")
     return place
 
 
-def feedback_after(folder, vdd, start_ns):
-    time, waves = measure.read_columns(folder / "waves.txt", ["fb"])
+def first_reference(folder, vdd, error_ps):
+    """Start of the reference pulse that puts its edge error_ps ahead of the first feedback edge after CLOSE_NS.
+
+    The probe's reference pulses start at 0, so its first crossing gives the driver delay."""
+    time, waves = measure.read_columns(folder / "waves.txt", ["ref", "fb"])
+    driver = measure.crossings(time, waves["ref"], vdd / 2)[0]
     feedback = measure.crossings(time, waves["fb"], vdd / 2)
-    after = feedback[feedback > start_ns * 1e-9]
-    if after.size < 2:
-        raise measure.MeasureError(f"only {after.size} feedback edges after {start_ns} ns in {folder.name}")
-    return after
+    after = feedback[feedback > CLOSE_NS * 1e-9]
+    if after.size < 2 or driver > 1e-9:
+        raise measure.MeasureError(f"the probe in {folder.name} has {after.size} feedback edges after {CLOSE_NS} ns and a reference delay of {driver * 1e12:.4g} ps")
+    return (after[0] - driver) * 1e9 - error_ps * 1e-3
 
 
 def read_codes(path):
-    """Logged time (s), modulus, gain word and output-cycle count at each feedback edge."""
+    """Logged time (s), modulus, gain word and output-cycle count at each feedback edge.
+
+    Lines logged before reset, with unknown codes, are passed over; any other line that is not seven
+    whole numbers fails."""
     rows = []
     for line in Path(path).read_text().split("\n"):
         words = line.split()
         if not words:
             continue
-        if len(words) != 7 or not all(word.isdigit() for word in words):
-            continue
-        rows.append([int(word) for word in words])
+        if len(words) == 7 and all(word.isdigit() for word in words):
+            rows.append([int(word) for word in words])
+        elif not (len(words) == 7 and words[0].isdigit() and any(set(word) <= set("xz") for word in words[1:])):
+            raise measure.MeasureError(f"{path}: unreadable line {line!r}")
     if len(rows) < 2:
         raise measure.MeasureError(f"{path}: fewer than two logged edges")
     table = np.array(rows)
@@ -328,7 +344,7 @@ def main():
 
     # Fit the oscillator and dividers on transistors
     print("loop: fit run of the oscillator and dividers", flush=True)
-    fitted = fit(simulate(folder, "fit", fit_deck(vdd, includes, band)), vdd)
+    fitted = fit(simulate(folder, "fit", fit_deck(vdd, includes, band), 2 * FIT_NS), vdd)
     f0, slope, delay_ps = fitted
     lock_volts = FIT_VOLTS[0] + (ratio * REFERENCE_HZ - f0) / slope
     print(f"fit_kout_mhz_v = {slope / 1e6:.4g}")
@@ -340,11 +356,13 @@ def main():
                   parameters | {"MMD_PS": f"{delay_ps:.1f}"})
     program = folder / "settle_cosim.vvp"
     print("loop: settling run, probe", flush=True)
-    probe = simulate(folder, "settle_probe", settle_deck(vdd, includes, fitted, 1e6, CLOSE_NS + 20, lock_volts, ["v(fb)"]), program)
-    close_ns = feedback_after(probe, vdd, CLOSE_NS)[0] * 1e9 - FIRST_ERROR_PS * 1e-3
+    probe = simulate(folder, "settle_probe", settle_deck(vdd, includes, fitted, 1e6, CLOSE_NS + 20, lock_volts, ["v(ref)", "v(fb)"]),
+                     CLOSE_NS + 20, program)
+    close_ns = first_reference(probe, vdd, FIRST_ERROR_PS)
     print(f"loop: settling run to {args.settle_us} us, first reference edge at {close_ns:.4f} ns", flush=True)
     settling = simulate(folder, "settle", settle_deck(vdd, includes, fitted, close_ns, args.settle_us * 1e3, lock_volts,
-                                                        ["v(ref)", "v(fb)", "v(vtune)", "v(lock)"]), program)
+                                                        ["v(ref)", "v(fb)", "v(vtune)", "v(lock)"]),
+                        args.settle_us * 1e3, program)
     settled = judge_settling(settling, vdd, close_ns)
     for name, value in settled.items():
         if value is not None:
@@ -355,14 +373,15 @@ def main():
     program = folder / "loop_cosim.vvp"
     vtune = settled["settle_vtune_v"]
     print("loop: transistor run, probe", flush=True)
-    probe = simulate(folder, "tran_probe", transistor_deck(vdd, includes, band, 1e6, CLOSE_NS + 20, vtune, ["v(fb)"]), program)
-    close_ns = feedback_after(probe, vdd, CLOSE_NS)[0] * 1e9 - TRANSISTOR_ERROR_PS * 1e-3
+    probe = simulate(folder, "tran_probe", transistor_deck(vdd, includes, band, 1e6, CLOSE_NS + 20, vtune, ["v(ref)", "v(fb)"]),
+                     CLOSE_NS + 20, program)
+    close_ns = first_reference(probe, vdd, TRANSISTOR_ERROR_PS)
     stop_ns = close_ns + TRANSISTOR_CYCLES * 10 + 2
     print(f"loop: transistor run to {stop_ns:.1f} ns, first reference edge at {close_ns:.4f} ns", flush=True)
     deck = transistor_deck(vdd, includes, band, close_ns, stop_ns, vtune, ["v(ref)", "v(fb)", "v(clk_out)", "v(vtune)", "i(vdd)"])
     if extra := behavioural_blocks(deck):
         sys.exit(f"loop: the transistor run holds behavioural elements: {extra[:3]}")
-    transistors = judge_transistors(simulate(folder, "tran", deck, program), vdd, close_ns)
+    transistors = judge_transistors(simulate(folder, "tran", deck, stop_ns, program), vdd, close_ns)
     for name, value in transistors.items():
         print(f"{name} = {value:.5g}")
 

@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def main(table, picture):
+def main(table, picture, corner):
     # Read the per-cycle table that the loop bench writes
     data = np.genfromtxt(table, delimiter=",", names=True)
     if data.size < 2:
@@ -23,13 +23,14 @@ def main(table, picture):
     error.plot(time_us, data["phase_error_s"] * 1e12, ".", markersize=2, color="tab:red")
     error.set_ylabel("phase error (ps)")
     error.set_xlabel("time (us)")
-    figure.suptitle("Transistor loop lock transient (schematic)")
+    figure.suptitle(f"Loop bench settling run at {corner}: behavioural oscillator and dividers, other blocks schematic",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     print(f"loop_plot: wrote {picture}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: loop_plot.py CYCLES_CSV PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: loop_plot.py CYCLES_CSV PNG CORNER")
+    main(*sys.argv[1:])

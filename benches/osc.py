@@ -17,11 +17,14 @@ TUNE_HIGH = 1.45
 KVCO_STEP = 0.05
 TARGET_VCO = 2.425e9
 PRESET_VCO = 2.4e9
+PROBE_BANDS = (0, 31)
 
 # 50 steps a cycle at the top of the bank
 STEP = 7e-12
 SWEEP_STOP = 9e-9
 SWEEP_FROM = 4e-9
+PROBE_STOP = 12e-9
+SETTLE_STOP = 150e-9
 START_STOP = 0.6e-6
 START_EN = 20e-9
 SETTLE_TOLERANCE = 0.01
@@ -126,13 +129,27 @@ def stepped_enable():
     ]
 
 
-def kick(vdd):
+def kick(vdd, common, settled=False):
     # Start each run from an unbalanced tank and divider, because the divider
     # otherwise stays at its symmetric balance point in a noiseless simulation.
     # Keep the tank offset small: the coil is a short in the operating point, so
     # 20 mV already starts the run with about 5 mA in it.
-    middle = vdd / 2
-    return f".ic v(outp)={middle + 0.01:.3f} v(outn)={middle - 0.01:.3f} v(ip)={vdd - 0.1:.3f} v(in)={vdd - 0.6:.3f}"
+    # Hold the tank at its running common mode (cm) so the bank switch nodes start
+    # with their settled charge, and start the varactor channels high by the drop
+    # that the growing swing causes (ch), because they take about 40 ns to recover.
+    # The gates on the tune filter do the same on a 4 ns time constant (vt).
+    lines = [f".param cm={common:.3f}", ".param ch=0", ".param vt=0"]
+    tank = f".ic v(outp)={{cm+0.01}} v(outn)={{cm-0.01}} v(ip)={vdd - 0.1:.3f} v(in)={vdd - 0.6:.3f}"
+    if settled:
+        tank += " v(xvco.chanp)={ch} v(xvco.chann)={ch} v(xvco.vtf)={vt}"
+    return lines + [tank]
+
+
+def start_commands(common, channel=None, gate=None):
+    commands = [f"alterparam cm={common:.4f}"]
+    if channel is not None:
+        commands += [f"alterparam ch={channel:.4f}", f"alterparam vt={gate:.4f}"]
+    return commands + ["reset"]
 
 
 def point_commands(name, band, tune, vdd, stop):
@@ -140,7 +157,7 @@ def point_commands(name, band, tune, vdd, stop):
     commands += [
         f"alter vtune dc={tune:.4f}",
         f"tran {STEP:g} {stop:g}",
-        f"wrdata {name}.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en)",
+        f"wrdata {name}.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf)",
     ]
     return commands
 
@@ -164,9 +181,17 @@ def control(commands):
 
 def load(path):
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 8 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != 10 or len(data) < 100:
         raise ValueError(f"{path} holds no usable waveform")
     return data
+
+
+def cycle_mean(time, signal, crossings):
+    # Average over whole tank cycles, because the nodes swing far more than their drift.
+    keep = (time >= crossings[0]) & (time <= crossings[-1])
+    time, signal = time[keep], signal[keep]
+    area = np.sum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))
+    return float(area / (time[-1] - time[0]))
 
 
 def rising_crossings(time, signal):
@@ -199,15 +224,22 @@ def measure_point(path, vdd):
     if f_vco is None or swing < 0.1 * vdd:
         return None
     divides = f_div is not None and abs(f_div * 2 / f_vco - 1) < 0.01
+    crossings = rising_crossings(time, tank)
+    early = crossings[(crossings >= SWEEP_FROM) & (crossings <= SWEEP_FROM + 4e-9)]
+    late = crossings[crossings >= time[-1] - 4e-9]
     return {
         "f": f_vco,
         "swing": swing,
         "divides": divides,
         "i_vco": float(np.mean(data[keep, 3])),
         "i_div": float(np.mean(data[keep, 4])),
-        "tank_cm": float(np.mean(data[keep, 5])) / 2,
+        "tank_cm": cycle_mean(time, data[:, 5], late) / 2,
         "div_cm": float(np.mean(data[keep, 6])) / 2,
         "div_swing": float(np.ptp(data[keep, 2])),
+        "channel_start": float(data[0, 8]),
+        "channel_early": cycle_mean(time, data[:, 8], early),
+        "gate_start": float(data[0, 9]),
+        "gate_early": cycle_mean(time, data[:, 9], early),
     }
 
 
@@ -237,6 +269,19 @@ def fit_tune(tunes, freqs):
     return np.polyfit(tunes, freqs, 2)
 
 
+def tune_for(tunes, freqs, target, middle):
+    fit = fit_tune(tunes, freqs)
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, target])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if min(tunes) - 1e-9 <= r <= max(tunes) + 1e-9]
+    if not roots:
+        return None
+    return min(roots, key=lambda r: abs(r - middle))
+
+
+def nearest_band(freqs, target):
+    return min(freqs, key=lambda band: abs(freqs[band][1] - target))
+
+
 def overlap_pct(band, next_band):
     low_k, high_k = min(band), max(band)
     low_n, high_n = min(next_band), max(next_band)
@@ -249,13 +294,55 @@ def main():
     tunes = [TUNE_LOW, middle, TUNE_HIGH]
     log(f"run folder {run_dir}, vdd {vdd:g} V")
 
+    # find the running tank common mode at both ends of the bank
+    log("probing the tank common mode in bands 0 and 31")
+    commands = []
+    for band in PROBE_BANDS:
+        commands += point_commands(f"probe{band:02d}", band, middle, vdd, PROBE_STOP)
+    lines = circuit("oscillator common-mode probe", models, vdd, static_enable()) + kick(vdd, middle) + control(commands)
+    run_deck(run_dir, "probe", lines)
+    probes = [measure_point(run_dir / f"probe{band:02d}.txt", vdd) for band in PROBE_BANDS]
+    if any(point is None for point in probes):
+        sys.exit("osc: a probe run did not oscillate")
+    low_cm, high_cm = (point["tank_cm"] for point in probes)
+    log(f"tank common mode {low_cm:.3f} V in band 0, {high_cm:.3f} V in band 31")
+
+    def common_for(band):
+        return low_cm + (high_cm - low_cm) * band / 31
+
+    # find the varactor channel drop at both ends of the bank and each tune voltage
+    log("probing the varactor channel drop")
+    commands = []
+    for band in PROBE_BANDS:
+        commands += start_commands(common_for(band))
+        for step, tune in enumerate(tunes):
+            commands += point_commands(f"drop{band:02d}_{step}", band, tune, vdd, SWEEP_STOP)
+    lines = circuit("oscillator channel probe", models, vdd, static_enable()) + kick(vdd, middle) + control(commands)
+    run_deck(run_dir, "drop", lines)
+    drops = {}
+    for band in PROBE_BANDS:
+        for step in range(3):
+            point = measure_point(run_dir / f"drop{band:02d}_{step}.txt", vdd)
+            if point is None:
+                sys.exit("osc: a channel probe did not oscillate")
+            drops[band, step] = (
+                2 * point["channel_start"] - point["channel_early"],
+                2 * point["gate_start"] - point["gate_early"],
+            )
+            log(f"band {band}, {tunes[step]:.2f} V: channel drop {(point['channel_start'] - point['channel_early']) * 1e3:.1f} mV, gate drop {(point['gate_start'] - point['gate_early']) * 1e3:.1f} mV")
+
+    def starts_for(band, step):
+        low, high = drops[0, step], drops[31, step]
+        return [a + (b - a) * band / 31 for a, b in zip(low, high)]
+
     # sweep every band at three tune voltages
     log("sweeping 32 bands at three tune voltages")
     commands = []
     for band in BANDS:
         for step, tune in enumerate(tunes):
+            commands += start_commands(common_for(band), *starts_for(band, step))
             commands += point_commands(f"band{band:02d}_{step}", band, tune, vdd, SWEEP_STOP)
-    lines = circuit("oscillator band sweep", models, vdd, static_enable()) + [kick(vdd)] + control(commands)
+    lines = circuit("oscillator band sweep", models, vdd, static_enable()) + kick(vdd, middle, settled=True) + control(commands)
     run_deck(run_dir, "sweep", lines)
 
     table = {}
@@ -269,15 +356,25 @@ def main():
     # pick the preset band and measure its gain and start-up
     preset = min(BANDS, key=lambda band: abs(table[band][1]["f"] - PRESET_VCO))
     log(f"preset band {preset}, gain and start-up runs")
-    commands = point_commands("kvco_low", preset, middle - KVCO_STEP, vdd, SWEEP_STOP)
+    commands = start_commands(common_for(preset), *starts_for(preset, 1))
+    commands += point_commands("kvco_low", preset, middle - KVCO_STEP, vdd, SWEEP_STOP)
     commands += point_commands("kvco_high", preset, middle + KVCO_STEP, vdd, SWEEP_STOP)
-    lines = circuit("oscillator gain", models, vdd, static_enable()) + [kick(vdd)] + control(commands)
+    commands += point_commands("settle", preset, middle, vdd, SETTLE_STOP)
+    lines = circuit("oscillator gain", models, vdd, static_enable()) + kick(vdd, middle, settled=True) + control(commands)
     run_deck(run_dir, "kvco", lines)
     low = measure_point(run_dir / "kvco_low.txt", vdd)
     high = measure_point(run_dir / "kvco_high.txt", vdd)
     if low is None or high is None:
         sys.exit("osc: the gain runs did not oscillate")
     kvco = (high["f"] - low["f"]) / (2 * KVCO_STEP)
+
+    # compare the short sweep run with one that has settled for 150 ns
+    data = load(run_dir / "settle.txt")
+    settled = frequency(data[:, 0], data[:, 1], SETTLE_STOP - 5e-9)
+    if settled is None:
+        sys.exit("osc: the long run did not oscillate")
+    sweep_error = 100 * (table[preset][1]["f"] / settled - 1)
+    log(f"sweep reads {sweep_error:+.3f} % against the settled frequency")
 
     commands = point_commands("start", preset, middle, vdd, START_STOP)
     lines = circuit("oscillator start from en", models, vdd, stepped_enable()) + control(commands)
@@ -299,14 +396,10 @@ def main():
     failing = [band for band in BANDS if not all(p["divides"] for p in table[band])]
 
     # band and tune voltage for the 2.425 GHz word
-    candidates = []
-    for band in BANDS:
-        if min(freqs[band]) <= TARGET_VCO <= max(freqs[band]):
-            fit = fit_tune(tunes, freqs[band])
-            roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET_VCO])) if abs(r.imag) < 1e-9]
-            roots = [r for r in roots if TUNE_LOW <= r <= TUNE_HIGH]
-            if roots:
-                candidates.append((abs(roots[0] - middle), band, roots[0], np.polyval(np.polyder(fit), roots[0])))
+    band_2425 = nearest_band(freqs, TARGET_VCO)
+    vtune_2425 = tune_for(tunes, freqs[band_2425], TARGET_VCO, middle)
+    if vtune_2425 is None:
+        log(f"band {band_2425} does not reach 2.425 GHz inside the tune window")
 
     print(f"fout_min_ghz = {min(everything) / 2e9:.4f}")
     print(f"fout_max_ghz = {max(everything) / 2e9:.4f}")
@@ -326,11 +419,12 @@ def main():
     print(f"div_cm_v = {point['div_cm']:.3f}")
     print(f"div_swing_vpp = {point['div_swing']:.3f}")
     print(f"div_failing_bands = {len(failing)}")
-    if candidates:
-        _, band, tune, slope = min(candidates)
-        print(f"target_band = {band}")
-        print(f"target_vtune_v = {tune:.3f}")
-        print(f"target_kvco_mhz_v = {slope / 1e6:.1f}")
+    print(f"sweep_error_pct = {sweep_error:.3f}")
+    print(f"band_2425 = {band_2425}")
+    if vtune_2425 is not None:
+        slope = np.polyval(np.polyder(fit_tune(tunes, freqs[band_2425])), vtune_2425)
+        print(f"vtune_2425 = {vtune_2425:.3f}")
+        print(f"kvco_2425_mhz_v = {slope / 1e6:.1f}")
     log("done")
 
 
@@ -355,6 +449,24 @@ def self_test():
     assert abs(overlap_pct([2.2, 2.1, 2.0], [2.1, 2.0, 1.9]) - 50) < 1e-9
     assert overlap_pct([2.0, 2.1, 2.2], [1.7, 1.8, 1.9]) < 0
     log("overlap checks passed")
+
+    # whole-cycle mean on an uneven time grid
+    time = np.sort(np.concatenate([np.linspace(0, 10e-9, 3000), np.linspace(2e-9, 3e-9, 2000)]))
+    wave = 0.3 + 0.5 * np.sin(2 * np.pi * 2.4e9 * time) + 0.2 * np.sin(2 * np.pi * 4.8e9 * time)
+    mean = cycle_mean(time, wave, rising_crossings(time, np.sin(2 * np.pi * 2.4e9 * time)))
+    assert abs(mean - 0.3) < 2e-3, mean
+    log("cycle mean check passed")
+
+    # band choice and tune voltage for the loop
+    freqs = {0: [2.70e9, 2.75e9, 2.80e9], 1: [2.40e9, 2.43e9, 2.46e9], 2: [2.38e9, 2.41e9, 2.44e9]}
+    assert nearest_band(freqs, 2.425e9) == 1
+    tune = tune_for([0.35, 0.9, 1.45], freqs[1], 2.425e9, 0.9)
+    assert abs(tune - (0.35 + 0.55 * 25 / 30)) < 1e-6, tune
+    assert tune_for([0.35, 0.9, 1.45], freqs[0], 2.425e9, 0.9) is None
+    bent = [2.30e9, 2.45e9, 2.44e9]
+    tune = tune_for([0.35, 0.9, 1.45], bent, 2.425e9, 0.9)
+    assert tune is not None and 0.35 < tune < 0.9 and abs(np.polyval(fit_tune([0.35, 0.9, 1.45], bent), tune) - 2.425e9) < 1
+    log("band and tune checks passed")
 
     # garbled and missing waveforms must fail
     with tempfile.TemporaryDirectory() as folder:

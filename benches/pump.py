@@ -21,7 +21,8 @@ BAND = 15
 VTUNE_LOW = 0.85
 VTUNE_HIGH = 0.95
 VCO_FROM = 25
-VCO_STOP = 75
+VCO_STOP = 50
+VCO_PERIODS = 50
 SMALL_PS = 10
 LARGE_PS = 100
 WARM_CYCLES = 3
@@ -83,9 +84,14 @@ def simulate(folder, name, lines):
 
 
 def read_table(path, columns):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[0] < 10:
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path} cannot be read: {error}") from error
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != 2 * columns:
         raise BenchError(f"{path} holds no usable data")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not a number")
     # wrdata writes a scale column before every vector
     return [data[:, 0], *(data[:, 2 * index + 1] for index in range(columns))]
 
@@ -116,9 +122,10 @@ def vco_deck(vdd, includes):
         "cip ip 0 20f",
         "cin in 0 20f",
         "",
-        "* Start from the biased operating point with a kick on the tank, so that a",
-        "* run settles in about 15 ns instead of waiting for the tail filter.",
-        f".ic v(outp)={vdd / 2 + 0.3:.3f} v(outn)={vdd / 2 - 0.3:.3f}",
+        "* Start from the biased operating point with a small kick on the tank. The coil",
+        "* is a short in the operating point, and a kick of some 100 mV drives amperes",
+        "* through it and stalls the run.",
+        f".ic v(outp)={vdd / 2 + 0.01:.3f} v(outn)={vdd / 2 - 0.01:.3f}",
         ".control",
         "set num_threads=1",
         *(line for value in (VTUNE_LOW, VTUNE_HIGH) for line in (
@@ -126,7 +133,7 @@ def vco_deck(vdd, includes):
             f"tran 8p {VCO_STOP}n {VCO_FROM}n 8p",
             "let tank = v(outp) - v(outn)",
             f"meas tran start when tank=0 rise=1 from={VCO_FROM}n",
-            f"meas tran stop when tank=0 rise=101 from={VCO_FROM}n",
+            f"meas tran stop when tank=0 rise={VCO_PERIODS + 1} from={VCO_FROM}n",
             f"echo \"vco_hz = {value} $&start $&stop\"",
             "destroy all",
         )),
@@ -135,13 +142,13 @@ def vco_deck(vdd, includes):
 
 
 def vco_frequency(log, vtune):
-    """Frequency over 100 periods, from the echo line of one tune voltage."""
+    """Frequency over VCO_PERIODS periods, from the echo line of one tune voltage."""
     for line in log.splitlines():
         fields = line.split()
         if line.startswith("vco_hz = ") and float(fields[2]) == vtune:
             start, stop = float(fields[3]), float(fields[4])
             if VCO_FROM * 1e-9 < start < stop:
-                return 100 / (stop - start)
+                return VCO_PERIODS / (stop - start)
     raise BenchError(f"oscillator frequency at {vtune} V not measured")
 
 
@@ -199,6 +206,16 @@ def dc_deck(vdd, includes):
 def pump_currents(folder, vdd, includes):
     simulate(folder, "currents", dc_deck(vdd, includes))
     out, up, down, leak = read_table(folder / "currents.txt", 3)
+    return current_summary(out, up, down, leak, vdd)
+
+
+def current_summary(out, up, down, leak, vdd):
+    """Currents at vdd/2, and the worst up/down mismatch and leakage over the sweep."""
+    out, up, down, leak = (np.asarray(values, dtype=float) for values in (out, up, down, leak))
+    if not (len(out) == len(up) == len(down) == len(leak)) or len(out) == 0:
+        raise BenchError("current sweep columns differ in length")
+    if not np.all(np.isfinite([out, up, down, leak])) or min(up.min(), down.min()) <= 0:
+        raise BenchError("current sweep holds a missing or reversed current")
     middle = np.argmin(abs(out - vdd / 2))
     mismatch = 100 * abs(up - down) / ((up + down) / 2)
     return {
@@ -337,9 +354,44 @@ def interpolate(low, high):
     return x0 - y0 * (x1 - x0) / (y1 - y0)
 
 
+def balance_bracket(offsets, charges):
+    """The two probed offsets on either side of zero net charge."""
+    if len(offsets) != len(charges) or not np.all(np.isfinite(charges)):
+        raise BenchError("probed charges are missing")
+
+    # Net charge rises with the feedback delay, so a falling pair is never taken
+    pairs = list(zip(offsets, charges))
+    brackets = [(a, b) for a, b in zip(pairs, pairs[1:]) if a[1] <= 0 < b[1]]
+    if not brackets:
+        raise BenchError("net charge keeps one sign over the probed offsets")
+    return brackets[0]
+
+
+def small_gain(charges):
+    """Charge slope over +-SMALL_PS as a share of that over +-LARGE_PS, from the charges at
+    -LARGE_PS, -SMALL_PS, +SMALL_PS and +LARGE_PS around the balance."""
+    if len(charges) != 4 or not np.all(np.isfinite(charges)):
+        raise BenchError("slope run did not give four charges")
+    slope_large = (charges[3] - charges[0]) / (2 * LARGE_PS)
+    slope_small = (charges[2] - charges[1]) / (2 * SMALL_PS)
+    if slope_large <= 0:
+        raise BenchError("charge does not rise with the feedback delay")
+    return slope_small, slope_large, 100 * slope_small / slope_large
+
+
+def spur_dbc(kvco, ripple):
+    """Reference spur at the output from a tune ripple amplitude (V) at the reference frequency,
+    through the output gain, half that of the oscillator (Hz/V)."""
+    if not (kvco > 0 and ripple > 0):
+        raise BenchError("spur needs a positive oscillator gain and ripple")
+    return 20 * np.log10((kvco / 2) * ripple / (2 * F_REF))
+
+
 def ripple_amplitude(time, vtune, start, cycles):
     """Amplitude of the tune ripple at the reference frequency, after a straight line is removed."""
     grid = np.arange(start, start + cycles * PERIOD, 1e-12)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise BenchError("ripple window runs past the run")
     wave = np.interp(grid, time, vtune)
     wave = wave - np.polyval(np.polyfit(grid, wave, 1), grid)
     phasor = 2 * np.mean(wave * np.exp(-2j * np.pi * F_REF * grid))
@@ -357,12 +409,7 @@ def locked_pump(folder, vdd, includes):
     for value, charge in zip(probe, probed):
         print(f"offset {value:+5.0f} ps: charge {charge * 1e15:+8.3f} fC", flush=True)
 
-    # Bracket the balance, since net charge rises with the feedback delay
-    pairs = list(zip(probe, probed))
-    brackets = [(a, b) for a, b in zip(pairs, pairs[1:]) if a[1] <= 0 < b[1]]
-    if not brackets:
-        raise BenchError("net charge keeps one sign over the probed offsets")
-    low, high = brackets[0]
+    low, high = balance_bracket(probe, probed)
     lock_ps = interpolate(low, high)
 
     # Regula falsi on the locked runs, with the Illinois halving to avoid a stuck end
@@ -400,15 +447,14 @@ def locked_pump(folder, vdd, includes):
     for value in steps:
         offsets += [(lock_ps + value) * 1e-12] * 2
     *_, charges = run_lock(folder, vdd, includes, "slope", offsets)
-    stepped = charges[WARM_CYCLES + 1::2]
-    slope_large = (stepped[3] - stepped[0]) / (2 * LARGE_PS)
-    slope_small = (stepped[2] - stepped[1]) / (2 * SMALL_PS)
-    print(f"slope {slope_small * 1e18:.1f} uA over +-{SMALL_PS} ps, {slope_large * 1e18:.1f} uA over +-{LARGE_PS} ps")
+    slope_small, slope_large, gain = small_gain(charges[WARM_CYCLES + 1::2])
+    print(f"slope {slope_small * 1e18:.1f} uA over +-{SMALL_PS} ps, {slope_large * 1e18:.1f} uA over +-{LARGE_PS} ps",
+          flush=True)
 
     return {
         "lock_offset_ps": lock_ps,
         "ripple_mv": amplitude * 1e3,
-        "small_gain_pct": 100 * slope_small / slope_large,
+        "small_gain_pct": gain,
         "reset_ps": reset * 1e12,
     }
 
@@ -422,8 +468,7 @@ def main():
     currents = pump_currents(folder, vdd, includes)
     locked = locked_pump(folder, vdd, includes)
 
-    # Convert the ripple with the output gain, half that of the oscillator
-    spur = 20 * np.log10((kvco / 2) * locked["ripple_mv"] * 1e-3 / (2 * F_REF))
+    spur = spur_dbc(kvco, locked["ripple_mv"] * 1e-3)
 
     # Report the figures
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")

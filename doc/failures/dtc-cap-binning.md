@@ -8,3 +8,8 @@ width, so small multi-finger devices fall into other bins. Bits 0 to 3 are now r
 units and bits 4 to 7 are repeated 16-finger units, which share one bin. The same check showed that a
 total width of 5 to 7 um with fingers (6.72 um, nf 4 or 8) stops the simulator with a negative
 mobility, so no device uses that range.
+
+A later check of the charge taken over the real ramp swing (1.8 V to vdd/2) rather than the capacitance
+at one bias showed that single-finger devices of 0.84 to 6.72 um simulate without the error and match
+the 16-finger units within 0.4 % per 0.84 um at tt, ss and ff (hand run `capq`, schematic). Each bit is
+now one device.

@@ -7,3 +7,6 @@ the inverse ramp slope to swing its output, so its share of the delay is not lin
 inverter was enlarged to 3.36/6.72 um with a minimum-size inverter after it, and a fixed load of four
 16-finger units was added to the ramp node to narrow the range of slopes. The five-code residual fell
 to 1.4 ps (same hand run, schematic).
+
+The fixed load was later removed to meet the code-255 delay at ss, and the bow is now taken out by the
+plate drivers (dtc-plate-driver-bow.md).

@@ -11,3 +11,7 @@ w=300 nf=60 device gave Q = 2.5 to 4 (schematic, tt, AC at 2.4 GHz).
 
 The varactor is now 80 instances of w=7 l=0.5 on each node, each with Q of about 107, and every band starts
 at every tune voltage (schematic, tt, osc bench).
+
+The varactors have since moved to inversion, with their wells on vdd and their channels coupled to the
+tank (osc-varactor-center.md). The channel charge then does not pass the body network, so two wide
+devices a side replace the 160 small ones.

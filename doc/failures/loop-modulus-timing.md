@@ -1,0 +1,13 @@
+# Loop: modulus read before the logic had set it
+
+The first settling run with the transistor converter did not lock. The phase error swung by about 600 ps
+with the 8-cycle period of FRAC 0x9000, and the cycles that should have been modulus 13 were one output
+period short (loop bench, settling run at tt).
+
+The behavioural MMD read its modulus bits three clk periods (2.5 ns) after its own edge. The converter
+delays that edge by 1.4 to 2.8 ns and the logic adds 0.3 ns, so the new bits came after they were read. The
+transistor MMD loads its bits five clk periods after its edge, which leaves room for the converter.
+
+The fix makes the behavioural MMD read its bits five clk periods in, as the transistor MMD does. The
+converter's delay at code 255 must stay below 2.8 ns at every corner so that the bits still arrive in
+time.
