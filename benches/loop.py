@@ -20,7 +20,7 @@ LEAF_CELLS = ["bias", "vco", "vco_wires", "coil", "div2", "cml2cmos", "div23", "
 BANDS = {"tt": 12, "ss": 8, "ff": 17}
 
 FRAC = 0x9000
-G_PRESET = 4738
+G_PRESET = 5645
 LMS_MU = 4
 PUMP_TRIM = 5
 REFERENCE_HZ = 100e6
@@ -28,12 +28,14 @@ FIT_VOLTS = (0.8, 1.0)
 FIT_NS = 45.0
 CLOSE_NS = 40.0
 FIRST_ERROR_PS = 300.0
-TRANSISTOR_ERROR_PS = 50.0
+TRANSISTOR_ERROR_PS = 150.0
+TRANSISTOR_CLOSE_NS = 100.0
 SETTLE_US = 2.0
 TRANSISTOR_CYCLES = 10
 LOCK_CYCLES = 64
 SETTLED_PS = 20.0
-WINDOW_NS = 0.6
+CORRECTION_PS = 30.0
+TRANSISTOR_WAVES = ["ref", "fb", "div", "clk", "vtune", "supply"]
 
 DRIVER = """\
 .subckt loop_driver in out vdd vss
@@ -113,7 +115,7 @@ def fit_deck(vdd, includes, band):
               "xmmd clk p0 p1 p2 div vdd 0 mmd", "cdiv div 0 25f",
               "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
               "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-              f".ic v(outp)={vdd / 2 + 0.2} v(outn)={vdd / 2 - 0.2}"]
+              f".nodeset v(outp)={vdd * 0.56:.3f} v(outn)={vdd * 0.52:.3f}"]
     return "\n".join(lines + control(["v(clk)", "v(div)"], 2 * FIT_NS, 5)) + "\n"
 
 
@@ -150,9 +152,9 @@ def settle_deck(vdd, includes, fitted, first_ns, stop_ns, vtune, vectors):
               "avco vtf clk oscillator",
               f".model oscillator d_osc cntl_array=[0 {vdd}] freq_array=[{lowest:.9g} {lowest + slope * vdd:.9g}]",
               "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13",
-              "* tune input of the vco",
+              "* tune input of the vco: its filter resistor, and 2.35 pF for the varactor gates (pump bench, tt)",
               "xrtune vtune vtf 0 sky130_fd_pr__res_high_po w=2 l=4.92",
-              "xctune vtf 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
+              "xctune vtf 0 sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3",
               "* transistor blocks",
               "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
               "xdtc div fb d0 d1 d2 d3 d4 d5 d6 d7 byp vdd 0 dtc", "cdiv div 0 5f", "cfb fb 0 10f",
@@ -179,10 +181,10 @@ def transistor_deck(vdd, includes, band, first_ns, stop_ns, vtune, vectors):
               "+ p0 p1 p2 d0 d1 d2 d3 d4 d5 d6 d7 byp o0 o1 o2 o3 vdd 0 meitune",
               "cload clk_out 0 100f",
               "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
-              f".ic v(vtune)={vtune:.5f}",
-              # Only guess the tank voltages, because forcing them apart keeps the operating point
-              # from converging. The guess is unequal, so the oscillator still starts.
-              f".nodeset v(xdut.outp)={vdd * 0.58:.3f} v(xdut.outn)={vdd * 0.53:.3f}"]
+              # Kick the tank by only 60 mV about its common mode, since a larger forced swing keeps the
+              # operating point from converging. The kick fixes the start phase, so the probes and the
+              # closed run agree.
+              f".ic v(vtune)={vtune:.5f} v(xdut.outp)={vdd * 0.557:.3f} v(xdut.outn)={vdd * 0.523:.3f}"]
     lines += bridges(vdd, ["fb", "q", "rst"], ["p2", "p1", "p0", *CODES], "loop_cosim.vvp")
     return "\n".join(lines + control(vectors, stop_ns, 5)) + "\n"
 
@@ -213,16 +215,16 @@ def simulate(folder, name, text, stop_ns, program=None):
     return place
 
 
-def first_reference(folder, vdd, error_ps):
-    """Start of the reference pulse that puts its edge error_ps ahead of the first feedback edge after CLOSE_NS.
+def first_reference(folder, vdd, error_ps, close_ns):
+    """Start of the reference pulse that puts its edge error_ps ahead of the first feedback edge after close_ns.
 
     The probe's reference pulses start at 0, so its first crossing gives the driver delay."""
     time, waves = measure.read_columns(folder / "waves.txt", ["ref", "fb"])
     driver = measure.crossings(time, waves["ref"], vdd / 2)[0]
     feedback = measure.crossings(time, waves["fb"], vdd / 2)
-    after = feedback[feedback > CLOSE_NS * 1e-9]
+    after = feedback[feedback > close_ns * 1e-9]
     if after.size < 2 or driver > 1e-9:
-        raise measure.MeasureError(f"the probe in {folder.name} has {after.size} feedback edges after {CLOSE_NS} ns and a reference delay of {driver * 1e12:.4g} ps")
+        raise measure.MeasureError(f"the probe in {folder.name} has {after.size} feedback edges after {close_ns} ns and a reference delay of {driver * 1e12:.4g} ps")
     return (after[0] - driver) * 1e9 - error_ps * 1e-3
 
 
@@ -288,40 +290,52 @@ def judge_settling(folder, vdd, close_ns):
     }
 
 
+def window_mean(time, values, starts, width=1e-9):
+    """Mean of values over [start, start + width] for each start, on a fine grid."""
+    grid = np.asarray(starts, float)[:, None] + np.linspace(0, width, 201)[None, :]
+    return np.interp(grid, time, values).mean(axis=1)
+
+
 def judge_transistors(folder, vdd, close_ns):
     """Count, correction sign and power of the transistor run."""
-    time, waves = measure.read_columns(folder / "waves.txt", ["ref", "fb", "clk_out", "vtune", "supply"])
+    time, waves = measure.read_columns(folder / "waves.txt", TRANSISTOR_WAVES)
     edges = measure.crossings(time, waves["ref"], vdd / 2)
-    edges = edges[edges > close_ns * 1e-9 - 0.5e-9]
+    edges = edges[edges > close_ns * 1e-9 - 0.5e-9][:TRANSISTOR_CYCLES]
     feedback = measure.crossings(time, waves["fb"], vdd / 2)
-    clock = measure.crossings(time, waves["clk_out"], vdd / 2)
+    divided = measure.crossings(time, waves["div"], vdd / 2)
+    clock = measure.crossings(time, waves["clk"], vdd / 2)
     errors = measure.phase_errors(edges, feedback)
-    if edges.size < TRANSISTOR_CYCLES or not np.all(np.isfinite(errors[:TRANSISTOR_CYCLES])):
+    if edges.size < TRANSISTOR_CYCLES or not np.all(np.isfinite(errors)):
         raise measure.MeasureError(f"the transistor run has {edges.size} reference edges after closing, with a slip among them")
 
-    # Compare each cycle's output count with the modulus that the logic set
+    # Compare each divider cycle's clk count with the modulus that the logic set for it. The logic
+    # logs, at each feedback edge, the modulus of the divider cycle that this edge ends.
     logged, modulus, _, _ = read_codes(folder / "codes.txt")
-    compared = feedback[(feedback > close_ns * 1e-9 - 1e-9)][:TRANSISTOR_CYCLES + 1]
+    cycles = divided[(divided > edges[0] - 5e-9) & (divided < edges[-1])]
     wrong = 0
-    for start, stop in zip(compared[:-1], compared[1:]):
+    for start, stop in zip(cycles[:-1], cycles[1:]):
         made = np.count_nonzero((clock > start) & (clock <= stop))
-        index = int(np.argmin(np.abs(logged - start)))
-        wrong += made != modulus[index]
+        after = np.flatnonzero(logged > stop)
+        if after.size == 0:
+            raise measure.MeasureError(f"no logged feedback edge after the divider edge at {stop * 1e9:.4g} ns")
+        wrong += made != modulus[after[0]]
 
-    # Correction: a late feedback edge must raise the tune voltage
-    middle = np.interp(edges[:TRANSISTOR_CYCLES] + 5e-9, time, waves["vtune"])
-    before = float(np.interp(edges[0] - 0.5e-9, time, waves["vtune"]))
-    rise = middle[-1] - before
-    right = bool(np.sign(rise) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
+    # Correction: each cycle's pump charge must move vtune the way its phase error asks, and the error
+    # must shrink. vtune carries a few mV of the tank's ripple, so it is averaged over 1 ns on each side.
+    before = window_mean(time, waves["vtune"], np.minimum(edges, edges + errors) - 1.5e-9)
+    after = window_mean(time, waves["vtune"], np.maximum(edges, edges + errors) + 1.5e-9)
+    judged = np.abs(errors) >= CORRECTION_PS * 1e-12
+    signs = bool(np.all(np.sign(after - before)[judged] == np.sign(errors[judged])))
+    right = int(np.count_nonzero(judged) >= 3 and signs and abs(errors[-1]) < abs(errors[0]))
 
     # Average the supply over whole reference cycles after the first two
-    power = measure.mean_power(time, -waves["supply"], vdd, edges[2], edges[TRANSISTOR_CYCLES - 1])
+    power = measure.mean_power(time, -waves["supply"], vdd, edges[2], edges[-1])
     return {
         "tran_first_error_ps": errors[0] * 1e12,
-        "tran_last_error_ps": errors[TRANSISTOR_CYCLES - 1] * 1e12,
-        "tran_vtune_rise_mv": rise * 1e3,
+        "tran_worst_error_ps": float(np.max(np.abs(errors))) * 1e12,
+        "tran_judged_cycles": int(np.count_nonzero(judged)),
         "tran_count_errors": wrong,
-        "tran_correction_right": int(right),
+        "tran_correction_right": right,
         "power_mw": power * 1e3,
     }
 
@@ -358,7 +372,7 @@ def main():
     print("loop: settling run, probe", flush=True)
     probe = simulate(folder, "settle_probe", settle_deck(vdd, includes, fitted, 1e6, CLOSE_NS + 20, lock_volts, ["v(ref)", "v(fb)"]),
                      CLOSE_NS + 20, program)
-    close_ns = first_reference(probe, vdd, FIRST_ERROR_PS)
+    close_ns = first_reference(probe, vdd, FIRST_ERROR_PS, CLOSE_NS)
     print(f"loop: settling run to {args.settle_us} us, first reference edge at {close_ns:.4f} ns", flush=True)
     settling = simulate(folder, "settle", settle_deck(vdd, includes, fitted, close_ns, args.settle_us * 1e3, lock_volts,
                                                         ["v(ref)", "v(fb)", "v(vtune)", "v(lock)"]),
@@ -368,17 +382,18 @@ def main():
         if value is not None:
             print(f"{name} = {value:.5g}")
 
-    # Transistor run: probe, then close in lock with a small error
+    # Transistor run: probe, then close in lock with a small error once the tank's start has settled
     compile_logic(folder, "loop_cosim", [*sources, ROOT / "benches" / "loop_cosim.sv"], parameters)
     program = folder / "loop_cosim.vvp"
     vtune = settled["settle_vtune_v"]
     print("loop: transistor run, probe", flush=True)
-    probe = simulate(folder, "tran_probe", transistor_deck(vdd, includes, band, 1e6, CLOSE_NS + 20, vtune, ["v(ref)", "v(fb)"]),
-                     CLOSE_NS + 20, program)
-    close_ns = first_reference(probe, vdd, TRANSISTOR_ERROR_PS)
+    probe = simulate(folder, "tran_probe", transistor_deck(vdd, includes, band, 1e6, TRANSISTOR_CLOSE_NS + 20, vtune,
+                                                           ["v(ref)", "v(fb)"]), TRANSISTOR_CLOSE_NS + 20, program)
+    close_ns = first_reference(probe, vdd, TRANSISTOR_ERROR_PS, TRANSISTOR_CLOSE_NS)
     stop_ns = close_ns + TRANSISTOR_CYCLES * 10 + 2
     print(f"loop: transistor run to {stop_ns:.1f} ns, first reference edge at {close_ns:.4f} ns", flush=True)
-    deck = transistor_deck(vdd, includes, band, close_ns, stop_ns, vtune, ["v(ref)", "v(fb)", "v(clk_out)", "v(vtune)", "i(vdd)"])
+    deck = transistor_deck(vdd, includes, band, close_ns, stop_ns, vtune,
+                           ["v(ref)", "v(fb)", "v(xdut.div)", "v(xdut.clk)", "v(vtune)", "i(vdd)"])
     if extra := behavioural_blocks(deck):
         sys.exit(f"loop: the transistor run holds behavioural elements: {extra[:3]}")
     transistors = judge_transistors(simulate(folder, "tran", deck, stop_ns, program), vdd, close_ns)

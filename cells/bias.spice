@@ -7,7 +7,12 @@ XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.24
 
 * set gm with the beta multiplier
 XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ unit, overdrive near 0.2 V at 10 uA
-XM2 vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ four units, so gm of XM1 is 1/R
+* XM2 is four single-finger copies of XM1 rather than one nf=4 device. ngspice bins a device by its
+* total width, so 5 um fingers would run on the wide bin, outside its fit, and the unit ratio would drift.
+XM2a vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ four units, so gm of XM1 is 1/R
+XM2b vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XM2c vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XM2d vbp vbn ns vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XR1 ns vss vss sky130_fd_pr__res_high_po w=1.41 l=33 $ about 7.9 kohm for 10 uA a branch
 XM3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ wide, because the pfet threshold is near 1 V and headroom is short at 1.71 V
 XM4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ matches XM3

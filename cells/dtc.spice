@@ -25,7 +25,8 @@ XPARMB armed late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 
 * ramp driver
 XNRAMP ramp launch vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 nf=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92 $ sets the ramp current and so the LSB
-XPRAMP ramp launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ restores the ramp well before the next edge
+XPRAMPA ramp launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, so the ramp settles within 0.3 mV before the next edge at ss
+XPRAMPB ramp launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * threshold
 XNSLICE sliced ramp vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ high gm, so its lag changes little with the ramp slope
@@ -42,7 +43,7 @@ XPFIREC fired_b out fire_hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=
 * hold timer, slow on the rising edge of late_b only
 XNTIMER late_b fired_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset of the timer
 XPTIMER late_b fired_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the hold time
-XCTIMER vss late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the hold time with XPTIMER
+XCTIMER vss late_b vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=1 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ sets the hold time with XPTIMER, 1.6 ns at ff
 XNLATE late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLATE late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -82,7 +83,7 @@ XC3 plate3 ramp plate3 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 nf=1 ad=1.949 as
 * bit 4
 XNBIT4 plate4 d4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPBIT4 plate4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XC4A plate4 ramp plate4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XC4A plate4 ramp plate4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ repeated bit-3 unit, single finger to stay in one model bin
 XC4B plate4 ramp plate4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * bit 5

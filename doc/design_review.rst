@@ -82,7 +82,7 @@ part is also listed in ``signoff/pending``.
      - A 100 uA pump with the wider varactor needs C1 near 47 pF.
      - minor
      - 50 uA pump, C1 at most 40 pF.
-     - ``cells/lpf.spice`` (C1 is 12.7 pF).
+     - ``cells/lpf.spice`` (C1 is 30.5 pF for K_vco of 435 MHz/V, pump bench at tt).
    * - 11
      - At FRAC 0x8042 with G 10 % high, the residue ramps for 497 cycles and wraps. The loop tracks the
        ramp, so the sampler sees the transient after each wrap, which is nearly opposite in phase to

@@ -53,7 +53,7 @@ def test_first_reference_places_the_edge_ahead(tmp_path):
     reference = square(time, 10e-9, 80e-12)
     feedback = square(time, 10.1e-9, 3e-9)
     write_waves(tmp_path / "waves.txt", time, reference, feedback)
-    start = loop.first_reference(tmp_path, 1.8, 300.0)
+    start = loop.first_reference(tmp_path, 1.8, 300.0, loop.CLOSE_NS)
     edges = measure.crossings(time, feedback, 0.9)
     first = edges[edges > loop.CLOSE_NS * 1e-9][0]
     assert start == pytest.approx((first - 80e-12 - 10e-12 - 300e-12) * 1e9, abs=0.005)
@@ -63,7 +63,7 @@ def test_first_reference_needs_feedback_edges(tmp_path):
     time = np.arange(0, 70e-9, 2e-12)
     write_waves(tmp_path / "waves.txt", time, square(time, 10e-9, 80e-12), np.zeros_like(time))
     with pytest.raises(measure.MeasureError):
-        loop.first_reference(tmp_path, 1.8, 300.0)
+        loop.first_reference(tmp_path, 1.8, 300.0, loop.CLOSE_NS)
 
 
 def test_read_codes_skips_reset_and_refuses_garbage(tmp_path):
@@ -82,3 +82,49 @@ def test_read_codes_skips_reset_and_refuses_garbage(tmp_path):
 def test_behavioural_blocks_are_found():
     assert loop.behavioural_blocks("avco vtf clk oscillator\nbpump 0 x i = 1\nxdut a b meitune\n")
     assert not loop.behavioural_blocks("xdut a b meitune\nain [fb] [fb_d] to_logic\nvdd vdd 0 1.8\n")
+
+
+def transistor_waves(folder, errors_ps, tune_sign, skip_clock=None):
+    """Ten cycles at modulus 12 after a close at 40 ns. Each cycle moves vtune by 1 mV with tune_sign times
+    the sign of its phase error."""
+    period = 10e-9
+    close = 40e-9
+    time = np.arange(0, close + 11 * period, 2e-12)
+    reference = square(time, period, -10e-12)
+    fb_times = [close + k * period + error * 1e-12 for k, error in enumerate(errors_ps)]
+    feedback = np.zeros_like(time)
+    divided = np.zeros_like(time)
+    vtune = np.full_like(time, 1.0)
+    for k, edge in enumerate(fb_times):
+        feedback[(time >= edge) & (time < edge + 2e-9)] = 1.8
+        divided[(time >= edge - 1e-9) & (time < edge + 1e-9)] = 1.8
+        vtune[time >= close + k * period + 1e-9] += 1e-3 * tune_sign * np.sign(errors_ps[k])
+    clock_times = [edge - 1e-9 - 0.1e-9 + j * period / 12 for edge in fb_times for j in range(12)]
+    if skip_clock is not None:
+        clock_times.pop(skip_clock)
+    clock = np.zeros_like(time)
+    for edge in clock_times:
+        clock[(time >= edge) & (time < edge + period / 24)] = 1.8
+    supply = np.full_like(time, -5e-3)
+    write_waves(folder / "waves.txt", time, reference, feedback, divided, clock, vtune, supply)
+    lines = [f"{int(round(edge * 1e12))} 4 10 8 4738 1 0" for edge in fb_times]
+    (folder / "codes.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_transistor_run_right_count_and_sign(tmp_path):
+    errors = [50, 45, 40, 35, 12, -15, -40, -35, -12, 11, 14, 13]
+    transistor_waves(tmp_path, errors, 1)
+    figures = loop.judge_transistors(tmp_path, 1.8, 40.0)
+    assert figures["tran_first_error_ps"] == pytest.approx(50, abs=1.5)
+    assert figures["tran_worst_error_ps"] == pytest.approx(50, abs=1.5)
+    assert figures["tran_count_errors"] == 0
+    assert figures["tran_correction_right"] == 1
+    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_transistor_run_wrong_sign_and_missing_cycle(tmp_path):
+    errors = [50, 45, 40, 35, 12, -15, -40, -35, -12, 11, 14, 13]
+    transistor_waves(tmp_path, errors, -1)
+    assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_correction_right"] == 0
+    transistor_waves(tmp_path, errors, 1, skip_clock=30)
+    assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_count_errors"] == 1

@@ -231,3 +231,10 @@ def test_vco_frequency_from_the_log():
 def test_vco_frequency_refuses_a_missing_or_failed_measure(log):
     with pytest.raises(pump.BenchError):
         pump.vco_frequency(log, 0.85)
+
+
+def test_vco_deck_counts_the_periods_it_divides_by():
+    deck = "\n".join(pump.vco_deck(1.8, ["header.spice"]))
+    assert f"rise={pump.VCO_PERIODS + 1} " in deck
+    assert "rise=1 " in deck
+    assert f"tran 8p {pump.VCO_STOP}n {pump.VCO_FROM}n" in deck

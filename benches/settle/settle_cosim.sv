@@ -21,6 +21,7 @@ module settle_cosim #(
   logic [2:0] p;
   integer     log_file;
   integer     clk_count = 0;
+  integer     div_count = 0;
 
   mmd_model #(.DELAY_PS(MMD_PS)) divider (.clk, .p, .div);
 
@@ -30,8 +31,11 @@ module settle_cosim #(
   );
 
   // Log output cycles and codes at every feedback edge
+  // The cycle count is taken at the divider edge, which follows its clk edge by a fixed delay,
+  // since a clk edge may land on the feedback edge itself.
   initial log_file = $fopen("codes.txt", "w");
   always @(posedge clk) clk_count = clk_count + 1;
+  always @(posedge div) div_count = clk_count;
   always @(posedge fb)
-    $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d", $time, p, d, o, logic_core.lms.g, q, clk_count);
+    $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d", $time, p, d, o, logic_core.lms.g, q, div_count);
 endmodule

@@ -13,3 +13,7 @@ A later check of the charge taken over the real ramp swing (1.8 V to vdd/2) rath
 at one bias showed that single-finger devices of 0.84 to 6.72 um simulate without the error and match
 the 16-finger units within 0.4 % per 0.84 um at tt, ss and ff (hand run `capq`, schematic). Each bit is
 now one device.
+
+Those 16- to 128-finger devices still took their bin from the total width and were evaluated at a
+0.84 um finger, outside that bin's fit. Bits 4 to 7 are now 2, 4, 8 and 16 repeated single-finger
+units of 6.72 um, the same device as bit 3, and no device in the cell has fingers narrower than 7 um.
