@@ -33,6 +33,10 @@ PROBE_STEP = 7e-9
 # supply kicks it down and shortens the next delay by up to 60 ps at ss
 PROBE_CODES = [0, 0, 255, 255]
 
+# Power up from zero instead of solving an operating point, because the latches in the DTC and the
+# sampler can leave the solver on a mid-rail non-solution at ss
+SUPPLY_RAMP = 1e-9
+
 # Trim code of the sampler during the code sweep, and the reference edge there
 SWEEP_TRIM = 8
 REF_DELAY = 2.2e-9
@@ -102,10 +106,11 @@ def pulse_train(name, node, starts, high_time):
 
 
 def loads_and_supplies():
+    ramp = f"PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})"
     return [
-        "VBENCH vbench 0 {vdd}",
-        "VDTC vdtc 0 {vdd}",
-        "VBBPD vbbpd 0 {vdd}",
+        f"VBENCH vbench 0 {ramp}",
+        f"VDTC vdtc 0 {ramp}",
+        f"VBBPD vbbpd 0 {ramp}",
         "XDTC in out d0 d1 d2 d3 d4 d5 d6 d7 byp vdtc 0 dtc",
         "XBBPD ref out o0 o1 o2 o3 q vbbpd 0 bbpd",
         "XPFD ref out up upb dn dnb vbench 0 pfd",
@@ -141,7 +146,7 @@ def code_deck(header, codes, step_times, stop_time, raw_name):
 
     lines += [
         ".options method=trap bypass=1",
-        f".tran 10p {stop_time:.6e} 0 20p",
+        f".tran 10p {stop_time:.6e} 0 20p uic",
         f".meas tran idtc avg i(VDTC) from={FIRST_EDGE:.6e} to={stop_time:.6e}",
         "",
         ".control",
@@ -180,7 +185,7 @@ def sampler_deck(header, clock_starts, ref_starts, trims, stop_time, raw_name):
 
     lines += [
         ".options method=trap bypass=1",
-        f".tran 5p {stop_time:.6e} 0 10p",
+        f".tran 5p {stop_time:.6e} 0 10p uic",
         f".meas tran ibbpd avg i(VBBPD) from={clock_starts[0]:.6e} to={stop_time:.6e}",
         "",
         ".control",

@@ -321,11 +321,18 @@ def judge_transistors(folder, vdd, close_ns):
         wrong += made != modulus[after[0]]
 
     # Correction: each cycle's pump charge must move vtune the way its phase error asks, and the error
-    # must shrink. vtune carries a few mV of the tank's ripple, so it is averaged over 1 ns on each side.
-    before = window_mean(time, waves["vtune"], np.minimum(edges, edges + errors) - 1.5e-9)
-    after = window_mean(time, waves["vtune"], np.maximum(edges, edges + errors) + 1.5e-9)
+    # must shrink. vtune carries a few mV of the tank's ripple, so it is averaged over five tank periods,
+    # and it still relaxes from the tank's start, so the change over an equal quiet span before the
+    # pulse is taken off.
+    width = 5 / (2 * (11 + FRAC / 2**15) * REFERENCE_HZ)
+    starts = np.minimum(edges, edges + errors) - 0.5e-9 - width
+    ends = np.maximum(edges, edges + errors) + 1.5e-9
+    earlier = window_mean(time, waves["vtune"], starts - (ends - starts), width)
+    before = window_mean(time, waves["vtune"], starts, width)
+    after = window_mean(time, waves["vtune"], ends, width)
+    steps = (after - before) - (before - earlier)
     judged = np.abs(errors) >= CORRECTION_PS * 1e-12
-    signs = bool(np.all(np.sign(after - before)[judged] == np.sign(errors[judged])))
+    signs = bool(np.all(np.sign(steps)[judged] == np.sign(errors[judged])))
     right = int(np.count_nonzero(judged) >= 3 and signs and abs(errors[-1]) < abs(errors[0]))
 
     # Average the supply over whole reference cycles after the first two

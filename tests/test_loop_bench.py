@@ -84,7 +84,7 @@ def test_behavioural_blocks_are_found():
     assert not loop.behavioural_blocks("xdut a b meitune\nain [fb] [fb_d] to_logic\nvdd vdd 0 1.8\n")
 
 
-def transistor_waves(folder, errors_ps, tune_sign, skip_clock=None):
+def transistor_waves(folder, errors_ps, tune_sign, skip_clock=None, drift=0.0):
     """Ten cycles at modulus 12 after a close at 40 ns. Each cycle moves vtune by 1 mV with tune_sign times
     the sign of its phase error."""
     period = 10e-9
@@ -94,7 +94,7 @@ def transistor_waves(folder, errors_ps, tune_sign, skip_clock=None):
     fb_times = [close + k * period + error * 1e-12 for k, error in enumerate(errors_ps)]
     feedback = np.zeros_like(time)
     divided = np.zeros_like(time)
-    vtune = np.full_like(time, 1.0)
+    vtune = 1.0 + drift * time
     for k, edge in enumerate(fb_times):
         feedback[(time >= edge) & (time < edge + 2e-9)] = 1.8
         divided[(time >= edge - 1e-9) & (time < edge + 1e-9)] = 1.8
@@ -128,3 +128,11 @@ def test_transistor_run_wrong_sign_and_missing_cycle(tmp_path):
     assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_correction_right"] == 0
     transistor_waves(tmp_path, errors, 1, skip_clock=30)
     assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_count_errors"] == 1
+
+
+def test_transistor_run_sees_steps_through_a_drift(tmp_path):
+    errors = [50, 45, 40, 35, 12, -15, -40, -35, -12, 11, 14, 13]
+    transistor_waves(tmp_path, errors, 1, drift=-0.3e6)
+    assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_correction_right"] == 1
+    transistor_waves(tmp_path, errors, -1, drift=0.3e6)
+    assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_correction_right"] == 0

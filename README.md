@@ -16,6 +16,11 @@ ref ──┬─────────────► pfd ─up/dn─► cp �
       └── frac_acc and dtc_lms in rtl/: modulus, residue, converter code, gain and sampler trim
 ```
 
+## Results
+
+The figures below come from `signoff run signoff/meitune.toml` in CI. Each is a schematic figure of the
+bench named in its row. Nothing is extracted yet, and the model is not built yet.
+
 RESULTS_TABLE
 
 ## Running it
@@ -53,13 +58,15 @@ makes three runs at each corner, all in `benches/loop.py`:
    from run 1) and every other block on transistors, with `frac_acc` and `dtc_lms` acting in d_cosim. It
    starts at FRAC 0x9000 from the preset band, the tune voltage that run 1 predicts, the typical DTC gain
    and a first reference edge 300 ps ahead of the feedback edge, and runs 2 us.
-3. A transistor run of every analog block on transistors with the same logic, started in lock with the
-   settled tune voltage and a 50 ps error, for ten reference cycles.
+3. A transistor run of every analog block on transistors with the same logic, for ten reference cycles.
+   It starts from the settled tune voltage of run 2, lets the tank's start settle for 100 ns, and closes
+   with the feedback edge 150 ps late, which is inside the lock window.
 
 Figures from run 2 start with `settle_`, figures from run 3 with `tran_`, and `fit_` from run 1. `locked` is
 1 when run 2 holds lock (64 consecutive reference cycles inside the lock detector's window with the output
 count right, held to the end, and the 64-cycle mean phase error settled within 20 ps) and run 3 shows the
-right output count in every cycle and a correction of the right sign. `power_mw` is the supply power of run 3,
+right output count in every divider cycle and a correction of the right sign (every pump pulse of a
+cycle with 30 ps or more of error moves vtune the way that error asks, and the error shrinks). `power_mw` is the supply power of run 3,
 averaged over its last whole reference cycles, so it comes from transistors alone. The bench stops with an
 error when the transistor deck holds any behavioural element.
 
