@@ -35,6 +35,7 @@ TRANSISTOR_CYCLES = 10
 LOCK_CYCLES = 64
 SETTLED_PS = 20.0
 CORRECTION_PS = 30.0
+RUN_MINUTES = 20
 TRANSISTOR_WAVES = ["ref", "fb", "div", "clk", "vtune", "supply"]
 
 DRIVER = """\
@@ -204,8 +205,14 @@ def simulate(folder, name, text, stop_ns, program=None):
         link = place / program.name
         link.unlink(missing_ok=True)
         link.symlink_to(program)
+    # Bound each run, because ngspice can spend an hour in its transient operating point when every
+    # stepping method fails, and a run that long can't serve the bench anyway
     with open(place / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                                  timeout=RUN_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            sys.exit(f"loop: the {name} run had not finished after {RUN_MINUTES} minutes; see {place / 'run.log'}")
     text = (place / "run.log").read_text(errors="replace")
     if done.returncode != 0 or not (place / "waves.txt").exists() or re.search(r"(?m)^Error|aborted", text):
         sys.exit(f"loop: ngspice failed in the {name} run (exit {done.returncode}); see {place / 'run.log'}")

@@ -56,7 +56,8 @@ part is also listed in ``signoff/pending``.
        leaves about 100 ps early.
      - serious
      - Residue, code and modulus are registered on the DTC output edge.
-     - dtc bench (code stepped just after each output edge), transistor loop run.
+     - dtc bench (each code step lands 0.2 to 0.7 ns after its output edge, or the bench fails), and the
+       loop bench's settling and transistor runs.
    * - 7
      - A lock detector that only samples up at the reference plus 1 ns always reads a leading feedback edge
        as inside, so a loop 1 % fast is declared locked.
@@ -91,16 +92,17 @@ part is also listed in ``signoff/pending``.
      - The regressor is the residue step r[k] - r[k-1], whose large term is the wrap and has the right sign
        at every fraction.
      - ``tb/test_regressor.py`` shows r - 1/2 running to the rail at 0x8042 and 0x8148 in the Python
-       stand-in. cocotb ``near_integer_word`` converges on the RTL. The model runs at 1.2002 GHz are still
-       to be built.
+       stand-in. cocotb ``near_integer_word`` converges on the RTL. Both run as the rows lms_cases and
+       lms_cases_run. The model runs at 1.2002 GHz are still to be built.
    * - 12
      - The sampler and the logic use the same DTC edge. With no clock-tree delay the logic takes the old q,
        and with a tree longer than the sampler's clock-to-q it takes the new one, so q can be paired with
        the wrong residue and G runs to a rail at 1.1705 and 1.2295 GHz.
      - serious
      - q is captured on the falling DTC edge and paired with the residue of the edge that made it.
-     - cocotb ``clock_tree_short`` and ``clock_tree_long``. These converge with the wrong pairing too, so
-       they do not show the race. The flow constraint on q is still to be built.
+     - cocotb ``clock_tree_short`` and ``clock_tree_long`` (rows lms_cases and lms_cases_run). These
+       converge with the wrong pairing too, so they do not show the race. The dtc bench checks that the
+       DTC output stays high at least 1.6 ns (``out_high_ns``). The flow constraint on q is still to be built.
    * - 13
      - In integer mode, or at the reset word 0x8000, LMS never runs, so the pump trim that follows G keeps
        its typical value and the bandwidth leaves 1.2 to 3 MHz at some corners.
@@ -118,7 +120,7 @@ part is also listed in ``signoff/pending``.
      - With the two-run fallback, a power figure over the last 1 us can only come from the settling run,
        whose behavioural oscillator and dividers draw nothing, so 10.8 mW goes missing.
      - serious
-     - The loop bench runs the whole transistor loop, so ``power_mw`` comes from transistors alone. If the
-       fallback is ever used, power must come from the run on transistors, over whole reference cycles,
-       and fail when any analog block in that run is behavioural.
+     - The whole transistor loop is too slow, so the loop bench uses the two runs. ``power_mw`` comes from
+       the run on transistors alone, averaged over whole reference cycles, and the bench stops with an
+       error when that run's deck holds a behavioural element.
      - loop bench (``power_mw``, row power).

@@ -18,10 +18,28 @@ ref ──┬─────────────► pfd ─up/dn─► cp �
 
 ## Results
 
-The figures below come from `signoff run signoff/meitune.toml` in CI. Each is a schematic figure of the
-bench named in its row. Nothing is extracted yet, and the model is not built yet.
+The figures below come from one `signoff run signoff/meitune.toml` of this tree, made by `.ci/run` on a
+clean clone. Each is a schematic figure of the bench named in its row, at the corner where it is worst.
+Nothing is extracted yet, and the model is not built yet.
 
-RESULTS_TABLE
+| row | figure | worst | limit | where |
+|---|---|---|---|---|
+| range_low | osc.fout_min_ghz | 1.0355 GHz | at most 1.17 | ff, 125 C |
+| range_high | osc.fout_max_ghz | 1.4573 GHz | at least 1.23 | ss, 125 C |
+| band_overlap | osc.overlap_min_pct | 90.3 % | at least 30 | ff, 125 C |
+| osc_start | osc.start_us | 0.146 us | at most 0.5 | ss, -40 C |
+| ref_spur | pump.ref_spur_dbc | -97.8 dBc | at most -42 | ff |
+| ref_spur_mismatch | pump.ref_spur_dbc | -95.2 dBc | at most -42 | tt, five seeds |
+| dead_zone | pump.small_gain_pct | 101.5 % | at least 80 | ss |
+| dtc_range | dtc.range_ns | 0.987 ns | at least 0.9 | ff |
+| dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.64 ps | at most 2.5 | tt, five seeds |
+| bias_start | bias.start_us | 0.016 us | at most 1 | ss |
+| lock_typical | loop.locked | 1 | at least 1 | tt |
+| lock | loop.locked | 0 at ss, no value at ff | at least 1 | open, see `signoff/pending` |
+| power | loop.power_mw | 9.75 mW | at most 22 | tt, transistor run |
+
+Every row of the model bench, the logic bench and the flow is open, because those parts are not built
+yet. The osc rows ran at both temperature ends of every corner.
 
 ## Running it
 
