@@ -88,6 +88,10 @@ cycle with 30 ps or more of error moves vtune the way that error asks, and the e
 averaged over its last whole reference cycles, so it comes from transistors alone. The bench stops with an
 error when the transistor deck holds any behavioural element.
 
+`doc/plots/loop_tt.png` shows the settling run at tt from the sign-off run above (schematic blocks around a
+behavioural oscillator and dividers). The pump is enabled 1 ns before the first compared edge, and its
+bias takes about 100 ns to settle, so the 300 ps error holds for about ten cycles before it is corrected.
+
 ## Analog top
 
 `cells/meitune.spice` connects every cell. Its pins are:
