@@ -89,8 +89,9 @@ averaged over its last whole reference cycles, so it comes from transistors alon
 error when the transistor deck holds any behavioural element.
 
 `doc/plots/loop_tt.png` shows the settling run at tt from the sign-off run above (schematic blocks around a
-behavioural oscillator and dividers). The pump is enabled 1 ns before the first compared edge, and its
-bias takes about 100 ns to settle, so the 300 ps error holds for about ten cycles before it is corrected.
+behavioural oscillator and dividers). The pump is enabled 1 ns before the first compared edge, yet the
+300 ps error holds for about ten cycles before vtune moves. The pump's own start from `en` is the likely
+cause, and it has not been traced yet.
 
 ## Analog top
 
