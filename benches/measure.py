@@ -1,7 +1,5 @@
 """Loop measurements on ngspice waveforms"""
 
-import math
-
 import numpy as np
 
 
@@ -62,18 +60,6 @@ def first_lock(inside, cycles=64):
     return None
 
 
-def counts_right(clock, feedback, ratio, cycles=64):
-    """For every span of `cycles` feedback cycles, whether the output made ratio times as many cycles.
-
-    A first-order accumulator puts the carries of any span within one of the
-    mean, so a count within one of cycles * ratio is right."""
-    clock, feedback = np.asarray(clock, float), np.asarray(feedback, float)
-    if feedback.size <= cycles:
-        raise MeasureError(f"only {feedback.size} feedback edges, fewer than {cycles + 1}")
-    counts = np.searchsorted(clock, feedback[cycles:]) - np.searchsorted(clock, feedback[:-cycles])
-    return np.abs(counts - cycles * ratio) < 1.0
-
-
 def mean_power(time, current, volts, start, stop):
     """Mean supply power from start to stop, with current drawn from the supply taken as positive."""
     time, current = np.asarray(time, float), np.asarray(current, float)
@@ -94,9 +80,3 @@ def settled_cycle(errors, band, hold):
     if errors.size - first < hold:
         return None
     return first
-
-
-def finite(value, what):
-    if value is None or not math.isfinite(value):
-        raise MeasureError(f"{what} was not measured")
-    return value

@@ -54,16 +54,6 @@ def test_first_lock_needs_a_full_run():
     assert measure.first_lock([True] * 63, 64) is None
 
 
-def test_counts_right_catches_a_missing_output_cycle():
-    ratio = 12.125
-    clock = np.arange(20000) / 1.2125e9
-    feedback = np.arange(0, 20000, ratio)[:1000] / 1.2125e9 + 1e-12
-    assert measure.counts_right(clock, feedback, ratio, 64).all()
-    assert not measure.counts_right(clock, feedback, ratio / 2, 64).any()
-    short = np.delete(clock, 500)
-    assert not measure.counts_right(short, feedback, ratio, 64).all()
-
-
 def test_mean_power_of_a_known_current():
     time = np.linspace(0, 4e-6, 4001)
     current = np.where(time < 2e-6, 1e-3, 3e-3)
@@ -94,10 +84,3 @@ def test_read_columns_rejects_garbled_tables(tmp_path):
         measure.read_columns(garbled, ["a", "b"])
     with pytest.raises(measure.MeasureError):
         measure.read_columns(tmp_path / "missing.txt", ["a", "b"])
-
-
-def test_finite_refuses_a_missing_value():
-    assert measure.finite(2.0, "x") == 2.0
-    for value in (None, float("nan")):
-        with pytest.raises(measure.MeasureError):
-            measure.finite(value, "x")
