@@ -36,7 +36,25 @@ loop:
 	$(PYTHON) benches/loop_plot.py build/signoff/meitune.sim.loop/spec/loop/$(CORNER)/settle/cycles.csv \
 	  doc/plots/loop_$(CORNER).png $(CORNER)
 
-model fit tempsweep logic layout datasheet:
+# Time-domain model from the fitted parameters of one corner
+FRAC    ?= 0x8000
+MODE    ?= frac
+
+model:
+	$(PYTHON) -m model run --params model/params/$(CORNER).toml --frac $(FRAC) --mode $(MODE)
+
+tempsweep:
+	$(PYTHON) -m model tempsweep --params model/params/$(CORNER).toml
+
+# Cocotb bench of the control logic around the model, the loop logic's unit tests and synthesis
+logic:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tb tests/test_synth.py
+
+# Model parameters of one corner from its block simulations
+fit:
+	MEITUNE_PARAMS_OUT=model/params/$(CORNER).toml signoff sim $(CONFIG) model --corner $(CORNER)
+
+layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -2,30 +2,29 @@
 # DTC code sweep and sampler check
 
 import argparse
-import os
-import subprocess
 import sys
-import tempfile
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+import spice
+from spice import BenchError
+
+DECK = "dtc.spice"
+CELLS = ["dtc", "bbpd", "pfd"]
+EDGE = 20e-12
+SUPPLY_START = 5e-9
 
 # Edges 9 ns apart, the shortest MMD cycle, leave the least time for the ramp to recover
 PERIOD = 9e-9
-FIRST_EDGE = 5e-9
 HIGH_TIME = 2.5e-9
-EDGE = 20e-12
 CODES = 256
 QUICK_CODES = list(range(0, CODES, 17))
+SWEEP_STEP = (10e-12, 20e-12)
 
 # The logic registers the next code 0.3 to 0.5 ns after the DTC output edge. The bench predicts
 # each output edge from a short run at codes 0 and 255 and moves the code pins 0.4 ns after it,
 # then checks in the waves that every code step landed that way.
 CODE_LAG = 0.4e-9
-CODE_SOURCE_OHMS = 1000
 STEP_WINDOW = (0.2e-9, 0.7e-9)
 PROBE_STEP = 7e-9
 
@@ -33,69 +32,53 @@ PROBE_STEP = 7e-9
 # supply kicks it down and shortens the next delay by up to 60 ps at ss
 PROBE_CODES = [0, 0, 255, 255]
 
-# Power up from zero instead of solving an operating point, because the latches in the DTC and the
-# sampler can leave the solver on a mid-rail non-solution at ss
-SUPPLY_RAMP = 1e-9
-
-# Trim code of the sampler during the code sweep, and the reference edge there
-SWEEP_TRIM = 8
+# Sampler trim at mid code during the code sweep, and the reference edge there
+TRIM_CODES = 32
+MID_TRIM = 16
 REF_DELAY = 2.2e-9
 
 # sampler runs, with the DTC in bypass
-SAMPLER_PERIOD = 5e-9
-TRIM_CODES = 16
+SAMPLER_PERIOD = 4e-9
+SAMPLER_STEP = (5e-12, 10e-12)
 TRIM_REF_LEAD = 1e-9
-SAMPLER_STEP = 1.5e-9
-REF_LEADS = np.arange(150e-12, -350.1e-12, -10e-12)
+TRIM_STEP = 1.5e-9
+# Leads at the sources, from which the converter's bypass delays the clock pin by 120 to 180 ps
+REF_LEADS = np.arange(-80e-12, -220.1e-12, -5e-12)
 # Leads that toggle q every cycle, for the clock-to-q of a clear decision
 TOGGLE_LEADS = [300e-12, -300e-12] * 2
 # Fine leads around the coarse decision point, each run once after q = 0 and once after q = 1, so
 # that one of the two shows the settle time and both must agree
-FINE_OFFSETS = np.arange(-6e-12, 6.01e-12, 0.5e-12)
+FINE_OFFSETS = np.arange(-3.5e-12, 3.51e-12, 0.5e-12)
 PRESET_LEAD = 100e-12
+# One step of the fine leads, so a cycle that falls either way right at the decision point passes
+HYSTERESIS_LIMIT = 0.6e-12
 RESOLVE_MARGIN = 1e-12
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def parse_args():
     parser = argparse.ArgumentParser(description="sweep the DTC over all codes and check the sampler")
-    parser.add_argument("--dir", help="run folder for hand runs")
-    parser.add_argument("--process", default="tt", help="kit corner for hand runs")
-    parser.add_argument("--vdd", type=float, default=1.8, help="supply for hand runs")
-    parser.add_argument("--temp", type=float, default=None, help="temperature for hand runs")
     parser.add_argument("--quick", action="store_true", help="sweep every 17th code only (hand runs)")
     parser.add_argument("--skip-sweep", action="store_true", help="check the sampler only (hand runs)")
     return parser.parse_args()
 
 
-# Deck text
+# Stimulus
 
-def pwl_levels(node_name, node, points):
+def pwl_levels(name, node, points):
     text = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in points)
-    return f"V{node_name} {node} 0 PWL({text})"
+    return f"V{name} {node} 0 PWL({text})"
 
 
 def stepped_source(name, node, levels, step_times):
     # Hold each level from its step time and move between levels with a real edge
+    if len(set(levels)) == 1:
+        return f"V{name} {node} 0 {'{vdd}' if levels[0] else 0}"
     points = [(0.0, levels[0])]
     for time, previous, level in zip(step_times, levels[:-1], levels[1:]):
         if level != previous:
             points.append((time, previous))
             points.append((time + EDGE, level))
     return pwl_levels(name, node, points)
-
-
-def buffer(name, source, node):
-    # Drive a pin through two kit inverters
-    return [
-        f"XN{name}A {name}_mid {source} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
-        f"XP{name}A {name}_mid {source} vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
-        f"XN{name}B {node} {name}_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15",
-        f"XP{name}B {node} {name}_mid vbench vbench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15",
-    ]
 
 
 def pulse_train(name, node, starts, high_time):
@@ -105,115 +88,33 @@ def pulse_train(name, node, starts, high_time):
     return pwl_levels(name, node, points)
 
 
-def loads_and_supplies():
-    ramp = f"PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})"
-    return [
-        f"VBENCH vbench 0 {ramp}",
-        f"VDTC vdtc 0 {ramp}",
-        f"VBBPD vbbpd 0 {ramp}",
-        "XDTC in out d0 d1 d2 d3 d4 d5 d6 d7 byp vdtc 0 dtc",
-        "XBBPD ref out o0 o1 o2 o3 q vbbpd 0 bbpd",
-        "XPFD ref out up upb dn dnb vbench 0 pfd",
-        "XNQ q_load q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
-        "XPQ q_load q vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
-        "CLOGIC out 0 5f",
-        "* wire load",
-        "CROUTE out 0 10f",
-    ]
-
-
-def code_deck(header, codes, step_times, stop_time, raw_name):
-    lines = [f"dtc code sweep, {len(codes)} cycles", ""] + header + [""]
-    lines += loads_and_supplies() + [""]
-
-    # MMD-like edge and reference
-    starts = [FIRST_EDGE + cycle * PERIOD for cycle in range(len(codes))]
-    lines.append(pulse_train("EDGE", "edge_src", starts, HIGH_TIME))
-    lines += buffer("EDGE", "edge_src", "in")
-    lines.append(pulse_train("REF", "ref_src", [start + REF_DELAY for start in starts], PERIOD / 2))
-    lines += buffer("REF", "ref_src", "ref")
-    lines.append("")
-
-    # code pins
+def stimulus(clock_starts, ref_starts, ref_high, codes, code_steps, trims, trim_steps):
+    lines = [pulse_train("EDGE", "edge_src", clock_starts, HIGH_TIME),
+             pulse_train("REF", "ref_src", ref_starts, ref_high)]
     for bit in range(8):
         levels = [(code >> bit) & 1 for code in codes]
-        lines.append(stepped_source(f"CODE{bit}", f"code{bit}_src", levels, step_times))
-        lines.append(f"RCODE{bit} code{bit}_src d{bit} {CODE_SOURCE_OHMS}")
-    lines.append("VBYP byp 0 0")
-    for bit in range(4):
-        lines.append(f"VTRIM{bit} o{bit} 0 {'{vdd}' if (SWEEP_TRIM >> bit) & 1 else 0}")
-    lines.append("")
-
-    lines += [
-        ".options method=trap bypass=1",
-        f".tran 10p {stop_time:.6e} 0 20p uic",
-        f".meas tran idtc avg i(VDTC) from={FIRST_EDGE:.6e} to={stop_time:.6e}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set filetype=binary",
-        f"write {raw_name} v(in) v(out) " + " ".join(f"v(d{bit})" for bit in range(8)),
-        "print idtc",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def sampler_deck(header, clock_starts, ref_starts, trims, stop_time, raw_name):
-    lines = ["dtc sampler check", ""] + header + [""]
-    lines += loads_and_supplies() + [""]
-
-    # clock through the DTC bypass, and the reference
-    lines.append(pulse_train("EDGE", "edge_src", clock_starts, HIGH_TIME))
-    lines += buffer("EDGE", "edge_src", "in")
-    lines.append(pulse_train("REF", "ref_src", ref_starts, SAMPLER_PERIOD / 2))
-    lines += buffer("REF", "ref_src", "ref")
-    for bit in range(8):
-        lines.append(f"VCODE{bit} d{bit} 0 0")
-    lines.append("VBYP byp 0 {vdd}")
-    lines.append("")
-
-    # trim pins, stepped after each clock edge
-    step_times = [start + SAMPLER_STEP for start in clock_starts[:-1]]
-    for bit in range(4):
+        lines.append(stepped_source(f"CODE{bit}", f"code{bit}_src", levels, code_steps))
+    for bit in range(5):
         levels = [(trim >> bit) & 1 for trim in trims]
-        lines.append(stepped_source(f"TRIM{bit}", f"trim{bit}_src", levels, step_times))
-        lines += buffer(f"TRIM{bit}", f"trim{bit}_src", f"o{bit}")
-    lines.append("")
-
-    lines += [
-        ".options method=trap bypass=1",
-        f".tran 5p {stop_time:.6e} 0 10p uic",
-        f".meas tran ibbpd avg i(VBBPD) from={clock_starts[0]:.6e} to={stop_time:.6e}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set filetype=binary",
-        f"write {raw_name} v(in) v(out) v(ref) v(xbbpd.data) v(q)",
-        "print ibbpd",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+        lines.append(stepped_source(f"TRIM{bit}", f"trim{bit}_src", levels, trim_steps))
+    return lines
 
 
-# Simulator access
+def simulate(setting, name, lines, stop, steps, bypass, temp=None):
+    # One run of the deck, and its waves and supply currents
+    extra = list(lines) + ([f".temp {temp:g}"] if temp is not None else [])
+    params = {"vdd": setting.vdd, "bypass": int(bypass), "tstop": stop, "tstep": steps[0], "tmax": steps[1],
+              "tfrom": SUPPLY_START}
+    place, text = spice.run(DECK, setting, name, params, extra, minutes=10)
+    waves = read_raw(place / "waves.raw")
+    currents = {key: -read_measure(text, key) for key in ("idtc", "ibbpd")}
+    return waves, currents
 
-def run_deck(run_dir, name, text):
-    deck = run_dir / f"{name}.spice"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name}, see {name}.log")
-    return result.stdout
 
+# Simulator output
 
-def read_measure(stdout, name):
-    for line in stdout.splitlines():
+def read_measure(text, name):
+    for line in text.splitlines():
         words = line.split()
         if len(words) >= 3 and words[0] == name and words[1] == "=":
             try:
@@ -356,6 +257,15 @@ def trim_figures(trim_delays):
     return trim_delays[-1] - trim_delays[0], np.max(steps), np.min(steps)
 
 
+def reach(trim_delays, setup):
+    """How far the decision point moves from zero lead at trim 0 (reference behind) and at trim 31 (ahead)."""
+    trim = np.asarray(trim_delays, dtype=float)
+    if trim.shape != (TRIM_CODES,) or not np.all(np.isfinite(trim)) or setup is None or not np.isfinite(setup):
+        raise BenchError("trim delays or decision point are missing")
+    trim = trim - trim[MID_TRIM]
+    return -(setup + trim[0]), setup + trim[-1]
+
+
 # Sampler figures
 
 def decision_point(leads, decisions):
@@ -403,14 +313,17 @@ def cycle_outcomes(time, q, vdd, clocks, stop):
 
 # Runs
 
-def code_sweep(run_dir, header, vdd, codes):
+def code_sweep(setting, codes, temp=None):
+    vdd = setting.vdd
+
     # probe codes 0 and 255 to place the code steps
     print("probing codes 0 and 255", flush=True)
-    starts = FIRST_EDGE + np.arange(len(PROBE_CODES)) * PERIOD
-    steps = list(starts[:-1] + PROBE_STEP)
-    stop = FIRST_EDGE + len(PROBE_CODES) * PERIOD
-    run_deck(run_dir, "dtc_probe", code_deck(header, PROBE_CODES, steps, stop, "probe.raw"))
-    in_edges, rises, _ = output_edges(read_raw(run_dir / "probe.raw"), vdd, len(PROBE_CODES), PERIOD)
+    count = len(PROBE_CODES)
+    starts = SUPPLY_START + np.arange(count) * PERIOD
+    lines = stimulus(starts, starts + REF_DELAY, PERIOD / 2, PROBE_CODES, starts[:-1] + PROBE_STEP,
+                     [MID_TRIM], [])
+    waves, _ = simulate(setting, "dtc_probe", lines, SUPPLY_START + count * PERIOD, SWEEP_STEP, False, temp)
+    in_edges, rises, _ = output_edges(waves, vdd, count, PERIOD)
     delay0, delay255 = (rises - in_edges)[[1, 3]]
     # Place steps from the input pin, because the bench buffer adds 40 to 80 ps over corners
     input_lag = np.mean(in_edges - starts)
@@ -418,28 +331,26 @@ def code_sweep(run_dir, header, vdd, codes):
 
     # sweep the codes, each step just after the predicted output edge
     count = len(codes)
-    starts = FIRST_EDGE + np.arange(count) * PERIOD
+    starts = SUPPLY_START + np.arange(count) * PERIOD
     predicted = delay0 + (delay255 - delay0) * np.asarray(codes) / (CODES - 1)
-    steps = list(starts[:-1] + input_lag + predicted[:-1] + CODE_LAG)
-    stop = FIRST_EDGE + count * PERIOD
+    steps = starts[:-1] + input_lag + predicted[:-1] + CODE_LAG
+    lines = stimulus(starts, starts + REF_DELAY, PERIOD / 2, codes, steps, [MID_TRIM], [])
     print(f"sweeping {count} codes", flush=True)
-    stdout = run_deck(run_dir, "dtc_sweep", code_deck(header, codes, steps, stop, "sweep.raw"))
-    current = -read_measure(stdout, "idtc")
-    waves = read_raw(run_dir / "sweep.raw")
+    waves, currents = simulate(setting, "dtc_sweep", lines, SUPPLY_START + count * PERIOD, SWEEP_STEP, False, temp)
     in_edges, rises, falls = output_edges(waves, vdd, count, PERIOD)
     lags = check_code_steps(waves, vdd, codes, in_edges, rises)
     print(f"code steps {np.min(lags) * 1e9:.3f} to {np.max(lags) * 1e9:.3f} ns after the output edge", flush=True)
-    return rises - in_edges, falls - rises, current
+    return rises - in_edges, falls - rises, currents["idtc"]
 
 
-def sampler_run(run_dir, header, vdd, name, trims, leads):
+def sampler_run(setting, name, trims, leads, temp=None):
+    vdd = setting.vdd
     count = len(trims)
-    clock_starts = [FIRST_EDGE + cycle * SAMPLER_PERIOD for cycle in range(count)]
-    ref_starts = [start - lead for start, lead in zip(clock_starts, leads)]
-    stop = FIRST_EDGE + count * SAMPLER_PERIOD
-    stdout = run_deck(run_dir, name, sampler_deck(header, clock_starts, ref_starts, trims, stop, f"{name}.raw"))
-    current = -read_measure(stdout, "ibbpd")
-    waves = read_raw(run_dir / f"{name}.raw")
+    clock_starts = SUPPLY_START + np.arange(count) * SAMPLER_PERIOD
+    ref_starts = clock_starts - np.asarray(leads)
+    stop = SUPPLY_START + count * SAMPLER_PERIOD
+    lines = stimulus(clock_starts, ref_starts, SAMPLER_PERIOD / 2, [0], [], trims, clock_starts[:-1] + TRIM_STEP)
+    waves, currents = simulate(setting, name, lines, stop, SAMPLER_STEP, True, temp)
     _, clocks, _ = output_edges(waves, vdd, count, SAMPLER_PERIOD)
     ref_edges = crossings(waves["time"], waves["v(ref)"], vdd / 2)
     measured = np.zeros(count)
@@ -449,106 +360,127 @@ def sampler_run(run_dir, header, vdd, name, trims, leads):
             raise BenchError(f"no reference edge in {name} cycle {cycle}")
         measured[cycle] = clock - ref
     levels, settles, held = cycle_outcomes(waves["time"], waves["v(q)"], vdd, clocks, stop)
-    return waves, clocks, ref_edges, measured, levels, settles, held, current
+    return {"waves": waves, "clocks": clocks, "ref_edges": ref_edges, "measured": measured, "levels": levels,
+            "settles": settles, "held": held, "current": currents["ibbpd"]}
 
 
-def sampler_check(run_dir, header, vdd):
-    # trim sweep with the reference well ahead, then a coarse lead sweep and toggles at the middle trim
-    trims = list(range(TRIM_CODES)) + [SWEEP_TRIM] * (len(REF_LEADS) + len(TOGGLE_LEADS))
-    leads = [TRIM_REF_LEAD] * TRIM_CODES + list(REF_LEADS) + TOGGLE_LEADS
+def sampler_sweep(setting, temp=None):
+    # trim sweep with the reference well ahead, then a lead sweep and toggles at mid trim
+    # Lead with one cycle at trim 0, because the first cycle after power-up read 2.5 ps short at ss
+    trims = [0] + list(range(TRIM_CODES)) + [MID_TRIM] * (len(REF_LEADS) + len(TOGGLE_LEADS))
+    leads = [TRIM_REF_LEAD] * (TRIM_CODES + 1) + list(REF_LEADS) + TOGGLE_LEADS
     print(f"checking the sampler over {len(trims)} cycles", flush=True)
-    waves, clocks, ref_edges, measured, levels, settles, held, current = sampler_run(
-        run_dir, header, vdd, "dtc_sampler", trims, leads)
+    run = sampler_run(setting, "dtc_sampler", trims, leads, temp)
 
-    # trim delay from the reference pin to the sampled node
-    data_edges = crossings(waves["time"], waves["v(xbbpd.data)"], vdd / 2)
+    # Take the trim delay from the reference pin to the trim node, whose slow edge the time grid resolves
+    # better than the sharp edges after it
+    trim_edges = crossings(run["waves"]["time"], run["waves"]["v(xbbpd.trim)"], setting.vdd / 2, rising=False)
     trim_delays = np.zeros(TRIM_CODES)
-    for cycle in range(TRIM_CODES):
-        ref = first_between(ref_edges, clocks[cycle] - 2 * TRIM_REF_LEAD, clocks[cycle])
-        data = None if ref is None else first_between(data_edges, ref, clocks[cycle])
-        if data is None:
-            raise BenchError(f"no sampler data edge in trim cycle {cycle}")
-        trim_delays[cycle] = data - ref
+    for code in range(TRIM_CODES):
+        clock = run["clocks"][code + 1]
+        ref = first_between(run["ref_edges"], clock - 2 * TRIM_REF_LEAD, clock)
+        edge = None if ref is None else first_between(trim_edges, ref, clock)
+        if edge is None:
+            raise BenchError(f"no trim node edge at trim {code}")
+        trim_delays[code] = edge - ref
 
     # coarse decision point and clear clock to q
-    sweep = slice(TRIM_CODES, TRIM_CODES + len(REF_LEADS))
-    toggle = slice(TRIM_CODES + len(REF_LEADS), None)
-    coarse = decision_point(measured[sweep], levels[sweep])
+    sweep = slice(TRIM_CODES + 1, TRIM_CODES + 1 + len(REF_LEADS))
+    toggle = slice(TRIM_CODES + 1 + len(REF_LEADS), None)
+    coarse = decision_point(run["measured"][sweep], run["levels"][sweep])
     expected = [int(lead > 0) for lead in TOGGLE_LEADS]
-    polarity_ok = coarse is not None and list(levels[toggle]) == expected
-    toggle_settles = settles[toggle]
+    toggles_ok = list(run["levels"][toggle]) == expected
+    toggle_settles = run["settles"][toggle]
     clock_to_q = np.max(toggle_settles) if np.all(np.isfinite(toggle_settles)) else None
-    results = {"trim_delays": trim_delays, "clock_to_q": clock_to_q, "current": current}
-    if coarse is None:
-        results.update(setup=None, resolve=None, polarity_ok=False, held=held)
+    skew = np.median(run["measured"][:TRIM_CODES + 1] - TRIM_REF_LEAD)
+    return {"trim_delays": trim_delays, "coarse": coarse, "toggles_ok": toggles_ok, "clock_to_q": clock_to_q,
+            "skew": skew, "held": run["held"], "current": run["current"]}
+
+
+def sampler_check(setting, temp=None):
+    results = sampler_sweep(setting, temp)
+    results.update(setup=None, resolve=None, hysteresis=None, polarity_ok=False)
+    if results["coarse"] is None:
         return results
+    coarse = results["coarse"]
     print(f"coarse decision at {coarse * 1e12:.1f} ps of lead", flush=True)
 
     # fine leads around the decision point, each after a clear lead of either sign
-    skew = np.median(measured[:TRIM_CODES] - TRIM_REF_LEAD)
-    center = coarse - skew
+    center = coarse - results["skew"]
     leads = []
     for offset in FINE_OFFSETS:
         leads += [center - PRESET_LEAD, center + offset, center + PRESET_LEAD, center + offset]
-    trims = [SWEEP_TRIM] * len(leads)
     print(f"resolving {len(FINE_OFFSETS)} leads near the decision point", flush=True)
-    _, _, _, measured, levels, settles, _, _ = sampler_run(
-        run_dir, header, vdd, "dtc_resolve", trims, leads)
+    run = sampler_run(setting, "dtc_resolve", [MID_TRIM] * len(leads), leads, temp)
+    levels, settles, measured = run["levels"], run["settles"], run["measured"]
     after_low, after_high = slice(1, None, 4), slice(3, None, 4)
     presets_ok = (list(levels[0::4]) == [0] * len(FINE_OFFSETS)
                   and list(levels[2::4]) == [1] * len(FINE_OFFSETS))
-    agree = np.array_equal(levels[after_low], levels[after_high])
-    test_leads = 0.5 * (measured[after_low] + measured[after_high])
-    setup = decision_point(test_leads, levels[after_low]) if agree else None
-    polarity_ok = polarity_ok and presets_ok and setup is not None
-    resolve = None
+    setup_low = decision_point(measured[after_low], levels[after_low])
+    setup_high = decision_point(measured[after_high], levels[after_high])
+    hysteresis = agreement(setup_low, setup_high)
+    setup = None if hysteresis is None else 0.5 * (setup_low + setup_high)
     if setup is not None:
         # Take the cycle in which q had to move, and fail a lead where it did not
-        moved = np.where(levels[after_low] == 1, settles[after_low], settles[after_high])
-        resolve = resolve_time(test_leads, np.where(np.isfinite(moved), moved, np.inf), setup)
-    results.update(setup=setup, resolve=resolve, polarity_ok=polarity_ok, held=held)
+        test_leads = np.concatenate([measured[after_low], measured[after_high]])
+        moved = np.concatenate([np.where(levels[after_low] == 1, settles[after_low], 0.0),
+                                np.where(levels[after_high] == 0, settles[after_high], 0.0)])
+        results["resolve"] = resolve_time(test_leads, np.where(np.isfinite(moved), moved, np.inf), setup)
+    results.update(setup=setup, hysteresis=hysteresis,
+                   polarity_ok=results["toggles_ok"] and presets_ok and setup is not None,
+                   held=results["held"] and run["held"])
     return results
+
+
+def agreement(setup_low, setup_high, tolerance=HYSTERESIS_LIMIT):
+    # The decision points after q = 0 and after q = 1 must both exist and lie within tolerance
+    if setup_low is None or setup_high is None:
+        return None
+    gap = abs(setup_low - setup_high)
+    return gap if gap <= tolerance else None
+
+
+# Tables for the model fit
+
+def converter_table(setting, temp):
+    """Delay at each of the 256 codes less that at code 0 (s), at the setting's corner and temp (C)."""
+    delays, _, _ = code_sweep(setting, list(range(CODES)), temp)
+    return delays - delays[0]
+
+
+def sampler_table(setting, temp):
+    """Reference delay at each trim code less that at code 0 (s), and the fb lead (s) at which q is 50/50
+    at trim 0, at the setting's corner and temp (C)."""
+    results = sampler_check(setting, temp)
+    if not results["polarity_ok"]:
+        raise BenchError("the sampler gave no single decision point with the right polarity")
+    low, _ = reach(results["trim_delays"], results["setup"])
+    return {"trim_s": results["trim_delays"] - results["trim_delays"][0], "offset_s": low}
 
 
 def main():
     args = parse_args()
-
-    # header and run folder
-    if "SIGNOFF_HEADER" in os.environ:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = [f".include {os.environ['SIGNOFF_HEADER']}",
-                  f".include {os.environ['SIGNOFF_NETLIST']}"]
-        label = os.environ.get("SIGNOFF_CORNER", "signoff")
-        codes = list(range(CODES))
-    else:
-        run_dir = Path(args.dir) if args.dir else Path(tempfile.mkdtemp(prefix="dtc_"))
-        vdd = args.vdd
-        header = [f".lib {KIT_LIB} {args.process}", f".param vdd={vdd}"]
-        if args.temp is not None:
-            header.append(f".temp {args.temp}")
-        header += [f".include {ROOT / 'cells' / cell}.spice" for cell in ("dtc", "bbpd", "pfd")]
-        label = f"{args.process} {vdd} V"
-        codes = QUICK_CODES if args.quick else list(range(CODES))
-    sweep = "SIGNOFF_HEADER" in os.environ or not args.skip_sweep
-    run_dir.mkdir(parents=True, exist_ok=True)
-    print(f"dtc bench at {label} in {run_dir}", flush=True)
+    setting = spice.setting(CELLS, "dtc")
+    codes = QUICK_CODES if args.quick else list(range(CODES))
+    sweep = not args.skip_sweep
+    print(f"dtc bench at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C in {setting.folder}", flush=True)
 
     # simulate
     try:
         if sweep:
-            delays, high_times, dtc_current = code_sweep(run_dir, header, vdd, codes)
+            delays, high_times, dtc_current = code_sweep(setting, codes)
             converter = linearity(delays, codes)
             out_high = shortest(high_times)
-        sampler = sampler_check(run_dir, header, vdd)
+        sampler = sampler_check(setting)
         trim_span, trim_step_max, trim_step_min = trim_figures(sampler["trim_delays"])
     except BenchError as error:
         print(error, file=sys.stderr)
         return 1
+    vdd = setting.vdd
 
     # converter figures
     if sweep:
-        np.savetxt(run_dir / "delays.txt",
+        np.savetxt(setting.folder / "delays.txt",
                    np.column_stack([codes, delays * 1e12, converter["residual"] * 1e12, high_times * 1e12]),
                    fmt="%d %.3f %.3f %.1f", header="code delay_ps residual_ps high_ps")
         print(f"delay_code0_ns = {delays[0] * 1e9:.4f}")
@@ -565,7 +497,11 @@ def main():
     print(f"trim_step_max_ps = {trim_step_max * 1e12:.2f}")
     print(f"trim_step_min_ps = {trim_step_min * 1e12:.2f}")
     if sampler["setup"] is not None:
+        low, high = reach(sampler["trim_delays"], sampler["setup"])
+        print(f"trim_reach_low_ps = {low * 1e12:.2f}")
+        print(f"trim_reach_high_ps = {high * 1e12:.2f}")
         print(f"bbpd_setup_ps = {sampler['setup'] * 1e12:.2f}")
+        print(f"bbpd_hysteresis_ps = {sampler['hysteresis'] * 1e12:.2f}")
     if sampler["clock_to_q"] is not None:
         print(f"bbpd_clk_to_q_ns = {sampler['clock_to_q'] * 1e9:.4f}")
     if sampler["resolve"] is not None and np.isfinite(sampler["resolve"]):
@@ -576,7 +512,7 @@ def main():
     print(f"bbpd_q_held = {int(sampler['held'])}")
     print(f"bbpd_power_uw = {sampler['current'] * vdd * 1e6:.1f}")
     if sweep:
-        print(f"wrote per-code delays to {run_dir / 'delays.txt'}")
+        print(f"wrote per-code delays to {setting.folder / 'delays.txt'}")
     return 0
 
 

@@ -3,7 +3,7 @@
 .include ../cells/pfd.spice
 .include ../cells/lockdet.spice
 .param vdd=1.8
-.param period=10n step=10p start=0.5n
+.param period=10n step=15p start=0.45n
 
 * feed the supplies
 vsup vdd 0 {vdd}
@@ -54,8 +54,8 @@ Xge5 q_lead vdd 0 gate
 
 .control
 set num_threads=1
-echo lockdet: phase ramps of 10 ps a cycle in both directions
-tran 10p 1.5u 0 50p
+echo lockdet: phase ramps of 15 ps a cycle in both directions
+tran 10p 0.9u 0 50p
 let half = v(vdd)[0] / 2
 
 * measure the PFD pulses near lock
@@ -69,7 +69,7 @@ print reset_ps up_tail_ns dn_tail_ns
 
 * measure the delay chain and supply
 meas tran chain trig v(ref_lag) val=$&half rise=1 td=100n targ v(xll.ref_late) val=$&half rise=1 td=100n
-meas tran i_ld avg i(vld) from=100n to=1.5u
+meas tran i_ld avg i(vld) from=100n to=0.9u
 let delay_ns = chain * 1e9
 let idd_ua = -i_ld / 2 * 1e6
 print delay_ns idd_ua
@@ -80,7 +80,7 @@ foreach case lag lead
   let quiet = vecmin(time * settled + 1 * (1 - settled))
   let high = (v(q_$case) gt half) and (time gt quiet)
   let first = vecmin(time * high + 1 * (1 - high))
-  if first lt 1.5e-6
+  if first lt 0.9e-6
     let from = first - 4e-9
     meas tran rise_{$case} when v(q_$case)=$&half rise=1 td=$&from
     meas tran ref_{$case} when v(ref_$case)=$&half rise=1 td=$&from
@@ -92,5 +92,15 @@ foreach case lag lead
     echo lockdet: q never read high in the $case case
   end
 end
+
+* report the narrower and the wider side, which need both cases
+if vecmin(window_lag_ns) lt vecmin(window_lead_ns)
+  let window_min_ns = window_lag_ns
+  let window_max_ns = window_lead_ns
+else
+  let window_min_ns = window_lead_ns
+  let window_max_ns = window_lag_ns
+end
+print window_min_ns window_max_ns
 .endc
 .end

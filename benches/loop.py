@@ -1,301 +1,166 @@
-"""Loop bench: settling run and transistor run"""
+"""Loop bench: block fits, model figures, settling run and transistor run"""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT))
+import fit  # noqa: E402
 import measure  # noqa: E402
+import model.bench  # noqa: E402
+import model.params  # noqa: E402
+import model.step  # noqa: E402
+import spice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-LEAF_CELLS = ["bias", "vco", "vco_wires", "coil", "div2", "cml2cmos", "div23", "dtc", "bbpd", "pfd", "cp", "lpf", "lockdet"]
+LEAF_CELLS = ["bias", "sense", "vco", "vco_wires", "coil", "div2", "cml2cmos", "div23", "dtc", "bbpd", "pfd", "cp",
+              "lpf", "lockdet"]
+GAIN_RESET = ROOT / "rtl" / "dtc_gain_reset.svh"
 
-# Preset band at each corner: band_2425 of the osc bench (tt between its -40 and 125 C bands)
-BANDS = {"tt": 12, "ss": 8, "ff": 17}
-
+# Loop settings; lms_mu is the reset value of CTRL
 FRAC = 0x9000
-G_PRESET = 5645
-LMS_MU = 4
-PUMP_TRIM = 5
+LMS_MU = 7
 REFERENCE_HZ = 100e6
-FIT_VOLTS = (0.8, 1.0)
-FIT_NS = 45.0
-CLOSE_NS = 40.0
-FIRST_ERROR_PS = 300.0
-TRANSISTOR_ERROR_PS = 150.0
-TRANSISTOR_CLOSE_NS = 100.0
-SETTLE_US = 2.0
-TRANSISTOR_CYCLES = 10
+PERIOD = 1 / REFERENCE_HZ
+STEP_PS = 200.0
 LOCK_CYCLES = 64
 SETTLED_PS = 20.0
+MOVE_MV = 0.5
 CORRECTION_PS = 30.0
-RUN_MINUTES = 20
-TRANSISTOR_WAVES = ["ref", "fb", "div", "clk", "vtune", "supply"]
 
-DRIVER = """\
-.subckt loop_driver in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends loop_driver"""
+# Settling run: reference placed 300 ps ahead of the feedback, step after 200 cycles, 150 cycles after it
+SETTLE_ANCHOR_NS = 40.0
+SETTLE_LEAD_PS = 300.0
+SETTLE_STEP_CYCLE = 200
+SETTLE_AFTER_CYCLES = 150
+SETTLE_MAX_STEP = 100e-12
+SETTLE_MINUTES = 20
 
-CODES = ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "o3", "o2", "o1", "o0", "byp"]
+# Transistor run: tank start, then ten cycles in lock with the step at the second
+TRAN_ANCHOR_NS = 90.0
+TRAN_CYCLES = 10
+TRAN_STEP_CYCLE = 1
+TRAN_MAX_STEP = 5e-12
+TRAN_MINUTES = 20
+TRAN_WAVES = ["ref", "fb", "div", "clk", "vtune", "c1", "gate", "supply"]
 
-
-def setting():
-    """Run folder, corner, supply and the files that sign-off hands over, or the kit at tt for a run by hand."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
-    folder.mkdir(parents=True, exist_ok=True)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    if "SIGNOFF_HEADER" in os.environ:
-        return folder, corner, vdd, [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    header = folder / "header.spice"
-    header.write_text(f".lib {KIT} tt\n.temp 27\n.param vdd={vdd}\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    return folder, corner, vdd, [str(header), *(str(ROOT / "cells" / f"{cell}.spice") for cell in LEAF_CELLS)]
+# The reference leaves the logic 300 ps late (the co-simulation's output delay), and its bridge and
+# two drivers add about 120 ps more (settling run at tt), so the logic places it that much early
+REFERENCE_DELAY_PS = 420.0
+CLOSE_CYCLE = 2
+SETTLE_WAVES = ["ref", "fb", "vtune", "c1", "gate", "lock"]
 
 
-def levels(value, count, vdd):
-    return [f"{vdd}" if value >> bit & 1 else "0" for bit in range(count)]
+class BenchError(Exception):
+    """A run or a table that can't give the figures."""
 
 
-def common(vdd, includes, title):
-    return [title, *(f".include {path}" for path in includes), f".include {ROOT}/cells/mmd.spice",
-            f".include {ROOT}/cells/meitune.spice", DRIVER, f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", "vlow low 0 0"]
+# Parameters of the corner
+
+def search_band(params, temp_c, ratio, vdd):
+    """Band that the search leaves at vdd/2, deciding from the MSB down on the 256-cycle count at modulus 8."""
+    target = round(32 * ratio)
+    band = 0
+    for bit in (16, 8, 4, 2, 1):
+        count = int(params.output_hz_at(band | bit, vdd / 2, temp_c) * 256 * PERIOD / 8)
+        if count >= target:
+            band |= bit
+    return band
 
 
-def driven(net, vdd):
-    """A logic output through a bridge and a driver pair."""
-    return [f"x{net}1 {net}_a {net}_b vdd 0 loop_driver", f"x{net}2 {net}_b {net} vdd 0 loop_driver"]
+def oscillator_params(params, band, temp_c):
+    """Deck parameters of the fitted tuning curve: knots, cubic coefficients and the straight ends."""
+    tuning = params.tuning(band, temp_c)
+    values = {f"k{index}": float(knot) for index, knot in enumerate(tuning.knots)}
+    for index, row in enumerate(tuning.rows):
+        values.update({f"{name}{index}": float(value) for name, value in zip("abcd", row)})
+    values.update({"top": float(tuning.top), "slope": float(tuning.top_slope)})
+    return values
 
 
-def reference(vdd, first_ns):
-    return [f"vrefsrc refsrc 0 pulse(0 {vdd} {first_ns % 10:.4f}n 50p 50p 4.95n 10n)",
-            "xref1 refsrc refb vdd 0 loop_driver", "xref2 refb ref vdd 0 loop_driver",
-            f"vclose closesrc 0 pwl(0 0 {first_ns - 1:.4f}n 0 {first_ns - 0.95:.4f}n {vdd})",
-            "xclose1 closesrc closeb vdd 0 loop_driver", "xclose2 closeb close vdd 0 loop_driver"]
+def lock_tune(params, band, temp_c, target_hz):
+    tuning = params.tuning(band, temp_c)
+    volts = tuning.voltage(target_hz)
+    if not tuning.knots[0] <= volts <= tuning.knots[-1]:
+        raise BenchError(f"band {band} reaches {target_hz / 1e9:.4f} GHz only at {volts:.3f} V, outside the tune window")
+    return volts
 
 
-def bridges(vdd, inputs, outputs, program, digital=()):
-    """The logic in Icarus, with its reset pulsed at the start. Digital inputs come first."""
-    logic_in = [*digital, *(net + "_d" for net in inputs)]
-    return [f"vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})",
-            f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-            f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-            f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{program}\"] delay=300p",
-            f"ain [{' '.join(inputs)}] [{' '.join(net + '_d' for net in inputs)}] to_logic",
-            f"alogic [{' '.join(logic_in)}] [{' '.join(net + '_d' for net in outputs)}] logic",
-            f"aout [{' '.join(net + '_d' for net in outputs)}] [{' '.join(net + '_a' for net in outputs)}] from_logic",
-            *(line for net in outputs for line in driven(net, vdd))]
+def gain_reset(path=GAIN_RESET):
+    """Reset value of DTC_GAIN from the generated header."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    found = re.findall(r"=\s*14'd(\d+)\s*;", text)
+    if len(found) != 1:
+        raise BenchError(f"{path}: no single 14-bit gain value")
+    return int(found[0])
 
 
-def control(vectors, stop_ns, step_ps):
-    return [".control", "set num_threads=1", "set wr_singlescale", f"save {' '.join(vectors)}",
-            f"tran {step_ps}p {stop_ns}n", f"wrdata waves.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
+# Logic
 
-
-def fit_deck(vdd, includes, band):
-    """Oscillator and dividers on transistors, at two tune voltages, modulus 12."""
-    low, high = FIT_VOLTS
-    lines = common(vdd, includes, "meitune loop fit: oscillator and dividers")
-    lines += [*(f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(levels(band, 5, vdd))),
-              f"vtune vtune 0 pwl(0 {low} {FIT_NS}n {low} {FIT_NS + 0.1}n {high})",
-              "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
-              "xvco outp outn vtune b0 b1 b2 b3 b4 ib_vco en low vdd 0 vco",
-              "xwires outp outn 0 vco_wires", "xcoil outp outn 0 coil",
-              "xdiv2 outp outn ip in qp qn ib_div vdd 0 div2", "cqp qp 0 2f", "cqn qn 0 2f",
-              "xbuf ip in clk clk_out vdd 0 cml2cmos", "cload clk_out 0 100f",
-              f"vp0 p0 0 0", "vp1 p1 0 0", f"vp2 p2 0 {vdd}",
-              "xmmd clk p0 p1 p2 div vdd 0 mmd", "cdiv div 0 25f",
-              "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-              "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-              f".nodeset v(outp)={vdd * 0.56:.3f} v(outn)={vdd * 0.52:.3f}"]
-    return "\n".join(lines + control(["v(clk)", "v(div)"], 2 * FIT_NS, 5)) + "\n"
-
-
-def fit(folder, vdd):
-    """Output frequency at the two tune voltages, and the delay from clk to div."""
-    time, waves = measure.read_columns(folder / "waves.txt", ["clk", "div"])
-    clock = measure.crossings(time, waves["clk"], vdd / 2)
-    divided = measure.crossings(time, waves["div"], vdd / 2)
-    frequencies = []
-    for start in (FIT_NS * 0.5, FIT_NS * 1.5):
-        edges = clock[(clock > start * 1e-9) & (clock < (start + FIT_NS * 0.5) * 1e-9)]
-        if edges.size < 10:
-            raise measure.MeasureError(f"the fit run has {edges.size} clk edges from {start:g} ns")
-        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
-    late = divided[divided > FIT_NS * 0.5e-9]
-    if late.size < 2:
-        raise measure.MeasureError("the fit run has no div edges")
-    ends = clock[np.searchsorted(clock, late) - 1]
-    delay_ps = float(np.median(late - ends)) * 1e12
-    slope = (frequencies[1] - frequencies[0]) / (FIT_VOLTS[1] - FIT_VOLTS[0])
-    if slope <= 0:
-        raise measure.MeasureError(f"the oscillator gain is {slope:g} Hz/V")
-    return frequencies[0], slope, delay_ps
-
-
-def settle_deck(vdd, includes, fitted, first_ns, stop_ns, vtune, vectors):
-    """Behavioural oscillator and dividers, every other block on transistors."""
-    f0, slope, _ = fitted
-    lowest = f0 - slope * FIT_VOLTS[0]
-    lines = common(vdd, includes, "meitune loop settling run")
-    lines += reference(vdd, first_ns)
-    lines += [*(f"vt{bit} t{bit} 0 {level}" for bit, level in enumerate(levels(PUMP_TRIM, 4, vdd))),
-              "* oscillator and divide by two, fitted",
-              "avco vtf clk oscillator",
-              f".model oscillator d_osc cntl_array=[0 {vdd}] freq_array=[{lowest:.9g} {lowest + slope * vdd:.9g}]",
-              "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13",
-              "* tune input of the vco: its filter resistor, and 2.35 pF for the varactor gates (pump bench, tt)",
-              "xrtune vtune vtf 0 sky130_fd_pr__res_high_po w=2 l=4.92",
-              "xctune vtf 0 sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3",
-              "* transistor blocks",
-              "xbias en ib_vco ib_cp ib_div ib_buf vdd 0 bias",
-              "xdtc div fb d0 d1 d2 d3 d4 d5 d6 d7 byp vdd 0 dtc", "cdiv div 0 5f", "cfb fb 0 10f",
-              "xbbpd ref fb o0 o1 o2 o3 q vdd 0 bbpd",
-              "xpfd ref fb up upb dn dnb vdd 0 pfd",
-              "xcp up upb dn dnb vtune ib_cp close low t0 t1 t2 t3 vdd 0 cp",
-              "xlpf vtune 0 lpf", "cvtune vtune 0 10f",
-              "xlockdet ref fb up dn lock vdd 0 lockdet",
-              "xvcoload ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
-              "xdivload ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
-              "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
-              f".ic v(vtune)={vtune:.5f} v(vtf)={vtune:.5f}"]
-    lines += bridges(vdd, ["fb", "q", "rst"], ["div", *CODES], "settle_cosim.vvp", digital=["clk"])
-    return "\n".join(lines + control(vectors, stop_ns, 20)) + "\n"
-
-
-def transistor_deck(vdd, includes, band, first_ns, stop_ns, vtune, vectors):
-    """The whole analog top on transistors, with the logic in Icarus."""
-    lines = common(vdd, includes, "meitune loop transistor run")
-    lines += reference(vdd, first_ns)
-    lines += [*(f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(levels(band, 5, vdd))),
-              *(f"vt{bit} t{bit} 0 {level}" for bit, level in enumerate(levels(PUMP_TRIM, 4, vdd))),
-              "xdut ref clk_out fb q lock vtune ib_buf en en low close low b0 b1 b2 b3 b4 t0 t1 t2 t3",
-              "+ p0 p1 p2 d0 d1 d2 d3 d4 d5 d6 d7 byp o0 o1 o2 o3 vdd 0 meitune",
-              "cload clk_out 0 100f",
-              "xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
-              # Kick the tank by only 60 mV about its common mode, since a larger forced swing keeps the
-              # operating point from converging. The kick fixes the start phase, so the probes and the
-              # closed run agree.
-              f".ic v(vtune)={vtune:.5f} v(xdut.outp)={vdd * 0.557:.3f} v(xdut.outn)={vdd * 0.523:.3f}"]
-    lines += bridges(vdd, ["fb", "q", "rst"], ["p2", "p1", "p0", *CODES], "loop_cosim.vvp")
-    return "\n".join(lines + control(vectors, stop_ns, 5)) + "\n"
-
-
-def compile_logic(folder, top, sources, parameters):
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp"),
-               *(f"-P{top}.{name}={value}" for name, value in parameters.items()), *map(str, sources)]
-    subprocess.run(command, check=True)
-
-
-def simulate(folder, name, text, stop_ns, program=None):
-    """Run one deck in a folder of its own; a failed or cut-short run stops the bench."""
-    place = folder / name
-    place.mkdir(exist_ok=True)
-    (place / "run.spice").write_text(text)
-    if program:
-        link = place / program.name
-        link.unlink(missing_ok=True)
-        link.symlink_to(program)
-    # Bound each run, because ngspice can spend an hour in its transient operating point when every
-    # stepping method fails, and a run that long can't serve the bench anyway
-    with open(place / "run.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=RUN_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            sys.exit(f"loop: the {name} run had not finished after {RUN_MINUTES} minutes; see {place / 'run.log'}")
-    text = (place / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or not (place / "waves.txt").exists() or re.search(r"(?m)^Error|aborted", text):
-        sys.exit(f"loop: ngspice failed in the {name} run (exit {done.returncode}); see {place / 'run.log'}")
-    last = np.loadtxt(place / "waves.txt", ndmin=2)[-1, 0]
-    if last < stop_ns * 0.999e-9:
-        sys.exit(f"loop: the {name} run stopped at {last * 1e9:.4g} ns of {stop_ns:.4g} ns; see {place / 'run.log'}")
-    return place
-
-
-def first_reference(folder, vdd, error_ps, close_ns):
-    """Start of the reference pulse that puts its edge error_ps ahead of the first feedback edge after close_ns.
-
-    The probe's reference pulses start at 0, so its first crossing gives the driver delay."""
-    time, waves = measure.read_columns(folder / "waves.txt", ["ref", "fb"])
-    driver = measure.crossings(time, waves["ref"], vdd / 2)[0]
-    feedback = measure.crossings(time, waves["fb"], vdd / 2)
-    after = feedback[feedback > close_ns * 1e-9]
-    if after.size < 2 or driver > 1e-9:
-        raise measure.MeasureError(f"the probe in {folder.name} has {after.size} feedback edges after {close_ns} ns and a reference delay of {driver * 1e12:.4g} ps")
-    return (after[0] - driver) * 1e9 - error_ps * 1e-3
+def compile_logic(folder, top, parameters):
+    """Icarus program of a bench top with loop_logic, its modules found in rtl/."""
+    program = folder / f"{top}.vvp"
+    sources = [ROOT / "rtl" / "loop_logic.sv", BENCHES / "settle" / "loop_divider.sv",
+               BENCHES / "settle" / "loop_reference.sv",
+               BENCHES / ("settle/settle_cosim.sv" if top == "settle_cosim" else "loop_cosim.sv")]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(program), "-y", str(ROOT / "rtl"), "-Y", ".sv",
+               "-I", str(ROOT / "rtl"), *(f"-P{top}.{name}={value}" for name, value in parameters.items()),
+               *map(str, sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed for {top}:\n{done.stdout}{done.stderr}")
+    return program
 
 
 def read_codes(path):
-    """Logged time (s), modulus, gain word and output-cycle count at each feedback edge.
+    """Time (s), modulus, code, trim, gain word, q, output cycles, residue and late reads at each feedback edge.
 
-    Lines logged before reset, with unknown codes, are passed over; any other line that is not seven
+    Lines logged before reset, with unknown codes, are passed over; any other line that is not nine
     whole numbers fails."""
     rows = []
-    for line in Path(path).read_text().split("\n"):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    for line in text.split("\n"):
         words = line.split()
         if not words:
             continue
-        if len(words) == 7 and all(word.isdigit() for word in words):
+        if len(words) == 9 and all(word.isdigit() for word in words):
             rows.append([int(word) for word in words])
-        elif not (len(words) == 7 and words[0].isdigit() and any(set(word) <= set("xz") for word in words[1:])):
+        elif not (len(words) == 9 and words[0].isdigit() and any(set(word) <= set("xz") for word in words[1:])):
             raise measure.MeasureError(f"{path}: unreadable line {line!r}")
     if len(rows) < 2:
         raise measure.MeasureError(f"{path}: fewer than two logged edges")
     table = np.array(rows)
-    return table[:, 0] * 1e-12, 8 + table[:, 1], table[:, 4], table[:, 6]
+    names = ["time", "modulus", "code", "trim", "gain", "q", "cycles", "residue", "late"]
+    codes = {name: table[:, index] for index, name in enumerate(names)}
+    codes["time"] = codes["time"] * 1e-12
+    codes["modulus"] = codes["modulus"] + 8
+    return codes
 
 
-def judge_settling(folder, vdd, close_ns):
-    """Lock, settling and the final tune voltage of the settling run."""
-    time, waves = measure.read_columns(folder / "waves.txt", ["ref", "fb", "vtune", "lock"])
-    edges = measure.crossings(time, waves["ref"], vdd / 2)
-    edges = edges[edges > close_ns * 1e-9]
-    feedback = measure.crossings(time, waves["fb"], vdd / 2)
-    errors = measure.phase_errors(edges, feedback)
-    window = np.interp(edges + 5e-9, time, waves["lock"]) < vdd / 2
+def logged_at(codes, edges, name, window=5e-9):
+    """The value of a logged column at the feedback edge nearest each reference edge, or -1 where none is near."""
+    values = np.full(len(edges), -1, dtype=np.int64)
+    for index, edge in enumerate(edges):
+        nearest = int(np.argmin(np.abs(codes["time"] - edge)))
+        if abs(codes["time"][nearest] - edge) < window:
+            values[index] = codes[name][nearest]
+    return values
 
-    # Check the count over each 64-cycle span from the logged output cycles
-    logged, _, gain, counts = read_codes(folder / "codes.txt")
-    ratio = 11 + FRAC / 2**15
-    spans = np.abs(counts[LOCK_CYCLES:] - counts[:-LOCK_CYCLES] - LOCK_CYCLES * ratio) < 1.0
-    count_ok = np.zeros(edges.size, bool)
-    for when, right in zip(logged[LOCK_CYCLES:], spans):
-        index = int(np.argmin(np.abs(edges - when)))
-        if abs(edges[index] - when) < 5e-9:
-            count_ok[index] = right
-    inside = window & np.isfinite(errors) & count_ok
-    lock_index = measure.first_lock(inside, LOCK_CYCLES)
-    held = lock_index is not None and bool(np.all(np.isfinite(errors[lock_index:]) & window[lock_index:]))
 
-    # Settle on the 64-cycle mean of the phase error
-    kernel = np.ones(LOCK_CYCLES) / LOCK_CYCLES
-    mean = np.convolve(np.nan_to_num(errors, nan=1.0), kernel, mode="valid") * 1e12
-    settled = measure.settled_cycle(mean, SETTLED_PS, LOCK_CYCLES)
-    vtune = float(np.mean(np.interp(edges[-LOCK_CYCLES:] + 5e-9, time, waves["vtune"])))
-    with open(folder / "cycles.csv", "w") as table:
-        table.write("time_s,phase_error_s,vtune_v,inside\n")
-        for when, error, volts, flag in zip(edges, errors, np.interp(edges + 5e-9, time, waves["vtune"]), inside):
-            table.write(f"{when:.6g},{error:.6g},{volts:.6g},{int(flag)}\n")
-    return {
-        "settle_first_error_ps": errors[0] * 1e12,
-        "settle_lock_us": edges[lock_index] * 1e6 if lock_index is not None else None,
-        "settle_settled_us": edges[settled + LOCK_CYCLES - 1] * 1e6 if settled is not None else None,
-        "settle_final_error_ps": float(np.nanmax(np.abs(errors[-LOCK_CYCLES:]))) * 1e12,
-        "settle_gain_word": int(gain[-1]),
-        "settle_vtune_v": vtune,
-        "settle_locked": int(held and settled is not None),
-    }
-
+# Measurements
 
 def window_mean(time, values, starts, width=1e-9):
     """Mean of values over [start, start + width] for each start, on a fine grid."""
@@ -303,48 +168,128 @@ def window_mean(time, values, starts, width=1e-9):
     return np.interp(grid, time, values).mean(axis=1)
 
 
-def judge_transistors(folder, vdd, close_ns):
-    """Count, correction sign and power of the transistor run."""
-    time, waves = measure.read_columns(folder / "waves.txt", TRANSISTOR_WAVES)
-    edges = measure.crossings(time, waves["ref"], vdd / 2)
-    edges = edges[edges > close_ns * 1e-9 - 0.5e-9][:TRANSISTOR_CYCLES]
+def tune_moves(time, vtune, edges, errors, width):
+    """Change of vtune across each cycle's pump pulse, less the change over an equal span before it."""
+    starts = np.minimum(edges, edges + errors) - 0.5e-9 - width
+    ends = np.maximum(edges, edges + errors) + 1.5e-9
+    earlier = window_mean(time, vtune, starts - (ends - starts), width)
+    before = window_mean(time, vtune, starts, width)
+    after = window_mean(time, vtune, ends, width)
+    return (after - before) - (before - earlier)
+
+
+def first_move(moves, errors, least):
+    """Cycle number, counted from 1, of the first vtune move of at least `least` in the direction the error asks."""
+    right = (np.abs(moves) >= least) & (np.sign(moves) == np.sign(errors)) & (np.abs(errors) > 0)
+    found = np.flatnonzero(right)
+    return int(found[0]) + 1 if found.size else None
+
+
+def judge_settling(folder, vdd, close_cycle, step_cycle):
+    """Lock before the step, lock held to the end, and the per-cycle table of the settling run.
+
+    Cycles count from the first reference edge after closing, so the step falls on cycle
+    step_cycle - close_cycle."""
+    time, waves = measure.read_columns(folder / "waves.txt", SETTLE_WAVES)
+    edges = measure.crossings(time, waves["ref"], vdd / 2)[close_cycle:]
+    edges = edges[edges < time[-1] - PERIOD / 2]
+    feedback = measure.crossings(time, waves["fb"], vdd / 2)
+    step_cycle -= close_cycle
+    if edges.size < step_cycle + LOCK_CYCLES // 2:
+        raise measure.MeasureError(f"the settling run has {edges.size} reference edges after closing, fewer than {step_cycle + LOCK_CYCLES // 2}")
+    errors = measure.phase_errors(edges, feedback)
+    outside = np.interp(edges + 5e-9, time, waves["lock"]) > vdd / 2
+    tune = np.interp(edges - 1e-9, time, waves["vtune"])
+    nodes = np.stack([np.interp(edges - 1e-9, time, waves[name]) for name in ("vtune", "c1", "gate")], axis=1)
+
+    # Count the output cycles over each 64-cycle span
+    codes = read_codes(folder / "codes.txt")
+    cycles = logged_at(codes, edges + np.nan_to_num(errors), "cycles")
+    ratio = 11 + FRAC / 2**15
+    count_ok = np.zeros(edges.size, bool)
+    for index in range(LOCK_CYCLES, edges.size):
+        if cycles[index] >= 0 and cycles[index - LOCK_CYCLES] >= 0:
+            count_ok[index] = abs(cycles[index] - cycles[index - LOCK_CYCLES] - LOCK_CYCLES * ratio) < 1.0
+    inside = ~outside & np.isfinite(errors)
+
+    # Lock before the step on 64 cycles inside with the right count, held from then to the end
+    run = np.zeros(edges.size, int)
+    for index in range(edges.size):
+        run[index] = run[index - 1] + 1 if inside[index] and index else int(inside[index])
+    ready = np.flatnonzero((run[:step_cycle] >= LOCK_CYCLES) & count_ok[:step_cycle])
+    lock_index = int(ready[0]) if ready.size else None
+    held = lock_index is not None and bool(np.all(inside[lock_index:]) and np.all(count_ok[lock_index:]))
+
+    # Settle on the 64-cycle mean: within a 20 ps band up to the step
+    before = slice(0, step_cycle)
+    kernel = np.ones(LOCK_CYCLES) / LOCK_CYCLES
+    mean = np.convolve(np.nan_to_num(errors[before], nan=1.0), kernel, mode="valid") * 1e12
+    settled = measure.settled_cycle(mean - mean[-1], SETTLED_PS / 2, LOCK_CYCLES // 2)
+
+    # Find the first vtune move of the right sign after closing
+    width = 5 / (ratio * REFERENCE_HZ)
+    moves = tune_moves(time, waves["vtune"], edges[:LOCK_CYCLES], np.nan_to_num(errors[:LOCK_CYCLES]), width)
+    moved = first_move(moves, errors[:LOCK_CYCLES], MOVE_MV * 1e-3)
+
+    with open(folder / "cycles.csv", "w") as table:
+        table.write("time_s,phase_error_s,vtune_v,inside,step\n")
+        for index, (when, error, volts, flag) in enumerate(zip(edges, errors, tune, inside & count_ok)):
+            table.write(f"{when:.6g},{error:.6g},{volts:.6g},{int(flag)},{int(index == step_cycle)}\n")
+    figures = {
+        "settle_first_error_ps": errors[0] * 1e12,
+        "settle_first_move_cycles": moved,
+        "settle_lock_us": edges[lock_index] * 1e6 if lock_index is not None else None,
+        "settle_settled_us": edges[settled + LOCK_CYCLES - 1] * 1e6 if settled is not None else None,
+        "settle_mean_error_ps": float(mean[-1]),
+        "settle_ripple_ps": float(np.nanmax(errors[step_cycle - LOCK_CYCLES:step_cycle])
+                                  - np.nanmin(errors[step_cycle - LOCK_CYCLES:step_cycle])) * 1e12,
+        "settle_gain_word": int(codes["gain"][-1]),
+        "settle_late_reads": int(codes["late"][-1]),
+        "settle_vtune_v": float(np.mean(tune[step_cycle - LOCK_CYCLES:step_cycle])),
+        "settle_locked": int(held and settled is not None),
+    }
+    paired = edges + np.nan_to_num(errors)
+    cycle = {"edges": edges, "errors": errors, "tune": tune, "nodes": nodes, "step": step_cycle,
+             "gain": logged_at(codes, paired, "gain"), "trim": logged_at(codes, paired, "trim"),
+             "residue": logged_at(codes, paired, "residue")}
+    return figures, cycle
+
+
+def judge_transistors(folder, vdd, step_cycle):
+    """Count, correction sign and power of the transistor run, and its per-cycle errors."""
+    time, waves = measure.read_columns(folder / "waves.txt", TRAN_WAVES)
+    edges = measure.crossings(time, waves["ref"], vdd / 2)[:TRAN_CYCLES]
     feedback = measure.crossings(time, waves["fb"], vdd / 2)
     divided = measure.crossings(time, waves["div"], vdd / 2)
-    clock = measure.crossings(time, waves["clk"], vdd / 2)
+    clocks = measure.crossings(time, waves["clk"], vdd / 2)
     errors = measure.phase_errors(edges, feedback)
-    if edges.size < TRANSISTOR_CYCLES or not np.all(np.isfinite(errors)):
-        raise measure.MeasureError(f"the transistor run has {edges.size} reference edges after closing, with a slip among them")
+    if edges.size < TRAN_CYCLES or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"the transistor run has {edges.size} reference edges, with a slip among them")
 
-    # Compare each divider cycle's clk count with the modulus that the logic set for it. The logic
-    # logs, at each feedback edge, the modulus of the divider cycle that this edge ends.
-    logged, modulus, _, _ = read_codes(folder / "codes.txt")
+    # Compare each divider cycle's clk count with the modulus the logic set for it
+    codes = read_codes(folder / "codes.txt")
     cycles = divided[(divided > edges[0] - 5e-9) & (divided < edges[-1])]
     wrong = 0
     for start, stop in zip(cycles[:-1], cycles[1:]):
-        made = np.count_nonzero((clock > start) & (clock <= stop))
-        after = np.flatnonzero(logged > stop)
+        made = np.count_nonzero((clocks > start) & (clocks <= stop))
+        after = np.flatnonzero(codes["time"] > stop)
         if after.size == 0:
             raise measure.MeasureError(f"no logged feedback edge after the divider edge at {stop * 1e9:.4g} ns")
-        wrong += made != modulus[after[0]]
+        wrong += made != codes["modulus"][after[0]]
 
-    # Correction: each cycle's pump charge must move vtune the way its phase error asks, and the error
-    # must shrink. vtune carries a few mV of the tank's ripple, so it is averaged over five tank periods,
-    # and it still relaxes from the tank's start, so the change over an equal quiet span before the
-    # pulse is taken off.
+    # Check that each pump pulse moves vtune the way its error asks and that the step's error shrinks.
+    # vtune carries the tank's ripple and still relaxes from its start, so tune_moves averages and
+    # takes off the drift before each pulse.
     width = 5 / (2 * (11 + FRAC / 2**15) * REFERENCE_HZ)
-    starts = np.minimum(edges, edges + errors) - 0.5e-9 - width
-    ends = np.maximum(edges, edges + errors) + 1.5e-9
-    earlier = window_mean(time, waves["vtune"], starts - (ends - starts), width)
-    before = window_mean(time, waves["vtune"], starts, width)
-    after = window_mean(time, waves["vtune"], ends, width)
-    steps = (after - before) - (before - earlier)
+    moves = tune_moves(time, waves["vtune"], edges, errors, width)
     judged = np.abs(errors) >= CORRECTION_PS * 1e-12
-    signs = bool(np.all(np.sign(steps)[judged] == np.sign(errors[judged])))
-    right = int(np.count_nonzero(judged) >= 3 and signs and abs(errors[-1]) < abs(errors[0]))
+    signs = bool(np.all(np.sign(moves)[judged] == np.sign(errors[judged])))
+    shrinks = abs(errors[-1]) < abs(errors[step_cycle])
+    right = int(np.count_nonzero(judged) >= 3 and signs and shrinks)
 
     # Average the supply over whole reference cycles after the first two
     power = measure.mean_power(time, -waves["supply"], vdd, edges[2], edges[-1])
-    return {
+    figures = {
         "tran_first_error_ps": errors[0] * 1e12,
         "tran_worst_error_ps": float(np.max(np.abs(errors))) * 1e12,
         "tran_judged_cycles": int(np.count_nonzero(judged)),
@@ -352,72 +297,176 @@ def judge_transistors(folder, vdd, close_ns):
         "tran_correction_right": right,
         "power_mw": power * 1e3,
     }
+    paired = edges + errors
+    nodes = np.stack([np.interp(edges - 1e-9, time, waves[name]) for name in ("vtune", "c1", "gate")], axis=1)
+    cycle = {"edges": edges, "errors": errors, "tune": nodes[:, 0], "nodes": nodes,
+             "gain": logged_at(codes, paired, "gain"), "trim": logged_at(codes, paired, "trim"),
+             "residue": logged_at(codes, paired, "residue")}
+    return figures, cycle
 
 
-def behavioural_blocks(text):
-    """Behavioural elements in a transistor deck, other than the logic's bridges."""
-    return re.findall(r"(?im)^\s*(a\w+\s.*\b(?:d_osc|oscillator)\b.*|b\w+\s.*|[eghf]\w*\s.*)$", text)
+def step_mismatch(measured, baseline, response, response_baseline, step_s=STEP_PS * 1e-12):
+    """Largest gap, in percent of the step, between two step responses, each less its own baseline."""
+    measured = np.asarray(measured, float)
+    response = np.asarray(response, float)
+    if measured.size == 0 or measured.size != response.size:
+        raise measure.MeasureError(f"{measured.size} measured cycles against {response.size} of the model")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(response))):
+        raise measure.MeasureError("a phase error after the step is not a number")
+    gap = np.abs((measured - baseline) - (response - response_baseline))
+    return float(np.max(gap)) / step_s * 100
+
+
+def behavioural_blocks(text, files=()):
+    """Behavioural elements in a transistor deck and the netlists it includes, other than the logic's bridges."""
+    texts = [text]
+    for path in files:
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as error:
+            raise BenchError(f"{path}: {error}") from None
+    pattern = r"(?im)^\s*(a\w+\s.*\b(?:d_osc|oscillator)\b.*|b\w+\s.*|[eghf]\w*\s.*)$"
+    return [found for each in texts for found in re.findall(pattern, each)]
+
+
+# Runs
+
+def run_deck(deck, setting, name, params, extra, program, minutes, stop_s, includes=()):
+    """One ngspice run with its Icarus program beside it; the run must reach its stop time."""
+    place = setting.folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    link = place / program.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(program)
+    (place / "waves.txt").unlink(missing_ok=True)
+    local = spice.Setting(setting.folder, setting.corner, setting.vdd, setting.temp, [*setting.includes, *includes])
+    started = clock.monotonic()
+    place, log = spice.run(deck, local, name, params, extra, minutes=minutes)
+    if not (place / "waves.txt").exists():
+        raise BenchError(f"{name} wrote no waves, see {place / 'run.log'}")
+    last = np.loadtxt(place / "waves.txt", ndmin=2)[-1, 0]
+    if last < stop_s * 0.999:
+        raise BenchError(f"{name} stopped at {last * 1e9:.4g} ns of {stop_s * 1e9:.4g} ns, see {place / 'run.log'}")
+    print(f"loop: {name} took {(clock.monotonic() - started) / 60:.1f} minutes", flush=True)
+    return place
+
+
+def model_state(band, trim, temp_c, cycle, index):
+    """State of the loop at reference edge index, the first one of the step, for the model's step response.
+
+    The feedback edge of that cycle left before the PFD saw the step, so its error less the step is the
+    error the cycle would have had without it."""
+    residue = int(cycle["residue"][index])
+    if residue < 0 or cycle["gain"][index] < 0:
+        raise measure.MeasureError(f"no codes logged near reference edge {index}")
+    nodes = [float(volts) for volts in cycle["nodes"][index]]
+    return {"band": band, "vtune_v": nodes[0], "filter_v": nodes, "icp_trim": trim, "frac": FRAC,
+            "residue": residue, "gain": int(cycle["gain"][index]), "sampler_trim": int(cycle["trim"][index]),
+            "temp_c": temp_c, "error_s": float(cycle["errors"][index]) + STEP_PS * 1e-12}
+
+
+def compare(params, state, measured, baseline, name):
+    """Step mismatch of one run against the model from the same state."""
+    cycles = len(measured)
+    response = np.asarray(model.step.response(params, state, STEP_PS * 1e-12, cycles), float)
+    still = np.asarray(model.step.response(params, state, 0.0, cycles), float)
+    figure = step_mismatch(measured, baseline, response, float(np.mean(still)))
+    np.savetxt(Path(name), np.column_stack([measured, response]), header="measured_s model_s", comments="")
+    return figure
 
 
 def main():
     parser = argparse.ArgumentParser(description="loop bench")
-    parser.add_argument("--settle-us", type=float, default=SETTLE_US)
+    parser.add_argument("--model", action="store_true", help="stop after the model's figures")
+    parser.add_argument("--params", type=Path, help="a fitted parameter file in place of a fresh fit")
     args = parser.parse_args()
-    folder, corner, vdd, includes = setting()
-    band = BANDS[corner]
-    print(f"loop: corner {corner}, {vdd} V, band {band}, FRAC 0x{FRAC:04X}, G {G_PRESET}", flush=True)
+
+    # Fit the blocks at this corner, then run the model
+    cells = [cell for cell in LEAF_CELLS if (ROOT / "cells" / f"{cell}.spice").exists()]
+    setting = spice.setting(cells, "loop")
+    print(f"loop: corner {setting.corner}, {setting.vdd} V, {setting.temp:g} C", flush=True)
+    if args.params:
+        params = model.params.load(args.params)
+        print(f"loop: parameters from {args.params}", flush=True)
+    else:
+        params = model.params.load(fit.fit(setting))
+    for name, value in model.bench.figures(params, progress=print).items():
+        print(f"{name} = {value:.6g}", flush=True)
+    if args.model:
+        return
+
+    # Pick the band, tune voltage, pump trim and gain preset the logic would start from
     ratio = 11 + FRAC / 2**15
-    sources = [ROOT / "rtl" / "frac_acc.sv", ROOT / "rtl" / "dtc_lms.sv", ROOT / "rtl" / "loop_logic.sv"]
-    parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{G_PRESET}", "LMS_MU": f"3'd{LMS_MU}"}
+    target = ratio * REFERENCE_HZ
+    band = search_band(params, setting.temp, ratio, setting.vdd)
+    vtune = lock_tune(params, band, setting.temp, target)
+    trim = model.params.trim_from_sense(params, setting.temp)
+    gain = gain_reset()
+    print(f"loop: band {band}, vtune {vtune:.4f} V, icp_trim {trim}, G {gain}, FRAC 0x{FRAC:04X}", flush=True)
+    print(f"settle_band = {band}")
+    print(f"settle_kvco_mhz_v = {params.kvco_hz_v(band, vtune, setting.temp) / 1e6:.5g}")
 
-    # Fit the oscillator and dividers on transistors
-    print("loop: fit run of the oscillator and dividers", flush=True)
-    fitted = fit(simulate(folder, "fit", fit_deck(vdd, includes, band), 2 * FIT_NS), vdd)
-    f0, slope, delay_ps = fitted
-    lock_volts = FIT_VOLTS[0] + (ratio * REFERENCE_HZ - f0) / slope
-    print(f"fit_kout_mhz_v = {slope / 1e6:.4g}")
-    print(f"fit_mmd_delay_ps = {delay_ps:.4g}")
-    print(f"fit_vtune_v = {lock_volts:.4g}")
-
-    # Settling run: probe the feedback edges, then close the loop 300 ps off
-    compile_logic(folder, "settle_cosim", [*sources, ROOT / "benches" / "settle" / "mmd_model.sv", ROOT / "benches" / "settle" / "settle_cosim.sv"],
-                  parameters | {"MMD_PS": f"{delay_ps:.1f}"})
-    program = folder / "settle_cosim.vvp"
-    print("loop: settling run, probe", flush=True)
-    probe = simulate(folder, "settle_probe", settle_deck(vdd, includes, fitted, 1e6, CLOSE_NS + 20, lock_volts, ["v(ref)", "v(fb)"]),
-                     CLOSE_NS + 20, program)
-    close_ns = first_reference(probe, vdd, FIRST_ERROR_PS, CLOSE_NS)
-    print(f"loop: settling run to {args.settle_us} us, first reference edge at {close_ns:.4f} ns", flush=True)
-    settling = simulate(folder, "settle", settle_deck(vdd, includes, fitted, close_ns, args.settle_us * 1e3, lock_volts,
-                                                        ["v(ref)", "v(fb)", "v(vtune)", "v(lock)"]),
-                        args.settle_us * 1e3, program)
-    settled = judge_settling(settling, vdd, close_ns)
+    # Settling run: close 300 ps off, step after lock, LMS frozen from the step on
+    step_ns = SETTLE_ANCHOR_NS + (SETTLE_STEP_CYCLE + 1) * PERIOD * 1e9
+    stop_ns = step_ns + SETTLE_AFTER_CYCLES * PERIOD * 1e9 + 2
+    parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{gain}", "LMS_MU": f"3'd{LMS_MU}",
+                  "FREEZE_PS": f"{(step_ns - 30) * 1e3:.1f}", "READ_PS": f"{5e12 / target:.1f}",
+                  "ANCHOR_PS": f"{SETTLE_ANCHOR_NS * 1e3:.1f}", "LEAD_PS": f"{SETTLE_LEAD_PS + REFERENCE_DELAY_PS:.1f}",
+                  "CLOSE_CYCLE": CLOSE_CYCLE, "STEP_CYCLE": SETTLE_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}"}
+    program = compile_logic(setting.folder, "settle_cosim", parameters)
+    deck_params = {"vdd": setting.vdd, **oscillator_params(params, band, setting.temp), "vtune_start": vtune,
+                   "trim": trim, "tune_side": float(np.sqrt(params.tune_c_f / 2e-15)),
+                   "stop": stop_ns * 1e-9, "tmax": SETTLE_MAX_STEP}
+    print(f"loop: settling run to {stop_ns / 1e3:.2f} us, step at {step_ns / 1e3:.2f} us", flush=True)
+    place = run_deck("loop_settle.spice", setting, "settle", deck_params, [], program, SETTLE_MINUTES, stop_ns * 1e-9)
+    settled, settle_cycle = judge_settling(place, setting.vdd, CLOSE_CYCLE, SETTLE_STEP_CYCLE)
     for name, value in settled.items():
         if value is not None:
-            print(f"{name} = {value:.5g}")
+            print(f"{name} = {value:.5g}", flush=True)
 
-    # Transistor run: probe, then close in lock with a small error once the tank's start has settled
-    compile_logic(folder, "loop_cosim", [*sources, ROOT / "benches" / "loop_cosim.sv"], parameters)
-    program = folder / "loop_cosim.vvp"
-    vtune = settled["settle_vtune_v"]
-    print("loop: transistor run, probe", flush=True)
-    probe = simulate(folder, "tran_probe", transistor_deck(vdd, includes, band, 1e6, TRANSISTOR_CLOSE_NS + 20, vtune,
-                                                           ["v(ref)", "v(fb)"]), TRANSISTOR_CLOSE_NS + 20, program)
-    close_ns = first_reference(probe, vdd, TRANSISTOR_ERROR_PS, TRANSISTOR_CLOSE_NS)
-    stop_ns = close_ns + TRANSISTOR_CYCLES * 10 + 2
-    print(f"loop: transistor run to {stop_ns:.1f} ns, first reference edge at {close_ns:.4f} ns", flush=True)
-    deck = transistor_deck(vdd, includes, band, close_ns, stop_ns, vtune,
-                           ["v(ref)", "v(fb)", "v(xdut.div)", "v(xdut.clk)", "v(vtune)", "i(vdd)"])
-    if extra := behavioural_blocks(deck):
-        sys.exit(f"loop: the transistor run holds behavioural elements: {extra[:3]}")
-    transistors = judge_transistors(simulate(folder, "tran", deck, stop_ns, program), vdd, close_ns)
+    # Compare the settling run's step with the model
+    errors, step = settle_cycle["errors"], settle_cycle["step"]
+    before = errors[step - LOCK_CYCLES:step]
+    after = errors[step:step + SETTLE_AFTER_CYCLES]
+    state = model_state(band, trim, setting.temp, settle_cycle, step)
+    settle_gap = compare(params, state, after, float(np.mean(before)), place / "step.txt")
+    print(f"settle_step_mismatch_pct = {settle_gap:.4g}", flush=True)
+
+    # Transistor run: start in lock at the settled tune voltage, gain and mean error, step at the second cycle
+    parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{settle_cycle['gain'][step]}",
+                  "LMS_MU": f"3'd{LMS_MU}", "ANCHOR_PS": f"{TRAN_ANCHOR_NS * 1e3:.1f}",
+                  "LEAD_PS": f"{REFERENCE_DELAY_PS - float(np.mean(before)) * 1e12:.1f}", "CLOSE_CYCLE": 0,
+                  "STEP_CYCLE": TRAN_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}"}
+    program = compile_logic(setting.folder, "loop_cosim", parameters)
+    stop_ns = TRAN_ANCHOR_NS + (TRAN_CYCLES + 1) * PERIOD * 1e9 + 2
+    deck_params = {"vdd": setting.vdd, "band": band, "trim": trim, "vtune_start": settled["settle_vtune_v"],
+                   "stop": stop_ns * 1e-9, "tmax": TRAN_MAX_STEP}
+    includes = [str(ROOT / "cells" / "mmd.spice"), str(ROOT / "cells" / "meitune.spice")]
+    deck = spice.compose("loop_tran.spice", [*setting.includes, *includes], deck_params)
+    if extra := behavioural_blocks(deck, [*setting.includes[1:], *includes]):
+        raise BenchError(f"the transistor run holds behavioural elements: {extra[:3]}")
+    print(f"loop: transistor run to {stop_ns:.1f} ns", flush=True)
+    place = run_deck("loop_tran.spice", setting, "tran", deck_params, [], program, TRAN_MINUTES, stop_ns * 1e-9,
+                     includes)
+    transistors, tran_cycle = judge_transistors(place, setting.vdd, TRAN_STEP_CYCLE)
     for name, value in transistors.items():
-        print(f"{name} = {value:.5g}")
+        print(f"{name} = {value:.5g}", flush=True)
+
+    # Compare the transistor run's step with the model
+    state = model_state(band, trim, setting.temp, tran_cycle, TRAN_STEP_CYCLE)
+    tran_gap = compare(params, state, tran_cycle["errors"][TRAN_STEP_CYCLE:], float(tran_cycle["errors"][0]),
+                       place / "step.txt")
+    print(f"tran_step_mismatch_pct = {tran_gap:.4g}")
+    print(f"step_mismatch_pct = {max(settle_gap, tran_gap):.4g}")
 
     # Lock needs both runs
-    locked = settled["settle_locked"] and transistors["tran_count_errors"] == 0 and transistors["tran_correction_right"]
+    locked = (settled["settle_locked"] and transistors["tran_count_errors"] == 0
+              and transistors["tran_correction_right"])
     print(f"locked = {int(bool(locked))}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, spice.BenchError, measure.MeasureError) as error:
+        sys.exit(f"loop: {error}")

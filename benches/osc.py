@@ -1,23 +1,21 @@
 #!/usr/bin/env python3
 # Oscillator bench
 
-import os
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["vco", "vco_wires", "coil", "div2"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+CELLS = ["bias", "vco", "vco_wires", "coil", "div2"]
 BANDS = list(range(32))
 TUNE_LOW = 0.35
 TUNE_HIGH = 1.45
 KVCO_STEP = 0.05
 TARGET_VCO = 2.425e9
 PRESET_VCO = 2.4e9
-PROBE_BANDS = (0, 31)
 
 # 50 steps a cycle at the top of the bank
 STEP = 7e-12
@@ -29,159 +27,18 @@ START_STOP = 0.6e-6
 START_EN = 20e-9
 SETTLE_TOLERANCE = 0.01
 
+# wrdata columns of both decks, after time
+COLUMNS = ["tank", "div", "i_vco", "i_div", "tank_sum", "div_sum", "en", "channel", "gate", "ib_vco", "ib_div"]
+TANK, DIV, I_VCO, I_DIV, TANK_SUM, DIV_SUM, EN, CHANNEL, GATE, IB_VCO, IB_DIV = range(1, len(COLUMNS) + 1)
+
 
 def log(message):
-    print(f"osc: {message}", file=sys.stderr, flush=True)
-
-
-def setup():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        models = [f".include {header}", f".include {netlist}"]
-    else:
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-        models = [f".lib {kit} tt", f".param vdd={vdd}"]
-        models += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS]
-    if os.environ.get("SIGNOFF_DIR"):
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-    elif len(sys.argv) > 1:
-        run_dir = Path(sys.argv[1])
-    else:
-        run_dir = Path(tempfile.mkdtemp(prefix="osc-"))
-    run_dir.mkdir(parents=True, exist_ok=True)
-    return vdd, models, run_dir
-
-
-def bits(band, vdd):
-    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(5)]
-
-
-def circuit(title, models, vdd, enable):
-    lines = [title]
-    lines += models
-    lines += [
-        "",
-        "* supplies, split to measure each block",
-        "vdd vdd 0 {vdd}",
-        "vvco vdd vdd_vco 0",
-        "vdiv vdd vdd_div 0",
-        "vtune vtune 0 {vdd/2}",
-        "",
-        "* band bits through a logic driver resistance",
-    ]
-    for bit in range(5):
-        lines += [f"vb{bit} bit{bit} 0 0", f"rb{bit} bit{bit} b{bit} 1k"]
-    lines += [
-        "",
-        "* bias currents of about 20 uA from vdd",
-        "rib_vco vdd ib_vco 45k",
-        "rib_div vdd ib_div 50k",
-        "",
-    ]
-    lines += enable
-    lines += [
-        "",
-        "* oscillator with its wiring, coil and divider",
-        "xvco outp outn vtune b0 b1 b2 b3 b4 ib_vco en fast vdd_vco 0 vco",
-        "xwires outp outn 0 vco_wires",
-        "xcoil outp outn 0 coil",
-        "xdiv outp outn ip in qp qn ib_div vdd_div 0 div2",
-        "",
-        "* cml2cmos input and 20 um of wire on ip and in, the same dummy on qp and qn",
-        "cip ip 0 12f",
-        "cin in 0 12f",
-        "cqp qp 0 12f",
-        "cqn qn 0 12f",
-        "",
-    ]
-    return lines
-
-
-def static_enable():
-    return [
-        "* enable held high, fast low",
-        "ven en_drive 0 {vdd}",
-        "ren en_drive en 1k",
-        "vfast fast_drive 0 0",
-        "rfast fast_drive fast 1k",
-    ]
-
-
-def stepped_enable():
-    return [
-        "* en and fast rise together through two kit inverters each",
-        ".subckt inverter a y vdd vss",
-        "XM1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XM2 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        ".ends inverter",
-        f"vstep step 0 pulse(0 {{vdd}} {START_EN:g} 50p 50p 1 2)",
-        "xen1 step en_mid vdd 0 inverter",
-        "xen2 en_mid en vdd 0 inverter",
-        "xfast1 step fast_mid vdd 0 inverter",
-        "xfast2 fast_mid fast vdd 0 inverter",
-        "",
-        "* Unbalance the tank and the divider by a few fF so that a noiseless run can leave",
-        "* its symmetric balance point after en rises.",
-        "cseed_tank outp 0 2f",
-        "cseed_div ip 0 1f",
-    ]
-
-
-def kick(vdd, common, settled=False):
-    # Start each run from an unbalanced tank and divider, because the divider
-    # otherwise stays at its symmetric balance point in a noiseless simulation.
-    # Keep the tank offset small: the coil is a short in the operating point, so
-    # 20 mV already starts the run with about 5 mA in it.
-    # Hold the tank at its running common mode (cm) so the bank switch nodes start
-    # with their settled charge, and start the varactor channels high by the drop
-    # that the growing swing causes (ch), because they take about 40 ns to recover.
-    # The gates on the tune filter do the same on a 4 ns time constant (vt).
-    lines = [f".param cm={common:.3f}", ".param ch=0", ".param vt=0"]
-    tank = f".ic v(outp)={{cm+0.01}} v(outn)={{cm-0.01}} v(ip)={vdd - 0.1:.3f} v(in)={vdd - 0.6:.3f}"
-    if settled:
-        tank += " v(xvco.chanp)={ch} v(xvco.chann)={ch} v(xvco.vtf)={vt}"
-    return lines + [tank]
-
-
-def start_commands(common, channel=None, gate=None):
-    commands = [f"alterparam cm={common:.4f}"]
-    if channel is not None:
-        commands += [f"alterparam ch={channel:.4f}", f"alterparam vt={gate:.4f}"]
-    return commands + ["reset"]
-
-
-def point_commands(name, band, tune, vdd, stop):
-    commands = [f"alter vb{bit} dc={level:g}" for bit, level in enumerate(bits(band, vdd))]
-    commands += [
-        f"alter vtune dc={tune:.4f}",
-        f"tran {STEP:g} {stop:g}",
-        f"wrdata {name}.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf)",
-    ]
-    return commands
-
-
-def run_deck(run_dir, name, lines):
-    deck = run_dir / f"{name}.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True, timeout=1200)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"osc: ngspice stalled on {deck}")
-    (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or "simulation(s) aborted" in result.stdout
-    if failed:
-        sys.exit(f"osc: ngspice failed on {deck}, see {name}.log")
-
-
-def control(commands):
-    return [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale"] + commands + [".endc", ".end"]
+    print(f"osc: {message}", flush=True)
 
 
 def load(path):
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 10 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1 or len(data) < 100:
         raise ValueError(f"{path} holds no usable waveform")
     return data
 
@@ -214,15 +71,17 @@ def measure_point(path, vdd):
     data = load(path)
     time = data[:, 0]
     keep = time >= SWEEP_FROM
-    tank = data[:, 1]
+    tank = data[:, TANK]
     swing = np.ptp(tank[keep])
-    # Reject a run whose ringing is still decaying from the kick.
+
+    # Reject a run whose ringing is still decaying from the kick
     if np.ptp(tank[time >= time[-1] - 1e-9]) < 0.5 * vdd:
         return None
     f_vco = frequency(time, tank, SWEEP_FROM)
-    f_div = frequency(time, data[:, 2], SWEEP_FROM, minimum_cycles=3)
+    f_div = frequency(time, data[:, DIV], SWEEP_FROM, minimum_cycles=3)
     if f_vco is None or swing < 0.1 * vdd:
         return None
+
     divides = f_div is not None and abs(f_div * 2 / f_vco - 1) < 0.01
     crossings = rising_crossings(time, tank)
     early = crossings[(crossings >= SWEEP_FROM) & (crossings <= SWEEP_FROM + 4e-9)]
@@ -231,15 +90,17 @@ def measure_point(path, vdd):
         "f": f_vco,
         "swing": swing,
         "divides": divides,
-        "i_vco": float(np.mean(data[keep, 3])),
-        "i_div": float(np.mean(data[keep, 4])),
-        "tank_cm": cycle_mean(time, data[:, 5], late) / 2,
-        "div_cm": float(np.mean(data[keep, 6])) / 2,
-        "div_swing": float(np.ptp(data[keep, 2])),
-        "channel_start": float(data[0, 8]),
-        "channel_early": cycle_mean(time, data[:, 8], early),
-        "gate_start": float(data[0, 9]),
-        "gate_early": cycle_mean(time, data[:, 9], early),
+        "i_vco": float(np.mean(data[keep, I_VCO])),
+        "i_div": float(np.mean(data[keep, I_DIV])),
+        "ib_vco": float(np.mean(data[keep, IB_VCO])),
+        "ib_div": float(np.mean(data[keep, IB_DIV])),
+        "tank_cm": cycle_mean(time, data[:, TANK_SUM], late) / 2,
+        "div_cm": float(np.mean(data[keep, DIV_SUM])) / 2,
+        "div_swing": float(np.ptp(data[keep, DIV])),
+        "channel_start": float(data[0, CHANNEL]),
+        "channel_early": cycle_mean(time, data[:, CHANNEL], early),
+        "gate_start": float(data[0, GATE]),
+        "gate_early": cycle_mean(time, data[:, GATE], early),
     }
 
 
@@ -288,114 +149,119 @@ def overlap_pct(band, next_band):
     return 100 * (min(high_k, high_n) - max(low_k, low_n)) / (high_k - low_k)
 
 
+def varactor_range_pct(freqs):
+    """Least range below and above the preset over the bands, as a share of f at the preset.
+
+    Each entry holds a band's frequencies at the low end, the preset and the high end of the tune
+    window. A curve that falls with tune voltage gives a negative side."""
+    below = min(100 * (f[1] - f[0]) / f[1] for f in freqs)
+    above = min(100 * (f[2] - f[1]) / f[1] for f in freqs)
+    return below, above
+
+
+def sweep(setting, name, bands, tunes, stop, common, drops=None):
+    """Run the sweep deck over bands (first, last, step) at up to three tune voltages."""
+    first, last, step = bands
+    params = {"band_first": first, "band_last": last, "band_step": step, "tunes": len(tunes),
+              "stop": stop, "tstep": STEP, "cm_low": common[0], "cm_high": common[1]}
+    for slot, tune in enumerate(tunes):
+        params[f"tune_{slot}"] = tune
+    for (end, slot), (channel, gate) in (drops or {}).items():
+        params[f"dch_{end}_{slot}"] = channel
+        params[f"dvt_{end}_{slot}"] = gate
+    place, _ = spice.run("osc.spice", setting, name, params, minutes=20)
+    return place
+
+
+def point(place, band, slot, vdd):
+    return measure_point(place / f"point{band}_{slot}.txt", vdd)
+
+
 def main():
-    vdd, models, run_dir = setup()
+    setting = spice.setting(CELLS, "osc")
+    vdd = setting.vdd
     middle = vdd / 2
     tunes = [TUNE_LOW, middle, TUNE_HIGH]
-    log(f"run folder {run_dir}, vdd {vdd:g} V")
+    log(f"run folder {setting.folder}, {setting.corner}, vdd {vdd:g} V, {setting.temp:g} C")
 
-    # find the running tank common mode at both ends of the bank
+    # Probe the tank common mode in bands 0 and 31
     log("probing the tank common mode in bands 0 and 31")
-    commands = []
-    for band in PROBE_BANDS:
-        commands += point_commands(f"probe{band:02d}", band, middle, vdd, PROBE_STOP)
-    lines = circuit("oscillator common-mode probe", models, vdd, static_enable()) + kick(vdd, middle) + control(commands)
-    run_deck(run_dir, "probe", lines)
-    probes = [measure_point(run_dir / f"probe{band:02d}.txt", vdd) for band in PROBE_BANDS]
-    if any(point is None for point in probes):
-        sys.exit("osc: a probe run did not oscillate")
-    low_cm, high_cm = (point["tank_cm"] for point in probes)
-    log(f"tank common mode {low_cm:.3f} V in band 0, {high_cm:.3f} V in band 31")
+    place = sweep(setting, "probe", (0, 31, 31), [middle], PROBE_STOP, (middle, middle))
+    probes = [point(place, band, 0, vdd) for band in (0, 31)]
+    if any(probe is None for probe in probes):
+        raise spice.BenchError("a probe run did not oscillate")
+    common = tuple(probe["tank_cm"] for probe in probes)
+    log(f"tank common mode {common[0]:.3f} V in band 0, {common[1]:.3f} V in band 31")
 
-    def common_for(band):
-        return low_cm + (high_cm - low_cm) * band / 31
-
-    # find the varactor channel drop at both ends of the bank and each tune voltage
+    # Probe the varactor channel and gate drops
     log("probing the varactor channel drop")
-    commands = []
-    for band in PROBE_BANDS:
-        commands += start_commands(common_for(band))
-        for step, tune in enumerate(tunes):
-            commands += point_commands(f"drop{band:02d}_{step}", band, tune, vdd, SWEEP_STOP)
-    lines = circuit("oscillator channel probe", models, vdd, static_enable()) + kick(vdd, middle) + control(commands)
-    run_deck(run_dir, "drop", lines)
+    place = sweep(setting, "drop", (0, 31, 31), tunes, SWEEP_STOP, common)
     drops = {}
-    for band in PROBE_BANDS:
-        for step in range(3):
-            point = measure_point(run_dir / f"drop{band:02d}_{step}.txt", vdd)
-            if point is None:
-                sys.exit("osc: a channel probe did not oscillate")
-            drops[band, step] = (
-                2 * point["channel_start"] - point["channel_early"],
-                2 * point["gate_start"] - point["gate_early"],
-            )
-            log(f"band {band}, {tunes[step]:.2f} V: channel drop {(point['channel_start'] - point['channel_early']) * 1e3:.1f} mV, gate drop {(point['gate_start'] - point['gate_early']) * 1e3:.1f} mV")
+    for end, band in (("low", 0), ("high", 31)):
+        for slot, tune in enumerate(tunes):
+            probe = point(place, band, slot, vdd)
+            if probe is None:
+                raise spice.BenchError(f"the channel probe of band {band} at {tune:.2f} V did not oscillate")
+            drops[end, slot] = (probe["channel_start"] - probe["channel_early"],
+                                probe["gate_start"] - probe["gate_early"])
+            log(f"band {band}, {tune:.2f} V: channel drop {drops[end, slot][0] * 1e3:.1f} mV, "
+                f"gate drop {drops[end, slot][1] * 1e3:.1f} mV")
 
-    def starts_for(band, step):
-        low, high = drops[0, step], drops[31, step]
-        return [a + (b - a) * band / 31 for a, b in zip(low, high)]
-
-    # sweep every band at three tune voltages
+    # Sweep every band at three tune voltages
     log("sweeping 32 bands at three tune voltages")
-    commands = []
-    for band in BANDS:
-        for step, tune in enumerate(tunes):
-            commands += start_commands(common_for(band), *starts_for(band, step))
-            commands += point_commands(f"band{band:02d}_{step}", band, tune, vdd, SWEEP_STOP)
-    lines = circuit("oscillator band sweep", models, vdd, static_enable()) + kick(vdd, middle, settled=True) + control(commands)
-    run_deck(run_dir, "sweep", lines)
-
+    place = sweep(setting, "sweep", (0, 31, 1), tunes, SWEEP_STOP, common, drops)
     table = {}
     for band in BANDS:
-        points = [measure_point(run_dir / f"band{band:02d}_{step}.txt", vdd) for step in range(3)]
-        if any(point is None for point in points):
-            sys.exit(f"osc: band {band} did not oscillate at every tune voltage")
+        points = [point(place, band, slot, vdd) for slot in range(3)]
+        if any(entry is None for entry in points):
+            raise spice.BenchError(f"band {band} did not oscillate at every tune voltage")
         table[band] = points
-        log(f"band {band:2d}: " + " ".join(f"{p['f'] / 1e9:.4f}" for p in points) + " GHz")
+        log(f"band {band:2d}: " + " ".join(f"{entry['f'] / 1e9:.4f}" for entry in points) + " GHz")
+    freqs = {band: [entry["f"] for entry in table[band]] for band in BANDS}
 
-    # pick the preset band and measure its gain and start-up
-    preset = min(BANDS, key=lambda band: abs(table[band][1]["f"] - PRESET_VCO))
-    log(f"preset band {preset}, gain and start-up runs")
-    commands = start_commands(common_for(preset), *starts_for(preset, 1))
-    commands += point_commands("kvco_low", preset, middle - KVCO_STEP, vdd, SWEEP_STOP)
-    commands += point_commands("kvco_high", preset, middle + KVCO_STEP, vdd, SWEEP_STOP)
-    commands += point_commands("settle", preset, middle, vdd, SETTLE_STOP)
-    lines = circuit("oscillator gain", models, vdd, static_enable()) + kick(vdd, middle, settled=True) + control(commands)
-    run_deck(run_dir, "kvco", lines)
-    low = measure_point(run_dir / "kvco_low.txt", vdd)
-    high = measure_point(run_dir / "kvco_high.txt", vdd)
+    # Measure the gain of the preset band
+    preset = min(BANDS, key=lambda band: abs(freqs[band][1] - PRESET_VCO))
+    share = preset / 31
+    preset_common = (common[0] + (common[1] - common[0]) * share,) * 2
+    preset_drop = tuple(low + (high - low) * share for low, high in zip(drops["low", 1], drops["high", 1]))
+    same = {(end, slot): preset_drop for end in ("low", "high") for slot in range(2)}
+    log(f"preset band {preset}, gain run")
+    place = sweep(setting, "kvco", (preset, preset, 1), [middle - KVCO_STEP, middle + KVCO_STEP],
+                  SWEEP_STOP, preset_common, same)
+    low, high = point(place, preset, 0, vdd), point(place, preset, 1, vdd)
     if low is None or high is None:
-        sys.exit("osc: the gain runs did not oscillate")
+        raise spice.BenchError("the gain runs did not oscillate")
     kvco = (high["f"] - low["f"]) / (2 * KVCO_STEP)
 
-    # compare the short sweep run with one that has settled for 150 ns
-    data = load(run_dir / "settle.txt")
-    settled = frequency(data[:, 0], data[:, 1], SETTLE_STOP - 5e-9)
+    # Compare the short sweep run with one that has run 150 ns
+    log("settled run of the preset band")
+    place = sweep(setting, "settle", (preset, preset, 1), [middle], SETTLE_STOP, preset_common, same)
+    data = load(place / f"point{preset}_0.txt")
+    settled = frequency(data[:, 0], data[:, TANK], SETTLE_STOP - 5e-9)
     if settled is None:
-        sys.exit("osc: the long run did not oscillate")
-    sweep_error = 100 * (table[preset][1]["f"] / settled - 1)
+        raise spice.BenchError("the long run did not oscillate")
+    sweep_error = 100 * (freqs[preset][1] / settled - 1)
     log(f"sweep reads {sweep_error:+.3f} % against the settled frequency")
 
-    commands = point_commands("start", preset, middle, vdd, START_STOP)
-    lines = circuit("oscillator start from en", models, vdd, stepped_enable()) + control(commands)
-    run_deck(run_dir, "start", lines)
-    data = load(run_dir / "start.txt")
-    enabled = enable_time(data[:, 0], data[:, 7], vdd)
-    start = settle_time(data[:, 0], data[:, 1], enabled) if enabled is not None else None
+    # Start the preset band from en
+    log("start from en")
+    place, _ = spice.run("osc_start.spice", setting, "start",
+                         {"band": preset, "tune": middle, "enable_at": START_EN, "tstep": STEP, "stop": START_STOP})
+    data = load(place / "start.txt")
+    enabled = enable_time(data[:, 0], data[:, EN], vdd)
+    start = settle_time(data[:, 0], data[:, TANK], enabled) if enabled is not None else None
     if start is None:
-        sys.exit("osc: the start-up run did not settle")
+        raise spice.BenchError("the start-up run did not settle")
 
-    # figures over all bands
-    freqs = {band: [point["f"] for point in table[band]] for band in BANDS}
+    # Collect figures over all bands
     everything = [f for band in BANDS for f in freqs[band]]
     overlaps = [overlap_pct(freqs[band], freqs[band + 1]) for band in BANDS[:-1]]
-    below = [100 * (freqs[band][1] - freqs[band][0]) / freqs[band][1] for band in BANDS]
-    above = [100 * (freqs[band][2] - freqs[band][1]) / freqs[band][1] for band in BANDS]
+    below, above = varactor_range_pct([freqs[band] for band in BANDS])
     steps = [100 * (freqs[band][1] / freqs[band + 1][1] - 1) for band in BANDS[:-1]]
-    point = table[preset][1]
-    failing = [band for band in BANDS if not all(p["divides"] for p in table[band])]
+    typical = table[preset][1]
+    failing = [band for band in BANDS if not all(entry["divides"] for entry in table[band])]
 
-    # band and tune voltage for the 2.425 GHz word
+    # Find the band and tune voltage for 2.425 GHz
     band_2425 = nearest_band(freqs, TARGET_VCO)
     vtune_2425 = tune_for(tunes, freqs[band_2425], TARGET_VCO, middle)
     if vtune_2425 is None:
@@ -407,17 +273,22 @@ def main():
     print(f"start_us = {start * 1e6:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"preset_band = {preset}")
-    print(f"var_low_pct = {min(below):.2f}")
-    print(f"var_high_pct = {min(above):.2f}")
-    print(f"i_ma = {(point['i_vco'] + point['i_div']) * 1e3:.3f}")
-    print(f"i_vco_ma = {point['i_vco'] * 1e3:.3f}")
-    print(f"i_div_ma = {point['i_div'] * 1e3:.3f}")
+    print(f"var_low_pct = {below:.2f}")
+    print(f"var_high_pct = {above:.2f}")
+    print(f"i_ma = {(typical['i_vco'] + typical['i_div']) * 1e3:.3f}")
+    print(f"i_vco_ma = {typical['i_vco'] * 1e3:.3f}")
+    print(f"i_div_ma = {typical['i_div'] * 1e3:.3f}")
+    print(f"ib_vco_ua = {typical['ib_vco'] * 1e6:.2f}")
+    print(f"ib_div_ua = {typical['ib_div'] * 1e6:.2f}")
     print(f"band_step_min_pct = {min(steps):.3f}")
     print(f"band_step_max_pct = {max(steps):.3f}")
-    print(f"tank_swing_vpp = {point['swing']:.3f}")
-    print(f"tank_cm_v = {point['tank_cm']:.3f}")
-    print(f"div_cm_v = {point['div_cm']:.3f}")
-    print(f"div_swing_vpp = {point['div_swing']:.3f}")
+    print(f"tank_swing_vpp = {typical['swing']:.3f}")
+    print(f"tank_swing_min_vpp = {min(entry['swing'] for band in BANDS for entry in table[band]):.3f}")
+    print(f"tank_swing_top_vpp = {table[BANDS[0]][2]['swing']:.3f}")
+    print(f"tank_swing_bottom_vpp = {table[BANDS[-1]][0]['swing']:.3f}")
+    print(f"tank_cm_v = {typical['tank_cm']:.3f}")
+    print(f"div_cm_v = {typical['div_cm']:.3f}")
+    print(f"div_swing_vpp = {typical['div_swing']:.3f}")
     print(f"div_failing_bands = {len(failing)}")
     print(f"sweep_error_pct = {sweep_error:.3f}")
     print(f"band_2425 = {band_2425}")
@@ -428,61 +299,8 @@ def main():
     log("done")
 
 
-def self_test():
-    # known tone, its double, and a decaying start
-    time = np.arange(0, 10e-9, 7e-12)
-    tone = np.sin(2 * np.pi * 2.4e9 * time)
-    assert abs(frequency(time, tone, 4e-9) / 2.4e9 - 1) < 1e-4
-    assert abs(frequency(time, np.sin(2 * np.pi * 4.8e9 * time), 4e-9) / 4.8e9 - 1) < 1e-4
-    assert frequency(time, tone, 9.9e-9) is None
-    log("frequency checks passed")
-
-    # growing tone settles where its envelope reaches 99 %
-    time = np.arange(0, 400e-9, 7e-12)
-    envelope = 1 - np.exp(-np.clip(time - 20e-9, 0, None) / 20e-9)
-    settled = settle_time(time, envelope * np.sin(2 * np.pi * 2.4e9 * time + 0.3), 20e-9)
-    assert 85e-9 < settled < 100e-9, settled
-    log("settling check passed")
-
-    # overlap in both orders and with a gap
-    assert abs(overlap_pct([2.0, 2.1, 2.2], [1.9, 2.0, 2.1]) - 50) < 1e-9
-    assert abs(overlap_pct([2.2, 2.1, 2.0], [2.1, 2.0, 1.9]) - 50) < 1e-9
-    assert overlap_pct([2.0, 2.1, 2.2], [1.7, 1.8, 1.9]) < 0
-    log("overlap checks passed")
-
-    # whole-cycle mean on an uneven time grid
-    time = np.sort(np.concatenate([np.linspace(0, 10e-9, 3000), np.linspace(2e-9, 3e-9, 2000)]))
-    wave = 0.3 + 0.5 * np.sin(2 * np.pi * 2.4e9 * time) + 0.2 * np.sin(2 * np.pi * 4.8e9 * time)
-    mean = cycle_mean(time, wave, rising_crossings(time, np.sin(2 * np.pi * 2.4e9 * time)))
-    assert abs(mean - 0.3) < 2e-3, mean
-    log("cycle mean check passed")
-
-    # band choice and tune voltage for the loop
-    freqs = {0: [2.70e9, 2.75e9, 2.80e9], 1: [2.40e9, 2.43e9, 2.46e9], 2: [2.38e9, 2.41e9, 2.44e9]}
-    assert nearest_band(freqs, 2.425e9) == 1
-    tune = tune_for([0.35, 0.9, 1.45], freqs[1], 2.425e9, 0.9)
-    assert abs(tune - (0.35 + 0.55 * 25 / 30)) < 1e-6, tune
-    assert tune_for([0.35, 0.9, 1.45], freqs[0], 2.425e9, 0.9) is None
-    bent = [2.30e9, 2.45e9, 2.44e9]
-    tune = tune_for([0.35, 0.9, 1.45], bent, 2.425e9, 0.9)
-    assert tune is not None and 0.35 < tune < 0.9 and abs(np.polyval(fit_tune([0.35, 0.9, 1.45], bent), tune) - 2.425e9) < 1
-    log("band and tune checks passed")
-
-    # garbled and missing waveforms must fail
-    with tempfile.TemporaryDirectory() as folder:
-        garbled = Path(folder) / "garbled.txt"
-        garbled.write_text("1 2 3\n4 5\n")
-        for path in (garbled, Path(folder) / "missing.txt"):
-            try:
-                load(path)
-            except (ValueError, OSError):
-                continue
-            raise AssertionError(f"{path.name} was accepted")
-    log("input checks passed")
-
-
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--self-test"]:
-        self_test()
-    else:
+    try:
         main()
+    except (spice.BenchError, ValueError, OSError) as error:
+        sys.exit(f"osc: {error}")

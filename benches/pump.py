@@ -1,28 +1,26 @@
 """Pump bench"""
 
-import os
-import subprocess
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = ["pfd", "cp", "lpf", "vco", "vco_wires", "coil"]
+import spice
+from spice import BenchError
+
+CELLS = ["bias", "sense", "pfd", "cp", "lpf", "lockdet", "bbpd", "vco", "vco_wires", "coil", "div2"]
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
 EDGE = 50e-12
 HIGH_TIME = 4.9e-9
 TRIM = 5
+CODES = 16
 # preset band of the loop runs
 BAND = 15
 VTUNE_LOW = 0.85
 VTUNE_HIGH = 0.95
-VCO_FROM = 25
-VCO_STOP = 50
-VCO_PERIODS = 50
 SMALL_PS = 10
 LARGE_PS = 100
 WARM_CYCLES = 3
@@ -30,57 +28,27 @@ RIPPLE_CYCLES = 6
 SERVO_PASSES = 6
 MAX_STEPS = [20e-12, 17e-12, 13e-12]
 LOCK_TOLERANCE_FC = 0.1
-
-DRIVER = """\
-.subckt pump_driver in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends pump_driver
-"""
-
-
-class BenchError(Exception):
-    pass
+# sampler codes that the deck bisects: both ends, the middle and each code where a carry ends
+SAMPLER_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31]
+TRIM_SPARE = 1.25
+OFFSET_FLOOR_PS = 1.0
 
 
 def setting():
-    """Run folder, supply and includes from sign-off, or the kit at tt for a run by hand."""
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pump"))
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    if "SIGNOFF_HEADER" in os.environ:
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    else:
-        header = folder / "header.spice"
-        header.write_text(f".lib {KIT} tt\n.temp 27\n.param vdd={vdd}\n")
-        includes = [str(header), *(str(ROOT / "cells" / f"{cell}.spice") for cell in CELLS)]
-
-    # Load the oscillator with the divider from the cell folder when sign-off does not list it
-    netlist = "".join(Path(path).read_text() for path in includes[1:])
-    if ".subckt div2 " not in netlist.lower():
-        includes.append(str(ROOT / "cells" / "div2.spice"))
-    return folder, vdd, includes
+    return spice.setting(CELLS, "pump")
 
 
-def level(vdd, bit):
-    return f"{vdd}" if bit else "0"
+def simulate(setting, deck, name, params=None, extra=()):
+    """Run a bench deck at the setting's supply."""
+    return spice.run(deck, setting, name, {"vdd": setting.vdd, **(params or {})}, extra)
 
 
-def header_lines(title, includes):
-    return [title, *(f".include {path}" for path in includes), DRIVER, ".option method=trap"]
+def temperature(temp_c):
+    return [] if temp_c is None else [f".temp {temp_c:g}"]
 
 
-def simulate(folder, name, lines):
-    """Run one deck in the run folder and return its log."""
-    deck = folder / f"{name}.spice"
-    deck.write_text("\n".join(lines) + "\n.end\n")
-    print(f"running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "simulation(s) aborted" in log or "failed!" in log:
-        raise BenchError(f"{name} failed, see {folder / name}.log")
-    return log
+def tag(temp_c):
+    return "" if temp_c is None else f"_{temp_c:g}C"
 
 
 def read_table(path, columns):
@@ -96,117 +64,94 @@ def read_table(path, columns):
     return [data[:, 0], *(data[:, 2 * index + 1] for index in range(columns))]
 
 
+# Sampler instance
+
+def sampler_bits(includes):
+    """Number of trim inputs (o0, o1, ...) of the bbpd subcircuit in the included netlists."""
+    for path in includes:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise BenchError(f"netlist {path}: {error}") from None
+        match = re.search(r"(?im)^\s*\.subckt\s+bbpd\s+(.*)$", text)
+        if match:
+            ports = match.group(1).split()
+            bits = sum(1 for port in ports if re.fullmatch(r"o\d", port))
+            if ports[:2] != ["d", "clk"] or ports[-3:] != ["q", "vdd", "vss"] or bits not in (4, 5):
+                raise BenchError(f"bbpd ports not understood: {' '.join(ports)}")
+            return bits
+    raise BenchError("no bbpd subcircuit in the netlist")
+
+
+def sampler_line(bits):
+    return "xbbpd ref fb " + " ".join(f"o{bit}" for bit in range(bits)) + " q vdd 0 bbpd"
+
+
 # Oscillator gain
 
-def vco_deck(vdd, includes):
-    band = [level(vdd, BAND >> bit & 1) for bit in range(5)]
-    return [
-        *header_lines("pump bench oscillator gain", includes),
-        f"vdd vdd 0 {{vdd}}",
-        "",
-        "* bias inputs, about 20 uA each",
-        "rvco vdd ibv 56k",
-        "rdiv vdd ibd 56k",
-        "",
-        "* controls",
-        *(f"vb{bit} b{bit} 0 {value}" for bit, value in enumerate(band)),
-        "ven en 0 {vdd}",
-        "vfast fast 0 0",
-        f"vtune vtune 0 {VTUNE_LOW}",
-        "",
-        "* oscillator, tank wiring, coil and divider load",
-        "xvco outp outn vtune b0 b1 b2 b3 b4 ibv en fast vdd 0 vco",
-        "xwires outp outn 0 vco_wires",
-        "xcoil outp outn 0 coil",
-        "xdiv outp outn ip in qp qn ibd vdd 0 div2",
-        "cip ip 0 20f",
-        "cin in 0 20f",
-        "",
-        "* Start from the biased operating point with a small kick on the tank. The coil",
-        "* is a short in the operating point, and a kick of some 100 mV drives amperes",
-        "* through it and stalls the run.",
-        f".ic v(outp)={vdd / 2 + 0.01:.3f} v(outn)={vdd / 2 - 0.01:.3f}",
-        ".control",
-        "set num_threads=1",
-        *(line for value in (VTUNE_LOW, VTUNE_HIGH) for line in (
-            f"alter vtune dc={value}",
-            f"tran 8p {VCO_STOP}n {VCO_FROM}n 8p",
-            "let tank = v(outp) - v(outn)",
-            f"meas tran start when tank=0 rise=1 from={VCO_FROM}n",
-            f"meas tran stop when tank=0 rise={VCO_PERIODS + 1} from={VCO_FROM}n",
-            f"echo \"vco_hz = {value} $&start $&stop\"",
-            "destroy all",
-        )),
-        ".endc",
-    ]
+def oscillator_gain(setting):
+    """Oscillator gain in Hz/V at the tune input, at the preset band around vdd/2."""
+    frequencies = []
+    for tune in (VTUNE_LOW, VTUNE_HIGH):
+        _, log = simulate(setting, "pump_vco.spice", f"vco_{tune:g}", {"band": BAND, "tune": tune})
+        frequency = spice.figures(log, ["vco_hz"])["vco_hz"]
+        if not 1e9 < frequency < 5e9:
+            raise BenchError(f"oscillator at {tune} V runs at {frequency:g} Hz")
+        frequencies.append(frequency)
+    print(f"vco at {VTUNE_LOW} V: {frequencies[0] / 1e9:.4f} GHz, at {VTUNE_HIGH} V: "
+          f"{frequencies[1] / 1e9:.4f} GHz", flush=True)
+    return abs(frequencies[1] - frequencies[0]) / (VTUNE_HIGH - VTUNE_LOW)
 
 
-def vco_frequency(log, vtune):
-    """Frequency over VCO_PERIODS periods, from the echo line of one tune voltage."""
+# Pump currents and sense threshold
+
+def code_table(log):
+    """Up and down current and sense output at each code, from the 'code' lines of the log."""
+    rows = {}
     for line in log.splitlines():
         fields = line.split()
-        if line.startswith("vco_hz = ") and float(fields[2]) == vtune:
-            start, stop = float(fields[3]), float(fields[4])
-            if VCO_FROM * 1e-9 < start < stop:
-                return VCO_PERIODS / (stop - start)
-    raise BenchError(f"oscillator frequency at {vtune} V not measured")
+        if fields[:1] != ["code"]:
+            continue
+        try:
+            code, up, down, hi = int(fields[1]), *(float(value) for value in fields[2:5])
+        except (IndexError, ValueError):
+            raise BenchError(f"code line not understood: {line}") from None
+        rows[code] = (up, down, hi)
+    if sorted(rows) != list(range(CODES)):
+        raise BenchError(f"codes {sorted(rows)} measured, not 0 to {CODES - 1}")
+    up, down, hi = (np.array([rows[code][column] for code in range(CODES)]) for column in range(3))
+    if not np.all(np.isfinite([up, down, hi])) or min(up.min(), down.min()) <= 0:
+        raise BenchError("a code gives a missing or reversed current")
+    return up, down, hi
 
 
-def oscillator_gain(folder, vdd, includes):
-    """Measure the oscillator gain in Hz/V at the tune input."""
-    log = simulate(folder, "vco", vco_deck(vdd, includes))
-    low = vco_frequency(log, VTUNE_LOW)
-    high = vco_frequency(log, VTUNE_HIGH)
-    print(f"vco at {VTUNE_LOW} V: {low / 1e9:.4f} GHz, at {VTUNE_HIGH} V: {high / 1e9:.4f} GHz", flush=True)
-    return abs(high - low) / (VTUNE_HIGH - VTUNE_LOW)
+def threshold_code(hi, vdd):
+    """Lowest code at which hi reads 1, or 16 when none does. hi must not fall again above it."""
+    high = np.asarray(hi, dtype=float) > vdd / 2
+    if len(high) != CODES:
+        raise BenchError("sense output needs one value a code")
+    first = int(np.argmax(high)) if high.any() else CODES
+    if not high[first:].all():
+        raise BenchError("sense output is not monotonic in the code")
+    return first
 
 
-# Pump currents
-
-def dc_deck(vdd, includes):
-    trim = [level(vdd, TRIM >> bit & 1) for bit in range(4)]
-    sweep = "dc vout 0.35 1.45 0.01"
-    return [
-        *header_lines("pump bench currents", includes),
-        f"vdd vdd 0 {{vdd}}",
-        "rib vdd ib 56k",
-        "",
-        "* switch drivers, static levels",
-        "vup upin 0 0",
-        "vdn dnin 0 0",
-        "xu1 upin upbx vdd 0 pump_driver",
-        "xu2 upbx upx vdd 0 pump_driver",
-        "xd1 dnin dnbx vdd 0 pump_driver",
-        "xd2 dnbx dnx vdd 0 pump_driver",
-        "",
-        "* pump with its output held",
-        *(f"vt{bit} t{bit} 0 {value}" for bit, value in enumerate(trim)),
-        "ven en 0 {vdd}",
-        "vpre preset 0 0",
-        "vout out 0 0.9",
-        "xcp upx upbx dnx dnbx out ib en preset t0 t1 t2 t3 vdd 0 cp",
-        "",
-        ".control",
-        "set num_threads=1",
-        f"alter vup dc={vdd}",
-        sweep,
-        "let iup = i(vout)",
-        "alter vup dc=0",
-        f"alter vdn dc={vdd}",
-        sweep,
-        "let idn = -i(vout)",
-        "alter vdn dc=0",
-        sweep,
-        "let ileak = i(vout)",
-        "wrdata currents.txt dc1.iup dc2.idn dc3.ileak",
-        ".endc",
-    ]
+def trim_sweep(setting, temp_c=None):
+    """Up and down current (A) at each of the 16 trim codes at vdd/2, fed from the bias cell, and
+    the sense cell's threshold code, at the setting's corner and temp_c (the corner's own if None)."""
+    place, log = simulate(setting, "pump_dc.spice", f"dc{tag(temp_c)}", extra=temperature(temp_c))
+    up, down, hi = code_table(log)
+    return {"up_a": up, "down_a": down, "threshold_code": threshold_code(hi, setting.vdd),
+            "sweep": read_table(place / "currents.txt", 3)}
 
 
-def pump_currents(folder, vdd, includes):
-    simulate(folder, "currents", dc_deck(vdd, includes))
-    out, up, down, leak = read_table(folder / "currents.txt", 3)
-    return current_summary(out, up, down, leak, vdd)
+def pump_currents(setting, temp_c=None):
+    sweep = trim_sweep(setting, temp_c)
+    return sweep["up_a"], sweep["down_a"]
+
+
+def sense_threshold(setting, temp_c=None):
+    return trim_sweep(setting, temp_c)["threshold_code"]
 
 
 def current_summary(out, up, down, leak, vdd):
@@ -228,6 +173,18 @@ def current_summary(out, up, down, leak, vdd):
     }
 
 
+# Start from enable
+
+def enable_time(setting, temp_c=None):
+    """Time (s) from en at vdd/2 to 90 % of the current, the later of the up source and down sink."""
+    _, log = simulate(setting, "pump_enable.spice", f"enable{tag(temp_c)}", {"code": TRIM},
+                      extra=temperature(temp_c))
+    found = spice.figures(log, ["enable_up_ns", "enable_dn_ns", "off_up_na", "off_dn_na"])
+    print(f"enable: up {found['enable_up_ns']:.2f} ns, down {found['enable_dn_ns']:.2f} ns, "
+          f"off {max(found['off_up_na'], found['off_dn_na']):.3f} nA", flush=True)
+    return max(found["enable_up_ns"], found["enable_dn_ns"]) * 1e-9
+
+
 # Locked pump
 
 def edge_times(offsets):
@@ -247,57 +204,6 @@ def clock_pwl(vdd, rises):
         points.append(f"{fall - EDGE / 2:.12e} {vdd}")
         points.append(f"{fall + EDGE / 2:.12e} 0")
     return " ".join(points)
-
-
-def lock_deck(vdd, includes, offsets, max_step):
-    trim = [level(vdd, TRIM >> bit & 1) for bit in range(4)]
-    band = [level(vdd, BAND >> bit & 1) for bit in range(5)]
-    ref, fb = edge_times(offsets)
-    stop = ref[-1] + PERIOD - 1e-9
-    return [
-        *header_lines("pump bench locked pump", includes),
-        f"vdd vdd 0 {{vdd}}",
-        "rib vdd ib 56k",
-        "rvco vdd ibv 56k",
-        "",
-        "* reference and feedback, inverted twice",
-        f"vref refin 0 pwl({clock_pwl(vdd, ref)})",
-        f"vfb fbin 0 pwl({clock_pwl(vdd, fb)})",
-        "xr1 refin refb vdd 0 pump_driver",
-        "xr2 refb ref vdd 0 pump_driver",
-        "xf1 fbin fbb vdd 0 pump_driver",
-        "xf2 fbb fb vdd 0 pump_driver",
-        "",
-        "* detector, pump and filter",
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        *(f"vt{bit} t{bit} 0 {value}" for bit, value in enumerate(trim)),
-        "ven en 0 {vdd}",
-        "vpre preset 0 0",
-        "xcp up upb dn dnb out ib en preset t0 t1 t2 t3 vdd 0 cp",
-        "vsense out vtune 0",
-        "xlpf vtune 0 lpf",
-        "",
-        "* lock detector inputs",
-        "cupl up 0 5f",
-        "cdnl dn 0 5f",
-        "",
-        "* Hold the oscillator off, so that the run needs no 2.4 GHz steps. Its tune input",
-        "* still loads vtune.",
-        *(f"vb{bit} b{bit} 0 {value}" for bit, value in enumerate(band)),
-        "xvco outp outn vtune b0 b1 b2 b3 b4 ibv 0 0 vdd 0 vco",
-        "xwires outp outn 0 vco_wires",
-        "xcoil outp outn 0 coil",
-        "",
-        "* Tighten reltol, because a 10 ps step moves only about 0.5 fC and the default",
-        "* tolerance shifts each cycle's charge by up to 0.1 fC.",
-        ".option reltol=1e-5",
-        f".ic v(vtune)={vdd / 2} v(xlpf.rb)={vdd / 2}",
-        ".control",
-        "set num_threads=1",
-        f"tran 50p {stop:.6e} 0 {max_step:.3e}",
-        "wrdata lock.txt i(vsense) v(vtune) v(up) v(dn)",
-        ".endc",
-    ]
 
 
 def cycle_charges(time, current, ref):
@@ -327,24 +233,28 @@ def pulse_widths(time, wave, vdd, start, stop):
     return np.array(widths)
 
 
-def run_lock(folder, vdd, includes, name, offsets):
+def run_lock(setting, name, offsets, bits, temp_c=None):
     """One run of the locked pump. The maximum step is varied only when ngspice stalls on a
     clock breakpoint, which it did at ss with a 20 ps step."""
+    ref, fb = edge_times(offsets)
+    stop = ref[-1] + PERIOD - 1e-9
+    sources = [f"vref refin 0 pwl({clock_pwl(setting.vdd, ref)})",
+               f"vfb fbin 0 pwl({clock_pwl(setting.vdd, fb)})",
+               sampler_line(bits), *temperature(temp_c)]
     for max_step in MAX_STEPS:
         try:
-            simulate(folder, name, lock_deck(vdd, includes, offsets, max_step))
+            place, _ = simulate(setting, "pump_lock.spice", name,
+                                {"code": TRIM, "band": BAND, "stop": stop, "max_step": max_step}, sources)
             break
         except BenchError:
-            if "Timestep too small" not in (folder / f"{name}.log").read_text():
+            if "timestep too small" not in (setting.folder / name / "run.log").read_text().lower():
                 raise
             print(f"{name} stalled at a {max_step * 1e12:.0f} ps step, trying a smaller one", flush=True)
     else:
         raise BenchError(f"{name} stalled at every step size")
-    time, current, vtune, up, down = read_table(folder / "lock.txt", 4)
-    (folder / "lock.txt").rename(folder / f"{name}.txt")
-    if abs(vtune[0] - vdd / 2) > 0.01:
+    time, current, vtune, up, down = read_table(place / "lock.txt", 4)
+    if abs(vtune[0] - setting.vdd / 2) > 0.01:
         raise BenchError(f"{name} started with vtune at {vtune[0]:.3f} V")
-    ref, _ = edge_times(offsets)
     # current through vsense runs from the pump into the filter
     return ref, time, current, vtune, up, down, cycle_charges(time, current, ref)
 
@@ -398,18 +308,37 @@ def ripple_amplitude(time, vtune, start, cycles):
     return abs(phasor)
 
 
-def locked_pump(folder, vdd, includes):
-    """Servo the feedback offset to zero net charge, then probe the ripple and the slope."""
-    probe = [-LARGE_PS, -SMALL_PS, 0, SMALL_PS, 2 * SMALL_PS, 3 * SMALL_PS, 4 * SMALL_PS, LARGE_PS]
+PROBE_PS = [-LARGE_PS, -SMALL_PS, 0, SMALL_PS, 2 * SMALL_PS, 3 * SMALL_PS, 4 * SMALL_PS, LARGE_PS]
+
+
+def probe(setting, bits, temp_c=None):
+    """Net charge at a staircase of feedback offsets, two cycles each, and the bracket of its zero."""
     offsets = [0.0] * WARM_CYCLES
-    for value in probe:
+    for value in PROBE_PS:
         offsets += [value * 1e-12] * 2
-    *_, charges = run_lock(folder, vdd, includes, "servo", offsets)
+    ref, time, _, _, up, down, charges = run_lock(setting, f"servo{tag(temp_c)}", offsets, bits, temp_c)
     probed = charges[WARM_CYCLES + 1::2]
-    for value, charge in zip(probe, probed):
+    for value, charge in zip(PROBE_PS, probed):
         print(f"offset {value:+5.0f} ps: charge {charge * 1e15:+8.3f} fC", flush=True)
 
-    low, high = balance_bracket(probe, probed)
+    # Take the reset width from the cycles near zero offset
+    start, stop = ref[WARM_CYCLES + 4] - 2e-9, ref[WARM_CYCLES + 8] - 2e-9
+    reset = min(pulse_widths(time, up, setting.vdd, start, stop).mean(),
+                pulse_widths(time, down, setting.vdd, start, stop).mean())
+    return balance_bracket(PROBE_PS, probed), reset
+
+
+def lock_balance(setting, temp_c=None):
+    """Balance offset (s, feedback lag at zero net charge, from one staircase run) and the PFD
+    reset width (s), at the setting's corner and temp_c."""
+    bits = sampler_bits(setting.includes[1:])
+    (low, high), reset = probe(setting, bits, temp_c)
+    return {"balance_s": interpolate(low, high) * 1e-12, "reset_s": reset}
+
+
+def locked_pump(setting, bits):
+    """Servo the feedback offset to zero net charge, then probe the ripple and the slope."""
+    (low, high), _ = probe(setting, bits)
     lock_ps = interpolate(low, high)
 
     # Regula falsi on the locked runs, with the Illinois halving to avoid a stuck end
@@ -417,7 +346,7 @@ def locked_pump(folder, vdd, includes):
     for _ in range(SERVO_PASSES):
         print(f"locked run at {lock_ps:+.3f} ps", flush=True)
         offsets = [lock_ps * 1e-12] * (WARM_CYCLES + RIPPLE_CYCLES)
-        ref, time, current, vtune, up, down, charges = run_lock(folder, vdd, includes, "locked", offsets)
+        ref, time, current, vtune, up, down, charges = run_lock(setting, "locked", offsets, bits)
         residual = charges[WARM_CYCLES:].mean()
         print(f"residual charge {residual * 1e15:+.4f} fC a cycle", flush=True)
         if abs(residual) < LOCK_TOLERANCE_FC * 1e-15:
@@ -439,17 +368,18 @@ def locked_pump(folder, vdd, includes):
     start = ref[WARM_CYCLES] - 2e-9
     amplitude = ripple_amplitude(time, vtune, start, RIPPLE_CYCLES)
     stop = start + RIPPLE_CYCLES * PERIOD
-    reset = min(pulse_widths(time, up, vdd, start, stop).mean(), pulse_widths(time, down, vdd, start, stop).mean())
+    reset = min(pulse_widths(time, up, setting.vdd, start, stop).mean(),
+                pulse_widths(time, down, setting.vdd, start, stop).mean())
 
     # Charge slope around the balance
     steps = [-LARGE_PS, -SMALL_PS, SMALL_PS, LARGE_PS]
     offsets = [lock_ps * 1e-12] * WARM_CYCLES
     for value in steps:
         offsets += [(lock_ps + value) * 1e-12] * 2
-    *_, charges = run_lock(folder, vdd, includes, "slope", offsets)
+    *_, charges = run_lock(setting, "slope", offsets, bits)
     slope_small, slope_large, gain = small_gain(charges[WARM_CYCLES + 1::2])
-    print(f"slope {slope_small * 1e18:.1f} uA over +-{SMALL_PS} ps, {slope_large * 1e18:.1f} uA over +-{LARGE_PS} ps",
-          flush=True)
+    print(f"slope {slope_small * 1e18:.1f} uA over +-{SMALL_PS} ps, {slope_large * 1e18:.1f} uA over "
+          f"+-{LARGE_PS} ps", flush=True)
 
     return {
         "lock_offset_ps": lock_ps,
@@ -459,15 +389,68 @@ def locked_pump(folder, vdd, includes):
     }
 
 
+# Sampler trim
+
+def decisions(log):
+    """Feedback lag (ps) at which the sampler turns to 1, for each code of the 'decision' lines."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["decision"]:
+            continue
+        try:
+            found[int(fields[1])] = float(fields[2]) * 1e12
+        except (IndexError, ValueError):
+            raise BenchError(f"decision line not understood: {line}") from None
+    if sorted(found) != sorted(SAMPLER_CODES):
+        raise BenchError(f"decision points at codes {sorted(found)}, not {SAMPLER_CODES}")
+    return found
+
+
+def sampler_trim(setting, bits):
+    _, log = simulate(setting, "pump_sampler.spice", "sampler", extra=[sampler_line(bits)])
+    return decisions(log)
+
+
+def trim_figures(points, bits, lock_offset_ps):
+    """Reach, margin and largest step of the sampler trim against the pump's balance offset.
+
+    points maps codes to decision points (ps). The offset that the trim must cover is the balance
+    offset less the decision point at the middle code, where the offset loop starts. Steps are taken
+    at the codes where a carry ends, which give every distinct step of a binary trim."""
+    top = 2 ** bits - 1
+    middle = 2 ** (bits - 1)
+    codes = [code for code in SAMPLER_CODES if code <= top]
+    if any(code not in points or not np.isfinite(points[code]) for code in codes):
+        raise BenchError("a decision point of the trim is missing")
+    if not np.isfinite(lock_offset_ps):
+        raise BenchError("balance offset is missing")
+    up = points[top] - points[middle]
+    down = points[middle] - points[0]
+    if up <= 0 or down <= 0:
+        raise BenchError("sampler trim does not move the decision point up with the code")
+    offset = lock_offset_ps - points[middle]
+    reach = up if offset >= 0 else down
+    margin = (reach / max(abs(offset), OFFSET_FLOOR_PS) - TRIM_SPARE) * 100
+    steps = [abs(points[2 ** bit] - points[2 ** bit - 1]) for bit in range(bits)]
+    return {"trim_offset_ps": offset, "trim_reach_up_ps": up, "trim_reach_down_ps": down,
+            "trim_margin_pct": margin, "trim_step_ps": max(steps)}
+
+
 def main():
-    folder, vdd, includes = setting()
-    os.chdir(folder)
+    place = setting()
+    bits = sampler_bits(place.includes[1:])
+    print(f"pump bench at {place.corner}, {place.vdd} V, sampler trim of {bits} bits", flush=True)
 
-    # Measure the oscillator, the pump currents and the locked pump
-    kvco = oscillator_gain(folder, vdd, includes)
-    currents = pump_currents(folder, vdd, includes)
-    locked = locked_pump(folder, vdd, includes)
+    # Measure the oscillator, the pump currents and the start from enable
+    kvco = oscillator_gain(place)
+    sweep = trim_sweep(place)
+    currents = current_summary(*sweep["sweep"], place.vdd)
+    enable = enable_time(place)
 
+    # Lock the pump, then find the sampler trim reach at the same sample
+    locked = locked_pump(place, bits)
+    trim = trim_figures(sampler_trim(place, bits), bits, locked["lock_offset_ps"])
     spur = spur_dbc(kvco, locked["ripple_mv"] * 1e-3)
 
     # Report the figures
@@ -475,11 +458,20 @@ def main():
     print(f"icp_ua = {currents['icp_ua']:.2f}")
     print(f"icp_up_ua = {currents['icp_up_ua']:.2f}")
     print(f"icp_dn_ua = {currents['icp_dn_ua']:.2f}")
+    print(f"icp_min_ua = {min(sweep['up_a'][0], sweep['down_a'][0]) * 1e6:.2f}")
+    print(f"icp_max_ua = {max(sweep['up_a'][-1], sweep['down_a'][-1]) * 1e6:.2f}")
     print(f"mismatch_pct = {currents['mismatch_pct']:.2f}")
     print(f"worst mismatch at {currents['mismatch_at_v']:.2f} V")
     print(f"leak_na = {currents['leak_na']:.3f}")
+    print(f"sense_code = {sweep['threshold_code']}")
+    print(f"enable_ns = {enable * 1e9:.2f}")
     print(f"reset_ps = {locked['reset_ps']:.1f}")
     print(f"lock_offset_ps = {locked['lock_offset_ps']:.2f}")
+    print(f"trim_offset_ps = {trim['trim_offset_ps']:.2f}")
+    print(f"trim_reach_up_ps = {trim['trim_reach_up_ps']:.2f}")
+    print(f"trim_reach_down_ps = {trim['trim_reach_down_ps']:.2f}")
+    print(f"trim_margin_pct = {trim['trim_margin_pct']:.1f}")
+    print(f"trim_step_ps = {trim['trim_step_ps']:.2f}")
     print(f"ripple_mv = {locked['ripple_mv']:.4f}")
     print(f"small_gain_pct = {locked['small_gain_pct']:.1f}")
     print(f"ref_spur_dbc = {spur:.1f}")

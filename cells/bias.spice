@@ -1,5 +1,5 @@
 * meitune bias generator
-.subckt bias en ib_vco ib_cp ib_div ib_buf vdd vss
+.subckt bias en ib_vco ib_cp ib_div ib_buf ib_sns vdd vss
 
 * invert enable
 XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives two switch gates
@@ -22,6 +22,7 @@ XMo1 ib_vco vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=4
 XMo2 ib_cp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.8 $ twice XM4 for 20 uA
 XMo3 ib_div vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.8 $ twice XM4 for 20 uA
 XMo4 ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.8 $ twice XM4 for 20 uA
+XMo5 ib_sns vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.8 $ twice XM4 for 20 uA, same as ib_cp so the sense replica follows the pump
 
 * hold the core off while disabled
 XMoff1 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage into vbp
@@ -40,4 +41,5 @@ Cw1 ib_vco vss 30f $ 300 um route
 Cw2 ib_cp vss 30f $ 300 um route
 Cw3 ib_div vss 30f $ 300 um route
 Cw4 ib_buf vss 30f $ 300 um route
+Cw5 ib_sns vss 30f $ 300 um route
 .ends bias

@@ -28,9 +28,10 @@ XNRAMP ramp launch vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 nf=1 ad=0.3393 
 XPRAMPA ramp launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, so the ramp settles within 0.3 mV before the next edge at ss
 XPRAMPB ramp launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* threshold
-XNSLICE sliced ramp vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ high gm, so its lag changes little with the ramp slope
-XPSLICE sliced ramp vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+* Slice with low-threshold devices, because at ss and -40 C both kit devices sit near threshold at
+* the switching point and the slicer lag then bows the delay by 4 ps
+XNSLICE sliced ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ high gm, so its lag changes little with the ramp slope
+XPSLICE sliced ramp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ shortest low-threshold PMOS
 
 * Latch the crossing until launch falls, because a code step kicks the held ramp back over the threshold
 XNFIREA fired_b launch fire_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

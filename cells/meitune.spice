@@ -1,10 +1,11 @@
 * meitune analog top
 
-.subckt meitune ref clk_out fb q lock vtune ib_buf en_bias en_vco fast en_cp preset
-+ b0 b1 b2 b3 b4 t0 t1 t2 t3 p0 p1 p2 d0 d1 d2 d3 d4 d5 d6 d7 byp o0 o1 o2 o3 vdd vss
+.subckt meitune ref clk_out fb q lock hi vtune ib_buf en_bias en_vco fast en_cp preset
++ b0 b1 b2 b3 b4 t0 t1 t2 t3 s0 s1 s2 s3 p0 p1 p2 d0 d1 d2 d3 d4 d5 d6 d7 byp o0 o1 o2 o3 o4 vdd vss
 
-* bias
-xbias en_bias ib_vco ib_cp ib_div ib_buf vdd vss bias
+* bias and pump current sense
+xbias en_bias ib_vco ib_cp ib_div ib_buf ib_sns vdd vss bias
+xsense ib_sns s0 s1 s2 s3 en_bias hi vdd vss sense
 
 * oscillator, tank wiring and coil
 xvco outp outn vtune b0 b1 b2 b3 b4 ib_vco en_vco fast vdd vss vco
@@ -28,7 +29,7 @@ cdiv div vss 5f
 cfb fb vss 10f
 
 * sampler
-xbbpd ref fb o0 o1 o2 o3 q vdd vss bbpd
+xbbpd ref fb o0 o1 o2 o3 o4 q vdd vss bbpd
 
 * phase detector, pump and filter
 xpfd ref fb up upb dn dnb vdd vss pfd

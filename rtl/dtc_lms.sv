@@ -6,6 +6,7 @@ module dtc_lms (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        int_mode,
+    input  logic        hold,
     input  logic        lms_en,
     input  logic [2:0]  lms_mu,
     input  logic [13:0] g_preset,
@@ -14,7 +15,7 @@ module dtc_lms (
     input  logic        frac_zero,
     input  logic        q,
     output logic [7:0]  d,
-    output logic [3:0]  o,
+    output logic [4:0]  o,
     output logic        byp,
     output logic [13:0] g,
     output logic        lms_sat
@@ -28,7 +29,7 @@ module dtc_lms (
     localparam int GainFraction = 21;
     localparam int GainWidth = 14 + GainFraction;
     localparam int OffsetFraction = 6;
-    localparam int OffsetWidth = 4 + OffsetFraction;
+    localparam int OffsetWidth = 5 + OffsetFraction;
 
     logic [GainWidth-1:0]   gain;
     logic [OffsetWidth-1:0] offset;
@@ -43,7 +44,7 @@ module dtc_lms (
     // G takes g_preset on the first edge after reset rather than through an asynchronous
     // load, which the standard cells cannot do, and g shows the preset until then.
     assign g = preset_loaded ? gain[GainWidth-1 -: 14] : g_preset;
-    assign o = offset[OffsetWidth-1 -: 4];
+    assign o = offset[OffsetWidth-1 -: 5];
 
     // Scale the residue of the next edge
     // d = min(255, floor(r G / 2^20)), with r in 2^-15 and G in 1/32 step.
@@ -58,8 +59,8 @@ module dtc_lms (
             d   <= 8'd0;
             byp <= 1'b0;
         end else begin
-            byp <= int_mode;
-            if (int_mode)
+            byp <= int_mode || hold;
+            if (int_mode || hold)
                 d <= 8'd0;
             else
                 d <= code[8] ? 8'd255 : code[7:0];
@@ -77,7 +78,7 @@ module dtc_lms (
         end else begin
             residue_edge <= residue;
             step         <= $signed({1'b0, residue}) - $signed({1'b0, residue_edge});
-            primed       <= int_mode ? 2'b00 : {primed[0], 1'b1};  // no step before two edges
+            primed       <= (int_mode || hold) ? 2'b00 : {primed[0], 1'b1};  // no step before two edges
             enable_sync  <= {enable_sync[0], lms_en};
         end
     end

@@ -6,6 +6,7 @@ module frac_acc (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        int_mode,
+    input  logic        hold,
     input  logic [15:0] frac,
     output logic [2:0]  p,
     output logic [14:0] residue,
@@ -23,13 +24,19 @@ module frac_acc (
     assign frac_zero = (frac[14:0] == 15'd0);
 
     // Register the modulus bits and residues
-    // Reset acts as one modulus-11 cycle at residue 0, and the first sum follows it.
+    // Reset acts as one modulus-11 cycle at residue 0, and the first sum follows it. Hold
+    // clears the same state and sets modulus 8 for the band search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             residue_next <= 15'd0;
             carry_next   <= 2'd0;
             residue      <= 15'd0;
             p            <= 3'd3;
+        end else if (hold) begin
+            residue_next <= 15'd0;
+            carry_next   <= 2'd0;
+            residue      <= 15'd0;
+            p            <= 3'd0;
         end else if (int_mode) begin
             p <= 3'd4;
         end else begin

@@ -13,7 +13,7 @@ module loop_logic (
     input  logic [13:0] g_preset,
     output logic [2:0]  p,
     output logic [7:0]  d,
-    output logic [3:0]  o,
+    output logic [4:0]  o,
     output logic        byp
 );
 
@@ -27,6 +27,7 @@ module loop_logic (
         .clk          (clk),
         .rst_n        (rst_n),
         .int_mode     (int_mode),
+        .hold         (1'b0),
         .frac         (frac),
         .p            (p),
         .residue      (residue),
@@ -38,6 +39,7 @@ module loop_logic (
         .clk          (clk),
         .rst_n        (rst_n),
         .int_mode     (int_mode),
+        .hold         (1'b0),
         .lms_en       (lms_en),
         .lms_mu       (lms_mu),
         .g_preset     (g_preset),

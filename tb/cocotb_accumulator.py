@@ -33,6 +33,7 @@ async def modulus_sequence(dut):
         await Timer(1000, unit="ps")
         dut.rst_n.value = 0
         dut.int_mode.value = 0
+        dut.hold.value = 0
         dut.frac.value = frac
         await RisingEdge(dut.clk)
         await Timer(1000, unit="ps")

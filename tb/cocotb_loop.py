@@ -136,15 +136,24 @@ async def gain_from_low(dut):
     await run_gain_case(dut, "low")
 
 
-@cocotb.test()
-async def offset_loop(dut):
-    trims = await run_gain_case(dut, "offset")
+async def run_offset_case(dut, name):
+    trims = await run_gain_case(dut, name)
 
     # Check that the trim has taken up the offset
     settled = trims[-1000:]
     mean_trim_ps = (sum(settled) / len(settled) - TRIM_MID) * TRIM_STEP_PS
     dut._log.info("mean trim over the last %d edges: %.2f ps", len(settled), mean_trim_ps)
-    assert abs(mean_trim_ps - case("offset")["offset_ps"]) <= TRIM_STEP_PS
+    assert abs(mean_trim_ps - case(name)["offset_ps"]) <= TRIM_STEP_PS
+
+
+@cocotb.test()
+async def offset_loop(dut):
+    await run_offset_case(dut, "offset")
+
+
+@cocotb.test()
+async def offset_wide(dut):
+    await run_offset_case(dut, "offset_wide")
 
 
 @cocotb.test()
@@ -259,7 +268,7 @@ async def reset_outputs(dut):
     for signal in [getattr(dut, name) for name in outputs] + internal:
         dut._log.info("in reset: %s = %s", signal._name, signal.value)
         assert signal.value.is_resolvable, f"{signal._name} is {signal.value} in reset"
-    assert int(dut.p.value) == 3 and int(dut.d.value) == 0 and int(dut.o.value) == 8
+    assert int(dut.p.value) == 3 and int(dut.d.value) == 0 and int(dut.o.value) == TRIM_MID
     assert int(dut.lms.g.value) == 0x1680
 
     # Check them again after release

@@ -6,7 +6,7 @@ import random
 REF_HZ = 100e6
 BANDWIDTH_HZ = 1.9e6
 TRIM_STEP_PS = 2.5
-TRIM_MID = 8
+TRIM_MID = 16
 
 
 class LoopSampler:

@@ -8,7 +8,7 @@ G_TRUE = 180.0
 FRACTION = 21
 MU = 7
 G_LIMIT = (1 << (14 + FRACTION)) - 1
-OFFSET_BITS = 10
+OFFSET_BITS = 11
 
 
 def run_lms(frac, regressor, cycles, capsys, start=1.10):
@@ -21,7 +21,7 @@ def run_lms(frac, regressor, cycles, capsys, start=1.10):
     history = []
     for cycle in range(cycles):
         code = min(255, (residue * (gain >> FRACTION)) >> 20)
-        late = sampler.edge(modulus, code, offset >> (OFFSET_BITS - 4))
+        late = sampler.edge(modulus, code, offset >> (OFFSET_BITS - 5))
 
         # Pick the regressor of this edge
         if regressor == "step":

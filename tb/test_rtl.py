@@ -15,7 +15,7 @@ SOURCES = [ROOT / "rtl" / name for name in ("frac_acc.sv", "dtc_lms.sv", "loop_l
 MISSES = set(tomllib.loads((ROOT / "tests" / "cases" / "logic.toml").read_text())
              ["expected_miss"]["tests"])
 
-LOOP_TESTS = ["gain_from_high", "gain_from_low", "offset_loop", "near_integer_word",
+LOOP_TESTS = ["gain_from_high", "gain_from_low", "offset_loop", "offset_wide", "near_integer_word",
               "clock_tree_short", "clock_tree_long", "gain_holds", "saturation_flag",
               "reset_outputs"]
 

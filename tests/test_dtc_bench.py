@@ -82,24 +82,42 @@ def test_shortest_high_time_in_both_orders():
 
 
 def test_trim_figures_of_a_known_trim():
-    steps = np.full(15, 3e-12)
+    steps = np.full(31, 3e-12)
     steps[4] = 5e-12
-    steps[9] = 1e-12
+    steps[20] = 1e-12
     delays = np.concatenate([[50e-12], 50e-12 + np.cumsum(steps)])
     span, largest, smallest = dtc.trim_figures(delays)
-    assert span == pytest.approx(45e-12, rel=1e-9)
+    assert span == pytest.approx(93e-12, rel=1e-9)
     assert largest == pytest.approx(5e-12, rel=1e-9)
     assert smallest == pytest.approx(1e-12, rel=1e-9)
     span, largest, smallest = dtc.trim_figures(delays[::-1])
-    assert span == pytest.approx(-45e-12, rel=1e-9)
+    assert span == pytest.approx(-93e-12, rel=1e-9)
     assert largest == pytest.approx(-1e-12, rel=1e-9)
     assert smallest == pytest.approx(-5e-12, rel=1e-9)
 
 
-@pytest.mark.parametrize("delays", [np.zeros(15), np.full(16, np.nan)])
+@pytest.mark.parametrize("delays", [np.zeros(16), np.zeros(31), np.full(32, np.nan)])
 def test_trim_figures_refuse_a_short_trim(delays):
     with pytest.raises(dtc.BenchError):
         dtc.trim_figures(delays)
+
+
+def test_reach_of_a_known_trim():
+    # 3 ps a code, with the decision 5 ps ahead of zero lead at mid code
+    delays = 100e-12 + 3e-12 * np.arange(32)
+    low, high = dtc.reach(delays, 5e-12)
+    assert low == pytest.approx(48e-12 - 5e-12, rel=1e-9)
+    assert high == pytest.approx(45e-12 + 5e-12, rel=1e-9)
+    low, high = dtc.reach(delays, -5e-12)
+    assert low == pytest.approx(53e-12, rel=1e-9)
+    assert high == pytest.approx(40e-12, rel=1e-9)
+
+
+def test_reach_refuses_missing_inputs():
+    with pytest.raises(dtc.BenchError):
+        dtc.reach(np.zeros(16), 0.0)
+    with pytest.raises(dtc.BenchError):
+        dtc.reach(np.zeros(32), None)
 
 
 # Edge pairing
@@ -205,6 +223,15 @@ def test_decision_point_refuses_missing_decisions():
         dtc.decision_point([10e-12, 0.0], [1])
 
 
+def test_agreement_of_the_two_orders():
+    assert dtc.agreement(2.0e-12, 2.5e-12) == pytest.approx(0.5e-12)
+    assert dtc.agreement(2.5e-12, 2.0e-12) == pytest.approx(0.5e-12)
+    assert dtc.agreement(1.0e-12, 3.0e-12) is None
+    assert dtc.agreement(3.0e-12, 1.0e-12) is None
+    assert dtc.agreement(None, 1.0e-12) is None
+    assert dtc.agreement(1.0e-12, None) is None
+
+
 def test_resolve_time_skips_leads_inside_the_margin():
     leads = np.array([3, 2, 1.5, 0.5, -0.5, -1.5, -2]) * 1e-12
     settles = np.array([0.20, 0.25, 0.30, 1.50, 1.40, 0.35, 0.22]) * 1e-9
@@ -264,3 +291,25 @@ def test_read_raw_refuses_missing_and_cut_files(tmp_path):
     waves = dtc.read_raw(path)
     assert list(waves["time"]) == [0, 2, 4]
     assert list(waves["v(out)"]) == [1, 3, 5]
+
+
+# Stimulus
+
+def test_stepped_source_holds_and_steps():
+    assert dtc.stepped_source("X", "n", [1, 1, 1], [1e-9, 2e-9]) == "VX n 0 {vdd}"
+    assert dtc.stepped_source("X", "n", [0, 0], [1e-9]) == "VX n 0 0"
+    line = dtc.stepped_source("X", "n", [0, 1, 1, 0], [1e-9, 2e-9, 3e-9])
+    points = line[line.index("(") + 1:-1].split()
+    times = [float(value) for value in points[0::2]]
+    levels = points[1::2]
+    assert times == pytest.approx([0, 1e-9, 1e-9 + dtc.EDGE, 3e-9, 3e-9 + dtc.EDGE])
+    assert levels == ["0", "0", "{vdd}", "{vdd}", "0"]
+
+
+def test_stimulus_drives_every_pin():
+    lines = dtc.stimulus([5e-9], [4.9e-9], 2e-9, [5], [], [16], [])
+    nodes = [line.split()[1] for line in lines]
+    assert nodes == ["edge_src", "ref_src", *(f"code{bit}_src" for bit in range(8)),
+                     *(f"trim{bit}_src" for bit in range(5))]
+    assert [line.split()[3] for line in lines[2:10]] == ["{vdd}", "0", "{vdd}", "0", "0", "0", "0", "0"]
+    assert [line.split()[3] for line in lines[10:]] == ["0", "0", "0", "0", "{vdd}"]

@@ -6,133 +6,315 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import loop  # noqa: E402
 import measure  # noqa: E402
+import model.params  # noqa: E402
+
+PERIOD = 10e-9
+RAMP = 40e-12
+PLANT = ROOT / "tests" / "cases" / "plant_tt.toml"
 
 
-def square(time, period, delay):
-    phase = np.mod(time - delay, period)
-    return 1.8 * (np.clip(phase / 20e-12, 0, 1) - np.clip((phase - period / 2) / 20e-12, 0, 1))
+def square(rises, high=5e-9):
+    """Breakpoints of a 0 to 1.8 V clock with linear edges, each rise at its 50 % point."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, 1.8),
+                   (rise + high - RAMP / 2, 1.8), (rise + high + RAMP / 2, 0.0)]
+    return points
 
 
-def write_waves(path, time, *columns):
+def steps(start, changes, level=1.0):
+    """Breakpoints of a level that moves by each change at its time, over 100 ps."""
+    points = [(0.0, level)]
+    for when, change in changes:
+        points += [(when, level), (when + 100e-12, level + change)]
+        level += change
+    return points
+
+
+def write_waves(path, stop, *waves):
+    """Sample each breakpoint list on the union of every breakpoint and a 1 ns grid."""
+    time = np.unique(np.concatenate([np.arange(0, stop, 1e-9), *(np.array(w)[:, 0] for w in waves), [stop]]))
+    time = time[(time >= 0) & (time <= stop)]
+    columns = [np.interp(time, np.array(w)[:, 0], np.array(w)[:, 1]) for w in waves]
     np.savetxt(path, np.column_stack([time, *columns]))
 
 
-def fit_waves(folder, low_hz, high_hz, delay):
-    """clk at low_hz before FIT_NS and high_hz after, and div rising delay after every 12th clk edge."""
-    time = np.arange(0, 2 * loop.FIT_NS * 1e-9, 2e-12)
-    switch = loop.FIT_NS * 1e-9
-    phase = np.where(time < switch, time * low_hz, switch * low_hz + (time - switch) * high_hz)
-    clock = 1.8 * (np.mod(phase, 1.0) < 0.5)
-    edges = measure.crossings(time, clock, 0.9)
-    divided = np.zeros_like(time)
-    for edge in edges[::12]:
-        divided[(time >= edge + delay) & (time < edge + delay + 2e-9)] = 1.8
-    write_waves(folder / "waves.txt", time, clock, divided)
+def write_codes(path, times, moduli, gain=5645, trim=16, residues=None, late=0):
+    cycles = np.cumsum(moduli)
+    residues = np.zeros(len(times), int) if residues is None else residues
+    lines = [f"{int(round(when * 1e12))} {modulus - 8} 10 {trim} {gain} 1 {count} {residue} {late}"
+             for when, modulus, count, residue in zip(times, moduli, cycles, residues)]
+    Path(path).write_text("8358 x x x x 0 0 0 0\n" + "\n".join(lines) + "\n")
 
 
-def test_fit_gives_frequency_gain_and_delay(tmp_path):
-    fit_waves(tmp_path, 1.20e9, 1.25e9, 150e-12)
-    low, slope, delay = loop.fit(tmp_path, 1.8)
-    volts = loop.FIT_VOLTS[1] - loop.FIT_VOLTS[0]
-    assert low == pytest.approx(1.20e9, rel=2e-3)
-    assert slope == pytest.approx(0.05e9 / volts, rel=0.1)
-    assert delay == pytest.approx(150, abs=5)
+def settling_case(folder, errors_ps, tune_sign=1, outside_from=None, moduli=None):
+    """A settling run whose reference starts at 40 ns, with the given phase errors from the closing edge on."""
+    count = len(errors_ps) + loop.CLOSE_CYCLE
+    rises = 40e-9 + PERIOD * np.arange(count)
+    errors = np.concatenate([np.zeros(loop.CLOSE_CYCLE), np.asarray(errors_ps, float) * 1e-12])
+    feedback = rises + errors
+    moves = [(rise + max(error, 0) + 0.6e-9, 1e-3 * tune_sign * np.sign(error))
+             for rise, error in zip(rises[loop.CLOSE_CYCLE:], errors[loop.CLOSE_CYCLE:]) if abs(error) > 5e-12]
+    lock = [(0.0, 0.0)] if outside_from is None else steps(0.0, [(rises[outside_from] + 2e-9, 1.8)], 0.0)
+    stop = rises[-1] + 8e-9
+    tune = steps(0.0, moves)
+    write_waves(folder / "waves.txt", stop, square(rises), square(feedback), tune, tune, tune, lock)
+    pattern = [12, 12, 12, 12, 12, 12, 12, 13]
+    moduli = moduli if moduli is not None else [pattern[k % 8] for k in range(count)]
+    write_codes(folder / "codes.txt", feedback, moduli, residues=(4096 * np.arange(count)) % 32768)
+    return count
 
 
-def test_fit_refuses_a_falling_gain(tmp_path):
-    fit_waves(tmp_path, 1.25e9, 1.20e9, 150e-12)
+def decaying(first, step, before, after, tau=20.0):
+    errors = [first * np.exp(-k / tau) for k in range(before)]
+    errors += [-step * np.exp(-k / tau) for k in range(after)]
+    return errors
+
+
+# Settling run
+
+def test_settling_locks_and_finds_the_first_move(tmp_path):
+    settling_case(tmp_path, decaying(300, 200, 150, 40))
+    figures, cycle = loop.judge_settling(tmp_path, 1.8, loop.CLOSE_CYCLE, 150 + loop.CLOSE_CYCLE)
+    assert figures["settle_locked"] == 1
+    assert figures["settle_first_error_ps"] == pytest.approx(300, abs=1)
+    assert figures["settle_first_move_cycles"] == 1
+    assert figures["settle_lock_us"] == pytest.approx(0.04 + 0.01 * (loop.CLOSE_CYCLE + loop.LOCK_CYCLES), abs=1e-4)
+    assert cycle["step"] == 150
+    assert cycle["errors"][150] * 1e12 == pytest.approx(-200, abs=1)
+    assert list(cycle["residue"][:3]) == [8192, 12288, 16384]
+    assert (tmp_path / "cycles.csv").read_text().startswith("time_s,phase_error_s")
+
+
+def test_settling_sees_a_late_and_a_wrong_move(tmp_path):
+    errors = decaying(300, 200, 150, 40)
+    settling_case(tmp_path, [0.0, 0.0, 0.0] + errors[3:])
+    figures, _ = loop.judge_settling(tmp_path, 1.8, loop.CLOSE_CYCLE, 150 + loop.CLOSE_CYCLE)
+    assert figures["settle_first_move_cycles"] == 4
+    settling_case(tmp_path, errors, tune_sign=-1)
+    figures, _ = loop.judge_settling(tmp_path, 1.8, loop.CLOSE_CYCLE, 150 + loop.CLOSE_CYCLE)
+    assert "settle_first_move_cycles" not in figures or figures["settle_first_move_cycles"] is None
+
+
+def test_settling_loses_lock_outside_the_window_or_with_a_wrong_count(tmp_path):
+    settling_case(tmp_path, decaying(300, 200, 150, 40), outside_from=170)
+    assert loop.judge_settling(tmp_path, 1.8, loop.CLOSE_CYCLE, 150 + loop.CLOSE_CYCLE)[0]["settle_locked"] == 0
+    count = 190 + loop.CLOSE_CYCLE
+    moduli = [12 if k % 8 else 13 for k in range(count)]
+    moduli[120] = 12
+    settling_case(tmp_path, decaying(300, 200, 150, 40), moduli=moduli)
+    assert loop.judge_settling(tmp_path, 1.8, loop.CLOSE_CYCLE, 150 + loop.CLOSE_CYCLE)[0]["settle_locked"] == 0
+
+
+def test_settling_needs_a_settled_mean(tmp_path):
+    wander = [300 * np.exp(-k / 20) + 60 * np.sin(k / 15) for k in range(150)] + [-200.0] * 40
+    settling_case(tmp_path, wander)
+    figures, _ = loop.judge_settling(tmp_path, 1.8, loop.CLOSE_CYCLE, 150 + loop.CLOSE_CYCLE)
+    assert figures["settle_locked"] == 0
+    assert figures["settle_settled_us"] is None
+
+
+def test_settling_refuses_a_short_run(tmp_path):
+    settling_case(tmp_path, decaying(300, 200, 60, 0))
     with pytest.raises(measure.MeasureError):
-        loop.fit(tmp_path, 1.8)
+        loop.judge_settling(tmp_path, 1.8, loop.CLOSE_CYCLE, 150 + loop.CLOSE_CYCLE)
 
 
-def test_first_reference_places_the_edge_ahead(tmp_path):
-    time = np.arange(0, 70e-9, 2e-12)
-    reference = square(time, 10e-9, 80e-12)
-    feedback = square(time, 10.1e-9, 3e-9)
-    write_waves(tmp_path / "waves.txt", time, reference, feedback)
-    start = loop.first_reference(tmp_path, 1.8, 300.0, loop.CLOSE_NS)
-    edges = measure.crossings(time, feedback, 0.9)
-    first = edges[edges > loop.CLOSE_NS * 1e-9][0]
-    assert start == pytest.approx((first - 80e-12 - 10e-12 - 300e-12) * 1e9, abs=0.005)
+# Transistor run
 
-
-def test_first_reference_needs_feedback_edges(tmp_path):
-    time = np.arange(0, 70e-9, 2e-12)
-    write_waves(tmp_path / "waves.txt", time, square(time, 10e-9, 80e-12), np.zeros_like(time))
-    with pytest.raises(measure.MeasureError):
-        loop.first_reference(tmp_path, 1.8, 300.0, loop.CLOSE_NS)
-
-
-def test_read_codes_skips_reset_and_refuses_garbage(tmp_path):
-    good = tmp_path / "codes.txt"
-    good.write_text("8358 x x x x 0 12\n17438 3 0 8 5865 0 24\n26538 4 22 8 5864 1 36\n")
-    time, modulus, gain, counts = loop.read_codes(good)
-    assert list(modulus) == [11, 12]
-    assert list(gain) == [5865, 5864]
-    assert time[1] == pytest.approx(26.538e-9)
-    bad = tmp_path / "bad.txt"
-    bad.write_text("17438 3 0 8 5865 0 24\n26538 4 two 8 5864 1 36\n")
-    with pytest.raises(measure.MeasureError):
-        loop.read_codes(bad)
-
-
-def test_behavioural_blocks_are_found():
-    assert loop.behavioural_blocks("avco vtf clk oscillator\nbpump 0 x i = 1\nxdut a b meitune\n")
-    assert not loop.behavioural_blocks("xdut a b meitune\nain [fb] [fb_d] to_logic\nvdd vdd 0 1.8\n")
-
-
-def transistor_waves(folder, errors_ps, tune_sign, skip_clock=None, drift=0.0):
-    """Ten cycles at modulus 12 after a close at 40 ns. Each cycle moves vtune by 1 mV with tune_sign times
-    the sign of its phase error."""
-    period = 10e-9
-    close = 40e-9
-    time = np.arange(0, close + 11 * period, 2e-12)
-    reference = square(time, period, -10e-12)
-    fb_times = [close + k * period + error * 1e-12 for k, error in enumerate(errors_ps)]
-    feedback = np.zeros_like(time)
-    divided = np.zeros_like(time)
-    vtune = 1.0 + drift * time
-    for k, edge in enumerate(fb_times):
-        feedback[(time >= edge) & (time < edge + 2e-9)] = 1.8
-        divided[(time >= edge - 1e-9) & (time < edge + 1e-9)] = 1.8
-        vtune[time >= close + k * period + 1e-9] += 1e-3 * tune_sign * np.sign(errors_ps[k])
-    clock_times = [edge - 1e-9 - 0.1e-9 + j * period / 12 for edge in fb_times for j in range(12)]
+def transistor_case(folder, errors_ps, tune_sign, skip_clock=None, drift=0.0):
+    """Ten cycles at modulus 12 from 90 ns, vtune moving by 1 mV with tune_sign times each error's sign."""
+    rises = 90e-9 + PERIOD * np.arange(len(errors_ps))
+    feedback = rises + np.asarray(errors_ps, float) * 1e-12
+    moves = [(rise + max(error, 0) * 1e-12 + 0.6e-9, 1e-3 * tune_sign * np.sign(error))
+             for rise, error in zip(rises, errors_ps)]
+    clocks = [edge - 1.1e-9 + j * PERIOD / 12 for edge in feedback for j in range(12)]
     if skip_clock is not None:
-        clock_times.pop(skip_clock)
-    clock = np.zeros_like(time)
-    for edge in clock_times:
-        clock[(time >= edge) & (time < edge + period / 24)] = 1.8
-    supply = np.full_like(time, -5e-3)
-    write_waves(folder / "waves.txt", time, reference, feedback, divided, clock, vtune, supply)
-    lines = [f"{int(round(edge * 1e12))} 4 10 8 4738 1 0" for edge in fb_times]
-    (folder / "codes.txt").write_text("\n".join(lines) + "\n")
+        clocks.pop(skip_clock)
+    stop = rises[-1] + 8e-9
+    tune = steps(0.0, moves)
+    tune = [(when, volts + drift * when) for when, volts in tune] + [(stop, tune[-1][1] + drift * stop)]
+    supply = [(0.0, -5e-3), (stop, -5e-3)]
+    write_waves(folder / "waves.txt", stop, square(rises), square(feedback), square(feedback - 1e-9, 2e-9),
+                square(clocks, PERIOD / 24), tune, tune, tune, supply)
+    write_codes(folder / "codes.txt", feedback, [12] * len(errors_ps))
+
+
+STEPPED = [12, -190, -170, -150, -120, -95, -70, -52, -35, -22]
 
 
 def test_transistor_run_right_count_and_sign(tmp_path):
-    errors = [50, 45, 40, 35, 12, -15, -40, -35, -12, 11, 14, 13]
-    transistor_waves(tmp_path, errors, 1)
-    figures = loop.judge_transistors(tmp_path, 1.8, 40.0)
-    assert figures["tran_first_error_ps"] == pytest.approx(50, abs=1.5)
-    assert figures["tran_worst_error_ps"] == pytest.approx(50, abs=1.5)
+    transistor_case(tmp_path, STEPPED, 1)
+    figures, cycle = loop.judge_transistors(tmp_path, 1.8, 1)
+    assert figures["tran_first_error_ps"] == pytest.approx(12, abs=1)
+    assert figures["tran_worst_error_ps"] == pytest.approx(190, abs=1)
     assert figures["tran_count_errors"] == 0
     assert figures["tran_correction_right"] == 1
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
+    assert cycle["errors"][1] * 1e12 == pytest.approx(-190, abs=1)
 
 
 def test_transistor_run_wrong_sign_and_missing_cycle(tmp_path):
-    errors = [50, 45, 40, 35, 12, -15, -40, -35, -12, 11, 14, 13]
-    transistor_waves(tmp_path, errors, -1)
-    assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_correction_right"] == 0
-    transistor_waves(tmp_path, errors, 1, skip_clock=30)
-    assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_count_errors"] == 1
+    transistor_case(tmp_path, STEPPED, -1)
+    assert loop.judge_transistors(tmp_path, 1.8, 1)[0]["tran_correction_right"] == 0
+    transistor_case(tmp_path, STEPPED, 1, skip_clock=30)
+    assert loop.judge_transistors(tmp_path, 1.8, 1)[0]["tran_count_errors"] == 1
+
+
+def test_transistor_run_needs_a_shrinking_error(tmp_path):
+    transistor_case(tmp_path, [12, -190, -170, -150, -160, -175, -180, -185, -190, -195], 1)
+    assert loop.judge_transistors(tmp_path, 1.8, 1)[0]["tran_correction_right"] == 0
 
 
 def test_transistor_run_sees_steps_through_a_drift(tmp_path):
-    errors = [50, 45, 40, 35, 12, -15, -40, -35, -12, 11, 14, 13]
-    transistor_waves(tmp_path, errors, 1, drift=-0.3e6)
-    assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_correction_right"] == 1
-    transistor_waves(tmp_path, errors, -1, drift=0.3e6)
-    assert loop.judge_transistors(tmp_path, 1.8, 40.0)["tran_correction_right"] == 0
+    transistor_case(tmp_path, STEPPED, 1, drift=-0.3e6)
+    assert loop.judge_transistors(tmp_path, 1.8, 1)[0]["tran_correction_right"] == 1
+    transistor_case(tmp_path, STEPPED, -1, drift=0.3e6)
+    assert loop.judge_transistors(tmp_path, 1.8, 1)[0]["tran_correction_right"] == 0
+
+
+# Step comparison
+
+def test_step_mismatch_known_gap_in_both_orders():
+    measured = np.array([-190, -150, -100, -60]) * 1e-12 + 10e-12
+    response = np.array([-200, -160, -130, -70]) * 1e-12
+    assert loop.step_mismatch(measured, 10e-12, response, 0.0) == pytest.approx(15.0)
+    assert loop.step_mismatch(response, 0.0, measured, 10e-12) == pytest.approx(15.0)
+
+
+def test_step_mismatch_catches_a_swapped_sign():
+    response = np.array([-200, -160, -120]) * 1e-12
+    assert loop.step_mismatch(-response, 0.0, response, 0.0) == pytest.approx(200.0)
+
+
+def test_step_mismatch_refuses_unequal_or_missing_cycles():
+    with pytest.raises(measure.MeasureError):
+        loop.step_mismatch(np.zeros(5), 0.0, np.zeros(4), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.step_mismatch(np.array([0.0, np.nan]), 0.0, np.zeros(2), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.step_mismatch(np.zeros(0), 0.0, np.zeros(0), 0.0)
+
+
+# Codes, corner settings and deck checks
+
+def test_read_codes_skips_reset_and_refuses_garbage(tmp_path):
+    good = tmp_path / "codes.txt"
+    good.write_text("8358 x x x x 0 0 0 0\n17438 3 0 16 5645 0 11 0 0\n26538 4 22 17 5644 1 23 4096 1\n")
+    codes = loop.read_codes(good)
+    assert list(codes["modulus"]) == [11, 12]
+    assert list(codes["gain"]) == [5645, 5644]
+    assert list(codes["residue"]) == [0, 4096]
+    assert codes["time"][1] == pytest.approx(26.538e-9)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("17438 3 0 16 5645 0 11 0 0\n26538 4 two 16 5644 1 23 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        loop.read_codes(bad)
+    with pytest.raises(measure.MeasureError):
+        loop.read_codes(tmp_path / "none.txt")
+
+
+def test_search_band_keeps_a_bit_at_or_above_the_target():
+    params = model.params.load(PLANT)
+    ratio = 11 + loop.FRAC / 2**15
+    band = loop.search_band(params, 27.0, ratio, 1.8)
+    counts = [int(params.output_hz_at(b, 0.9, 27.0) * 256 * loop.PERIOD / 8) for b in range(32)]
+    assert counts[band] >= 388 > counts[band + 1]
+    assert loop.search_band(params, 27.0, 11 + 0x5A3C / 2**15, 1.8) > band
+
+
+def test_oscillator_params_follow_the_model_curve():
+    params = model.params.load(PLANT)
+    values = loop.oscillator_params(params, 12, 27.0)
+    volts = 0.8
+    index = int(np.searchsorted([values[f"k{i}"] for i in range(5)], volts)) - 1
+    t = volts - values[f"k{index}"]
+    a, b, c, d = (values[f"{name}{index}"] for name in "abcd")
+    assert a + t * (b + t * (c + t * d)) == pytest.approx(params.output_hz_at(12, volts, 27.0), rel=1e-9)
+    assert loop.lock_tune(params, 12, 27.0, params.output_hz_at(12, volts, 27.0)) == pytest.approx(volts, abs=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.lock_tune(params, 12, 27.0, 2e9)
+
+
+def test_gain_reset_reads_the_header(tmp_path):
+    header = tmp_path / "gain.svh"
+    header.write_text("// Generated\nlocalparam logic [13:0] DtcGainReset = 14'd4321;\n")
+    assert loop.gain_reset(header) == 4321
+    header.write_text("// Generated\nlocalparam logic [13:0] DtcGainReset = 5645;\n")
+    with pytest.raises(loop.BenchError):
+        loop.gain_reset(header)
+    with pytest.raises(loop.BenchError):
+        loop.gain_reset(tmp_path / "none.svh")
+
+
+def test_behavioural_blocks_are_found(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt cp a b\nbpump a b i = 1u\n.ends cp\n")
+    assert loop.behavioural_blocks("avco vtf clk oscillator\nxdut a b meitune\n")
+    assert loop.behavioural_blocks("xdut a b meitune\n", [cell])
+    assert not loop.behavioural_blocks("xdut a b meitune\nain [fb] [fb_d] to_logic\nvdd vdd 0 1.8\n")
+    with pytest.raises(loop.BenchError):
+        loop.behavioural_blocks("xdut a b meitune\n", [tmp_path / "none.spice"])
+
+
+def test_decks_declare_every_parameter_the_script_sets():
+    settle = loop.spice.compose("loop_settle.spice", [], {"vdd": 1.71, "k0": 0.35, "a0": 1e9, "top": 1.3e9,
+                                                           "vtune_start": 0.8, "trim": 6,
+                                                           "tune_side": 34.3, "stop": 1e-6, "tmax": 1e-10})
+    assert ".param vdd=1.71" in settle
+    tran = loop.spice.compose("loop_tran.spice", [], {"vdd": 1.71, "band": 11, "trim": 6, "vtune_start": 0.8,
+                                                       "stop": 2e-7, "tmax": 5e-12})
+    assert not loop.behavioural_blocks(tran)
+
+
+def test_model_state_takes_the_step_edge_without_its_step():
+    cycle = {"errors": np.array([12e-12, -190e-12]), "residue": np.array([4096, 8192]),
+             "gain": np.array([5600, 5601]), "trim": np.array([15, 16]),
+             "nodes": np.array([[0.87, 0.86, 0.865], [0.88, 0.87, 0.875]])}
+    state = loop.model_state(11, 5, 125.0, cycle, 1)
+    assert state["residue"] == 8192 and state["gain"] == 5601 and state["sampler_trim"] == 16
+    assert state["error_s"] == pytest.approx(10e-12)
+    assert state["filter_v"] == pytest.approx([0.88, 0.87, 0.875]) and state["vtune_v"] == pytest.approx(0.88)
+    assert state["band"] == 11 and state["icp_trim"] == 5 and state["frac"] == loop.FRAC
+    cycle["residue"][1] = -1
+    with pytest.raises(measure.MeasureError):
+        loop.model_state(11, 5, 125.0, cycle, 1)
+
+
+def test_reference_and_divider_logic(tmp_path):
+    bench = tmp_path / "bench.sv"
+    bench.write_text("""`timescale 1ps/1fs
+module bench;
+  logic fb = 0, div = 0, ref_clk, close, tick;
+  logic [2:0] p = 3'd4;
+  logic [13:0] target;
+  integer cycles, late;
+  loop_reference #(.ANCHOR_PS(20000.0), .LEAD_PS(300.0), .CLOSE_CYCLE(2), .STEP_CYCLE(3), .STEP_PS(200.0))
+    reference (.fb, .ref_clk, .close);
+  loop_divider #(.READ_PS(4100.0)) divider (.div, .fb, .p, .target, .tick, .cycles, .late);
+  always #5000 fb = !fb;
+  initial begin
+    #1000 div = 1; #2000 fb = fb; div = 0;
+    #10000 div = 1; #2000 div = 0;
+  end
+  always @(posedge ref_clk) $display("ref %0.1f", $realtime);
+  always @(posedge close) $display("close %0.1f", $realtime);
+  initial #80000 begin $display("target %0d cycles %0d late %0d", target, cycles, late); $finish; end
+endmodule
+""")
+    program = tmp_path / "bench.vvp"
+    sources = [loop.BENCHES / "settle" / "loop_reference.sv", loop.BENCHES / "settle" / "loop_divider.sv", bench]
+    import subprocess
+    subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", str(program), *map(str, sources)], check=True)
+    lines = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True).stdout.split("\n")
+    refs = [float(line.split()[1]) for line in lines if line.startswith("ref ")]
+    closes = [float(line.split()[1]) for line in lines if line.startswith("close ")]
+    # fb rises every 10 ns from 5 ns, so the anchor is the edge at 25 ns
+    assert refs[:5] == pytest.approx([34700.0, 44700.0, 54700.0, 64900.0, 74900.0])
+    assert closes == pytest.approx([53700.0])
+    assert "target 24 cycles 24 late 0" in lines

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import pump  # noqa: E402
+import spice  # noqa: E402
 
 
 # Spur and ripple
@@ -220,21 +221,208 @@ def test_read_table_refuses_a_missing_file(tmp_path):
         pump.read_table(tmp_path / "absent.txt", 1)
 
 
-def test_vco_frequency_from_the_log():
-    log = "vco_hz = 0.85 3.0e-08 5.0e-08\nvco_hz = 0.95 3.0e-08 4.9e-08\n"
-    assert pump.vco_frequency(log, 0.85) == pytest.approx(pump.VCO_PERIODS / 20e-9)
-    assert pump.vco_frequency(log, 0.95) == pytest.approx(pump.VCO_PERIODS / 19e-9)
+# Sampler instance
+
+def netlist(tmp_path, ports):
+    path = tmp_path / "cells.spice"
+    path.write_text(f"* cells\n.subckt pfd ref fb up upb dn dnb vdd vss\n.ends\n.subckt bbpd {ports}\n.ends\n")
+    return path
 
 
-@pytest.mark.parametrize("log", ["", "vco_hz = 0.95 3.0e-08 6.9e-08\n", "vco_hz = 0.85 7.0e-08 3.0e-08\n",
-                                 "vco_hz = 0.85 1.0e-09 4.0e-08\n"])
-def test_vco_frequency_refuses_a_missing_or_failed_measure(log):
+def test_sampler_bits_of_five_and_four_trim_inputs(tmp_path):
+    assert pump.sampler_bits([netlist(tmp_path, "d clk o0 o1 o2 o3 o4 q vdd vss")]) == 5
+    assert pump.sampler_bits([netlist(tmp_path, "d clk o0 o1 o2 o3 q vdd vss")]) == 4
+    assert pump.sampler_line(5) == "xbbpd ref fb o0 o1 o2 o3 o4 q vdd 0 bbpd"
+
+
+@pytest.mark.parametrize("ports", ["d clk o0 o1 o2 q vdd vss", "clk d o0 o1 o2 o3 q vdd vss",
+                                   "d clk o0 o1 o2 o3 vdd vss"])
+def test_sampler_bits_refuses_other_ports(tmp_path, ports):
     with pytest.raises(pump.BenchError):
-        pump.vco_frequency(log, 0.85)
+        pump.sampler_bits([netlist(tmp_path, ports)])
 
 
-def test_vco_deck_counts_the_periods_it_divides_by():
-    deck = "\n".join(pump.vco_deck(1.8, ["header.spice"]))
-    assert f"rise={pump.VCO_PERIODS + 1} " in deck
-    assert "rise=1 " in deck
-    assert f"tran 8p {pump.VCO_STOP}n {pump.VCO_FROM}n" in deck
+def test_sampler_bits_refuses_a_netlist_without_the_sampler(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n.subckt pfd ref fb up upb dn dnb vdd vss\n.ends\n")
+    with pytest.raises(pump.BenchError):
+        pump.sampler_bits([path])
+    with pytest.raises(pump.BenchError):
+        pump.sampler_bits([tmp_path / "absent.spice"])
+
+
+# Sampler trim
+
+def decision_points(down_slope, up_slope, middle=16, top=31, carry=None):
+    """Decision points (ps) of a trim that moves down_slope a code below the middle, up_slope above."""
+    points = {code: (code - middle) * (down_slope if code < middle else up_slope) for code in range(top + 1)}
+    if carry is not None:
+        code, extra = carry
+        for other in range(code, top + 1):
+            points[other] += extra
+    return {code: points[code] for code in pump.SAMPLER_CODES if code <= top}
+
+
+def test_trim_margin_on_the_late_side():
+    # 1 ps a code above the middle reaches 15 ps, against an offset of 6 ps
+    points = decision_points(2.0, 1.0)
+    trim = pump.trim_figures(points, 5, 6.0)
+    assert trim["trim_reach_up_ps"] == pytest.approx(15)
+    assert trim["trim_reach_down_ps"] == pytest.approx(32)
+    assert trim["trim_offset_ps"] == pytest.approx(6)
+    assert trim["trim_margin_pct"] == pytest.approx((15 / 6 - 1.25) * 100)
+
+
+def test_trim_margin_on_the_early_side():
+    points = decision_points(2.0, 1.0)
+    trim = pump.trim_figures(points, 5, -20.0)
+    assert trim["trim_margin_pct"] == pytest.approx((32 / 20 - 1.25) * 100)
+
+
+def test_trim_offset_is_taken_from_the_middle_code():
+    points = {code: value + 7.0 for code, value in decision_points(2.0, 1.0).items()}
+    trim = pump.trim_figures(points, 5, 1.0)
+    assert trim["trim_offset_ps"] == pytest.approx(-6)
+    assert trim["trim_margin_pct"] == pytest.approx((32 / 6 - 1.25) * 100)
+
+
+def test_trim_margin_goes_negative_when_the_reach_falls_short():
+    points = decision_points(2.0, 1.0)
+    trim = pump.trim_figures(points, 5, 14.0)
+    assert trim["trim_margin_pct"] == pytest.approx((15 / 14 - 1.25) * 100)
+    assert trim["trim_margin_pct"] < 0
+
+
+def test_trim_offset_below_one_ps_counts_as_one():
+    points = decision_points(2.0, 1.0)
+    assert pump.trim_figures(points, 5, 0.2)["trim_margin_pct"] == pytest.approx((15 - 1.25) * 100)
+    assert pump.trim_figures(points, 5, -0.2)["trim_margin_pct"] == pytest.approx((32 - 1.25) * 100)
+
+
+def test_trim_step_picks_the_largest_carry_either_way():
+    # A carry into code 16 that adds 3 ps, then one into code 8 that adds 4 ps
+    middle = pump.trim_figures(decision_points(1.0, 1.0, carry=(16, 3.0)), 5, 0.0)
+    assert middle["trim_step_ps"] == pytest.approx(4.0)
+    lower = pump.trim_figures(decision_points(1.0, 1.0, carry=(8, 4.0)), 5, 0.0)
+    assert lower["trim_step_ps"] == pytest.approx(5.0)
+
+
+def test_trim_of_four_bits_uses_codes_up_to_fifteen():
+    points = decision_points(2.0, 1.0, middle=8, top=15)
+    trim = pump.trim_figures(points, 4, 3.0)
+    assert trim["trim_reach_up_ps"] == pytest.approx(7)
+    assert trim["trim_reach_down_ps"] == pytest.approx(16)
+    assert trim["trim_margin_pct"] == pytest.approx((7 / 3 - 1.25) * 100)
+
+
+def test_trim_refuses_a_missing_code_or_offset():
+    points = decision_points(2.0, 1.0)
+    del points[31]
+    with pytest.raises(pump.BenchError):
+        pump.trim_figures(points, 5, 1.0)
+    with pytest.raises(pump.BenchError):
+        pump.trim_figures(decision_points(2.0, 1.0), 5, np.nan)
+
+
+def test_trim_refuses_a_reversed_trim():
+    points = {code: -value for code, value in decision_points(2.0, 1.0).items()}
+    with pytest.raises(pump.BenchError):
+        pump.trim_figures(points, 5, 1.0)
+
+
+def test_decisions_from_the_log():
+    log = "noise\n" + "".join(f"decision {code} {code * 1e-12 - 5e-12:.6e}\n" for code in pump.SAMPLER_CODES)
+    points = pump.decisions(log)
+    assert points[0] == pytest.approx(-5)
+    assert points[31] == pytest.approx(26)
+
+
+@pytest.mark.parametrize("log", ["", "decision 0 1e-12\n", "".join(f"decision {code} x\n" for code in pump.SAMPLER_CODES)])
+def test_decisions_refuse_a_short_or_garbled_log(log):
+    with pytest.raises(pump.BenchError):
+        pump.decisions(log)
+
+
+# Codes and sense threshold
+
+def code_log(up=None, skip=None):
+    lines = []
+    for code in range(16):
+        if code == skip:
+            continue
+        current = (5 + code) * 5e-6 if up is None else up
+        hi = 1.8 if code >= 6 else 1e-6
+        lines.append(f"code {code} {current:.6e} {current * 1.01:.6e} {hi:g} 0.5")
+    return "\n".join(lines) + "\n"
+
+
+def test_code_table_reads_each_code():
+    up, down, hi = pump.code_table(code_log())
+    assert up[0] == pytest.approx(25e-6)
+    assert up[15] == pytest.approx(100e-6)
+    assert down[5] == pytest.approx(50.5e-6)
+    assert pump.threshold_code(hi, 1.8) == 6
+
+
+@pytest.mark.parametrize("log", [code_log(skip=9), code_log(up=-50e-6), code_log().replace("code 3 ", "code 3 x")])
+def test_code_table_refuses_a_missing_or_garbled_code(log):
+    with pytest.raises(pump.BenchError):
+        pump.code_table(log)
+
+
+def test_threshold_code_ends():
+    assert pump.threshold_code([1.8] * 16, 1.8) == 0
+    assert pump.threshold_code([0.0] * 16, 1.8) == 16
+    assert pump.threshold_code([0.0] * 15 + [1.71], 1.71) == 15
+
+
+@pytest.mark.parametrize("hi", [[0.0] * 6 + [1.8] * 4 + [0.0] + [1.8] * 5, [0.0] * 15])
+def test_threshold_code_refuses_a_broken_sweep(hi):
+    with pytest.raises(pump.BenchError):
+        pump.threshold_code(hi, 1.8)
+
+
+# Bench decks on stand-in cells with known timing
+
+PUMP_STAND_IN = """* pump stand-ins
+.subckt bias en ib_vco ib_cp ib_div ib_buf ib_sns vdd vss
+i1 vdd ib_vco 20u
+i2 vdd ib_cp 20u
+i3 vdd ib_div 20u
+i4 vdd ib_buf 20u
+i5 vdd ib_sns 20u
+.ends bias
+
+.subckt cp up upb dn dnb out ib en preset t0 t1 t2 t3 vdd vss
+rib ib vss 30k
+ecopy copy vss en vss 1
+rup copy slow_up {up_kohm}k
+cup slow_up vss 1p
+rdn copy slow_dn {down_kohm}k
+cdn slow_dn vss 1p
+bup vdd out i = v(up) > 0.9 ? 50u * v(slow_up) / 1.8 : 0
+bdn out vss i = v(dn) > 0.9 ? {down_ua}u * v(slow_dn) / 1.8 : 0
+.ends cp
+"""
+
+
+def stand_in_setting(tmp_path, cells):
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {spice.KIT} tt\n.param vdd=1.8\n")
+    stand_in = tmp_path / "cells.spice"
+    stand_in.write_text(cells)
+    return spice.Setting(tmp_path, "tt", 1.8, 27, [str(header), str(stand_in)])
+
+
+@pytest.mark.parametrize("up_kohm, down_kohm", [(10, 5), (5, 10)])
+def test_enable_deck_reports_the_slower_side(tmp_path, up_kohm, down_kohm):
+    # The stand-in current follows en through 10 ns on one side and 5 ns on the other, so the
+    # slower side reaches 90 % 23 ns after en
+    setting = stand_in_setting(tmp_path, PUMP_STAND_IN.format(up_kohm=up_kohm, down_kohm=down_kohm, down_ua=50))
+    assert pump.enable_time(setting) == pytest.approx(23.0e-9, abs=0.5e-9)
+
+
+def test_enable_deck_fails_without_a_current(tmp_path):
+    setting = stand_in_setting(tmp_path, PUMP_STAND_IN.format(up_kohm=10, down_kohm=10, down_ua=0))
+    with pytest.raises(pump.BenchError):
+        pump.enable_time(setting)

@@ -1,0 +1,1 @@
+"""meitune time-domain model"""

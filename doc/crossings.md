@@ -1,0 +1,115 @@
+# Corner crossings
+
+The sign-off corners pair slow transistors with high passives and 125 C, and fast transistors with low
+passives and -40 C. A block can still fail where the ranges cross, so each block's shortest bench is run
+once at the crossings below before the corners count as closed. These runs are made by hand and are not
+part of CI. Every figure on this page is from the schematic.
+
+| crossing | process | supply | temperature | resistors and capacitors | corner name |
+|---|---|---|---|---|---|
+| slow and cold | ss | 1.71 V | -40 C | high | `ss` with `--at temp=-40` |
+| fast and hot at low supply | ff | 1.71 V | 125 C | low | `ff_hot_low` |
+| slow transistors, fast passives | ss | 1.71 V | 125 C | low | `ss_low_rc` |
+| fast transistors, slow passives | ff | 1.89 V | -40 C | high | `ff_high_rc` |
+
+## Running a crossing
+
+The slow and cold crossing is the ss corner of `signoff/meitune.toml` at its other temperature end. The
+other three need corners that the locked limits do not hold, so you add them in a configuration of your
+own under `build/`, which is not committed. Write the following to `build/crossings/crossings.toml`:
+
+```toml
+include = "signoff/meitune.toml"
+
+[[corner]]
+name = "ff_hot_low"
+process = "ff"
+vdd = 1.71
+temp = 125
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_low_rc"
+process = "ss"
+vdd = 1.71
+temp = 125
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_high_rc"
+process = "ff"
+vdd = 1.89
+temp = -40
+res = "high"
+cap = "high"
+```
+
+Then run one bench at one crossing from the project root, for example:
+
+```
+signoff sim signoff/meitune.toml lockdet --corner ss --at temp=-40 -j 1
+signoff sim build/crossings/crossings.toml lockdet --corner ss_low_rc -j 1
+```
+
+The osc rows hold at both temperature ends, so the osc bench was run at both ends of ss_low_rc and
+ff_high_rc as well. Give `--at temp=-40` or `--at temp=125` to run one end at a time. A bench whose rows
+sample mismatch takes `--samples 0` here.
+
+## Results
+
+In the command column, `M` stands for `signoff sim signoff/meitune.toml` and `X` for
+`signoff sim build/crossings/crossings.toml`, each followed by `-j 1`. Run times are wall clock on the
+shared machine, one bench at a time.
+
+| bench | crossing | figures | met | command | run time |
+|---|---|---|---|---|---|
+| osc | slow and cold | fout 0.951 to 1.488 GHz, overlap 91.1 %, start 0.135 us, varactor 5.14 % below and 6.09 % above | yes | `M osc --corner ss --at temp=-40` | 3.3 min |
+| osc | fast and hot at low supply | fout 1.033 to 1.507 GHz, overlap 90.1 %, start 0.070 us, varactor 4.13 % below and 6.00 % above | yes | `X osc --corner ff_hot_low --at temp=125` | 1.9 min |
+| osc | ss_low_rc, 125 C | fout 1.031 to 1.478 GHz, overlap 89.7 %, start 0.068 us, varactor 3.56 % below and 6.14 % above | yes | `X osc --corner ss_low_rc --at temp=125` | 1.9 min |
+| osc | ss_low_rc, -40 C | fout 1.035 to 1.511 GHz, overlap 90.4 %, start 0.089 us, varactor 4.73 % below and 5.79 % above | yes | `X osc --corner ss_low_rc --at temp=-40` | 2.0 min |
+| osc | ff_high_rc, -40 C | fout 0.955 to 1.527 GHz, overlap 91.1 %, start 0.099 us, varactor 7.35 % below and 4.04 % above | yes | `X osc --corner ff_high_rc --at temp=-40` | 1.9 min |
+| osc | ff_high_rc, 125 C | fout 0.954 to 1.485 GHz, overlap 90.8 %, start 0.103 us, varactor 5.73 % below and 4.90 % above | yes | `X osc --corner ff_high_rc --at temp=125` | 1.9 min |
+| divider | slow and cold | no wrong cycle, duty 52.5 %, div2 0.82 mA | yes | `M divider --corner ss --at temp=-40` | 2.9 min |
+| divider | fast and hot at low supply | no wrong cycle, duty 51.0 %, div2 1.32 mA | yes | `X divider --corner ff_hot_low` | 3.1 min |
+| divider | ss_low_rc | no wrong cycle, duty 50.8 %, div2 1.25 mA | yes | `X divider --corner ss_low_rc` | 2.4 min |
+| divider | ff_high_rc | no wrong cycle, duty 48.8 %, div2 0.83 mA | yes | `X divider --corner ff_high_rc` | 3.2 min |
+| lockdet | slow and cold | window 1.370 ns leading, 1.446 ns lagging | yes | `M lockdet --corner ss --at temp=-40` | 1.3 min |
+| lockdet | fast and hot at low supply | window 0.704 ns leading, 0.763 ns lagging | yes | `X lockdet --corner ff_hot_low` | 1.1 min |
+| lockdet | ss_low_rc | window 0.717 ns leading, 0.826 ns lagging | yes, after the fix below | `X lockdet --corner ss_low_rc` | 1.0 min |
+| lockdet | ff_high_rc | window 1.143 ns leading, 1.215 ns lagging | yes | `X lockdet --corner ff_high_rc` | 3.1 min |
+| bias | slow and cold | start 0.015 us, 13.3 uA an output | yes | `M bias --corner ss --at temp=-40` | 2 s |
+| bias | fast and hot at low supply | start 0.014 us, 31.5 uA an output | yes | `X bias --corner ff_hot_low` | 2 s |
+| bias | ss_low_rc | start 0.018 us, 32.9 uA an output | yes | `X bias --corner ss_low_rc` | 3 s |
+| bias | ff_high_rc | start 0.009 us, 16.1 uA an output | yes | `X bias --corner ff_high_rc` | 3 s |
+
+The figures use these limits: fout_min_ghz at most 1.17, fout_max_ghz at least 1.23, overlap at least
+30 %, start at most 0.5 us, varactor range at least 3.2 % of f on each side of vdd/2 (an architecture
+budget, printed as var_low_pct and var_high_pct), no wrong divider cycle, converter duty cycle 45 to 55 %,
+lock window 0.6 to 1.6 ns on both sides, and bias start at most 1 us. The osc bench also checks that div2
+divides in every band at all three tune voltages, and it did at every crossing.
+
+The bias current reaches its extremes at the crossings: 13.3 uA at ss and -40 C and 33 uA at ss with low
+passives. Both the oscillator and the dividers are fed from the bias cell in their benches, so these
+spreads are in every figure above.
+
+## Mended at a crossing
+
+At ss_low_rc the lock window was 0.54 ns on the leading side, below its 0.6 ns limit, because the
+detector's delay was mostly RC and did not slow with the transistors, while the PFD pulse it is measured
+against did. The detector now starts each delay with a copy of the PFD reset path. See
+`doc/failures/lockdet-low-passives.md`. The case stays covered through the rows lockdet_window_low and
+lockdet_window_high only at the three sign-off corners, because a row cannot add a corner to the locked
+limits. Rerun the ss_low_rc line above after any change to the lock detector, the PFD or the kit models.
+
+## Other blocks
+
+The bias cell's start-up branch stays on when cold at ss and at ff with high passives: its kick node sits
+at 0.55 to 0.65 V instead of near vss (operating point of the osc bench deck, and the bias bench after
+3 us). At ff_high_rc and -40 C the output current then depends on how the cell came up. It is 13.3 uA
+from the operating point (osc bench, ib_vco_ua) and 16.6 uA 2.9 us after a start from en (bias bench
+deck). The osc rows were met with the lower current and the bias start with the higher one. The bias cell
+belongs to its own bench, so the cell is left unchanged here.
+
+OTHERS
