@@ -734,8 +734,10 @@ def fit_dtc(setting, progress):
     place, text = spice.run("fit_dtc.spice", setting, "dtc", {}, minutes=10)
     rows = read_rows(text, "dtc", 2)
     table, _, residual = binary_table({code: delay for code, delay in rows}, 8)
-    if np.any(np.diff(table) < 0):
-        raise FitError("the converter delay falls with the code")
+    # Keep a table whose delay falls at some code, because the model must show what such a converter
+    # does to the spur; only a table that spans nothing is refused
+    if not np.all(np.isfinite(table)) or table[-1] <= 0:
+        raise FitError(f"the converter spans {table[-1] * 1e12:.4g} ps from code 0 to code {DTC_CODES - 1}")
     codes = np.arange(DTC_CODES)
     step, offset = np.polyfit(codes, table, 1)
     inl = float(np.max(np.abs(table - (step * codes + offset))))

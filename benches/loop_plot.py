@@ -28,7 +28,7 @@ def main(table, picture, corner):
         for when in steps:
             axis.axvline(when, color="gray", linestyle="--", linewidth=0.8)
     figure.suptitle(f"Loop bench settling run at {corner}: behavioural oscillator and dividers, other blocks "
-                    f"schematic, 200 ps reference step at the dashed line", fontsize=8)
+                    f"schematic\n200 ps reference step at the dashed line", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     print(f"loop_plot: wrote {picture}")

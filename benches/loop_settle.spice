@@ -136,10 +136,9 @@ xcloseb close_b close vdrv 0 loop_driver
 
 * The run saves the filter's C1 node (rb inside lpf) and the varactor gates (vtf), so that the
 * model can start from the whole filter state
-* The whole loop at rest has more than one logic state, since the MMD, converter, sampler and lock
-* detector hold their states on clocked nodes, and at ss and ff the operating point then fails in
-* gmin and source stepping. A 1e12 ohm shunt on every node settles it on one state and draws under
-* 2 pA from any node.
+* The loop at rest has more than one logic state, because its converter, sampler and lock detector
+* hold their states on clocked nodes. A 1e12 ohm shunt on every node helps the operating point onto
+* one of them, as in the transistor run, and draws under 2 pA from any node.
 .options method=trap rshunt=1e12
 .csparam stop={stop}
 .csparam tmax={tmax}

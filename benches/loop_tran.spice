@@ -107,10 +107,10 @@ xcloseb close_b close vdrv 0 loop_driver
 * for some 100 ns, so the run saves the C1 node (rb inside lpf) and the gates (vtf) and the model
 * starts from that whole filter state
 * The whole loop at rest has more than one logic state, since the MMD, converter, sampler and lock
-* detector hold their states on clocked nodes, and at ss and ff the operating point then fails in
-* gmin and source stepping. A 1e12 ohm shunt on every node settles it on one state and draws under
-* 2 pA from any node.
-.options method=trap rshunt=1e12
+* detector hold their states on clocked nodes, and at ss the operating point then fails in gmin and
+* source stepping. A 1e9 ohm shunt on every node settles it on one state, and draws about 1 nA from
+* vtune, as much as the pump's own leakage.
+.options method=trap rshunt=1e9
 .csparam stop={stop}
 .csparam tmax={tmax}
 

@@ -104,7 +104,7 @@ def run(deck, setting, name, params=None, extra=(), minutes=20):
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name} had not finished after {minutes} minutes, see {place / 'run.log'}") from None
     text = (place / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", text):
+    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small", text):
         raise BenchError(f"{name} failed (exit {done.returncode}), see {place / 'run.log'}")
     return place, text
 

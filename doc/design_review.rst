@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
-again later from the specification alone. Each finding below is a case that fails without its fix. The
+again later from the specification alone. Findings 16 to 24 came from reading the first transistor cut and
+its sign-off run. Findings 25 to 30 came from a review of the changed plan (the replica pump trim, the 5-bit
+sampler trim, the search and lock rules, and the behavioural oscillator of the settling run) by a reviewer
+who had only the requirements and that plan. Each finding below is a case that fails without its fix. The
 last column names the test or run that covers it, or says that the part is still to be built. Every open
 part is also listed in ``signoff/pending``.
 
@@ -22,34 +25,34 @@ part is also listed in ``signoff/pending``.
      - blocking
      - The ``fast`` pin of the vco shorts the filter resistor while the oscillator starts. Search starts
        0.5 us after enable.
-     - osc bench, ``start_us`` (row osc_start at both temperature ends). The model's lock time is still to
-       be built.
+     - osc bench, ``start_us`` (row osc_start at both temperature ends), and the model's ``lock_time_us``
+       (row lock_time), which starts from enable with the fitted start time.
    * - 2
      - With 1.8 % of varactor range on a side, a search at -40 C followed by heating to 125 C drives the
        tune voltage past 1.45 V.
      - blocking
      - At least 3.2 % of f on each side of vdd/2, at every corner and temperature end.
-     - osc bench prints ``var_low_pct`` and ``var_high_pct``. The sweep rows of the model are still to be
-       built.
+     - osc bench prints the varactor range on each side. Rows sweep_locked, sweep_vtune_low and
+       sweep_vtune_high (model, a search at each temperature end and a sweep to the other).
    * - 3
      - A 64-cycle count window at modulus 8 is 1.05 % a count, more than one band step, so a word near a
        band edge can leave lock 1 % from the preset.
      - serious
      - Every search decision counts 256 reference cycles (0.26 % a count).
-     - Band search logic and the lock_time row (model) are still to be built.
+     - ``rtl/band_search.sv``, cocotb cold starts at the four jitter words (logic bench), row lock_time
+       (model).
    * - 4
      - Sign LMS written as G += mu sgn(e)(r - 1/2), with q = 1 for a late edge, raises a gain that is
        already high.
      - blocking
      - The update lowers G for a late edge at a large residue step (see 11 for the regressor).
-     - cocotb ``gain_from_high`` and ``gain_from_low`` in ``tb/``. Row frac_spur (model) is still to be
-       built.
+     - cocotb ``gain_from_high`` and ``gain_from_low`` in ``tb/``, and row frac_spur (model, after LMS).
    * - 5
      - The pump balances charge a few ps away from the sampler's decision point, so every sample has one
        sign and the gain update stalls. At FRAC 0x8000 the residue never changes and G drifts.
      - serious
-     - An offset loop trims a 4-bit delay on the sampler's reference input. The gain update holds while
-       FRAC[14:0] is zero.
+     - An offset loop trims a delay on the sampler's reference input (5 bits since finding 16). The gain
+       update holds while FRAC[14:0] is zero.
      - cocotb ``offset_loop`` (8 ps offset) and ``gain_holds``.
    * - 6
      - A DTC code clocked by the MMD output changes while its own edge is still in the chain, so the edge
@@ -63,27 +66,27 @@ part is also listed in ``signoff/pending``.
        as inside, so a loop 1 % fast is declared locked.
      - serious
      - A second flop samples dn at the feedback edge plus the same delay, and q is high when either is.
-     - lockdet bench (window both ways). The cocotb cases of a leading and a lagging frequency error are
-       still to be built.
+     - lockdet bench (rows lockdet_window_low and lockdet_window_high), and the logic bench's
+       ``loss_of_lock`` case with a reference step either way.
    * - 8
      - Pump current times filter resistance varies by 2.3 to 2.7 between corner and temperature pairs, more
        than the bandwidth rows allow, and 60 degrees of margin gives 2.2 dB of peaking.
      - blocking
-     - Zero at a fifth and pole at five times the 1.9 MHz crossover. A 4-bit pump trim from 0.5 to 2 of
-       nominal, set from G.
-     - The pump trim is in ``cp``. Its control from G and the bandwidth rows (model) are still to be
-       built.
+     - Zero at a fifth and pole at five times the crossover. A 4-bit pump trim from 0.5 to 2 of nominal,
+       set from a replica of I_cp R (see 13 and 21).
+     - Rows bw_low, bw_high and peaking (model, every band, both temperature ends, the far end of each
+       sweep, fractional and integer mode and 0x8000).
    * - 9
      - A bow-shaped INL of 4 ps gives a -38 dBc fractional spur at 1.201 GHz, with no room left.
      - serious
      - INL budget of 2.5 ps.
-     - dtc bench ``inl_ps``, stretch row dtc_inl_mismatch (five seeds). Row frac_spur (model) is still to
-       be built.
+     - dtc bench ``inl_ps``, stretch row dtc_inl_mismatch (five seeds), and row frac_spur (model, from the
+       fitted per-code table).
    * - 10
      - A 100 uA pump with the wider varactor needs C1 near 47 pF.
      - minor
-     - 50 uA pump, C1 at most 40 pF.
-     - ``cells/lpf.spice`` (C1 is 30.5 pF for K_vco of 435 MHz/V, pump bench at tt).
+     - 50 uA pump. C1 was later allowed up to 100 pF (see 17).
+     - ``cells/lpf.spice`` (C1 is 92 pF, model fit at tt).
    * - 11
      - At FRAC 0x8042 with G 10 % high, the residue ramps for 497 cycles and wraps. The loop tracks the
        ramp, so the sampler sees the transient after each wrap, which is nearly opposite in phase to
@@ -93,7 +96,7 @@ part is also listed in ``signoff/pending``.
        at every fraction.
      - ``tb/test_regressor.py`` shows r - 1/2 running to the rail at 0x8042 and 0x8148 in the Python
        stand-in. cocotb ``near_integer_word`` converges on the RTL. Both run as the rows lms_cases and
-       lms_cases_run. The model runs at 1.2002 GHz are still to be built.
+       lms_cases_run. Row frac_spur includes the model run at 0x8042 from a gain 10 % high.
    * - 12
      - The sampler and the logic use the same DTC edge. With no clock-tree delay the logic takes the old q,
        and with a tree longer than the sampler's clock-to-q it takes the new one, so q can be paired with
@@ -102,20 +105,21 @@ part is also listed in ``signoff/pending``.
      - q is captured on the falling DTC edge and paired with the residue of the edge that made it.
      - cocotb ``clock_tree_short`` and ``clock_tree_long`` (rows lms_cases and lms_cases_run). These
        converge with the wrong pairing too, so they do not show the race. The dtc bench checks that the
-       DTC output stays high at least 1.6 ns (``out_high_ns``). The flow constraint on q is still to be built.
+       DTC output stays high at least 1.6 ns (``out_high_ns``). The flow's constraint on q is not built yet.
    * - 13
      - In integer mode, or at the reset word 0x8000, LMS never runs, so the pump trim that follows G keeps
        its typical value and the bandwidth leaves 1.2 to 3 MHz at some corners.
      - serious
-     - The pump trim must come from a measurement that runs in every mode. The bandwidth figures must
-       include integer mode and 0x8000 with the trim that is actually applied.
-     - Still to be built (sequencer, registers and model).
+     - The pump trim comes from the sense cell, a replica of I_cp R against a fraction of vdd, which runs
+       in every mode.
+     - Logic bench ``integer_mode`` and ``band_override``. Rows bw_low, bw_high and peaking (model) with
+       integer mode and 0x8000 at the trim that the logic applies.
    * - 14
      - A write of FRAC from 1.1705 to 1.2295 GHz while locked needs a new band. Without a new search the
        tune voltage rails and the loop never locks again, while LMS drifts.
      - serious
      - A FRAC write restarts from band search, with LMS held and G kept until lock returns.
-     - Still to be built (sequencer), with a cocotb case that steps between both ends of the range.
+     - Logic bench ``frac_step`` (0x5A3D to 0xA5C3 and back, G unchanged until lock returns).
    * - 15
      - With the two-run fallback, a power figure over the last 1 us can only come from the settling run,
        whose behavioural oscillator and dividers draw nothing, so 10.8 mW goes missing.
@@ -124,3 +128,104 @@ part is also listed in ``signoff/pending``.
        the run on transistors alone, averaged over whole reference cycles, and the bench stops with an
        error when that run's deck holds a behavioural element.
      - loop bench (``power_mw``, row power).
+   * - 16
+     - The first pump balanced charge -24 to +25 ps from zero over five seeds at tt, while the sampler trim
+       spanned only +-20 ps. The offset loop rails, every sample has one sign and G stalls at its preset.
+     - blocking
+     - The sampler trim is 5 bits on a resistor-charged node (steps 2.6 to 3.8 ps, reach at least 41 ps on
+       each side at every corner, dtc bench). The balance offset itself was not reduced: it still spans -1 to
+       +28 ps over five seeds at tt (pump bench), with the PFD's dn edge as the largest seed-to-seed term.
+     - Project rows trim_margin (every corner and temperature end), trim_margin_mismatch (five seeds) and
+       trim_step, all from the pump bench with the bbpd in it.
+   * - 17
+     - The first filter crossed over at 1.73 MHz, a closed-loop bandwidth of 2.82 MHz with 56 degrees, so a
+       6 % rise in loop gain reached 3 MHz.
+     - blocking
+     - 50 uA, 9.84 kohm, 92 pF and 0.5 pF from the measured K_vco (399 MHz/V at the preset band, tt) and
+       the pump current fed from the bias cell.
+     - Rows bw_low, bw_high and peaking (model).
+   * - 18
+     - In the settling run the error held for about ten cycles after en, because the pump's mirror gates
+       (about 6 pF) charged from a 10 uA leg.
+     - serious
+     - The mirrors stay biased while the pump is disabled, and switches between the sources and their
+       cascodes block the current.
+     - pump bench ``enable_ns`` (2 to 4.3 ns at every corner and temperature end), and the loop bench's
+       ``settle_first_move_cycles``.
+   * - 19
+     - At ss the settling run ended 534 ps off with no lock, with G preset to the tt value. At ff the fit
+       run's operating point never converged.
+     - blocking
+     - See ``doc/failures/loop-operating-point.md`` and the loop notes beside it.
+     - Row lock at every corner.
+   * - 20
+     - CI took 57 minutes, most of it in the dtc code sweep and the loop's settling run.
+     - serious
+     - The dtc decks ran their transient twice and now run it once. The settling run integrates the
+       oscillator's cycle count on a node and hands the logic only divided edges.
+     - The CI run's time, printed by ``.ci/run``.
+   * - 21
+     - A pump trim set once at band search cannot follow temperature, and band_ovr skips the count.
+     - serious
+     - The sense-cell measurement repeats every 4096 reference cycles in every mode and moves icp_trim one
+       code at a time.
+     - Logic bench ``integer_mode`` (trim follows a temperature step both ways), rows bw_low, bw_high and
+       sweep_locked (model, far end of each sweep).
+   * - 22
+     - A step in the settling run uses the same oscillator and divider fit as the model, so their errors
+       cancel in the comparison.
+     - serious
+     - The step is also taken in the ten-cycle run on transistors alone, and step_mismatch_pct is the worse
+       of the two.
+     - Row step_agreement.
+   * - 23
+     - The pump bench fed the pump from a bench source, so the drift of I_cp R with temperature was never
+       measured.
+     - serious
+     - The model bench measures the pump fed from the bias cell at -40, 27 and 125 C at every corner.
+     - Rows bw_low and bw_high (model).
+   * - 24
+     - The osc and pump benches biased their blocks through resistors from vdd, so the oscillator's start
+       was judged with about a quarter more tail current than the IP gives at ss and -40 C.
+     - serious
+     - Every block bench is fed from the bias cell.
+     - osc rows (osc_start, range_low, range_high, band_overlap) at both temperature ends of every corner.
+   * - 25
+     - The pump trim first held a code while the replica's I R lay between its value at c and at c + 2, so
+       it sat up to two codes below target. With 5 % low on vdd and K_vco falling at the lock point after a
+       sweep, the loop gain could reach 0.6 of nominal, 1.1 MHz at ss.
+     - blocking
+     - The tracker tests c - 1 and c + 1, so the held code sits within one code of the target on either
+       side. A 5-bit pump trim, a supply-independent reference and a K_vco count were not adopted, because
+       the bandwidth rows are met without them (narrowest 1.21 MHz at 125 C, model at tt and ff).
+     - Logic bench ``pump_trim`` and ``integer_mode``, rows bw_low and bw_high (model, both trims the
+       tracker can rest at).
+   * - 26
+     - A trim SAR started at enable decides its MSB while the bias current is still rising, so it can only
+       err upward, and with band_ovr the loop closes before the SAR ends.
+     - serious
+     - The SAR starts when the 100-cycle bias wait ends. With band_ovr the loop closes only once it has
+       finished.
+     - Logic bench cold starts and ``band_override``.
+   * - 27
+     - The settling run has no CPU budget: 3.5 us at the whole loop's pace is over three hours.
+     - serious
+     - The oscillator's cycle count is integrated on a node and only divided edges reach the logic.
+     - The loop bench's run time in CI.
+   * - 28
+     - A behavioural edge placed at the first time point after a threshold is late by up to a time step.
+     - minor
+     - The logic predicts each edge and toggles a spare bridge output around it, so the solver steps short
+       there. Divider edges lie within 0.3 ps of the integrated phase on a test deck.
+     - ``doc/failures/loop-settle-pace.md``, the settling run.
+   * - 29
+     - search_fail judged band 0 by band 1's count, so a word 1.85 % below band 0 was flagged although its
+       varactor reaches 3.2 %.
+     - minor
+     - A result of 0 counts band 0 itself. One bound of 12 counts at both ends.
+     - Logic bench ``search_fail``.
+   * - 30
+     - Under band_ovr, a retry after 4096 cycles without lock ran the search and replaced the forced band.
+     - minor
+     - Under band_ovr the retry presets vtune and closes again, with lol left set.
+     - Logic bench ``band_override``.

@@ -3,7 +3,7 @@
 The sign-off corners pair slow transistors with high passives and 125 C, and fast transistors with low
 passives and -40 C. A block can still fail where the ranges cross, so each block's shortest bench is run
 once at the crossings below before the corners count as closed. These runs are made by hand and are not
-part of CI. Every figure on this page is from the schematic.
+part of CI. Every figure on this page is from the schematic unless it is marked as from the model.
 
 | crossing | process | supply | temperature | resistors and capacitors | corner name |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ sample mismatch takes `--samples 0` here.
 
 In the command column, `M` stands for `signoff sim signoff/meitune.toml` and `X` for
 `signoff sim build/crossings/crossings.toml`, each followed by `-j 1`. Run times are wall clock on the
-shared machine, one bench at a time.
+shared machine, with at most two of these benches running at once.
 
 | bench | crossing | figures | met | command | run time |
 |---|---|---|---|---|---|
@@ -112,4 +112,33 @@ from the operating point (osc bench, ib_vco_ua) and 16.6 uA 2.9 us after a start
 deck). The osc rows were met with the lower current and the bias start with the higher one. The bias cell
 belongs to its own bench, so the cell is left unchanged here.
 
-OTHERS
+The pump, dtc and loop benches belong to other parts. The pump and dtc benches were run once at each
+crossing, one bench at a time, with `--samples 0`. The loop bench was started at the slow and cold crossing
+only and stopped before its transistor runs ended. Figures are as the benches printed them, schematic
+except where the row says model.
+
+| bench | crossing | figures | met | command | run time |
+|---|---|---|---|---|---|
+| pump | slow and cold | ref spur -92.9 dBc, small gain 103.8 %, trim margin 4376 %, trim step 5.47 ps, I_cp 32.7 uA, mismatch 0.73 % | no, trim_step | `M pump --corner ss --at temp=-40 --samples 0` | 3.9 min |
+| pump | fast and hot at low supply | ref spur -85.2 dBc, small gain 104.1 %, trim margin 841 %, trim step 3.71 ps, I_cp 79.9 uA, mismatch 1.11 % | yes | `X pump --corner ff_hot_low --at temp=125 --samples 0` | 4.0 min |
+| pump | ss_low_rc | ref spur -94.5 dBc, small gain 104.1 %, trim margin 5891 %, trim step 4.10 ps, I_cp 82.3 uA, mismatch 1.19 % | yes | `X pump --corner ss_low_rc --at temp=125 --samples 0` | 3.6 min |
+| pump | ff_high_rc | ref spur -97.1 dBc, small gain 98.9 %, trim margin 426 %, trim step 5.66 ps, I_cp 40.6 uA, mismatch 0.56 %, reset 163 ps | no, trim_step | `X pump --corner ff_high_rc --at temp=-40 --samples 0` | 4.9 min |
+| dtc | slow and cold | range 1.314 ns, INL 1.42 ps, sampler resolves in 1.28 ns, q held | yes | `M dtc --corner ss --at temp=-40 --samples 0` | 5.6 min |
+| dtc | fast and hot at low supply | range 1.244 ns, INL 0.88 ps, sampler resolves in 1.32 ns, q not held (bbpd_q_held = 0) | yes | `X dtc --corner ff_hot_low --samples 0` | 5.6 min |
+| dtc | ss_low_rc | range 1.602 ns, INL 1.94 ps, sampler resolves in 0.81 ns, q not held | yes | `X dtc --corner ss_low_rc --samples 0` | 5.8 min |
+| dtc | ff_high_rc | range 0.986 ns, INL 1.56 ps, sampler resolves in 0.56 ns, q not held | yes | `X dtc --corner ff_high_rc --samples 0` | 6.4 min |
+| loop | slow and cold | model fitted at this crossing: jitter 1.84 ps, fractional spur -54.5 dBc, gain error 0.69 %, bandwidth 1.49 to 2.17 MHz, peaking 0.86 dB, lock time 16.7 us, sweep held lock with vtune 0.68 to 0.96 V. The settling and transistor runs had not finished after 23 minutes and were stopped, so locked and power_mw were not measured | model rows yes, lock not run to the end | `M loop --corner ss --at temp=-40 --samples 0` | stopped at 23 min |
+| loop | ff_hot_low, ss_low_rc, ff_high_rc | not run | not run | `X loop --corner NAME --samples 0` | |
+
+Seen at these crossings, for the owners of those blocks:
+
+- The sampler trim step of the pump bench (trim_step_ps) is 5.47 ps at ss and -40 C and 5.66 ps at
+  ff_high_rc, over its 5 ps row. The dtc bench gives at most 3.72 ps for its own trim step figure at the same
+  crossings, so the two benches do not measure the step the same way.
+- The dtc bench's check that q holds through the cycle (bbpd_q_held) reads 0 at ff_hot_low, ss_low_rc and
+  ff_high_rc. The sampler takes 0.56 to 1.32 ns to resolve a small lead at the crossings, against its 0.5 ns
+  goal.
+- The PFD reset pulse reads 163 ps in the pump bench at ff_high_rc, near the bottom of its 150 to 400 ps
+  budget. The lockdet bench reads 256 ps there as the width of dn, so the two take the width at different
+  points of the edges.
+
