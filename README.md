@@ -5,52 +5,142 @@ takes a 100 MHz reference and puts out 1.17 to 1.23 GHz. A complementary LC osci
 by two, and a multi-modulus divider under a first-order accumulator closes the loop. A digital-to-time
 converter (DTC) delays each divider edge by the accumulator residue, so the divider's quantisation is
 cancelled before the phase detector, and sign LMS trims the converter's gain from the sign of the phase
-error taken by a sampling flop.
+error taken by a sampling flop. A replica of the pump current times the filter resistance sets the pump
+trim in every mode, so the loop bandwidth holds over corners and temperature.
 
 ```
 ref ──┬─────────────► pfd ─up/dn─► cp ──► lpf ──vtune──► vco ──► div2 ──► cml2cmos ─┬─► clk_out
-      │                ▲  └─► lockdet                     ▲ b[4:0]                   │
-      ├─► bbpd.d       │ fb                               │                          ▼
-      │   bbpd.clk ◄───┴──── dtc ◄── mmd ◄────────────────┼──────────── p[2:0] ◄── logic
-      │   q ──────────────────► logic    ▲ d[7:0], byp    │                       (rtl/)
-      └── frac_acc and dtc_lms in rtl/: modulus, residue, converter code, gain and sampler trim
+      │                ▲  └─► lockdet ──► lock    ▲ t[3:0]  ▲ b[4:0]                   │
+      ├─► bbpd.d       │ fb                       │         │                          ▼
+      │   bbpd.clk ◄───┴──── dtc ◄── mmd ◄────────┼─────────┼──────────── p[2:0] ◄── meitune_ctrl
+      │   q ──────────────────────────────────────┼─────────┼───────────────────────► (rtl/)
+      └── sense: replica I_cp R at code s[3:0] ──► hi ────────────────────────────────►
 ```
+
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every
+failure on the list of open items in `signoff/pending`, which `make test` prints at its end.
+
+## Getting started
+
+On a fresh machine with the tools below, these two commands install the Python packages and run every test
+and the whole sign-off:
+
+```
+python3 -m pip install -r requirements.txt
+make test
+```
+
+`.ci/run` does the same and prints how long it took.
 
 ## Results
 
 The figures below come from one `signoff run signoff/meitune.toml` of this tree, made by `.ci/run` on a
-clean clone. Each is a schematic figure of the bench named in its row, at the corner where it is worst.
-Nothing is extracted yet, and the model is not built yet.
+clean clone. Each is a schematic figure of the bench named in its row (the model rows come from the model
+fitted to schematic block runs at that corner), at the corner where it is worst. Nothing is extracted yet.
 
 | row | figure | worst | limit | where |
 |---|---|---|---|---|
-| range_low | osc.fout_min_ghz | 1.0355 GHz | at most 1.17 | ff, 125 C |
-| range_high | osc.fout_max_ghz | 1.4573 GHz | at least 1.23 | ss, 125 C |
-| band_overlap | osc.overlap_min_pct | 90.3 % | at least 30 | ff, 125 C |
-| osc_start | osc.start_us | 0.146 us | at most 0.5 | ss, -40 C |
-| ref_spur | pump.ref_spur_dbc | -97.8 dBc | at most -42 | ff |
-| ref_spur_mismatch | pump.ref_spur_dbc | -95.2 dBc | at most -42 | tt, five seeds |
-| dead_zone | pump.small_gain_pct | 101.5 % | at least 80 | ss |
-| dtc_range | dtc.range_ns | 0.987 ns | at least 0.9 | ff |
-| dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.64 ps | at most 2.5 | tt, five seeds |
-| bias_start | bias.start_us | 0.016 us | at most 1 | ss |
 | lock_typical | loop.locked | 1 | at least 1 | tt |
 | lock | loop.locked | 0 at ss, no value at ff | at least 1 | open, see `signoff/pending` |
-| power | loop.power_mw | 9.75 mW | at most 22 | tt, transistor run |
+| power | loop.power_mw | 9.01 mW | at most 22 | tt, transistor run |
+| step_agreement | loop.step_mismatch_pct | 13.1 % at tt (settling run 5.6 %, transistor run 13.1 %) | at most 20 | open at ss and ff |
+| jitter | model.jitter_ps | 1.79 ps (estimate) | at most 3 | tt |
+| frac_spur | model.frac_spur_dbc | -48.4 dBc | at most -38 | tt |
+| dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.42 % | at most 2 | tt |
+| bw_low | model.bw_min_mhz | 1.211 MHz | at least 1.2 | ff |
+| bw_high | model.bw_max_mhz | 2.42 MHz | at most 3 | ss |
+| peaking | model.peaking_max_db | 1.52 dB | at most 2 | ff |
+| lock_time | model.lock_time_us | 17.25 us | at most 25 | ff |
+| sweep_locked | model.sweep_locked | 1 | at least 1 | every corner |
+| sweep_vtune_low | model.sweep_vtune_min_v | 0.684 V | at least 0.35 | ss |
+| sweep_vtune_high | model.sweep_vtune_max_v | 1.040 V | at most 1.45 | ff |
+| range_low | osc.fout_min_ghz | 1.0368 GHz | at most 1.17 | ff, -40 C |
+| range_high | osc.fout_max_ghz | 1.4433 GHz | at least 1.23 | ss, 125 C |
+| band_overlap | osc.overlap_min_pct | 90.1 % | at least 30 | ff, 125 C |
+| osc_start | osc.start_us | 0.135 us | at most 0.5 | ss, -40 C |
+| ref_spur | pump.ref_spur_dbc | -98.2 dBc | at most -42 | ff |
+| ref_spur_mismatch | pump.ref_spur_dbc | -97.5 dBc | at most -42 | tt, five seeds |
+| dead_zone | pump.small_gain_pct | 101.8 % | at least 80 | ss |
+| dtc_range | dtc.range_ns | 0.986 ns | at least 0.9 | ff |
+| dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.10 ps | at most 2.5 | tt, five seeds |
+| bias_start | bias.start_us | 0.018 us | at most 1 | ss |
+| logic_tests | logic.tests | 13 | at least 10 | no corner |
+| logic_failures | logic.failures | 0 | at most 0 | no corner |
+| trim_margin (project) | pump.trim_margin_pct | 225.5 % | at least 0 | ff, 125 C |
+| trim_margin_mismatch (project) | pump.trim_margin_pct | 228.3 % | at least 0 | tt, five seeds |
+| trim_step (project) | pump.trim_step_ps | 5.47 ps | at most 5 | ss, -40 C, open |
+| divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner |
+| converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff |
+| lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff |
+| lockdet_window_high (project) | lockdet.window_max_ns | 1.369 ns | at most 1.6 | ss |
+| lms_cases (project) | lms.failures | 0 | at most 0 | no corner |
 
-Every row of the model bench, the logic bench and the flow is open, because those parts are not built
-yet. The osc rows ran at both temperature ends of every corner.
+The lock row is open. At ss the settling run locks, but in the transistor run the whole top's tank runs
+about 0.36 % above the fitted curve and the error walks away within the ten cycles. At ff the transistor
+deck finds no operating point and the run stops at its 20-minute bound. The flow rows and the goal
+total_power_mw wait for the flow of the logic. The osc rows ran at both temperature ends of every corner,
+and the pump's trim rows at both temperature ends too. The sign-off run's spec phase took 2311 s, most of
+it the loop bench at ff waiting out that bound.
+
+## Start-up and modes
+
+The logic runs on the reference clock, and its accumulator, converter code, LMS and search counter run on the
+DTC output. After reset every block is off. Clearing pd in CTRL starts the sequence below.
+
+| state | what happens | length |
+|---|---|---|
+| off | every enable low | until pd is cleared |
+| bias | en_bias rises | 100 reference cycles |
+| oscillator | en_vco and fast rise, the pump trim search starts | 50 cycles |
+| search | fast falls, preset holds vtune at vdd/2, modulus 8, converter bypassed; b[4:0] is decided from the MSB down, each trial after 20 cycles of settling and a count over 256 cycles | about 13.8 us |
+| close | preset falls and the pump is enabled | until 64 cycles in a row inside the lock window |
+| locked | LMS runs; loss of lock is 4 cycles outside the window in any 16 | |
+
+The search keeps a trial bit when the count of DTC output edges is at or above 32 (11 + FRAC / 2^15). When the
+result is band 0, one more window counts band 0 itself. search_fail is set when the final band's count is
+more than 12 counts off the target. After 4096 cycles without lock the search runs again. With band_ovr set
+the band comes from CTRL, the loop closes once the pump trim search has ended, and a retry presets vtune and
+closes again without a search.
+
+The pump trim (icp_trim, I = Inom (5 + code) / 10) comes from the sense cell unless icp_ovr is set. When the
+bias wait ends, a 4-bit successive approximation on s[3:0] finds the largest code whose replica I R is below
+its target (0.286 vdd), waiting 32 cycles before each sample of hi. In every mode the logic then tests
+icp_trim - 1 and icp_trim + 1 every 4096 cycles and moves icp_trim one code toward the target, so the
+bandwidth follows temperature.
+
+A write of FRAC restarts from the search, with LMS held and G kept until lock returns. In integer mode N is
+12, the accumulator and LMS stop and the converter is bypassed. A change of int_mode takes effect through
+the off state, and setting pd returns to off from any state.
+
+## Registers
+
+The register port (address, write_data, write, read_data) runs on the reference clock. Writes in the first
+two reference edges after reset are ignored.
+
+| address | register | bits | reset |
+|---|---|---|---|
+| 0 | FRAC | [15:0] frequency word, f_out = (11 + FRAC / 2^15) f_ref | 0x8000 |
+| 1 | DTC_GAIN | [13:0] preset of G, in 1/32 of a converter step per output period | 5556, the tt fit (`rtl/dtc_gain_reset.svh`) |
+| 2 | CTRL | [0] pd, [1] int_mode, [2] band_ovr, [7:3] band, [8] lms_en, [11:9] lms_mu, [12] icp_ovr, [16:13] icp_trim | 0xAF81 (powered down, fractional, band 16, LMS on, lms_mu 7, icp_trim 5) |
+| 3 | STATUS | [0] lock, [1] lol (sticky, write 1 to clear), [2] search_fail, [3] lms_sat, [6:4] state, [11:7] band, [15:12] icp_trim, [29:16] G | read only |
+
+The state field reads 0 off, 1 bias, 2 oscillator, 3 search, 4 close and 5 locked. A new lms_mu takes effect
+after the next search or from off.
 
 ## Running it
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt` | the loop bench at one corner, and `doc/plots/loop_tt.png` of its lock transient |
-| `make test` | unit tests of the logic and the measurement code, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make test` | unit tests of the logic, the model and the measurement code, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make bench BLOCK=dtc CORNER=ff TEMP=-40` | one block's bench at one corner through `signoff sim` |
+| `make loop CORNER=ss` | the loop bench at one corner (fit, model, settling run, transistor run and step comparison), and `doc/plots/loop_CORNER.png` of its settling run |
+| `make fit CORNER=ss` | the model bench at one corner, keeping its fitted parameters in `model/params/ss.toml` |
+| `make model FRAC=0x5A3C MODE=frac` | the time-domain model from a cold start: lock time, jitter, worst spur, bandwidth, peaking and a lock transient plot under `build/model/` (`MODE=int` for integer mode, `CORNER=` for another fit) |
+| `make tempsweep` | band search at each temperature end, then a sweep to the other end |
+| `make logic` | the cocotb bench of `meitune_ctrl` closed around the model, the unit tests of the loop logic, and synthesis of `rtl/` by Yosys with no latch |
 
-`make model`, `make fit`, `make tempsweep`, `make logic`, `make layout` and `make datasheet` belong to parts
-that are not built yet. They stop with a message, and `signoff/pending` lists the parts.
+`make layout` and `make datasheet` belong to parts that are not built yet. They stop with a message, and
+`signoff/pending` lists them. `model/README.md` describes the model and its figures.
 
 ## Tools
 
@@ -61,37 +151,56 @@ You need the following on the machine. `.ci/run` installs the Python packages fr
 | `signoff` | the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items. |
 | ngspice 45 with its XSPICE code models and `ivlng` | every bench, and d_cosim for the logic in the loop |
 | Icarus Verilog 13 | the logic in the loop, and the cocotb tests |
-| Python 3.11 with numpy, cocotb 2.1, pytest and matplotlib | bench scripts, tests and plots |
+| Yosys with `read_slang` | the synthesis test of `rtl/` |
+| Python 3.11 with numpy, cocotb 2.1, pytest and matplotlib | bench scripts, the model, tests and plots |
 | SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models |
+
+## Benches
+
+Every block bench feeds its blocks from the bias cell. Each bench's circuit is a plain deck in `benches/`,
+and where a script drives it, the script sets parameters and runs ngspice through `benches/spice.py`.
+
+| bench | what it runs | rows |
+|---|---|---|
+| osc | vco, coil, wires and div2, every band at 0.35, 0.9 and 1.45 V, and a start from en | range_low, range_high, band_overlap, osc_start |
+| pump | pfd, cp, lpf, sense, bbpd and lockdet with the oscillator gain measured in the same run | ref_spur, ref_spur_mismatch, dead_zone, trim_margin, trim_margin_mismatch, trim_step |
+| dtc | dtc loaded by bbpd and pfd, all 256 codes, and the sampler's trim and decision | dtc_range, dtc_inl_mismatch |
+| bias | bias from enable | bias_start |
+| divider | div2, cml2cmos and the MMD at the bank ends | divider_range, converter_duty |
+| lockdet | the lock detector window, both ways | lockdet_window_low, lockdet_window_high |
+| model | block fits at the corner, then the model (`benches/loop.py --model`) | jitter, frac_spur, dtc_gain_error, bw_low, bw_high, peaking, lock_time, sweep rows |
+| loop | the same fits and model, then the transistor runs and the step comparison | lock_typical, lock, power, step_agreement |
+| logic | cocotb bench of `meitune_ctrl` around the model's plant | logic_tests, logic_failures |
+| lms | the gain loop's own cases | lms_cases, lms_cases_run |
+
+The model and loop benches fit afresh at every corner and read no parameter file. The files in
+`model/params/` are written by `make fit` for `make model` and `make tempsweep`, and say so in their first
+line. The logic bench uses `tests/cases/plant_tt.toml`, a parameter set with round figures near tt.
 
 ## Loop bench
 
-The whole loop on transistors runs too slowly to settle within the 30 minutes allowed a corner (about 18 ns
-of simulated time a minute at tt, see `doc/failures/loop-transistor-runtime.md`). The loop bench therefore
-makes three runs at each corner, all in `benches/loop.py`:
+The whole loop on transistors runs too slowly to settle within the 30 minutes allowed a corner, so the loop
+bench makes two runs at each corner after its fit, both in `benches/loop.py`:
 
-1. A fit run of the oscillator and dividers on transistors at two tune voltages, which gives the output
-   frequency, the oscillator gain and the divider delay at that corner.
-2. A settling run with the oscillator and dividers behavioural (an XSPICE `d_osc` and a Verilog MMD, fitted
-   from run 1) and every other block on transistors, with `frac_acc` and `dtc_lms` acting in d_cosim. It
-   starts at FRAC 0x9000 from the preset band, the tune voltage that run 1 predicts, the typical DTC gain
-   and a first reference edge 300 ps ahead of the feedback edge, and runs 2 us.
-3. A transistor run of every analog block on transistors with the same logic, for ten reference cycles.
-   It starts from the settled tune voltage of run 2, lets the tank's start settle for 100 ns, and closes
-   with the feedback edge 150 ps late, which is inside the lock window.
+1. A settling run (`benches/loop_settle.spice`) in which the oscillator and dividers are behavioural and
+   every other block is on transistors, with the logic in d_cosim. The oscillator integrates its cycle count
+   on a node from the fitted tuning curve of the filtered tune voltage, and the divider edge rises where the
+   count reaches the sum of the moduli that the logic has loaded, so no output-rate edge reaches the solver.
+   It starts at FRAC 0x9000 from the band that the search would choose, the tune voltage of the fitted
+   curve, the DTC_GAIN reset value and a first reference edge 300 ps ahead of the feedback edge. After lock
+   it takes a 200 ps reference phase step with LMS frozen, and the model runs from the same state with the
+   same step.
+2. A transistor run (`benches/loop_tran.spice`) of the whole analog top, started in lock from the settled
+   filter state. It lets the tank start for about 90 ns, runs ten reference cycles, takes the same step at the
+   second cycle and is compared with the model cycle by cycle.
 
-Figures from run 2 start with `settle_`, figures from run 3 with `tran_`, and `fit_` from run 1. `locked` is
-1 when run 2 holds lock (64 consecutive reference cycles inside the lock detector's window with the output
-count right, held to the end, and the 64-cycle mean phase error settled within 20 ps) and run 3 shows the
-right output count in every divider cycle and a correction of the right sign (every pump pulse of a
-cycle with 30 ps or more of error moves vtune the way that error asks, and the error shrinks). `power_mw` is the supply power of run 3,
-averaged over its last whole reference cycles, so it comes from transistors alone. The bench stops with an
-error when the transistor deck holds any behavioural element.
-
-`doc/plots/loop_tt.png` shows the settling run at tt from the sign-off run above (schematic blocks around a
-behavioural oscillator and dividers). The pump is enabled 1 ns before the first compared edge, yet the
-300 ps error holds for about ten cycles before vtune moves. The pump's own start from `en` is the likely
-cause, and it has not been traced yet.
+`locked` needs both runs: in the settling run 64 consecutive cycles inside the lock detector's window with
+the output count right, held to the end, and a 64-cycle mean phase error that stays within a 20 ps band up to
+the step; in the transistor run the right output count in every divider cycle and a correction of the right
+sign. `step_mismatch_pct` is the worse of the two comparisons, each printed beside it. `power_mw` comes from
+the transistor run alone, averaged over whole reference cycles, and the bench stops with an error when the
+transistor deck holds any behavioural element. Figures from the settling run start with `settle_`, from the
+transistor run with `tran_`.
 
 ## Analog top
 
@@ -101,16 +210,18 @@ cause, and it has not been traced yet.
 |---|---|---|
 | ref | in | 100 MHz reference |
 | clk_out | out | 1.17 to 1.23 GHz output, for up to 100 fF |
-| fb, q | out | DTC output (the logic's clock) and sampler output, to the logic |
+| fb, q | out | DTC output (the logic's second clock) and sampler output, to the logic |
 | lock | out | lock detector, high outside the window |
+| hi | out | sense comparator, high when the replica I R at code s is above its target |
 | vtune | analog | tune line, for test |
 | ib_buf | out | spare 20 uA bias current |
-| en_bias, en_vco, fast, en_cp, preset | in | sequencer controls |
+| en_bias, en_vco, fast, en_cp, preset | in | sequencer controls (en_bias also enables the sense cell) |
 | b0 to b4 | in | band, from search or override |
 | t0 to t3 | in | pump trim, I = Inom (5 + code) / 10 |
+| s0 to s3 | in | sense cell code |
 | p0 to p2 | in | MMD modulus, N = 8 + 4 p2 + 2 p1 + p0 |
 | d0 to d7, byp | in | DTC code and bypass |
-| o0 to o3 | in | sampler reference delay trim |
+| o0 to o4 | in | sampler reference delay trim, mid code 16 |
 | vdd, vss | supply | 1.8 V |
 
 ## Folders
@@ -118,9 +229,10 @@ cause, and it has not been traced yet.
 | folder | holds |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `rtl/` | the SystemVerilog logic |
+| `rtl/` | the SystemVerilog logic, top `meitune_ctrl` |
 | `benches/` | ngspice decks and the scripts that run and measure them |
+| `model/` | the Python model, and the parameter files that `make fit` writes |
 | `tb/` | cocotb tests of the logic |
 | `signoff/` | `meitune.toml`, the locked limits and `pending` |
-| `doc/` | design review, notes of design failures, plots |
-| `tests/` | tests of the measurement code, inputs the project writes (`cases/`), deliberate test bugs (`faults/`) |
+| `doc/` | design review, crossings, notes of design failures, plots |
+| `tests/` | tests of the measurement code and the model, inputs the project writes (`cases/`), deliberate test bugs (`faults/`) |
