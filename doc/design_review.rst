@@ -156,8 +156,11 @@ part is also listed in ``signoff/pending``.
      - At ss the settling run ended 534 ps off with no lock, with G preset to the tt value. At ff the fit
        run's operating point never converged.
      - blocking
-     - See ``doc/failures/loop-operating-point.md`` and the loop notes beside it.
-     - Row lock at every corner.
+     - G stays preset from the DTC_GAIN register, and the settling run now locks at ss and ff. A shunt of
+       1e9 ohm lets the transistor deck reach its operating point at ss, but not at ff. See
+       ``doc/failures/loop-operating-point.md`` and ``loop-ss-gain-preset.md``.
+     - Row lock: met at tt, open at ss (the whole top's tank runs 0.36 % above the fitted curve in the
+       transistor run) and at ff (no operating point), listed in ``signoff/pending``.
    * - 20
      - CI took 57 minutes, most of it in the dtc code sweep and the loop's settling run.
      - serious
@@ -177,7 +180,7 @@ part is also listed in ``signoff/pending``.
      - serious
      - The step is also taken in the ten-cycle run on transistors alone, and step_mismatch_pct is the worse
        of the two.
-     - Row step_agreement.
+     - Row step_agreement: 13.1 % at tt; open at ss and ff for the reasons under 19.
    * - 23
      - The pump bench fed the pump from a bench source, so the drift of I_cp R with temperature was never
        measured.
