@@ -41,7 +41,8 @@ SETTLE_LEAD_PS = 300.0
 SETTLE_STEP_CYCLE = 200
 SETTLE_AFTER_CYCLES = 150
 SETTLE_MAX_STEP = 100e-12
-SETTLE_MINUTES = 30
+# The settling run takes 25 to 30 minutes at ss and ff on a busy machine, so its bound leaves room
+SETTLE_MINUTES = 45
 
 # Transistor run: tank start, then ten cycles in lock with the step at the second
 TRAN_ANCHOR_NS = 90.0

@@ -20,37 +20,37 @@ XNO4 plate4 o4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.949 as=1.
 XPO4 plate4 o4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * trim capacitors, binary weighted in repeated units
-XC0 plate0 trim plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit of about 2.8 ps at ff and -40 C, so 31 steps span 86 ps there
-XC1A plate1 trim plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1B plate1 trim plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2A plate2 trim plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2B plate2 trim plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2C plate2 trim plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2D plate2 trim plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3A plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3B plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3C plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3D plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3E plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3F plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3G plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3H plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4A plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4B plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4C plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4D plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4E plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4F plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4G plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4H plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4I plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4J plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4K plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4L plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4M plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4N plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4O plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC4P plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC0 plate0 trim plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.3 um long, so a step stays under 3.8 ps at the decision point, which moves about 1.5 times as far as the trim node at ss and -40 C
+XC1A plate1 trim plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1B plate1 trim plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2A plate2 trim plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2B plate2 trim plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2C plate2 trim plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2D plate2 trim plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3A plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3B plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3C plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3D plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3E plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3F plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3G plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3H plate3 trim plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4A plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4B plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4C plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4D plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4E plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4F plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4G plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4H plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4I plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4J plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4K plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4L plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4M plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4N plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4O plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC4P plate4 trim plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load
 CWIRE trim vss 2f
@@ -70,16 +70,16 @@ XPDATAB datab data vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 
 XNCLKA clkdrive clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPCLKA clkdrive clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRCLK clkdrive clkr vss sky130_fd_pr__res_high_po w=0.35 l=3
-XCCLKA vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.42 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 20 units on and 11 off, which puts the decision near zero lead at code 16
-XCCLKB vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.42 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XCCLKC vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.42 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XCCLKD vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.42 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XCCLKE vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.42 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XCCLKF vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.42 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XCCLKG vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.42 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XCCLKH vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCCLKI vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCCLKJ vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCCLKA vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 20 units on and 11 off, each as long as a data unit, so the decision at code 16 follows the trim
+XCCLKB vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCCLKC vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCCLKD vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCCLKE vss clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCCLKF vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCCLKG vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCCLKH vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCCLKI vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCCLKJ vdd clkr vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNCLKI clki clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sharp edge on the tail
 XPCLKI clki clkr vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 

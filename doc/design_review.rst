@@ -132,8 +132,9 @@ part is also listed in ``signoff/pending``.
      - The first pump balanced charge -24 to +25 ps from zero over five seeds at tt, while the sampler trim
        spanned only +-20 ps. The offset loop rails, every sample has one sign and G stalls at its preset.
      - blocking
-     - The sampler trim is 5 bits on a resistor-charged node (steps 2.6 to 3.8 ps, reach at least 41 ps on
-       each side at every corner, dtc bench). The balance offset itself was not reduced: it still spans -1 to
+     - The sampler trim is 5 bits on a resistor-charged node. Its decision point moves 2.5 to 3.7 ps a code
+       and reaches at least 35.7 ps on each side at every corner and temperature end (pump bench,
+       schematic, after the units were shortened to 0.3 um, doc/failures/bbpd-trim-step.md). The balance offset itself was not reduced: it still spans -1 to
        +28 ps over five seeds at tt (pump bench), with the PFD's dn edge as the largest seed-to-seed term.
      - Project rows trim_margin (every corner and temperature end), trim_margin_mismatch (five seeds) and
        trim_step, all from the pump bench with the bbpd in it.

@@ -66,9 +66,9 @@ fitted to schematic block runs at that corner), at the corner where it is worst.
 | bias_start | bias.start_us | 0.018 us | at most 1 | ss |
 | logic_tests | logic.tests | 13 | at least 10 | no corner |
 | logic_failures | logic.failures | 0 | at most 0 | no corner |
-| trim_margin (project) | pump.trim_margin_pct | 225.5 % | at least 0 | ff, 125 C |
-| trim_margin_mismatch (project) | pump.trim_margin_pct | 228.3 % | at least 0 | tt, five seeds |
-| trim_step (project) | pump.trim_step_ps | 5.47 ps | at most 5 | ss, -40 C, open |
+| trim_margin (project) | pump.trim_margin_pct | 68.3 % | at least 0 | ff, 125 C |
+| trim_margin_mismatch (project) | pump.trim_margin_pct | 214.3 % | at least 0 | tt, five seeds |
+| trim_step (project) | pump.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
 | divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner |
 | converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff |
 | lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff |
