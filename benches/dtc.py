@@ -103,7 +103,7 @@ def stimulus(clock_starts, ref_starts, ref_high, codes, code_steps, trims, trim_
 def simulate(setting, name, lines, stop, steps, bypass, temp=None):
     # One run of the deck, and its waves and supply currents
     extra = list(lines) + ([f".temp {temp:g}"] if temp is not None else [])
-    params = {"vdd": setting.vdd, "bypass": int(bypass), "tstop": stop, "tstep": steps[0], "tmax": steps[1],
+    params = {"bypass": int(bypass), "tstop": stop, "tstep": steps[0], "tmax": steps[1],
               "tfrom": SUPPLY_START}
     place, text = spice.run(DECK, setting, name, params, extra, minutes=10)
     waves = read_raw(place / "waves.raw")

@@ -39,7 +39,9 @@ BAND_SETTLE = 12e-9
 BIT_SETTLE = 40e-9
 WINDOW = 4e-9
 PROBE_BANDS = (4, 24)
-PROBE_SETTLE = 25e-9
+# At ss, 1.71 V and 125 C the tank reaches its amplitude only about 18 ns after the nudge, so the first
+# probe segment leaves div2 some 20 ns to lock before its last two windows are read
+PROBE_SETTLE = 40e-9
 
 # Noise estimates. ngspice's devices are silent in transient, so every noise figure of the fit is an
 # estimate from .noise at fixed bias points and from the impulse sensitivity of the tank.

@@ -415,7 +415,7 @@ def main():
                   "ANCHOR_PS": f"{SETTLE_ANCHOR_NS * 1e3:.1f}", "LEAD_PS": f"{SETTLE_LEAD_PS + REFERENCE_DELAY_PS:.1f}",
                   "CLOSE_CYCLE": CLOSE_CYCLE, "STEP_CYCLE": SETTLE_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}"}
     program = compile_logic(setting.folder, "settle_cosim", parameters)
-    deck_params = {"vdd": setting.vdd, **oscillator_params(params, band, setting.temp), "vtune_start": vtune,
+    deck_params = {**oscillator_params(params, band, setting.temp), "vtune_start": vtune,
                    "trim": trim, "tune_side": float(np.sqrt(params.tune_c_f / 2e-15)),
                    "stop": stop_ns * 1e-9, "tmax": SETTLE_MAX_STEP}
     print(f"loop: settling run to {stop_ns / 1e3:.2f} us, step at {step_ns / 1e3:.2f} us", flush=True)
@@ -440,10 +440,10 @@ def main():
                   "STEP_CYCLE": TRAN_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}"}
     program = compile_logic(setting.folder, "loop_cosim", parameters)
     stop_ns = TRAN_ANCHOR_NS + (TRAN_CYCLES + 1) * PERIOD * 1e9 + 2
-    deck_params = {"vdd": setting.vdd, "band": band, "trim": trim, "vtune_start": settled["settle_vtune_v"],
+    deck_params = {"band": band, "trim": trim, "vtune_start": settled["settle_vtune_v"],
                    "stop": stop_ns * 1e-9, "tmax": TRAN_MAX_STEP}
     includes = [str(ROOT / "cells" / "mmd.spice"), str(ROOT / "cells" / "meitune.spice")]
-    deck = spice.compose("loop_tran.spice", [*setting.includes, *includes], deck_params)
+    deck = spice.compose("loop_tran.spice", [*setting.includes, *includes], {"vdd": setting.vdd, **deck_params})
     if extra := behavioural_blocks(deck, [*setting.includes[1:], *includes]):
         raise BenchError(f"the transistor run holds behavioural elements: {extra[:3]}")
     print(f"loop: transistor run to {stop_ns:.1f} ns", flush=True)

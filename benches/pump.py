@@ -40,7 +40,7 @@ def setting():
 
 def simulate(setting, deck, name, params=None, extra=()):
     """Run a bench deck at the setting's supply."""
-    return spice.run(deck, setting, name, {"vdd": setting.vdd, **(params or {})}, extra)
+    return spice.run(deck, setting, name, params, extra)
 
 
 def temperature(temp_c):

@@ -90,9 +90,14 @@ def _value(value):
 def run(deck, setting, name, params=None, extra=(), minutes=20):
     """Run a deck in a folder of its own under the setting's folder, and return that folder and its log.
 
-    A run that exits non-zero, aborts, prints an error or outlasts its bound raises BenchError."""
+    The deck's vdd is the setting's: every deck declares its own .param vdd after the sign-off header,
+    so a run that left it alone would run at the deck's 1.8 V at every corner. A run that exits
+    non-zero, aborts, prints an error or outlasts its bound raises BenchError."""
     place = setting.folder / name
     place.mkdir(parents=True, exist_ok=True)
+    if params and "vdd" in params:
+        raise BenchError(f"{name}: vdd comes from the setting, not from the run's parameters")
+    params = {"vdd": setting.vdd, **(params or {})}
     (place / "run.spice").write_text(compose(deck, setting.includes, params, extra))
     (place / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(place))

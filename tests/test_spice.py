@@ -70,3 +70,13 @@ def test_figures_reads_the_last_value_and_needs_every_name():
     assert spice.figures(log) == {"x": 3.0, "y_ps": -0.25}
     with pytest.raises(spice.BenchError, match="m"):
         spice.figures(log, ["x", "m"])
+
+
+def test_run_takes_the_supply_from_the_setting(deck, tmp_path):
+    # The deck declares 1.8 V; a run at 1.71 V must give 1.71 * 0.2 at the divider's middle
+    setting = spice.Setting(tmp_path, "ss", 1.71, 125, [])
+    place, log = spice.run(deck, setting, "divider", {"ratio": 0.25})
+    assert ".param vdd=1.71 ratio=0.25" in (place / "run.spice").read_text()
+    assert spice.figures(log, ["mid_v"])["mid_v"] == pytest.approx(1.71 * 0.2, rel=1e-6)
+    with pytest.raises(spice.BenchError, match="vdd"):
+        spice.run(deck, setting, "divider", {"vdd": 1.8})
