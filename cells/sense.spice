@@ -28,22 +28,18 @@ XR4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=20.16
 XR5 r4 rep vss sky130_fd_pr__res_high_po w=1.41 l=20.16
 
 * target divider
-* Four of fourteen equal units put the target 0.286 vdd below vdd (0.514 V at 1.8 V), between
-* the pump's I R at codes 5 and 6 at tt.
-XR6 vdd d1 vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm, about 4 uA through the divider
-XR7 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR8 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR9 d3 ref vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR10 ref d5 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR11 d5 d6 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR12 d6 d7 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR13 d7 d8 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR14 d8 d9 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR15 d9 d10 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR16 d10 d11 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR17 d11 d12 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR18 d12 d13 vss sky130_fd_pr__res_high_po w=0.35 l=30
-XR19 d13 dbot vss sky130_fd_pr__res_high_po w=0.35 l=30
+* Three of ten equal units put the target 0.3 vdd below vdd (0.513 V at 1.71 V, 0.54 V at 1.8 V).
+* At 0.286 vdd the trim at ss and 125 C stopped one code short (doc/failures/sense-target.md).
+XR6 vdd d1 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 43 kohm, about 4 uA through the divider
+XR7 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR8 d2 ref vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR9 ref d4 vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR10 d4 d5 vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR11 d5 d6 vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR12 d6 d7 vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR13 d7 d8 vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR14 d8 d9 vss sky130_fd_pr__res_high_po w=0.35 l=42
+XR15 d9 dbot vss sky130_fd_pr__res_high_po w=0.35 l=42
 XM13 dbot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 ohm, 0.03 % of the lower arm
 
 * comparator

@@ -104,7 +104,7 @@ closes again without a search.
 
 The pump trim (icp_trim, I = Inom (5 + code) / 10) comes from the sense cell unless icp_ovr is set. When the
 bias wait ends, a 4-bit successive approximation on s[3:0] finds the largest code whose replica I R is below
-its target (0.286 vdd), waiting 32 cycles before each sample of hi. In every mode the logic then tests
+its target (0.3 vdd), waiting 32 cycles before each sample of hi. In every mode the logic then tests
 icp_trim - 1 and icp_trim + 1 every 4096 cycles and moves icp_trim one code toward the target, so the
 bandwidth follows temperature.
 
