@@ -31,11 +31,12 @@ REFERENCE_DBC_HZ = -150.0
 # Oscillator schedule, 50 steps a cycle at 2.4 GHz at the tank. A tune step leaves the varactor
 # channels settling for about 30 ns, a band step for a few ns, so the tune voltage changes seldom and the
 # bands are stepped under it. A step of bit 3 or 4 takes longer, because their large switch nodes recover
-# through 100 kOhm.
+# through 100 kOhm. After the start, the switch nodes of the bits that are off recover for about 300 ns
+# (band 7 at ss, 125 C and 0.8 V fell 0.27 % from 80 to 380 ns), so the first segment waits that long.
 OSC_STEP = 8e-12
-FIRST_SETTLE = 80e-9
-TUNE_SETTLE = 55e-9
-BAND_SETTLE = 12e-9
+FIRST_SETTLE = 300e-9
+TUNE_SETTLE = 100e-9
+BAND_SETTLE = 20e-9
 BIT_SETTLE = 40e-9
 WINDOW = 4e-9
 PROBE_BANDS = (4, 24)

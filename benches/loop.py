@@ -44,13 +44,18 @@ SETTLE_MAX_STEP = 100e-12
 # The settling run takes 25 to 30 minutes at ss and ff on a busy machine, so its bound leaves room
 SETTLE_MINUTES = 45
 
-# Transistor run: tank start, then ten cycles in lock with the step at the second
-TRAN_ANCHOR_NS = 90.0
+# Transistor run: tank start, then ten cycles in lock with the step at the second. The switch nodes of
+# the bank bits that are off recover from the tank's start through 100 kOhm for about 300 ns, and the
+# tank's frequency falls 0.27 % from 80 to 380 ns (band 7 at ss and 125 C), so the first reference edge waits.
+TRAN_ANCHOR_NS = 300.0
 TRAN_CYCLES = 10
 TRAN_STEP_CYCLE = 1
 TRAN_MAX_STEP = 5e-12
-TRAN_MINUTES = 20
+TRAN_MINUTES = 30
 TRAN_WAVES = ["ref", "fb", "div", "clk", "vtune", "c1", "gate", "supply"]
+# The transistor run's own initial conditions (tune nodes and the tank's nudge), which the rest state leaves
+REST_MMD = BENCHES / "loop_rest_mmd.spice"
+TRAN_OWN_IC = {"vtune", "xdut.xvco.vtf", "xdut.outp", "xdut.outn", "xdut.ip", "xdut.in"}
 
 # The reference leaves the logic 300 ps late (the co-simulation's output delay), and its bridge and
 # two drivers add about 120 ps more (settling run at tt), so the logic places it that much early
@@ -326,19 +331,55 @@ def behavioural_blocks(text, files=()):
             texts.append(Path(path).read_text())
         except OSError as error:
             raise BenchError(f"{path}: {error}") from None
-    pattern = r"(?im)^\s*(a\w+\s.*\b(?:d_osc|oscillator)\b.*|b\w+\s.*|[eghf]\w*\s.*)$"
-    return [found for each in texts for found in re.findall(pattern, each)]
+    pattern = r"(?im)^[ \t]*(a\w+[ \t].*\b(?:d_osc|oscillator)\b.*|b\w+[ \t].*|[eghf]\w*[ \t].*)$"
+    netlists = [re.sub(r"(?ims)^[ \t]*\.control\b.*?^[ \t]*\.endc\b", "", each) for each in texts]
+    return [found for each in netlists for found in re.findall(pattern, each)]
 
 
 # Runs
 
-def run_deck(deck, setting, name, params, extra, program, minutes, stop_s, includes=()):
-    """One ngspice run with its Icarus program beside it; the run must reach its stop time."""
+def link_program(setting, name, program):
+    """Run folder with the Icarus program beside the deck."""
     place = setting.folder / name
     place.mkdir(parents=True, exist_ok=True)
     link = place / program.name
     link.unlink(missing_ok=True)
     link.symlink_to(program)
+    return place
+
+
+def rest_conditions(text, own):
+    """.ic lines for every node of an operating-point log's 'name = value' lines, less the deck's own.
+
+    Branch currents and device-internal nodes carry '#' in their names and are left out."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.#]*)\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", line)
+        if match and "#" not in match.group(1) and match.group(1).lower() not in own:
+            values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        raise BenchError("the operating point printed no node voltages")
+    pairs = [f"v({name})={volts:.6g}" for name, volts in values.items()]
+    return [".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+
+
+def rest_state(setting, params, program, includes):
+    """Initial conditions of the transistor run: the top's operating point with the MMD held at rest.
+
+    A plain operating point ignores .ic, so a source holds vtune at its start voltage."""
+    held = [REST_MMD if Path(include).name == "mmd.spice" else include for include in includes]
+    if held == list(includes):
+        raise BenchError("no mmd.spice among the transistor run's includes to hold at rest")
+    link_program(setting, "rest", program)
+    local = spice.Setting(setting.folder, setting.corner, setting.vdd, setting.temp, [*setting.includes, *map(str, held)])
+    hold = [f"vrest vtune 0 {params['vtune_start']:.6g}"]
+    _, log = spice.run("loop_tran.spice", local, "rest", {**params, "rest": 1}, hold, minutes=10)
+    return rest_conditions(log, TRAN_OWN_IC)
+
+
+def run_deck(deck, setting, name, params, extra, program, minutes, stop_s, includes=()):
+    """One ngspice run with its Icarus program beside it; the run must reach its stop time."""
+    place = link_program(setting, name, program)
     (place / "waves.txt").unlink(missing_ok=True)
     local = spice.Setting(setting.folder, setting.corner, setting.vdd, setting.temp, [*setting.includes, *includes])
     started = clock.monotonic()
@@ -367,11 +408,18 @@ def model_state(band, trim, temp_c, cycle, index):
 
 
 def compare(params, state, measured, baseline, name):
-    """Step mismatch of one run against the model from the same state."""
+    """Step mismatch of one run against the model from the same state.
+
+    With a baseline (the run's mean error over whole cycles before the step), each side is taken less
+    its own mean without the step. With None, the run is compared with the model's stepped response
+    cycle by cycle, so that a sawtooth which both carry cancels."""
     cycles = len(measured)
     response = np.asarray(model.step.response(params, state, STEP_PS * 1e-12, cycles), float)
-    still = np.asarray(model.step.response(params, state, 0.0, cycles), float)
-    figure = step_mismatch(measured, baseline, response, float(np.mean(still)))
+    if baseline is None:
+        figure = step_mismatch(measured, 0.0, response, 0.0)
+    else:
+        still = np.asarray(model.step.response(params, state, 0.0, cycles), float)
+        figure = step_mismatch(measured, baseline, response, float(np.mean(still)))
     np.savetxt(Path(name), np.column_stack([measured, response]), header="measured_s model_s", comments="")
     return figure
 
@@ -443,11 +491,14 @@ def main():
     deck_params = {"band": band, "trim": trim, "vtune_start": settled["settle_vtune_v"],
                    "stop": stop_ns * 1e-9, "tmax": TRAN_MAX_STEP}
     includes = [str(ROOT / "cells" / "mmd.spice"), str(ROOT / "cells" / "meitune.spice")]
-    deck = spice.compose("loop_tran.spice", [*setting.includes, *includes], {"vdd": setting.vdd, **deck_params})
+    deck = spice.compose("loop_tran.spice", [*setting.includes, *includes], deck_params, vdd=setting.vdd)
     if extra := behavioural_blocks(deck, [*setting.includes[1:], *includes]):
         raise BenchError(f"the transistor run holds behavioural elements: {extra[:3]}")
-    print(f"loop: transistor run to {stop_ns:.1f} ns", flush=True)
-    place = run_deck("loop_tran.spice", setting, "tran", deck_params, [], program, TRAN_MINUTES, stop_ns * 1e-9,
+    print("loop: operating point of the top with the MMD at rest", flush=True)
+    rest = rest_state(setting, deck_params, program, includes)
+    print(f"loop: transistor run to {stop_ns:.1f} ns from {sum(line.count('v(') for line in rest)} node voltages",
+          flush=True)
+    place = run_deck("loop_tran.spice", setting, "tran", deck_params, rest, program, TRAN_MINUTES, stop_ns * 1e-9,
                      includes)
     transistors, tran_cycle = judge_transistors(place, setting.vdd, TRAN_STEP_CYCLE)
     for name, value in transistors.items():
@@ -455,8 +506,10 @@ def main():
 
     # Compare the transistor run's step with the model
     state = model_state(band, trim, setting.temp, tran_cycle, TRAN_STEP_CYCLE)
-    tran_gap = compare(params, state, tran_cycle["errors"][TRAN_STEP_CYCLE:], float(tran_cycle["errors"][0]),
-                       place / "step.txt")
+    # Its one cycle before the step lies on the 8-cycle sawtooth that a gain preset off the corner's
+    # converter leaves at FRAC 0x9000, so no mean before the step is at hand; the model starts from the
+    # step cycle's own state and is compared cycle by cycle
+    tran_gap = compare(params, state, tran_cycle["errors"][TRAN_STEP_CYCLE:], None, place / "step.txt")
     print(f"tran_step_mismatch_pct = {tran_gap:.4g}")
     print(f"step_mismatch_pct = {max(settle_gap, tran_gap):.4g}")
 

@@ -114,11 +114,23 @@ xcloseb close_b close vdrv 0 loop_driver
 .csparam stop={stop}
 .csparam tmax={tmax}
 
+* Two-step start. At ff the operating point fails even with the shunt, because of the MMD. With rest=1
+* the bench takes the operating point with benches/loop_rest_mmd.spice in the MMD's place and prints
+* every node; the transistor run gets those voltages as initial conditions and starts with uic, so the
+* MMD comes up from zero.
+.param rest=0
+.csparam rest={rest}
+
 .control
 set num_threads=1
 set wr_singlescale
+if $&rest
+  op
+  print all
+  quit
+end
 save v(ref) v(fb) v(xdut.div) v(xdut.clk) v(vtune) v(xdut.xlpf.rb) v(xdut.xvco.vtf) i(vdd)
-tran $&tmax $&stop 0 $&tmax
+tran $&tmax $&stop 0 $&tmax uic
 wrdata waves.txt v(ref) v(fb) v(xdut.div) v(xdut.clk) v(vtune) v(xdut.xlpf.rb) v(xdut.xvco.vtf) i(vdd)
 quit
 .endc

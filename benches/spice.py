@@ -43,11 +43,13 @@ def setting(cells, name):
     return Setting(folder, corner, vdd, temp, includes)
 
 
-def compose(deck, includes, params=None, extra=()):
+def compose(deck, includes, params=None, extra=(), vdd=None):
     """Deck text for a run: the bench deck with its own models and cells swapped for includes.
 
     params sets the value of each named .param line of the deck, and a name that the deck does not
-    declare is an error. extra lines (generated sources, temperatures) go in ahead of .control."""
+    declare is an error. vdd, where given, replaces the deck's own .param vdd, which would otherwise
+    override the header's; a deck without one takes the header's. extra lines (generated sources,
+    temperatures) go in ahead of .control."""
     path = Path(deck) if Path(deck).is_absolute() else BENCHES / deck
     try:
         lines = path.read_text().splitlines()
@@ -63,6 +65,8 @@ def compose(deck, includes, params=None, extra=()):
 
     # Set the parameters
     remaining = dict(params or {})
+    if vdd is not None and any(re.match(r"(?i)^\s*\.param\s.*\bvdd\s*=", line) for line in body):
+        remaining["vdd"] = vdd
     for index, line in enumerate(body):
         match = re.match(r"(?i)^\s*\.param\s+(.*)$", line)
         if not match:
@@ -90,15 +94,14 @@ def _value(value):
 def run(deck, setting, name, params=None, extra=(), minutes=20):
     """Run a deck in a folder of its own under the setting's folder, and return that folder and its log.
 
-    The deck's vdd is the setting's: every deck declares its own .param vdd after the sign-off header,
-    so a run that left it alone would run at the deck's 1.8 V at every corner. A run that exits
-    non-zero, aborts, prints an error or outlasts its bound raises BenchError."""
+    The deck's vdd is the setting's: a deck that declares its own .param vdd after the sign-off header
+    would otherwise run at that value at every corner. A run that exits non-zero, aborts, prints an
+    error or outlasts its bound raises BenchError."""
     place = setting.folder / name
     place.mkdir(parents=True, exist_ok=True)
     if params and "vdd" in params:
         raise BenchError(f"{name}: vdd comes from the setting, not from the run's parameters")
-    params = {"vdd": setting.vdd, **(params or {})}
-    (place / "run.spice").write_text(compose(deck, setting.includes, params, extra))
+    (place / "run.spice").write_text(compose(deck, setting.includes, params, extra, vdd=setting.vdd))
     (place / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(place))
     print(f"running {name}", flush=True)

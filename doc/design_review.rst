@@ -157,11 +157,14 @@ part is also listed in ``signoff/pending``.
      - At ss the settling run ended 534 ps off with no lock, with G preset to the tt value. At ff the fit
        run's operating point never converged.
      - blocking
-     - G stays preset from the DTC_GAIN register, and the settling run now locks at ss and ff. A shunt of
-       1e9 ohm lets the transistor deck reach its operating point at ss, but not at ff. See
-       ``doc/failures/loop-operating-point.md`` and ``loop-ss-gain-preset.md``.
-     - Row lock: met at tt, open at ss (the whole top's tank runs 0.36 % above the fitted curve in the
-       transistor run) and at ff (no operating point), listed in ``signoff/pending``.
+     - G stays preset from the DTC_GAIN register, and the settling run now locks at ss and ff. The
+       transistor run starts from the top's operating point with the MMD held at rest and uic, since the
+       MMD's clocked nodes leave the whole top without one at ff. The fits had run at 1.8 V at every
+       corner and read the tank before its bank's switch nodes settled; both are mended in the benches.
+       See ``doc/failures/loop-operating-point.md``, ``loop-ss-gain-preset.md``, ``loop-ff-start.md``,
+       ``bench-supply.md`` and ``loop-tank-settle.md``.
+     - Row lock: met at tt and ss (loop bench, schematic); open at ff, where the top's settled tank runs
+       0.33 % above the fitted curve in band 16, listed in ``signoff/pending``.
    * - 20
      - CI took 57 minutes, most of it in the dtc code sweep and the loop's settling run.
      - serious
@@ -181,7 +184,8 @@ part is also listed in ``signoff/pending``.
      - serious
      - The step is also taken in the ten-cycle run on transistors alone, and step_mismatch_pct is the worse
        of the two.
-     - Row step_agreement: 13.1 % at tt; open at ss and ff for the reasons under 19.
+     - Row step_agreement: 10.5 % at tt and 9.0 % at ss (loop bench, schematic); open at ff for the
+       reason under 19.
    * - 23
      - The pump bench fed the pump from a bench source, so the drift of I_cp R with temperature was never
        measured.
@@ -200,8 +204,10 @@ part is also listed in ``signoff/pending``.
        sweep, the loop gain could reach 0.6 of nominal, 1.1 MHz at ss.
      - blocking
      - The tracker tests c - 1 and c + 1, so the held code sits within one code of the target on either
-       side. A 5-bit pump trim, a supply-independent reference and a K_vco count were not adopted, because
-       the bandwidth rows are met without them (narrowest 1.21 MHz at 125 C, model at tt and ff).
+       side. The sense target is 0.3 vdd: with the fits at the corner's own supply, 0.286 vdd left the
+       narrowest loop at 1.18 MHz at ss and 1.71 V (doc/failures/sense-target.md). A 5-bit pump trim, a
+       supply-independent reference and a K_vco count were not adopted, because the bandwidth rows are
+       met without them (1.278 MHz at ff to 2.915 MHz at ss, model of the loop bench at each corner).
      - Logic bench ``pump_trim`` and ``integer_mode``, rows bw_low and bw_high (model, both trims the
        tracker can rest at).
    * - 26

@@ -260,6 +260,9 @@ def test_behavioural_blocks_are_found(tmp_path):
     assert not loop.behavioural_blocks("xdut a b meitune\nain [fb] [fb_d] to_logic\nvdd vdd 0 1.8\n")
     with pytest.raises(loop.BenchError):
         loop.behavioural_blocks("xdut a b meitune\n", [tmp_path / "none.spice"])
+    # words of a control block, such as end and echo, are no elements
+    assert not loop.behavioural_blocks("xdut a b meitune\n.control\nif 1\n  op\nend\necho done\n.endc\n")
+    assert loop.behavioural_blocks("xdut a b meitune\n.control\nop\n.endc\nbsrc a 0 v=1\n")
 
 
 def test_decks_declare_every_parameter_the_script_sets():
@@ -318,3 +321,14 @@ endmodule
     assert refs[:5] == pytest.approx([34700.0, 44700.0, 54700.0, 64900.0, 74900.0])
     assert closes == pytest.approx([53700.0])
     assert "target 24 cycles 24 late 0" in lines
+
+
+def test_rest_conditions_keep_plain_nodes_only():
+    log = ("Warning: A2 = 1.14755 is larger than 1.\nvtune = 9.129000e-01\nxdut.xlpf.rb = 9.128846e-01\n"
+           "vdd#branch = -1.2e-03\nxdut.xvco.vtf = 9.1e-01\nxdut.xbias.n1 = 1.2\n")
+    lines = loop.rest_conditions(log, {"vtune", "xdut.xvco.vtf"})
+    assert lines == [".ic v(xdut.xlpf.rb)=0.912885 v(xdut.xbias.n1)=1.2"]
+    many = "".join(f"n{index} = {index}\n" for index in range(9))
+    assert [line.count("v(") for line in loop.rest_conditions(many, set())] == [8, 1]
+    with pytest.raises(loop.BenchError):
+        loop.rest_conditions("vdd#branch = 1\nno values here\n", set())

@@ -80,3 +80,14 @@ def test_run_takes_the_supply_from_the_setting(deck, tmp_path):
     assert spice.figures(log, ["mid_v"])["mid_v"] == pytest.approx(1.71 * 0.2, rel=1e-6)
     with pytest.raises(spice.BenchError, match="vdd"):
         spice.run(deck, setting, "divider", {"vdd": 1.8})
+
+
+def test_a_deck_without_its_own_supply_takes_the_header(tmp_path):
+    deck = tmp_path / "plain.spice"
+    deck.write_text("* plain deck\nr1 vdd mid 1k\nr2 mid 0 1k\nvdd vdd 0 {vdd}\n.control\nop\nlet mid_v = v(mid)\n"
+                    "print mid_v\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.89\n")
+    place, log = spice.run(deck, spice.Setting(tmp_path, "ff", 1.89, -40, [str(header)]), "plain")
+    assert spice.figures(log, ["mid_v"])["mid_v"] == pytest.approx(1.89 / 2, rel=1e-6)
+

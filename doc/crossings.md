@@ -59,18 +59,24 @@ sample mismatch takes `--samples 0` here.
 
 ## Results
 
+The osc bench and the fits of the loop bench first ran every deck at 1.8 V whatever the crossing's
+supply (doc/failures/bench-supply.md). The osc lines below were run again after that fix, several at a
+time on the shared machine, so their run times are not given; the loop line is from before it and its
+model figures are void. The pump, dtc, divider, lockdet and bias benches set the supply themselves or
+take it from sign-off, so their lines stand.
+
 In the command column, `M` stands for `signoff sim signoff/meitune.toml` and `X` for
 `signoff sim build/crossings/crossings.toml`, each followed by `-j 1`. Run times are wall clock on the
 shared machine, with at most two of these benches running at once.
 
 | bench | crossing | figures | met | command | run time |
 |---|---|---|---|---|---|
-| osc | slow and cold | fout 0.951 to 1.488 GHz, overlap 91.1 %, start 0.135 us, varactor 5.14 % below and 6.09 % above | yes | `M osc --corner ss --at temp=-40` | 3.3 min |
-| osc | fast and hot at low supply | fout 1.033 to 1.507 GHz, overlap 90.1 %, start 0.070 us, varactor 4.13 % below and 6.00 % above | yes | `X osc --corner ff_hot_low --at temp=125` | 1.9 min |
-| osc | ss_low_rc, 125 C | fout 1.031 to 1.478 GHz, overlap 89.7 %, start 0.068 us, varactor 3.56 % below and 6.14 % above | yes | `X osc --corner ss_low_rc --at temp=125` | 1.9 min |
-| osc | ss_low_rc, -40 C | fout 1.035 to 1.511 GHz, overlap 90.4 %, start 0.089 us, varactor 4.73 % below and 5.79 % above | yes | `X osc --corner ss_low_rc --at temp=-40` | 2.0 min |
-| osc | ff_high_rc, -40 C | fout 0.955 to 1.527 GHz, overlap 91.1 %, start 0.099 us, varactor 7.35 % below and 4.04 % above | yes | `X osc --corner ff_high_rc --at temp=-40` | 1.9 min |
-| osc | ff_high_rc, 125 C | fout 0.954 to 1.485 GHz, overlap 90.8 %, start 0.103 us, varactor 5.73 % below and 4.90 % above | yes | `X osc --corner ff_high_rc --at temp=125` | 1.9 min |
+| osc | slow and cold | fout 0.951 to 1.495 GHz, overlap 91.1 %, start 0.150 us, varactor 6.30 % below and 4.89 % above | yes | `M osc --corner ss --at temp=-40` | |
+| osc | fast and hot at low supply | fout 1.035 to 1.515 GHz, overlap 90.2 %, start 0.072 us, varactor 4.55 % below and 5.68 % above | yes | `X osc --corner ff_hot_low --at temp=125` | |
+| osc | ss_low_rc, 125 C | fout 1.033 to 1.489 GHz, overlap 89.9 %, start 0.069 us, varactor 4.04 % below and 5.92 % above | yes | `X osc --corner ss_low_rc --at temp=125` | |
+| osc | ss_low_rc, -40 C | fout 1.037 to 1.524 GHz, overlap 90.5 %, start 0.094 us, varactor 5.64 % below and 5.01 % above | yes | `X osc --corner ss_low_rc --at temp=-40` | |
+| osc | ff_high_rc, -40 C | fout 0.955 to 1.508 GHz, overlap 91.0 %, start 0.100 us, varactor 6.41 % below and 4.76 % above | yes | `X osc --corner ff_high_rc --at temp=-40` | |
+| osc | ff_high_rc, 125 C | fout 0.954 to 1.481 GHz, overlap 90.7 %, start 0.100 us, varactor 5.20 % below and 5.38 % above | yes | `X osc --corner ff_high_rc --at temp=125` | |
 | divider | slow and cold | no wrong cycle, duty 52.5 %, div2 0.82 mA | yes | `M divider --corner ss --at temp=-40` | 2.9 min |
 | divider | fast and hot at low supply | no wrong cycle, duty 51.0 %, div2 1.32 mA | yes | `X divider --corner ff_hot_low` | 3.1 min |
 | divider | ss_low_rc | no wrong cycle, duty 50.8 %, div2 1.25 mA | yes | `X divider --corner ss_low_rc` | 2.4 min |
@@ -107,8 +113,8 @@ limits. Rerun the ss_low_rc line above after any change to the lock detector, th
 
 The bias cell's start-up branch stays on when cold at ss and at ff with high passives: its kick node sits
 at 0.55 to 0.65 V instead of near vss (operating point of the osc bench deck, and the bias bench after
-3 us). At ff_high_rc and -40 C the output current then depends on how the cell came up. It is 13.3 uA
-from the operating point (osc bench, ib_vco_ua) and 16.6 uA 2.9 us after a start from en (bias bench
+3 us). At ff_high_rc and -40 C the output current then depends on how the cell came up. It is 16.0 uA
+from the operating point (osc bench at 1.89 V, ib_vco_ua; 13.3 uA when that bench still ran at 1.8 V) and 16.6 uA 2.9 us after a start from en (bias bench
 deck). The osc rows were met with the lower current and the bias start with the higher one. The bias cell
 belongs to its own bench, so the cell is left unchanged here.
 
@@ -127,7 +133,7 @@ except where the row says model.
 | dtc | fast and hot at low supply | range 1.244 ns, INL 0.88 ps, sampler resolves in 1.32 ns, q not held (bbpd_q_held = 0) | yes | `X dtc --corner ff_hot_low --samples 0` | 5.6 min |
 | dtc | ss_low_rc | range 1.602 ns, INL 1.94 ps, sampler resolves in 0.81 ns, q not held | yes | `X dtc --corner ss_low_rc --samples 0` | 5.8 min |
 | dtc | ff_high_rc | range 0.986 ns, INL 1.56 ps, sampler resolves in 0.56 ns, q not held | yes | `X dtc --corner ff_high_rc --samples 0` | 6.4 min |
-| loop | slow and cold | model fitted at this crossing: jitter 1.84 ps, fractional spur -54.5 dBc, gain error 0.69 %, bandwidth 1.49 to 2.17 MHz, peaking 0.86 dB, lock time 16.7 us, sweep held lock with vtune 0.68 to 0.96 V. The settling and transistor runs had not finished after 23 minutes and were stopped, so locked and power_mw were not measured | model rows yes, lock not run to the end | `M loop --corner ss --at temp=-40 --samples 0` | stopped at 23 min |
+| loop | slow and cold | (void: fits at 1.8 V) model fitted at this crossing: jitter 1.84 ps, fractional spur -54.5 dBc, gain error 0.69 %, bandwidth 1.49 to 2.17 MHz, peaking 0.86 dB, lock time 16.7 us, sweep held lock with vtune 0.68 to 0.96 V. The settling and transistor runs had not finished after 23 minutes and were stopped, so locked and power_mw were not measured | model rows yes, lock not run to the end | `M loop --corner ss --at temp=-40 --samples 0` | stopped at 23 min |
 | loop | ff_hot_low, ss_low_rc, ff_high_rc | not run | not run | `X loop --corner NAME --samples 0` | |
 
 Seen at these crossings, for the owners of those blocks:

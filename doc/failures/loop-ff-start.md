@@ -16,6 +16,15 @@ slow of the fitted curve at the start tune voltage, the same walk as at ss with 
 started from the fitted lock voltage and not from a settling run, because the settling runs of the same
 session (ss and ff) did not finish inside their 30-minute bound on a loaded machine.
 
-The two-step start is not in the bench yet. The open cause at both corners is the gap between the fitted
-tuning curve and the whole top's tank, which a short open-loop run of the top's own tank at the start
-voltage could measure before the transistor run.
+The two-step start is now in the bench at every corner: `loop.rest_state` takes the operating point with
+`benches/loop_rest_mmd.spice` in the MMD's place and the deck's `rest` switch, and the transistor run
+starts from the 356 node voltages it prints, with uic. A plain operating point ignores .ic, so in the
+first try vtune fell to 1 mV and the tank stopped; a source now holds vtune at its start voltage for that
+point. The gap between the fitted curve and the whole top's tank had two causes, both in the benches:
+every fit ran at 1.8 V (bench-supply.md), and the fit and the transistor run read the tank before its
+switch nodes had settled (loop-tank-settle.md).
+
+With both fixed, the transistor run at ff (loop bench, ff, schematic) counted every divider cycle right
+and drew 10.09 mW, but its correction check failed: the top's settled tank in band 16 at 0.913 V ran
+0.33 % above the fitted curve, and the error walked from -289 ps to -359 ps over nine cycles while the
+model's stayed near -75 ps.

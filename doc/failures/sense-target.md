@@ -11,13 +11,22 @@ code 2, one unit in eight short.
 
 Fix: the divider has ten units of 43 kOhm with the tap three from vdd (0.3 vdd), in place of fourteen
 of 31 kOhm with the tap four from vdd. Its current stays near 4 uA. Model bench with the new cell,
-schematic fits (runs model_sense_ss, _ff and _tt of this change):
+schematic fits, with the fit's first oscillator segment still 80 ns:
 
 | corner | bw_min_mhz | bw_max_mhz | peaking_max_db | jitter_ps (estimate) |
 |---|---|---|---|---|
 | tt | 1.411 | 2.305 | 1.08 | 1.80 |
 | ss | 1.353 | 2.815 | 0.88 | 2.61 |
 | ff | 1.300 | 2.249 | 1.47 | 1.23 |
+
+With the fit's tank read after it settles (loop-tank-settle.md), the loop bench at each corner gave
+(model figures, schematic fits):
+
+| corner | bw_min_mhz | bw_max_mhz | peaking_max_db | jitter_ps (estimate) |
+|---|---|---|---|---|
+| tt | 1.458 | 2.517 | 1.06 | 1.83 |
+| ss | 1.621 | 2.915 | 0.78 | 2.60 |
+| ff | 1.278 | 2.340 | 1.49 | 1.25 |
 
 The target still scales with vdd, so the bandwidth moves about 5 % either way with the supply; the
 cell has no reference that does not.
