@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 import fit  # noqa: E402
 import measure  # noqa: E402
 import model.bench  # noqa: E402
+import model.logic  # noqa: E402
 import model.params  # noqa: E402
 import model.step  # noqa: E402
 import spice  # noqa: E402
@@ -100,15 +101,11 @@ def lock_tune(params, band, temp_c, target_hz):
 
 
 def gain_reset(path=GAIN_RESET):
-    """Reset value of DTC_GAIN from the generated header."""
+    """Reset value of DTC_GAIN from the generated header, read as the model's logic reads it."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: {error}") from None
-    found = re.findall(r"=\s*14'd(\d+)\s*;", text)
-    if len(found) != 1:
-        raise BenchError(f"{path}: no single 14-bit gain value")
-    return int(found[0])
+        return model.logic.gain_reset(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 # Logic
