@@ -34,59 +34,48 @@ make test
 
 ## Results
 
-Each figure below is a schematic figure of the bench named in its row, at the corner where it is worst;
+Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit e8312e6
+(`signoff run signoff/meitune.toml`, SIGNOFF OPEN; CI took 45 min 55 s in all). Each is a schematic
+figure of the bench named in its row, at the corner where it is worst among the corners its row judges;
 the model rows come from the model fitted to schematic block runs at that corner. Nothing is extracted
-yet. The last column names the run that gave the figure:
+yet. The step figures of the transistor runs are the largest cycle-by-cycle gap to the model.
 
-- L: `signoff sim signoff/meitune.toml loop --corner tt`, `ss` and `ff`, one corner a run, on this tree's
-  cells and benches (fits, model, settling run and transistor run). The step figures of the transistor
-  runs are the largest cycle-by-cycle gap to the model, read from each run's `tran/step.txt`.
-- O: `signoff sim signoff/meitune.toml osc --corner ss,ff` (both temperature ends); the osc cells and
-  bench are unchanged since.
-- P: `signoff sim signoff/meitune.toml pump --corner tt` (with its five seeds) and
-  `--corner ss,ff --samples 0`, with the sense cell of this tree.
-- D: `signoff sim signoff/meitune.toml dtc` at every corner and seed of its rows.
-- S: the sign-off run made by `.ci/run` at commit 43d5ab6, for benches whose cells, decks and scripts
-  have not changed since: bias, divider, lockdet, logic and lms.
-
-`.ci/run` repeats every one of them in one `signoff run`.
-
-| row | figure | worst | limit | where | run |
-|---|---|---|---|---|---|
-| lock_typical | loop.locked | 1 | at least 1 | tt | L |
-| lock | loop.locked | 1 at tt and ss, 0 at ff | at least 1 | open at ff, see `signoff/pending` | L |
-| power | loop.power_mw | 10.09 mW | at most 22 | ff, transistor run | L |
-| step_agreement | loop.step_mismatch_pct | 10.5 % at tt (settling run 5.5 %), 9.0 % at ss (settling run 9.0 %, transistor run 6.3 %); 138 % at ff | at most 20 | open at ff | L |
-| jitter | model.jitter_ps | 2.60 ps (estimate) | at most 3 | ss | L |
-| frac_spur | model.frac_spur_dbc | -45.2 dBc | at most -38 | ff | L |
-| dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.78 % | at most 2 | ss | L |
-| bw_low | model.bw_min_mhz | 1.278 MHz | at least 1.2 | ff | L |
-| bw_high | model.bw_max_mhz | 2.915 MHz | at most 3 | ss | L |
-| peaking | model.peaking_max_db | 1.49 dB | at most 2 | ff | L |
-| lock_time | model.lock_time_us | 16.66 us | at most 25 | tt and ff | L |
-| sweep_locked | model.sweep_locked | 1 | at least 1 | every corner | L |
-| sweep_vtune_low | model.sweep_vtune_min_v | 0.701 V | at least 0.35 | ss | L |
-| sweep_vtune_high | model.sweep_vtune_max_v | 1.043 V | at most 1.45 | ff | L |
-| range_low | osc.fout_min_ghz | 1.0362 GHz | at most 1.17 | ff, -40 C | O |
-| range_high | osc.fout_max_ghz | 1.4518 GHz | at least 1.23 | ss, 125 C | O |
-| band_overlap | osc.overlap_min_pct | 90.0 % | at least 30 | ff, 125 C | O |
-| osc_start | osc.start_us | 0.150 us | at most 0.5 | ss, -40 C | O |
-| ref_spur | pump.ref_spur_dbc | -98.2 dBc | at most -42 | ff | P |
-| ref_spur_mismatch | pump.ref_spur_dbc | -97.5 dBc | at most -42 | tt, five seeds | P |
-| dead_zone | pump.small_gain_pct | 101.9 % | at least 80 | ss | P |
-| dtc_range | dtc.range_ns | 0.986 ns | at least 0.9 | ff | D |
-| dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.10 ps | at most 2.5 | tt, five seeds | D |
-| bias_start | bias.start_us | 0.018 us | at most 1 | ss | S |
-| logic_tests | logic.tests | 13 | at least 10 | no corner | S |
-| logic_failures | logic.failures | 0 | at most 0 | no corner | S |
-| trim_margin (project) | pump.trim_margin_pct | 68.3 % | at least 0 | ff, 125 C | P |
-| trim_margin_mismatch (project) | pump.trim_margin_pct | 214.3 % | at least 0 | tt, five seeds | P |
-| trim_step (project) | pump.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C | P |
-| divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner | S |
-| converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff | S |
-| lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff | S |
-| lockdet_window_high (project) | lockdet.window_max_ns | 1.369 ns | at most 1.6 | ss | S |
-| lms_cases (project) | lms.failures | 0 | at most 0 | no corner | S |
+| row | figure | worst | limit | where |
+|---|---|---|---|---|
+| lock_typical | loop.locked | 1 | at least 1 | tt |
+| lock | loop.locked | 1 at tt and ss, 0 at ff | at least 1 | open at ff, see `signoff/pending` |
+| power | loop.power_mw | 8.95 mW (7.83 at ss and 10.09 at ff, not judged there) | at most 22 | tt, transistor run |
+| step_agreement | loop.step_mismatch_pct | 10.5 % at tt (settling run 5.5 %), 9.0 % at ss (settling run 9.0 %, transistor run 6.3 %); 138 % at ff | at most 20 | open at ff |
+| jitter | model.jitter_ps | 1.83 ps (estimate; 2.60 at ss, not judged there) | at most 3 | tt |
+| frac_spur | model.frac_spur_dbc | -45.2 dBc | at most -38 | ff |
+| dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.78 % | at most 2 | ss |
+| bw_low | model.bw_min_mhz | 1.278 MHz | at least 1.2 | ff |
+| bw_high | model.bw_max_mhz | 2.915 MHz | at most 3 | ss |
+| peaking | model.peaking_max_db | 1.49 dB | at most 2 | ff |
+| lock_time | model.lock_time_us | 16.66 us | at most 25 | tt and ff |
+| sweep_locked | model.sweep_locked | 1 | at least 1 | every corner |
+| sweep_vtune_low | model.sweep_vtune_min_v | 0.701 V | at least 0.35 | ss |
+| sweep_vtune_high | model.sweep_vtune_max_v | 1.043 V | at most 1.45 | ff |
+| range_low | osc.fout_min_ghz | 1.0362 GHz | at most 1.17 | ff, -40 C |
+| range_high | osc.fout_max_ghz | 1.4518 GHz | at least 1.23 | ss, 125 C |
+| band_overlap | osc.overlap_min_pct | 90.0 % | at least 30 | ff, 125 C |
+| osc_start | osc.start_us | 0.150 us | at most 0.5 | ss, -40 C |
+| ref_spur | pump.ref_spur_dbc | -98.2 dBc | at most -42 | ff |
+| ref_spur_mismatch | pump.ref_spur_dbc | -97.5 dBc | at most -42 | tt, five seeds |
+| dead_zone | pump.small_gain_pct | 101.9 % | at least 80 | ss |
+| dtc_range | dtc.range_ns | 0.986 ns | at least 0.9 | ff |
+| dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.10 ps | at most 2.5 | tt, five seeds |
+| bias_start | bias.start_us | 0.018 us | at most 1 | ss |
+| logic_tests | logic.tests | 13 | at least 10 | no corner |
+| logic_failures | logic.failures | 0 | at most 0 | no corner |
+| trim_margin (project) | pump.trim_margin_pct | 68.3 % | at least 0 | ff, 125 C |
+| trim_margin_mismatch (project) | pump.trim_margin_pct | 214.3 % | at least 0 | tt, five seeds |
+| trim_step (project) | pump.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
+| divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner |
+| converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff |
+| lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff |
+| lockdet_window_high (project) | lockdet.window_max_ns | 1.369 ns | at most 1.6 | ss |
+| lms_cases (project) | lms.failures | 0 | at most 0 | no corner |
 
 The lock row is open at ff. There the transistor run counts every divider cycle right, but the top's
 settled tank runs 0.33 % above the fitted curve in band 16, and the error walks away from the model
