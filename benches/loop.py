@@ -54,7 +54,8 @@ TRAN_STEP_CYCLE = 1
 TRAN_MAX_STEP = 5e-12
 TRAN_MINUTES = 30
 TRAN_WAVES = ["ref", "fb", "div", "clk", "vtune", "c1", "gate", "supply"]
-# The transistor run's own initial conditions (tune nodes and the tank's nudge), which the rest state leaves
+# The MMD held at rest for the operating point that starts the transistor run, and the run's own initial
+# conditions (tune nodes and the tank's nudge), which the rest state leaves to the deck
 REST_MMD = BENCHES / "loop_rest_mmd.spice"
 TRAN_OWN_IC = {"vtune", "xdut.xvco.vtf", "xdut.outp", "xdut.outn", "xdut.ip", "xdut.in"}
 

@@ -20,7 +20,9 @@ The two-step start is now in the bench at every corner: `loop.rest_state` takes 
 `benches/loop_rest_mmd.spice` in the MMD's place and the deck's `rest` switch, and the transistor run
 starts from the 356 node voltages it prints, with uic. A plain operating point ignores .ic, so in the
 first try vtune fell to 1 mV and the tank stopped; a source now holds vtune at its start voltage for that
-point. The gap between the fitted curve and the whole top's tank had two causes, both in the benches:
+point. The deck's `if` block then ended in `end`, which the bench's check for behavioural elements
+read as a source line (its pattern ran across the line break); the check now skips control blocks and
+matches within a line, with a test of both. The gap between the fitted curve and the whole top's tank had two causes, both in the benches:
 every fit ran at 1.8 V (bench-supply.md), and the fit and the transistor run read the tank before its
 switch nodes had settled (loop-tank-settle.md).
 

@@ -5,7 +5,7 @@ correction right), but its step response left the model's by 137 % of the step (
 schematic). The top's own clk frequency, against the fitted curve at its own mean tune voltage, went
 from 0.00 % at 40 ns to -0.20 % at 190 ns, so the error walked some 12 ps a cycle away from the model.
 
-A run of the tank alone in band 7 at 0.80 V (ss, 125 C, 1.71 V, the fit's deck held at one point) shows
+A hand run of the tank alone in band 7 at 0.80 V (ss, 125 C, 1.71 V, the fit's deck held at one point, schematic) shows
 why: its output fell from 1.2173 GHz over 40 to 60 ns to 1.2121 GHz at 80 ns and 1.2088 GHz at 380 ns.
 The switch nodes of the bank bits that are off sit on 100 kOhm to the tank, and recover from the
 tank's start over some 300 ns. Holding fast high through the start changed nothing (1.2090 GHz at
