@@ -105,7 +105,7 @@ def simulate(setting, name, lines, stop, steps, bypass, temp=None):
     extra = list(lines) + ([f".temp {temp:g}"] if temp is not None else [])
     params = {"bypass": int(bypass), "tstop": stop, "tstep": steps[0], "tmax": steps[1],
               "tfrom": SUPPLY_START}
-    place, text = spice.run(DECK, setting, name, params, extra, minutes=10)
+    place, text = spice.run(DECK, setting, name, params, extra)
     waves = read_raw(place / "waves.raw")
     currents = {key: -read_measure(text, key) for key in ("idtc", "ibbpd")}
     return waves, currents

@@ -210,7 +210,7 @@ def fit_oscillator(setting, temps, progress):
     lines, starts = osc_sources(segments, vdd)
     params = {"stop": float(starts[-1]), "tstep": OSC_STEP, "temp_count": len(probe_temps),
               **{f"temp_{index}": value for index, value in enumerate(probe_temps)}}
-    place, _ = spice.run("fit_osc.spice", setting, "osc_probe", params, lines, minutes=10)
+    place, _ = spice.run("fit_osc.spice", setting, "osc_probe", params, lines)
     ranges = []
     for index, temp in enumerate(probe_temps):
         time_s, (tank, divided) = load_table(place / f"osc_{index}", 2)
@@ -230,7 +230,7 @@ def fit_oscillator(setting, temps, progress):
               **{f"temp_{index}": value for index, value in enumerate(temps)}}
     log(progress, f"oscillator: bands {first} to {last} at {', '.join(f'{t:g}' for t in temps)} C, "
                   f"{starts[-1] * 1e9:.0f} ns a temperature")
-    place, _ = spice.run("fit_osc.spice", setting, "osc", params, lines, minutes=15)
+    place, _ = spice.run("fit_osc.spice", setting, "osc", params, lines)
     output = []
     drifts = []
     for index, temp in enumerate(temps):
@@ -638,7 +638,7 @@ def corner_band(bands, table, temps, celsius):
 
 
 def fit_start(setting, band, progress):
-    place, _ = spice.run("fit_start.spice", setting, "start", {"band": band}, minutes=10)
+    place, _ = spice.run("fit_start.spice", setting, "start", {"band": band})
     time_s, (tank, enable) = load_table(place / "start", 2)
     start = start_time(time_s, tank, enable, setting.vdd)
     log(progress, f"oscillator start in band {band}: {start * 1e9:.1f} ns from enable")
@@ -647,7 +647,7 @@ def fit_start(setting, band, progress):
 
 def fit_divider(setting, progress):
     extra = [f".include {ROOT / 'cells' / 'mmd.spice'}"]
-    place, _ = spice.run("fit_divider.spice", setting, "divider", {}, extra, minutes=10)
+    place, _ = spice.run("fit_divider.spice", setting, "divider", {}, extra)
     time_s, (clock, divided, first_stage) = load_table(place / "divider", 3)
     clock_edges = measure.crossings(time_s, clock, setting.vdd / 2)
     divided_edges = measure.crossings(time_s, divided, setting.vdd / 2)
@@ -665,7 +665,7 @@ def fit_divider(setting, progress):
 def fit_static(setting, temps, progress):
     params = {"temp_count": len(temps), "corner_temp": setting.temp,
               **{f"temp_{index}": value for index, value in enumerate(temps)}}
-    place, text = spice.run("fit_static.spice", setting, "static", params, minutes=10)
+    place, text = spice.run("fit_static.spice", setting, "static", params)
     up = per_temperature(read_rows(text, "up", 3), temps)
     down = per_temperature(read_rows(text, "down", 3), temps)
     levels = per_temperature(read_rows(text, "hi", 3), temps)
@@ -711,7 +711,7 @@ def fit_balance(setting, band, progress):
     stop = references[-1] + period - 1e-9
     extra = [f"vref ref_drive 0 pwl({clock_pwl(vdd, references, period / 2 - 0.1e-9)})",
              f"vfb fb_drive 0 pwl({clock_pwl(vdd, feedbacks, period / 2 - 0.1e-9)})"]
-    place, _ = spice.run("fit_balance.spice", setting, "balance", {"stop": stop, "band": band}, extra, minutes=10)
+    place, _ = spice.run("fit_balance.spice", setting, "balance", {"stop": stop, "band": band}, extra)
     time_s, (current, up, down, reference, _, late_ref, late_fb, _) = load_table(place / "balance", 8)
 
     # Pin edges, since the drivers delay both clocks alike
@@ -734,7 +734,7 @@ def fit_balance(setting, band, progress):
 
 
 def fit_dtc(setting, progress):
-    place, text = spice.run("fit_dtc.spice", setting, "dtc", {}, minutes=10)
+    place, text = spice.run("fit_dtc.spice", setting, "dtc", {})
     rows = read_rows(text, "dtc", 2)
     table, _, residual = binary_table({code: delay for code, delay in rows}, 8)
     # Keep a table whose delay falls at some code, because the model must show what such a converter
@@ -758,7 +758,7 @@ def fit_dtc(setting, progress):
 
 
 def fit_sampler(setting, progress):
-    place, text = spice.run("fit_sampler.spice", setting, "sampler", {}, minutes=10)
+    place, text = spice.run("fit_sampler.spice", setting, "sampler", {})
     rows = read_rows(text, "trim", 2)
     table, _, residual = binary_table({code: delay for code, delay in rows}, 5)
     if table.size != TRIM_CODES or np.any(np.diff(table) <= 0):
@@ -782,7 +782,7 @@ def fit_isf(setting, band, output_hz, progress):
     stop = times[-1] + 12 * period
     extra = [f"ikick outn outp pwl({kick_pwl(times, ISF_CHARGE)})"]
     place, _ = spice.run("fit_isf.spice", setting, "isf", {"band": band, "stop": stop, "phases": ISF_PHASES},
-                         extra, minutes=10)
+                         extra)
     time_s, (tank,) = load_table(place / "isf", 1)
     phases, steps = phase_steps(time_s, tank, times)
     sensitivity = steps / ISF_CHARGE

@@ -42,8 +42,6 @@ SETTLE_LEAD_PS = 300.0
 SETTLE_STEP_CYCLE = 200
 SETTLE_AFTER_CYCLES = 150
 SETTLE_MAX_STEP = 100e-12
-# The settling run takes 25 to 30 minutes at ss and ff on a busy machine, so its bound leaves room
-SETTLE_MINUTES = 45
 
 # Transistor run: tank start, then ten cycles in lock with the step at the second. The switch nodes of
 # the bank bits that are off recover from the tank's start through 100 kOhm for about 300 ns, and the
@@ -52,7 +50,6 @@ TRAN_ANCHOR_NS = 300.0
 TRAN_CYCLES = 10
 TRAN_STEP_CYCLE = 1
 TRAN_MAX_STEP = 5e-12
-TRAN_MINUTES = 30
 TRAN_WAVES = ["ref", "fb", "div", "clk", "vtune", "c1", "gate", "supply"]
 # The MMD held at rest for the operating point that starts the transistor run, and the run's own initial
 # conditions (tune nodes and the tank's nudge), which the rest state leaves to the deck
@@ -371,17 +368,17 @@ def rest_state(setting, params, program, includes):
     link_program(setting, "rest", program)
     local = spice.Setting(setting.folder, setting.corner, setting.vdd, setting.temp, [*setting.includes, *map(str, held)])
     hold = [f"vrest vtune 0 {params['vtune_start']:.6g}"]
-    _, log = spice.run("loop_tran.spice", local, "rest", {**params, "rest": 1}, hold, minutes=10)
+    _, log = spice.run("loop_tran.spice", local, "rest", {**params, "rest": 1}, hold)
     return rest_conditions(log, TRAN_OWN_IC)
 
 
-def run_deck(deck, setting, name, params, extra, program, minutes, stop_s, includes=()):
+def run_deck(deck, setting, name, params, extra, program, stop_s, includes=()):
     """One ngspice run with its Icarus program beside it; the run must reach its stop time."""
     place = link_program(setting, name, program)
     (place / "waves.txt").unlink(missing_ok=True)
     local = spice.Setting(setting.folder, setting.corner, setting.vdd, setting.temp, [*setting.includes, *includes])
     started = clock.monotonic()
-    place, log = spice.run(deck, local, name, params, extra, minutes=minutes)
+    place, log = spice.run(deck, local, name, params, extra)
     if not (place / "waves.txt").exists():
         raise BenchError(f"{name} wrote no waves, see {place / 'run.log'}")
     last = np.loadtxt(place / "waves.txt", ndmin=2)[-1, 0]
@@ -465,7 +462,7 @@ def main():
                    "trim": trim, "tune_side": float(np.sqrt(params.tune_c_f / 2e-15)),
                    "stop": stop_ns * 1e-9, "tmax": SETTLE_MAX_STEP}
     print(f"loop: settling run to {stop_ns / 1e3:.2f} us, step at {step_ns / 1e3:.2f} us", flush=True)
-    place = run_deck("loop_settle.spice", setting, "settle", deck_params, [], program, SETTLE_MINUTES, stop_ns * 1e-9)
+    place = run_deck("loop_settle.spice", setting, "settle", deck_params, [], program, stop_ns * 1e-9)
     settled, settle_cycle = judge_settling(place, setting.vdd, CLOSE_CYCLE, SETTLE_STEP_CYCLE)
     for name, value in settled.items():
         if value is not None:
@@ -496,7 +493,7 @@ def main():
     rest = rest_state(setting, deck_params, program, includes)
     print(f"loop: transistor run to {stop_ns:.1f} ns from {sum(line.count('v(') for line in rest)} node voltages",
           flush=True)
-    place = run_deck("loop_tran.spice", setting, "tran", deck_params, rest, program, TRAN_MINUTES, stop_ns * 1e-9,
+    place = run_deck("loop_tran.spice", setting, "tran", deck_params, rest, program, stop_ns * 1e-9,
                      includes)
     transistors, tran_cycle = judge_transistors(place, setting.vdd, TRAN_STEP_CYCLE)
     for name, value in transistors.items():

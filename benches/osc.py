@@ -169,7 +169,7 @@ def sweep(setting, name, bands, tunes, stop, common, drops=None):
     for (end, slot), (channel, gate) in (drops or {}).items():
         params[f"dch_{end}_{slot}"] = channel
         params[f"dvt_{end}_{slot}"] = gate
-    place, _ = spice.run("osc.spice", setting, name, params, minutes=20)
+    place, _ = spice.run("osc.spice", setting, name, params)
     return place
 
 

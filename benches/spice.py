@@ -91,12 +91,13 @@ def _value(value):
     return f"{value:.9g}" if isinstance(value, float) else str(value)
 
 
-def run(deck, setting, name, params=None, extra=(), minutes=20):
+def run(deck, setting, name, params=None, extra=()):
     """Run a deck in a folder of its own under the setting's folder, and return that folder and its log.
 
     The deck's vdd is the setting's: a deck that declares its own .param vdd after the sign-off header
-    would otherwise run at that value at every corner. A run that exits non-zero, aborts, prints an
-    error or outlasts its bound raises BenchError."""
+    would otherwise run at that value at every corner. A run that exits non-zero, aborts or prints an
+    error raises BenchError. The run's length is bounded by its own stop time and step, and a hung run is
+    left to sign-off's own limit on the bench."""
     place = setting.folder / name
     place.mkdir(parents=True, exist_ok=True)
     if params and "vdd" in params:
@@ -106,11 +107,8 @@ def run(deck, setting, name, params=None, extra=(), minutes=20):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(place))
     print(f"running {name}", flush=True)
     with open(place / "run.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=place, stdout=log,
-                                  stderr=subprocess.STDOUT, env=environment, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name} had not finished after {minutes} minutes, see {place / 'run.log'}") from None
+        done = subprocess.run(["ngspice", "-b", "run.spice"], cwd=place, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment)
     text = (place / "run.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small", text):
         raise BenchError(f"{name} failed (exit {done.returncode}), see {place / 'run.log'}")

@@ -207,7 +207,7 @@ def run_deck(tmp_path, deck, cells):
     stand_in = tmp_path / "cells.spice"
     stand_in.write_text(cells)
     setting = spice.Setting(tmp_path, "tt", 1.8, 27, [str(header), str(stand_in)])
-    _, log = spice.run(deck, setting, "stand_in", minutes=5)
+    _, log = spice.run(deck, setting, "stand_in")
     return spice.figures(log)
 
 

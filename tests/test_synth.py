@@ -23,7 +23,7 @@ def synthesise(sources, top, folder):
         f"select -assert-none {LATCH_CELLS}\n"
         "tee -o {stat} stat\n".format(stat=folder / f"{top}.stat"))
     result = subprocess.run(["yosys", "-q", "-l", str(folder / f"{top}.log"), str(script)],
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"yosys failed on {top}:\n{result.stdout}{result.stderr}")
     match = re.search(r"^\s*(\d+)\s+cells$", (folder / f"{top}.stat").read_text(), re.MULTILINE)
