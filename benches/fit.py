@@ -201,9 +201,8 @@ def tune_table(bands, middle_hz, sweep_bands, sweep_hz):
     return table
 
 
-def fit_oscillator(setting, temps, progress):
+def fit_oscillator(setting, temps, probe_temps, progress):
     vdd = setting.vdd
-    probe_temps = [temps[0], temps[-1]]
 
     # Probe two bands at the temperature ends for the band range
     segments = [(PROBE_BANDS[0], VTUNE_V[2], PROBE_SETTLE), (PROBE_BANDS[1], VTUNE_V[2], BIT_SETTLE)]
@@ -776,6 +775,23 @@ def fit_sampler(setting, progress):
     return table, offset_s, (grid, density), slew_at(time_s, trim, setting.vdd / 2, rising=False)
 
 
+def tune_input(place, progress):
+    """Series R and C of the oscillator's tune input, from the drive through its source resistor."""
+    frequency_hz, (real, imaginary) = load_table(place / "tune_ac", 2)
+    voltage = real + 1j * imaginary
+    impedance = voltage / ((1 - voltage) / TUNE_SOURCE_OHMS)
+    keep = (frequency_hz >= 1e6) & (frequency_hz <= 3e7)
+    tune_r, tune_c = series_rc(frequency_hz[keep], impedance[keep])
+    log(progress, f"tune input: {tune_r:.0f} ohm in series with {tune_c * 1e12:.2f} pF")
+    return tune_r, tune_c
+
+
+def fit_tune(setting, band, progress):
+    """The tune input alone, from the same deck with its kicks and noise runs left out."""
+    place, _ = spice.run("fit_isf.spice", setting, "tune", {"band": band, "sources": 0})
+    return tune_input(place, progress)
+
+
 def fit_isf(setting, band, output_hz, progress):
     period = 1 / (2 * output_hz)
     times = kick_times(30e-9, period, ISF_KICKS, ISF_SPACING)
@@ -793,27 +809,31 @@ def fit_isf(setting, band, output_hz, progress):
     grid, (coil,) = load_table(place / "coil", 1)
     coil_density = spectrum_at(grid, coil, 2 * output_hz) ** 2 / (4 * HOLD_OHMS ** 2)
     tune_grid, (tune,) = load_table(place / "tune", 1)
-    frequency_hz, (real, imaginary) = load_table(place / "tune_ac", 2)
-    voltage = real + 1j * imaginary
-    impedance = voltage / ((1 - voltage) / TUNE_SOURCE_OHMS)
-    keep = (frequency_hz >= 1e6) & (frequency_hz <= 3e7)
-    tune_r, tune_c = series_rc(frequency_hz[keep], impedance[keep])
-    log(progress, f"tune input: {tune_r:.0f} ohm in series with {tune_c * 1e12:.2f} pF")
+    tune_r, tune_c = tune_input(place, progress)
     log(progress, f"impulse sensitivity from {len(times)} kicks: {np.abs(sensitivity).max() * 1e-12:.3g} rad/pC "
                   f"at most, {np.mean(sensitivity) * 1e-12:+.3g} rad/pC on average")
     return sensitivity, phases, tank_noise, coil_density, (tune_grid, tune), tune_r, tune_c
 
 
-def fit(setting, progress=print):
+def fit(setting, progress=print, loop_only=False):
     """Parameters of the model at the setting's corner, written as TOML to the run folder and to
-    MEITUNE_PARAMS_OUT when that is set."""
+    MEITUNE_PARAMS_OUT when that is set.
+
+    loop_only fits what the loop bench's runs and step comparison use: the oscillator, pump and sense at
+    the corner's own temperature only, and no noise sources. The band range still comes from both
+    temperature ends, so that the corner's bands are read in the same sequence as by the whole fit."""
     began = time.monotonic()
     temps = sorted(set(TEMPS_C) | {float(setting.temp)})
+    probe_temps = [temps[0], temps[-1]]
+    if loop_only:
+        temps = [float(setting.temp)]
     log(progress, f"corner {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C, fits at "
-                  f"{', '.join(f'{temp:g}' for temp in temps)} C")
+                  f"{', '.join(f'{temp:g}' for temp in temps)} C" + (
+                      ", no noise sources, for the loop bench"
+                      if loop_only else ""))
 
     # Oscillator and dividers
-    bands, output = fit_oscillator(setting, temps, progress)
+    bands, output = fit_oscillator(setting, temps, probe_temps, progress)
     band = corner_band(bands, output, temps, float(setting.temp))
     start_s = fit_start(setting, band, progress)
     mmd_delay_s, buffer_slew = fit_divider(setting, progress)
@@ -826,25 +846,6 @@ def fit(setting, progress=print):
     dtc_table, dtc_step, dtc_jitter = fit_dtc(setting, progress)
     trim_table, offset_s, sampler_noise, trim_slew = fit_sampler(setting, progress)
 
-    # Oscillator noise and the tune input
-    row = output[temps.index(float(setting.temp))][bands.index(band)]
-    sensitivity, phases, tank_noise, coil_density, (tune_grid, tune_density), tune_r, tune_c = fit_isf(
-        setting, band, row[VTUNE_V.index(0.9)], progress)
-    slope = np.gradient(row, VTUNE_V)[VTUNE_V.index(0.9)]
-    dbc = phase_noise(phases, sensitivity, tank_noise, coil_density,
-                      lambda offset: spectrum_at(tune_grid, tune_density, offset) ** 2, 2 * slope,
-                      NOISE_OFFSETS_HZ, 2 * row[VTUNE_V.index(0.9)])
-    output_dbc = dbc - 20 * np.log10(2)
-    grid, density = static["buffer_noise"]
-    dividers_s = edge_jitter(grid, density, buffer_slew) * np.sqrt(DIVIDER_STAGES)
-    log(progress, "noise estimates: clk_out phase noise " + ", ".join(
-        f"{value:.1f} dBc/Hz at {offset:g} Hz" for offset, value in zip(NOISE_OFFSETS_HZ, output_dbc)))
-
-    # Sampler noise from its reference input stage, taken twice for the clock input
-    sampler_s = edge_jitter(*sampler_noise, trim_slew) * np.sqrt(2)
-    log(progress, f"noise estimates: converter {dtc_jitter * 1e15:.0f} fs, sampler {sampler_s * 1e15:.0f} fs, "
-                  f"dividers {dividers_s * 1e15:.0f} fs rms an edge")
-
     params = {
         "corner": setting.corner,
         "vdd_v": float(setting.vdd),
@@ -854,16 +855,41 @@ def fit(setting, progress=print):
         "dividers": {"mmd_delay_s": mmd_delay_s},
         "pump": {"temps_c": temps, "up_a": static["up"], "down_a": static["down"], "reset_s": reset_s,
                  "balance_s": balance_s, "leakage_a": static["leak"], "enable_s": static["enable_s"]},
-        "filter": {"r_ohm": static["r_ohm"], "c1_f": static["c1_f"], "c2_f": static["c2_f"],
-                   "tune_r_ohm": tune_r, "tune_c_f": tune_c},
+        "filter": {"r_ohm": static["r_ohm"], "c1_f": static["c1_f"], "c2_f": static["c2_f"]},
         "dtc": {"temps_c": [float(setting.temp)], "delay_s": [dtc_table]},
         "sampler": {"trim_s": trim_table, "offset_s": offset_s},
         "sense": {"temps_c": temps, "threshold_code": static["thresholds"]},
         "lockdet": {"window_s": window_s},
-        "noise": {"oscillator_offsets_hz": list(NOISE_OFFSETS_HZ), "oscillator_dbc_hz": output_dbc,
-                  "pump_a2_hz": static["pump_noise"], "pump_on_s": reset_s + abs(balance_s), "dtc_s": dtc_jitter,
-                  "sampler_s": sampler_s, "dividers_s": dividers_s, "reference_dbc_hz": REFERENCE_DBC_HZ},
     }
+
+    # Oscillator noise and the tune input
+    row = output[temps.index(float(setting.temp))][bands.index(band)]
+    if loop_only:
+        tune_r, tune_c = fit_tune(setting, band, progress)
+        log(progress, "noise sources left out, since the loop bench's runs are noiseless")
+    else:
+        sensitivity, phases, tank_noise, coil_density, (tune_grid, tune_density), tune_r, tune_c = fit_isf(
+            setting, band, row[VTUNE_V.index(0.9)], progress)
+        slope = np.gradient(row, VTUNE_V)[VTUNE_V.index(0.9)]
+        dbc = phase_noise(phases, sensitivity, tank_noise, coil_density,
+                          lambda offset: spectrum_at(tune_grid, tune_density, offset) ** 2, 2 * slope,
+                          NOISE_OFFSETS_HZ, 2 * row[VTUNE_V.index(0.9)])
+        output_dbc = dbc - 20 * np.log10(2)
+        grid, density = static["buffer_noise"]
+        dividers_s = edge_jitter(grid, density, buffer_slew) * np.sqrt(DIVIDER_STAGES)
+        log(progress, "noise estimates: clk_out phase noise " + ", ".join(
+            f"{value:.1f} dBc/Hz at {offset:g} Hz" for offset, value in zip(NOISE_OFFSETS_HZ, output_dbc)))
+
+        # Sampler noise from its reference input stage, taken twice for the clock input
+        sampler_s = edge_jitter(*sampler_noise, trim_slew) * np.sqrt(2)
+        log(progress, f"noise estimates: converter {dtc_jitter * 1e15:.0f} fs, sampler {sampler_s * 1e15:.0f} fs, "
+                      f"dividers {dividers_s * 1e15:.0f} fs rms an edge")
+        params["noise"] = {"oscillator_offsets_hz": list(NOISE_OFFSETS_HZ), "oscillator_dbc_hz": output_dbc,
+                           "pump_a2_hz": static["pump_noise"], "pump_on_s": reset_s + abs(balance_s),
+                           "dtc_s": dtc_jitter, "sampler_s": sampler_s, "dividers_s": dividers_s,
+                           "reference_dbc_hz": REFERENCE_DBC_HZ}
+    params["filter"].update(tune_r_ohm=tune_r, tune_c_f=tune_c)
+
     write(params, setting, progress)
     kvco = np.gradient(output[temps.index(float(setting.temp))], VTUNE_V, axis=1)[:, VTUNE_V.index(0.9)]
     log(progress, f"summary: output gain {kvco.min() / 1e6:.0f} to {kvco.max() / 1e6:.0f} MHz/V at 0.9 V over bands "

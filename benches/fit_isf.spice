@@ -6,7 +6,7 @@ Model fit: oscillator impulse sensitivity and noise sources
 .include ../cells/coil.spice
 .include ../cells/div2.spice
 .param vdd=1.8
-.param band=12 tune=0.9 tstep=2p stop=80n phases=8
+.param band=12 tune=0.9 tstep=2p stop=80n phases=8 sources=1
 .param hold_r=1e12 hold_p=0.9 hold_n=0.9 coil_r=1m
 
 * The script adds the charge kicks as a current source from outn to outp (kick).
@@ -72,6 +72,7 @@ xcoil2 coil2p coil2n 0 coil
 .csparam stop={stop}
 .csparam tstep={tstep}
 .csparam phases={phases}
+.csparam sources={sources}
 
 .control
 set num_threads=1
@@ -81,6 +82,12 @@ set wr_singlescale
 ac dec 10 1e5 1e9
 wrdata tune_ac v(vtune)
 setplot const
+
+* Stop after the tune input where the noise sources are not wanted
+if sources = 0
+  echo fit_isf: done
+  quit
+end
 
 tran $&tstep $&stop
 wrdata isf v(outp)-v(outn)

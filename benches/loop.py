@@ -1,4 +1,4 @@
-"""Loop bench: block fits, model figures, settling run and transistor run"""
+"""Loop bench: block fits, then the model's figures or the settling run and transistor run"""
 
 import argparse
 import re
@@ -36,7 +36,8 @@ SETTLED_PS = 20.0
 MOVE_MV = 0.5
 CORRECTION_PS = 30.0
 
-# Settling run: reference placed 300 ps ahead of the feedback, step after 200 cycles, 150 cycles after it
+# Settling run: reference placed 300 ps ahead of the feedback, step once lock has held (at cycle 200 at
+# the latest), and the run stops 150 cycles after it
 SETTLE_ANCHOR_NS = 40.0
 SETTLE_LEAD_PS = 300.0
 SETTLE_STEP_CYCLE = 200
@@ -60,7 +61,7 @@ TRAN_OWN_IC = {"vtune", "xdut.xvco.vtf", "xdut.outp", "xdut.outn", "xdut.ip", "x
 # two drivers add about 120 ps more (settling run at tt), so the logic places it that much early
 REFERENCE_DELAY_PS = 420.0
 CLOSE_CYCLE = 2
-SETTLE_WAVES = ["ref", "fb", "vtune", "c1", "gate", "lock"]
+SETTLE_WAVES = ["ref", "fb", "vtune", "c1", "gate", "lock", "done"]
 
 
 class BenchError(Exception):
@@ -333,6 +334,17 @@ def behavioural_blocks(text, files=()):
 
 # Runs
 
+def read_step(path):
+    """Reference edge of the settling run's step, as the logic wrote it."""
+    try:
+        text = Path(path).read_text().split()
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if len(text) != 1 or not text[0].isdigit():
+        raise measure.MeasureError(f"{path}: expected one edge number, found {' '.join(text)!r}")
+    return int(text[0])
+
+
 def link_program(setting, name, program):
     """Run folder with the Icarus program beside the deck."""
     place = setting.folder / name
@@ -372,8 +384,11 @@ def rest_state(setting, params, program, includes):
     return rest_conditions(log, TRAN_OWN_IC)
 
 
-def run_deck(deck, setting, name, params, extra, program, stop_s, includes=()):
-    """One ngspice run with its Icarus program beside it; the run must reach its stop time."""
+def run_deck(deck, setting, name, params, extra, program, stop_s, includes=(), until_done=False):
+    """One ngspice run with its Icarus program beside it; the run must reach its stop time.
+
+    With until_done, the last column of the waves is the logic's done (0 to 1 V), which ends the run
+    earlier once it rises."""
     place = link_program(setting, name, program)
     (place / "waves.txt").unlink(missing_ok=True)
     local = spice.Setting(setting.folder, setting.corner, setting.vdd, setting.temp, [*setting.includes, *includes])
@@ -381,9 +396,10 @@ def run_deck(deck, setting, name, params, extra, program, stop_s, includes=()):
     place, log = spice.run(deck, local, name, params, extra)
     if not (place / "waves.txt").exists():
         raise BenchError(f"{name} wrote no waves, see {place / 'run.log'}")
-    last = np.loadtxt(place / "waves.txt", ndmin=2)[-1, 0]
-    if last < stop_s * 0.999:
-        raise BenchError(f"{name} stopped at {last * 1e9:.4g} ns of {stop_s * 1e9:.4g} ns, see {place / 'run.log'}")
+    last = np.loadtxt(place / "waves.txt", ndmin=2)[-1]
+    finished = until_done and last[-1] > 0.5
+    if last[0] < stop_s * 0.999 and not finished:
+        raise BenchError(f"{name} stopped at {last[0] * 1e9:.4g} ns of {stop_s * 1e9:.4g} ns, see {place / 'run.log'}")
     print(f"loop: {name} took {(clock.monotonic() - started) / 60:.1f} minutes", flush=True)
     return place
 
@@ -421,11 +437,12 @@ def compare(params, state, measured, baseline, name):
 
 def main():
     parser = argparse.ArgumentParser(description="loop bench")
-    parser.add_argument("--model", action="store_true", help="stop after the model's figures")
+    parser.add_argument("--model", action="store_true",
+                        help="fit every block and print the model's figures, in place of the loop runs")
     parser.add_argument("--params", type=Path, help="a fitted parameter file in place of a fresh fit")
     args = parser.parse_args()
 
-    # Fit the blocks at this corner, then run the model
+    # Fit the blocks at this corner
     cells = [cell for cell in LEAF_CELLS if (ROOT / "cells" / f"{cell}.spice").exists()]
     setting = spice.setting(cells, "loop")
     print(f"loop: corner {setting.corner}, {setting.vdd} V, {setting.temp:g} C", flush=True)
@@ -433,10 +450,10 @@ def main():
         params = model.params.load(args.params)
         print(f"loop: parameters from {args.params}", flush=True)
     else:
-        params = model.params.load(fit.fit(setting))
-    for name, value in model.bench.figures(params, progress=print).items():
-        print(f"{name} = {value:.6g}", flush=True)
+        params = model.params.load(fit.fit(setting, loop_only=not args.model))
     if args.model:
+        for name, value in model.bench.figures(params, progress=print).items():
+            print(f"{name} = {value:.6g}", flush=True)
         return
 
     # Pick the band, tune voltage, pump trim and gain preset the logic would start from
@@ -450,30 +467,36 @@ def main():
     print(f"settle_band = {band}")
     print(f"settle_kvco_mhz_v = {params.kvco_hz_v(band, vtune, setting.temp) / 1e6:.5g}")
 
-    # Settling run: close 300 ps off, step after lock, LMS frozen from the step on
-    step_ns = SETTLE_ANCHOR_NS + (SETTLE_STEP_CYCLE + 1) * PERIOD * 1e9
-    stop_ns = step_ns + SETTLE_AFTER_CYCLES * PERIOD * 1e9 + 2
+    # Settling run: close 300 ps off, step once lock has held, LMS frozen from the step on
+    stop_ns = SETTLE_ANCHOR_NS + (SETTLE_STEP_CYCLE + SETTLE_AFTER_CYCLES + 1) * PERIOD * 1e9 + 2
     parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{gain}", "LMS_MU": f"3'd{LMS_MU}",
-                  "FREEZE_PS": f"{(step_ns - 30) * 1e3:.1f}", "READ_PS": f"{5e12 / target:.1f}",
-                  "ANCHOR_PS": f"{SETTLE_ANCHOR_NS * 1e3:.1f}", "LEAD_PS": f"{SETTLE_LEAD_PS + REFERENCE_DELAY_PS:.1f}",
-                  "CLOSE_CYCLE": CLOSE_CYCLE, "STEP_CYCLE": SETTLE_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}"}
+                  "READ_PS": f"{5e12 / target:.1f}", "ANCHOR_PS": f"{SETTLE_ANCHOR_NS * 1e3:.1f}",
+                  "LEAD_PS": f"{SETTLE_LEAD_PS + REFERENCE_DELAY_PS:.1f}", "CLOSE_CYCLE": CLOSE_CYCLE,
+                  "STEP_CYCLE": SETTLE_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}", "LOCK_CYCLES": LOCK_CYCLES,
+                  "AFTER_CYCLES": SETTLE_AFTER_CYCLES}
     program = compile_logic(setting.folder, "settle_cosim", parameters)
     deck_params = {**oscillator_params(params, band, setting.temp), "vtune_start": vtune,
                    "trim": trim, "tune_side": float(np.sqrt(params.tune_c_f / 2e-15)),
                    "stop": stop_ns * 1e-9, "tmax": SETTLE_MAX_STEP}
-    print(f"loop: settling run to {stop_ns / 1e3:.2f} us, step at {step_ns / 1e3:.2f} us", flush=True)
-    place = run_deck("loop_settle.spice", setting, "settle", deck_params, [], program, stop_ns * 1e-9)
-    settled, settle_cycle = judge_settling(place, setting.vdd, CLOSE_CYCLE, SETTLE_STEP_CYCLE)
+    print(f"loop: settling run, step once lock holds or at cycle {SETTLE_STEP_CYCLE}, then "
+          f"{SETTLE_AFTER_CYCLES} cycles, {stop_ns / 1e3:.2f} us at most", flush=True)
+    place = run_deck("loop_settle.spice", setting, "settle", deck_params, [], program, stop_ns * 1e-9,
+                     until_done=True)
+    step_edge = read_step(place / "step_edge.txt")
+    settled, settle_cycle = judge_settling(place, setting.vdd, CLOSE_CYCLE, step_edge)
     for name, value in settled.items():
         if value is not None:
             print(f"{name} = {value:.5g}", flush=True)
+    print(f"settle_step_us = {settle_cycle['edges'][settle_cycle['step']] * 1e6:.5g}", flush=True)
 
-    # Compare the settling run's step with the model
+    # Compare the settling run's step with the model cycle by cycle. The step comes while the loop's slow
+    # tail through the filter zero is still decaying, and the model, started from the whole filter state,
+    # carries the same tail, which a baseline of the mean before the step would not.
     errors, step = settle_cycle["errors"], settle_cycle["step"]
     before = errors[step - LOCK_CYCLES:step]
     after = errors[step:step + SETTLE_AFTER_CYCLES]
     state = model_state(band, trim, setting.temp, settle_cycle, step)
-    settle_gap = compare(params, state, after, float(np.mean(before)), place / "step.txt")
+    settle_gap = compare(params, state, after, None, place / "step.txt")
     print(f"settle_step_mismatch_pct = {settle_gap:.4g}", flush=True)
 
     # Transistor run: start in lock at the settled tune voltage, gain and mean error, step at the second cycle

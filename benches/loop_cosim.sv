@@ -27,7 +27,7 @@ module loop_cosim #(
   loop_reference #(
     .ANCHOR_PS(ANCHOR_PS), .LEAD_PS(LEAD_PS), .CLOSE_CYCLE(CLOSE_CYCLE),
     .STEP_CYCLE(STEP_CYCLE), .STEP_PS(STEP_PS)
-  ) reference (.fb, .ref_clk, .close);
+  ) reference (.fb, .outside(1'b0), .ref_clk, .close, .frozen(), .done());
 
   // The gain loop stays frozen, since the run starts from the settled gain
   loop_logic logic_core (

@@ -92,11 +92,13 @@ vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})
 .model to_count dac_bridge out_low=0 out_high=1 t_rise=50p t_fall=50p
 .model to_tick dac_bridge out_low=0 out_high=1 t_rise=5p t_fall=5p
 .model logic d_cosim simulation="ivlng" sim_args=["settle_cosim.vvp"] delay=300p
-ain [div fb q rst] [div_d fb_d q_d rst_d] to_logic
-alogic [div_d fb_d q_d rst_d] [n13_d n12_d n11_d n10_d n9_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d tick_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d byp_d ref_d close_d] logic
+ain [div fb q lock rst] [div_d fb_d q_d lock_d rst_d] to_logic
+alogic [div_d fb_d q_d lock_d rst_d] [n13_d n12_d n11_d n10_d n9_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d tick_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d byp_d ref_d close_d done_d] logic
 acount [n13_d n12_d n11_d n10_d n9_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d] [n13 n12 n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0] to_count
 atick [tick_d] [tick] to_tick
 rtick tick 0 1meg
+adone [done_d] [done] to_tick
+rdone done 0 1meg
 aout [d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d byp_d ref_d close_d] [d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a o4_a o3_a o2_a o1_a o0_a byp_a ref_a close_a] from_logic
 xd7a d7_a d7_b vdrv 0 loop_driver
 xd7b d7_b d7 vdrv 0 loop_driver
@@ -146,9 +148,11 @@ xcloseb close_b close vdrv 0 loop_driver
 .control
 set num_threads=1
 set wr_singlescale
-save v(ref) v(fb) v(vtune) v(xlpf.rb) v(vtf) v(lock)
+save v(ref) v(fb) v(vtune) v(xlpf.rb) v(vtf) v(lock) v(done)
+* Stop where the logic marks the end of the window after the step; stop bounds a run that never steps
+stop when v(done) > 0.5
 tran $&tmax $&stop 0 $&tmax
-wrdata waves.txt v(ref) v(fb) v(vtune) v(xlpf.rb) v(vtf) v(lock)
+wrdata waves.txt v(ref) v(fb) v(vtune) v(xlpf.rb) v(vtf) v(lock) v(done)
 quit
 .endc
 .end

@@ -63,7 +63,8 @@ def settling_case(folder, errors_ps, tune_sign=1, outside_from=None, moduli=None
     lock = [(0.0, 0.0)] if outside_from is None else steps(0.0, [(rises[outside_from] + 2e-9, 1.8)], 0.0)
     stop = rises[-1] + 8e-9
     tune = steps(0.0, moves)
-    write_waves(folder / "waves.txt", stop, square(rises), square(feedback), tune, tune, tune, lock)
+    done = steps(0.0, [(rises[-1] + 6e-9, 1.0)], 0.0)
+    write_waves(folder / "waves.txt", stop, square(rises), square(feedback), tune, tune, tune, lock, done)
     pattern = [12, 12, 12, 12, 12, 12, 12, 13]
     moduli = moduli if moduli is not None else [pattern[k % 8] for k in range(count)]
     write_codes(folder / "codes.txt", feedback, moduli, residues=(4096 * np.arange(count)) % 32768)
@@ -293,12 +294,12 @@ def test_reference_and_divider_logic(tmp_path):
     bench = tmp_path / "bench.sv"
     bench.write_text("""`timescale 1ps/1fs
 module bench;
-  logic fb = 0, div = 0, ref_clk, close, tick;
+  logic fb = 0, div = 0, ref_clk, close, tick, frozen, done;
   logic [2:0] p = 3'd4;
   logic [13:0] target;
   integer cycles, late;
   loop_reference #(.ANCHOR_PS(20000.0), .LEAD_PS(300.0), .CLOSE_CYCLE(2), .STEP_CYCLE(3), .STEP_PS(200.0))
-    reference (.fb, .ref_clk, .close);
+    reference (.fb, .outside(1'b0), .ref_clk, .close, .frozen, .done);
   loop_divider #(.READ_PS(4100.0)) divider (.div, .fb, .p, .target, .tick, .cycles, .late);
   always #5000 fb = !fb;
   initial begin
@@ -332,3 +333,69 @@ def test_rest_conditions_keep_plain_nodes_only():
     assert [line.count("v(") for line in loop.rest_conditions(many, set())] == [8, 1]
     with pytest.raises(loop.BenchError):
         loop.rest_conditions("vdd#branch = 1\nno values here\n", set())
+
+
+def run_reference(folder, outside, drift_ps=0.0):
+    """Reference edges, step edge and done time of loop_reference stepping on lock, with feedback every
+    10 ns from 5 ns (moved by drift_ps a cycle) and the lock detector's outside held."""
+    bench = folder / "bench.sv"
+    bench.write_text(f"""`timescale 1ps/1fs
+module bench;
+  logic fb = 0, ref_clk, close, frozen, done;
+  real edge_ps = 5000.0;
+  loop_reference #(.ANCHOR_PS(20000.0), .LEAD_PS(300.0), .CLOSE_CYCLE(2), .STEP_CYCLE(15), .STEP_PS(200.0),
+                   .STEP_ON_LOCK(1'b1), .LOCK_CYCLES(4), .SETTLED_CYCLES(3), .SETTLED_PS(8.0), .STEP_DELAY(3),
+                   .AFTER_CYCLES(2))
+    reference (.fb, .outside(1'b{outside}), .ref_clk, .close, .frozen, .done);
+  initial forever begin
+    #(edge_ps - $realtime) fb = 1;
+    #(2000.0) fb = 0;
+    edge_ps = edge_ps + 10000.0 + {drift_ps};
+  end
+  always @(posedge ref_clk) $display("ref %0.1f", $realtime);
+  always @(posedge frozen) $display("frozen %0.1f", $realtime);
+  always @(posedge done) begin $display("done %0.1f", $realtime); $finish; end
+  initial #400000 $finish;
+endmodule
+""")
+    program = folder / "bench.vvp"
+    sources = [loop.BENCHES / "settle" / "loop_reference.sv", bench]
+    import subprocess
+    subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", str(program), *map(str, sources)], check=True)
+    lines = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True,
+                           cwd=folder).stdout.split("\n")
+    refs = [float(line.split()[1]) for line in lines if line.startswith("ref ")]
+    done = [float(line.split()[1]) for line in lines if line.startswith("done ")]
+    return refs, loop.read_step(folder / "step_edge.txt"), done
+
+
+def test_reference_steps_once_lock_has_held(tmp_path):
+    # Watching starts after edge 2; four edges inside and three settled means first hold at edge 8
+    refs, step, done = run_reference(tmp_path, outside=0)
+    assert step == 11
+    assert np.diff(refs)[:10] == pytest.approx([10000.0] * 10)
+    assert refs[11] - refs[10] == pytest.approx(10200.0)
+    assert done == pytest.approx([refs[13] + 6000.0])
+
+
+def test_reference_steps_at_its_last_cycle_without_lock(tmp_path):
+    refs, step, done = run_reference(tmp_path, outside=1)
+    assert step == 15
+    assert refs[15] - refs[14] == pytest.approx(10200.0)
+    assert done == pytest.approx([refs[17] + 6000.0])
+
+
+def test_reference_waits_while_the_mean_error_drifts(tmp_path):
+    # A feedback edge 5 ps later every cycle moves the four-cycle mean 5 ps a cycle, past 8 ps in three
+    refs, step, _ = run_reference(tmp_path, outside=0, drift_ps=5.0)
+    assert step == 15
+
+
+def test_read_step_needs_one_edge_number(tmp_path):
+    (tmp_path / "step_edge.txt").write_text("12\n")
+    assert loop.read_step(tmp_path / "step_edge.txt") == 12
+    (tmp_path / "step_edge.txt").write_text("12 13\n")
+    with pytest.raises(measure.MeasureError):
+        loop.read_step(tmp_path / "step_edge.txt")
+    with pytest.raises(measure.MeasureError):
+        loop.read_step(tmp_path / "none.txt")

@@ -6,17 +6,19 @@ module settle_cosim #(
   parameter logic [13:0] G_PRESET = 14'd5645,
   parameter logic [2:0]  LMS_MU = 3'd4,
   parameter logic        INT_MODE = 1'b0,
-  parameter real         FREEZE_PS = 1.0e12,
   parameter real         READ_PS = 4100.0,
   parameter real         ANCHOR_PS = 20000.0,
   parameter real         LEAD_PS = 300.0,
   parameter integer      CLOSE_CYCLE = 2,
-  parameter integer      STEP_CYCLE = 1000000,
-  parameter real         STEP_PS = 200.0
+  parameter integer      STEP_CYCLE = 200,
+  parameter real         STEP_PS = 200.0,
+  parameter integer      LOCK_CYCLES = 64,
+  parameter integer      AFTER_CYCLES = 150
 ) (
   input  logic       div,
   input  logic       fb,
   input  logic       q,
+  input  logic       outside,
   input  logic       rst_n,
   output logic [13:0] target,
   output logic       tick,
@@ -24,31 +26,27 @@ module settle_cosim #(
   output logic [4:0] o,
   output logic       byp,
   output logic       ref_clk,
-  output logic       close
+  output logic       close,
+  output logic       done
 );
   logic [2:0] p;
-  logic       lms_en;
+  logic       frozen;
   integer     cycles;
   integer     late;
   integer     log_file;
 
   loop_divider #(.READ_PS(READ_PS)) divider (.div, .fb, .p, .target, .tick, .cycles, .late);
 
+  // Step the reference once lock has held, by STEP_CYCLE at the latest, with the gain loop frozen from then on
   loop_reference #(
-    .ANCHOR_PS(ANCHOR_PS), .LEAD_PS(LEAD_PS), .CLOSE_CYCLE(CLOSE_CYCLE),
-    .STEP_CYCLE(STEP_CYCLE), .STEP_PS(STEP_PS)
-  ) reference (.fb, .ref_clk, .close);
+    .ANCHOR_PS(ANCHOR_PS), .LEAD_PS(LEAD_PS), .CLOSE_CYCLE(CLOSE_CYCLE), .STEP_CYCLE(STEP_CYCLE),
+    .STEP_PS(STEP_PS), .STEP_ON_LOCK(1'b1), .LOCK_CYCLES(LOCK_CYCLES), .AFTER_CYCLES(AFTER_CYCLES)
+  ) reference (.fb, .outside, .ref_clk, .close, .frozen, .done);
 
   loop_logic logic_core (
-    .clk(fb), .rst_n, .q, .int_mode(INT_MODE), .lms_en, .lms_mu(LMS_MU),
+    .clk(fb), .rst_n, .q, .int_mode(INT_MODE), .lms_en(!frozen), .lms_mu(LMS_MU),
     .frac(FRAC), .g_preset(G_PRESET), .p, .d, .o, .byp
   );
-
-  // Freeze the gain loop for the phase step
-  initial begin
-    lms_en = 1'b1;
-    #(FREEZE_PS) lms_en = 1'b0;
-  end
 
   // Log codes, output cycles and late modulus reads at every feedback edge
   initial log_file = $fopen("codes.txt", "w");
