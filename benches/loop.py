@@ -37,11 +37,12 @@ MOVE_MV = 0.5
 CORRECTION_PS = 30.0
 
 # Settling run: reference placed 300 ps ahead of the feedback, step once lock has held (at cycle 200 at
-# the latest), and the run stops 150 cycles after it
+# the latest), and the run stops 60 cycles after it, four times the 15 cycles at which the gap to the model
+# peaks
 SETTLE_ANCHOR_NS = 40.0
 SETTLE_LEAD_PS = 300.0
 SETTLE_STEP_CYCLE = 200
-SETTLE_AFTER_CYCLES = 150
+SETTLE_AFTER_CYCLES = 60
 SETTLE_MAX_STEP = 100e-12
 
 # Transistor run: tank start, then ten cycles in lock with the step at the second. The switch nodes of

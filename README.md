@@ -134,7 +134,7 @@ after the next search or from off.
 |---|---|
 | `make test` | unit tests of the logic, the model and the measurement code, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make bench BLOCK=dtc CORNER=ff TEMP=-40` | one block's bench at one corner through `signoff sim` |
-| `make loop CORNER=ss` | the loop bench at one corner (fit, model, settling run, transistor run and step comparison), and `doc/plots/loop_CORNER.png` of its settling run |
+| `make loop CORNER=ss` | the loop bench at one corner (fit, settling run, transistor run and step comparison), and `doc/plots/loop_CORNER.png` of its settling run |
 | `make fit CORNER=ss` | the model bench at one corner, keeping its fitted parameters in `model/params/ss.toml` |
 | `make model FRAC=0x5A3C MODE=frac` | the time-domain model from a cold start: lock time, jitter, worst spur, bandwidth, peaking and a lock transient plot under `build/model/` (`MODE=int` for integer mode, `CORNER=` for another fit) |
 | `make tempsweep` | band search at each temperature end, then a sweep to the other end |
@@ -170,7 +170,7 @@ and where a script drives it, the script sets parameters and runs ngspice throug
 | divider | div2, cml2cmos and the MMD at the bank ends | divider_range, converter_duty |
 | lockdet | the lock detector window, both ways | lockdet_window_low, lockdet_window_high |
 | model | block fits at the corner, then the model (`benches/loop.py --model`) | jitter, frac_spur, dtc_gain_error, bw_low, bw_high, peaking, lock_time, sweep rows |
-| loop | the same fits and model, then the transistor runs and the step comparison | lock_typical, lock, power, step_agreement |
+| loop | the fits that its runs use, then the settling and transistor runs and the step comparison | lock_typical, lock, power, step_agreement |
 | logic | cocotb bench of `meitune_ctrl` around the model's plant | logic_tests, logic_failures |
 | lms | the gain loop's own cases | lms_cases, lms_cases_run |
 
@@ -181,16 +181,22 @@ line. The logic bench uses `tests/cases/plant_tt.toml`, a parameter set with rou
 ## Loop bench
 
 The whole loop on transistors runs too slowly to settle within the 30 minutes allowed a corner, so the loop
-bench makes two runs at each corner after its fit, both in `benches/loop.py`:
+bench makes two runs at each corner after its fit, both in `benches/loop.py`. The fit is the model bench's,
+less what the runs do not use: the oscillator, pump and sense cell are fitted at the corner's own
+temperature only, the tune input is read without the oscillator's noise runs, and the model's figures are
+left to the model bench.
 
 1. A settling run (`benches/loop_settle.spice`) in which the oscillator and dividers are behavioural and
    every other block is on transistors, with the logic in d_cosim. The oscillator integrates its cycle count
    on a node from the fitted tuning curve of the filtered tune voltage, and the divider edge rises where the
    count reaches the sum of the moduli that the logic has loaded, so no output-rate edge reaches the solver.
    It starts at FRAC 0x9000 from the band that the search would choose, the tune voltage of the fitted
-   curve, the DTC_GAIN reset value and a first reference edge 300 ps ahead of the feedback edge. After lock
-   it takes a 200 ps reference phase step with LMS frozen, and the model runs from the same state with the
-   same step.
+   curve, the DTC_GAIN reset value and a first reference edge 300 ps ahead of the feedback edge. Once lock
+   has held, it takes a 200 ps reference phase step with LMS frozen, and the model runs from the same state
+   with the same step. The logic in the run decides when: 64 edges in a row inside the lock detector's
+   window and a 64-cycle mean error that has stayed within 8 ps for 40 cycles, or cycle 200 at the latest.
+   It freezes LMS three cycles ahead of the step and ends the run 60 cycles after it, four times the
+   15 cycles at which the gap to the model peaks.
 2. A transistor run (`benches/loop_tran.spice`) of the whole analog top, started in lock from the settled
    filter state. The MMD's clocked nodes leave the whole top without a single operating point, so the bench
    first takes it with the MMD held at rest (`benches/loop_rest_mmd.spice`) and starts the run from those
@@ -201,11 +207,11 @@ bench makes two runs at each corner after its fit, both in `benches/loop.py`:
 `locked` needs both runs: in the settling run 64 consecutive cycles inside the lock detector's window with
 the output count right, held to the end, and a 64-cycle mean phase error that stays within a 20 ps band up to
 the step; in the transistor run the right output count in every divider cycle and a correction of the right
-sign. `step_mismatch_pct` is the worse of the two comparisons, each printed beside it. The settling run is
-compared less its mean error over the 64 cycles before the step, against the model less its own mean
-without the step; the transistor run, whose model starts from its own step cycle, is compared with the
-model cycle by cycle, so that the 8-cycle sawtooth of a gain preset off the corner's converter cancels
-(`doc/failures/loop-step-baseline.md`). Every run of the loop bench is at the corner's supply. `power_mw` comes from
+sign. `step_mismatch_pct` is the worse of the two comparisons, each printed beside it. Each run is compared
+with the model cycle by cycle, the model started from that run's own step cycle with its whole filter
+state. The 8-cycle sawtooth of a gain preset off the corner's converter then cancels, and so does the slow
+tail through the filter zero that is still decaying when the settling run steps
+(`doc/failures/loop-step-baseline.md`, `doc/failures/loop-step-early.md`). Every run of the loop bench is at the corner's supply. `power_mw` comes from
 the transistor run alone, averaged over whole reference cycles, and the bench stops with an error when the
 transistor deck holds any behavioural element. Figures from the settling run start with `settle_`, from the
 transistor run with `tran_`.

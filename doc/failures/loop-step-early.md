@@ -1,0 +1,18 @@
+# Loop: an early step read the filter's slow tail as a model gap
+
+The settling run once took its 200 ps step at a fixed cycle 200, some 2.05 us after the reference started,
+and compared the run less its mean error over the 64 cycles before the step with the model less the mean
+of its own run without the step. Once the step came as soon as lock had held (cycle 123 at tt, 1.28 us),
+that comparison read 9.5 % at tt where it had read 5.5 %. The gap stayed near 8 % to the end of the
+window, with no peak after the step (loop bench at tt, schematic).
+
+The cause is the loop's slow tail through the filter zero, R C1 = 0.91 us at tt. At 1.28 us the phase
+error still decays from some -17 ps, so a mean taken before the step is not the level the run returns
+to, and the model's mean without the step does not follow the run's tail either. The 64-cycle mean
+moves only about 5 ps over 40 cycles there, so no settling test on that mean can wait out the tail
+without giving back the run time.
+
+Fix: the model starts from the whole filter state of the step cycle (vtune, C1 and the varactor gates),
+so it carries the same tail. The settling run is now compared with the model's stepped response cycle
+by cycle, as the transistor run already was (loop-step-baseline.md). The same run then gives 6.2 %, its
+largest gap 17 cycles after the step.
