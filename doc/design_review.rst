@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 again later from the specification alone. Findings 16 to 24 came from reading the first transistor cut and
 its sign-off run. Findings 25 to 30 came from a review of the changed plan (the replica pump trim, the 5-bit
 sampler trim, the search and lock rules, and the behavioural oscillator of the settling run) by a reviewer
-who had only the requirements and that plan. Each finding below is a case that fails without its fix. The
+who had only the requirements and that plan. Finding 44 came from a clean-clone CI run on a second machine,
+and keeps the plan's own number. Each finding below is a case that fails without its fix. The
 last column names the test or run that covers it, or says that the part is still to be built. Every open
 part is also listed in ``signoff/pending``.
 
@@ -239,3 +240,18 @@ part is also listed in ``signoff/pending``.
      - minor
      - Under band_ovr the retry presets vtune and closes again, with lol left set.
      - Logic bench ``band_override``.
+   * - 44
+     - On a clean clone of 6161696 on a second machine, ``.ci/run`` took about 105 minutes against CI's
+       limit of 120 and sign-off failed. The loop bench passed sign-off's 75 minutes at every corner, so
+       lock_typical and power gave no value, and the dtc sweep passed the bench's own 10-minute bound at ss.
+       The scripts bounded their runs by wall clock, and the sign-off run's simulations summed to about
+       590 CPU-minutes, so a slower machine, or one with fewer cores, could not land it.
+     - blocking
+     - No script bounds a run by wall clock. A run is bounded by its stop time and step, a search by its
+       count, and sign-off's ``minutes`` on each bench is the one guard against a hang. The loop bench fits
+       only what its runs use and leaves the model's figures to the model bench. Its settling run steps
+       once lock has held and ends 60 cycles after the step, and both runs are compared with the model
+       cycle by cycle. The dtc bench takes INL from the bits' own steps and a set of mixed codes, and a
+       mismatch sample runs only the converter. The pump bench runs only the parts that each of its rows
+       reads, and the trim rows have a bench of their own.
+     - ``.ci/run`` prints its time, the number of cores and the minutes of each bench's runs.
