@@ -1,5 +1,7 @@
 """Pump bench"""
 
+import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -311,34 +313,22 @@ def ripple_amplitude(time, vtune, start, cycles):
 PROBE_PS = [-LARGE_PS, -SMALL_PS, 0, SMALL_PS, 2 * SMALL_PS, 3 * SMALL_PS, 4 * SMALL_PS, LARGE_PS]
 
 
-def probe(setting, bits, temp_c=None):
+def probe(setting, bits):
     """Net charge at a staircase of feedback offsets, two cycles each, and the bracket of its zero."""
     offsets = [0.0] * WARM_CYCLES
     for value in PROBE_PS:
         offsets += [value * 1e-12] * 2
-    ref, time, _, _, up, down, charges = run_lock(setting, f"servo{tag(temp_c)}", offsets, bits, temp_c)
+    *_, charges = run_lock(setting, "servo", offsets, bits)
     probed = charges[WARM_CYCLES + 1::2]
     for value, charge in zip(PROBE_PS, probed):
         print(f"offset {value:+5.0f} ps: charge {charge * 1e15:+8.3f} fC", flush=True)
-
-    # Take the reset width from the cycles near zero offset
-    start, stop = ref[WARM_CYCLES + 4] - 2e-9, ref[WARM_CYCLES + 8] - 2e-9
-    reset = min(pulse_widths(time, up, setting.vdd, start, stop).mean(),
-                pulse_widths(time, down, setting.vdd, start, stop).mean())
-    return balance_bracket(PROBE_PS, probed), reset
+    return balance_bracket(PROBE_PS, probed)
 
 
-def lock_balance(setting, temp_c=None):
-    """Balance offset (s, feedback lag at zero net charge, from one staircase run) and the PFD
-    reset width (s), at the setting's corner and temp_c."""
-    bits = sampler_bits(setting.includes[1:])
-    (low, high), reset = probe(setting, bits, temp_c)
-    return {"balance_s": interpolate(low, high) * 1e-12, "reset_s": reset}
-
-
-def locked_pump(setting, bits):
-    """Servo the feedback offset to zero net charge, then probe the ripple and the slope."""
-    (low, high), _ = probe(setting, bits)
+def servo(setting, bits):
+    """Feedback offset (ps) at zero net charge and the locked run that met it, from the staircase
+    bracket and regula falsi on locked runs."""
+    low, high = probe(setting, bits)
     lock_ps = interpolate(low, high)
 
     # Regula falsi on the locked runs, with the Illinois halving to avoid a stuck end
@@ -346,11 +336,11 @@ def locked_pump(setting, bits):
     for _ in range(SERVO_PASSES):
         print(f"locked run at {lock_ps:+.3f} ps", flush=True)
         offsets = [lock_ps * 1e-12] * (WARM_CYCLES + RIPPLE_CYCLES)
-        ref, time, current, vtune, up, down, charges = run_lock(setting, "locked", offsets, bits)
-        residual = charges[WARM_CYCLES:].mean()
+        run = run_lock(setting, "locked", offsets, bits)
+        residual = run[-1][WARM_CYCLES:].mean()
         print(f"residual charge {residual * 1e15:+.4f} fC a cycle", flush=True)
         if abs(residual) < LOCK_TOLERANCE_FC * 1e-15:
-            break
+            return lock_ps, run
         if residual < 0:
             low = (lock_ps, residual)
             if side < 0:
@@ -362,16 +352,22 @@ def locked_pump(setting, bits):
                 low = (low[0], low[1] / 2)
             side = 1
         lock_ps = interpolate(low, high)
-    else:
-        raise BenchError("servo did not reach zero net charge")
+    raise BenchError("servo did not reach zero net charge")
 
+
+def lock_ripple(setting, run):
+    """Tune ripple amplitude (V) and PFD reset width (s) over the ripple cycles of a locked run."""
+    ref, time, _, vtune, up, down, _ = run
     start = ref[WARM_CYCLES] - 2e-9
     amplitude = ripple_amplitude(time, vtune, start, RIPPLE_CYCLES)
     stop = start + RIPPLE_CYCLES * PERIOD
     reset = min(pulse_widths(time, up, setting.vdd, start, stop).mean(),
                 pulse_widths(time, down, setting.vdd, start, stop).mean())
+    return amplitude, reset
 
-    # Charge slope around the balance
+
+def charge_slope(setting, bits, lock_ps):
+    """Pump gain at small phase errors around the balance as a share of that at large ones (%)."""
     steps = [-LARGE_PS, -SMALL_PS, SMALL_PS, LARGE_PS]
     offsets = [lock_ps * 1e-12] * WARM_CYCLES
     for value in steps:
@@ -380,13 +376,7 @@ def locked_pump(setting, bits):
     slope_small, slope_large, gain = small_gain(charges[WARM_CYCLES + 1::2])
     print(f"slope {slope_small * 1e18:.1f} uA over +-{SMALL_PS} ps, {slope_large * 1e18:.1f} uA over "
           f"+-{LARGE_PS} ps", flush=True)
-
-    return {
-        "lock_offset_ps": lock_ps,
-        "ripple_mv": amplitude * 1e3,
-        "small_gain_pct": gain,
-        "reset_ps": reset * 1e12,
-    }
+    return gain
 
 
 # Sampler trim
@@ -437,44 +427,79 @@ def trim_figures(points, bits, lock_offset_ps):
             "trim_margin_pct": margin, "trim_step_ps": max(steps)}
 
 
+def plan(trim, sampled):
+    """Parts that the rows reading this run need, and a line that says what is left out and why."""
+    if trim:
+        return {"servo", "sampler"}, ("oscillator gain, current sweep, enable and charge slope, "
+                                      "because the trim rows read only the balance offset and the sampler")
+    if sampled:
+        return {"vco", "servo", "sampler"}, ("current sweep, enable and charge slope, because the rows "
+                                             "at a mismatch sample read only the spur and the trim margin")
+    return {"vco", "dc", "enable", "servo", "slope"}, ("sampler trim, because the trim bench measures "
+                                                       "it at each corner and temperature end")
+
+
 def main():
+    parser = argparse.ArgumentParser(description="pump bench")
+    parser.add_argument("--trim", action="store_true", help="only the balance offset and the sampler trim")
+    args = parser.parse_args()
+
     place = setting()
     bits = sampler_bits(place.includes[1:])
-    print(f"pump bench at {place.corner}, {place.vdd} V, sampler trim of {bits} bits", flush=True)
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    parts, left_out = plan(args.trim, bool(seed))
+    sample = f", mismatch seed {seed}" if seed else ""
+    print(f"{'trim' if args.trim else 'pump'} bench at {place.corner}, {place.vdd} V, {place.temp:g} C{sample}, "
+          f"sampler trim of {bits} bits", flush=True)
+    print(f"left out: {left_out}", flush=True)
+    lines = []
 
     # Measure the oscillator, the pump currents and the start from enable
-    kvco = oscillator_gain(place)
-    sweep = trim_sweep(place)
-    currents = current_summary(*sweep["sweep"], place.vdd)
-    enable = enable_time(place)
+    if "vco" in parts:
+        kvco = oscillator_gain(place)
+        lines.append(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    if "dc" in parts:
+        sweep = trim_sweep(place)
+        currents = current_summary(*sweep["sweep"], place.vdd)
+        lines += [f"icp_ua = {currents['icp_ua']:.2f}",
+                  f"icp_up_ua = {currents['icp_up_ua']:.2f}",
+                  f"icp_dn_ua = {currents['icp_dn_ua']:.2f}",
+                  f"icp_min_ua = {min(sweep['up_a'][0], sweep['down_a'][0]) * 1e6:.2f}",
+                  f"icp_max_ua = {max(sweep['up_a'][-1], sweep['down_a'][-1]) * 1e6:.2f}",
+                  f"mismatch_pct = {currents['mismatch_pct']:.2f}",
+                  f"worst mismatch at {currents['mismatch_at_v']:.2f} V",
+                  f"leak_na = {currents['leak_na']:.3f}",
+                  f"sense_code = {sweep['threshold_code']}"]
+    if "enable" in parts:
+        lines.append(f"enable_ns = {enable_time(place) * 1e9:.2f}")
 
-    # Lock the pump, then find the sampler trim reach at the same sample
-    locked = locked_pump(place, bits)
-    trim = trim_figures(sampler_trim(place, bits), bits, locked["lock_offset_ps"])
-    spur = spur_dbc(kvco, locked["ripple_mv"] * 1e-3)
+    # Servo the pump to zero net charge
+    lock_ps, run = servo(place, bits)
+    if "vco" in parts:
+        ripple, reset = lock_ripple(place, run)
+        lines.append(f"reset_ps = {reset * 1e12:.1f}")
+    lines.append(f"lock_offset_ps = {lock_ps:.2f}")
+
+    # Find the sampler trim reach at the same sample
+    if "sampler" in parts:
+        trim = trim_figures(sampler_trim(place, bits), bits, lock_ps)
+        lines += [f"trim_offset_ps = {trim['trim_offset_ps']:.2f}",
+                  f"trim_reach_up_ps = {trim['trim_reach_up_ps']:.2f}",
+                  f"trim_reach_down_ps = {trim['trim_reach_down_ps']:.2f}",
+                  f"trim_margin_pct = {trim['trim_margin_pct']:.1f}",
+                  f"trim_step_ps = {trim['trim_step_ps']:.2f}"]
+
+    # Take the ripple and the charge slope around the balance
+    if "vco" in parts:
+        lines.append(f"ripple_mv = {ripple * 1e3:.4f}")
+    if "slope" in parts:
+        lines.append(f"small_gain_pct = {charge_slope(place, bits, lock_ps):.1f}")
+    if "vco" in parts:
+        lines.append(f"ref_spur_dbc = {spur_dbc(kvco, ripple):.1f}")
 
     # Report the figures
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"icp_ua = {currents['icp_ua']:.2f}")
-    print(f"icp_up_ua = {currents['icp_up_ua']:.2f}")
-    print(f"icp_dn_ua = {currents['icp_dn_ua']:.2f}")
-    print(f"icp_min_ua = {min(sweep['up_a'][0], sweep['down_a'][0]) * 1e6:.2f}")
-    print(f"icp_max_ua = {max(sweep['up_a'][-1], sweep['down_a'][-1]) * 1e6:.2f}")
-    print(f"mismatch_pct = {currents['mismatch_pct']:.2f}")
-    print(f"worst mismatch at {currents['mismatch_at_v']:.2f} V")
-    print(f"leak_na = {currents['leak_na']:.3f}")
-    print(f"sense_code = {sweep['threshold_code']}")
-    print(f"enable_ns = {enable * 1e9:.2f}")
-    print(f"reset_ps = {locked['reset_ps']:.1f}")
-    print(f"lock_offset_ps = {locked['lock_offset_ps']:.2f}")
-    print(f"trim_offset_ps = {trim['trim_offset_ps']:.2f}")
-    print(f"trim_reach_up_ps = {trim['trim_reach_up_ps']:.2f}")
-    print(f"trim_reach_down_ps = {trim['trim_reach_down_ps']:.2f}")
-    print(f"trim_margin_pct = {trim['trim_margin_pct']:.1f}")
-    print(f"trim_step_ps = {trim['trim_step_ps']:.2f}")
-    print(f"ripple_mv = {locked['ripple_mv']:.4f}")
-    print(f"small_gain_pct = {locked['small_gain_pct']:.1f}")
-    print(f"ref_spur_dbc = {spur:.1f}")
+    for line in lines:
+        print(line)
 
 
 if __name__ == "__main__":

@@ -426,3 +426,120 @@ def test_enable_deck_fails_without_a_current(tmp_path):
     setting = stand_in_setting(tmp_path, PUMP_STAND_IN.format(up_kohm=10, down_kohm=10, down_ua=0))
     with pytest.raises(pump.BenchError):
         pump.enable_time(setting)
+
+
+# Servo on a stand-in charge curve
+
+def stand_in_lock(balance_ps, charge):
+    """run_lock stand-in whose cycle charge is charge(offset less balance, in ps), in fC."""
+    def run(setting, name, offsets, bits, temp_c=None):
+        charges = np.array([charge(offset * 1e12 - balance_ps) * 1e-15 for offset in offsets])
+        return [], None, None, None, None, None, charges
+    return run
+
+
+@pytest.mark.parametrize("balance_ps", [8.0, -10.6, 27.7, -60.0])
+def test_servo_finds_the_balance_of_a_straight_pump(monkeypatch, balance_ps):
+    monkeypatch.setattr(pump, "run_lock", stand_in_lock(balance_ps, lambda ps: 0.05 * ps))
+    lock_ps, run = pump.servo(None, 5)
+    assert lock_ps == pytest.approx(balance_ps, abs=1e-6)
+    assert run[-1][pump.WARM_CYCLES:].mean() == pytest.approx(0, abs=1e-20)
+
+
+@pytest.mark.parametrize("balance_ps", [8.0, -10.6, 27.7])
+def test_servo_meets_the_tolerance_on_a_bent_pump(monkeypatch, balance_ps):
+    # Gain 7 % lower at 100 ps than near the balance, as in the pump at tt
+    monkeypatch.setattr(pump, "run_lock", stand_in_lock(balance_ps, lambda ps: 0.05 * ps * (1 - 0.07 * (ps / 100) ** 2)))
+    lock_ps, _ = pump.servo(None, 5)
+    assert abs(0.05 * (lock_ps - balance_ps)) < pump.LOCK_TOLERANCE_FC
+    assert lock_ps != pytest.approx(-balance_ps, abs=1)
+
+
+@pytest.mark.parametrize("balance_ps", [130.0, -130.0])
+def test_servo_refuses_a_balance_past_the_staircase(monkeypatch, balance_ps):
+    monkeypatch.setattr(pump, "run_lock", stand_in_lock(balance_ps, lambda ps: 0.05 * ps))
+    with pytest.raises(pump.BenchError):
+        pump.servo(None, 5)
+
+
+def test_servo_refuses_a_reversed_pump(monkeypatch):
+    monkeypatch.setattr(pump, "run_lock", stand_in_lock(8.0, lambda ps: -0.05 * ps))
+    with pytest.raises(pump.BenchError):
+        pump.servo(None, 5)
+
+
+# Parts of each run
+
+def test_plan_of_each_run():
+    corner, why = pump.plan(trim=False, sampled=False)
+    assert corner == {"vco", "dc", "enable", "servo", "slope"}
+    assert "sampler" in why
+    sampled, why = pump.plan(trim=False, sampled=True)
+    assert sampled == {"vco", "servo", "sampler"}
+    assert "slope" in why and "enable" in why
+    trim, why = pump.plan(trim=True, sampled=False)
+    assert trim == {"servo", "sampler"}
+    assert pump.plan(trim=True, sampled=True)[0] == trim
+    assert "oscillator" in why
+
+
+# Figures of each run, with the simulations stood in
+
+@pytest.fixture
+def stand_in_parts(monkeypatch, tmp_path):
+    ran = []
+
+    def part(name, value):
+        def run(*args, **kwargs):
+            ran.append(name)
+            return value
+        return run
+
+    out, up, down = sweep((50.0, 50.0), (50.0, 50.0))
+    table = {"up_a": np.full(16, 50e-6), "down_a": np.full(16, 50e-6), "threshold_code": 6,
+             "sweep": (out, up, down, np.zeros_like(out))}
+    points = decision_points(2.0, 1.0)
+    monkeypatch.setattr(pump, "setting", lambda: spice.Setting(tmp_path, "tt", 1.8, 27, ["header", "cells"]))
+    monkeypatch.setattr(pump, "sampler_bits", lambda includes: 5)
+    monkeypatch.setattr(pump, "oscillator_gain", part("vco", 400e6))
+    monkeypatch.setattr(pump, "trim_sweep", part("dc", table))
+    monkeypatch.setattr(pump, "enable_time", part("enable", 2.5e-9))
+    monkeypatch.setattr(pump, "servo", part("servo", (6.0, None)))
+    monkeypatch.setattr(pump, "lock_ripple", part("ripple", (5e-6, 235e-12)))
+    monkeypatch.setattr(pump, "charge_slope", part("slope", 104.0))
+    monkeypatch.setattr(pump, "sampler_trim", part("sampler", points))
+    return ran
+
+
+def bench_output(monkeypatch, capsys, arguments, seed):
+    monkeypatch.setattr(sys, "argv", ["pump.py", *arguments])
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    pump.main()
+    out = capsys.readouterr().out
+    return out, spice.figures(out)
+
+
+def test_corner_run_leaves_out_the_sampler(monkeypatch, capsys, stand_in_parts):
+    out, found = bench_output(monkeypatch, capsys, [], "")
+    assert stand_in_parts == ["vco", "dc", "enable", "servo", "ripple", "slope"]
+    assert {"ref_spur_dbc", "small_gain_pct", "icp_ua", "enable_ns", "lock_offset_ps"} <= set(found)
+    assert not any(name.startswith("trim_") for name in found)
+    assert "left out: sampler trim" in out
+    assert found["ref_spur_dbc"] == pytest.approx(pump.spur_dbc(400e6, 5e-6), abs=0.05)
+
+
+def test_sampled_run_leaves_out_the_slope_and_the_sweeps(monkeypatch, capsys, stand_in_parts):
+    out, found = bench_output(monkeypatch, capsys, [], "3")
+    assert stand_in_parts == ["vco", "servo", "ripple", "sampler"]
+    assert {"ref_spur_dbc", "trim_margin_pct", "trim_step_ps", "lock_offset_ps"} <= set(found)
+    assert not {"small_gain_pct", "icp_ua", "enable_ns"} & set(found)
+    assert "mismatch seed 3" in out and "left out: current sweep, enable and charge slope" in out
+    assert found["trim_margin_pct"] == pytest.approx((15 / 6 - 1.25) * 100, abs=0.1)
+
+
+def test_trim_run_measures_the_balance_and_the_sampler_alone(monkeypatch, capsys, stand_in_parts):
+    out, found = bench_output(monkeypatch, capsys, ["--trim"], "")
+    assert stand_in_parts == ["servo", "sampler"]
+    assert set(found) == {"lock_offset_ps", "trim_offset_ps", "trim_reach_up_ps", "trim_reach_down_ps",
+                          "trim_margin_pct", "trim_step_ps"}
+    assert "left out: oscillator gain" in out

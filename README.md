@@ -68,9 +68,9 @@ yet. The step figures of the transistor runs are the largest cycle-by-cycle gap 
 | bias_start | bias.start_us | 0.018 us | at most 1 | ss |
 | logic_tests | logic.tests | 13 | at least 10 | no corner |
 | logic_failures | logic.failures | 0 | at most 0 | no corner |
-| trim_margin (project) | pump.trim_margin_pct | 68.3 % | at least 0 | ff, 125 C |
+| trim_margin (project) | trim.trim_margin_pct | 68.3 % | at least 0 | ff, 125 C |
 | trim_margin_mismatch (project) | pump.trim_margin_pct | 214.3 % | at least 0 | tt, five seeds |
-| trim_step (project) | pump.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
+| trim_step (project) | trim.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
 | divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner |
 | converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff |
 | lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff |
@@ -80,8 +80,9 @@ yet. The step figures of the transistor runs are the largest cycle-by-cycle gap 
 The lock row is open at ff. There the transistor run counts every divider cycle right, but the top's
 settled tank runs 0.33 % above the fitted curve in band 16, and the error walks away from the model
 within the ten cycles (`doc/failures/loop-tank-settle.md`). The flow rows and the goal total_power_mw
-wait for the flow of the logic. The osc rows ran at both temperature ends of every corner, and the pump's
-trim rows at both temperature ends too.
+wait for the flow of the logic. The osc rows ran at both temperature ends of every corner, and the trim
+rows at both temperature ends too. In that run the pump bench still measured the sampler trim in every
+run, and the trim rows read their figures from it.
 
 ## Start-up and modes
 
@@ -164,7 +165,8 @@ and where a script drives it, the script sets parameters and runs ngspice throug
 | bench | what it runs | rows |
 |---|---|---|
 | osc | vco, coil, wires and div2, every band at 0.35, 0.9 and 1.45 V, and a start from en | range_low, range_high, band_overlap, osc_start |
-| pump | pfd, cp, lpf, sense, bbpd and lockdet with the oscillator gain measured in the same run | ref_spur, ref_spur_mismatch, dead_zone, trim_margin, trim_margin_mismatch, trim_step |
+| pump | pfd, cp, lpf, sense, bbpd and lockdet with the oscillator gain measured in the same run | ref_spur, ref_spur_mismatch, dead_zone, trim_margin_mismatch |
+| trim | the pump's balance offset and the sampler's decision points alone (`benches/pump.py --trim`) | trim_margin, trim_step |
 | dtc | dtc loaded by bbpd and pfd, all 256 codes, and the sampler's trim and decision | dtc_range, dtc_inl_mismatch |
 | bias | bias from enable | bias_start |
 | divider | div2, cml2cmos and the MMD at the bank ends | divider_range, converter_duty |
@@ -173,6 +175,17 @@ and where a script drives it, the script sets parameters and runs ngspice throug
 | loop | the same fits and model, then the transistor runs and the step comparison | lock_typical, lock, power, step_agreement |
 | logic | cocotb bench of `meitune_ctrl` around the model's plant | logic_tests, logic_failures |
 | lms | the gain loop's own cases | lms_cases, lms_cases_run |
+
+Each run of the pump bench makes only the parts that the rows reading it need, and prints what it left
+out. The parts are the oscillator gain, a sweep of the pump currents and the sense threshold over the trim
+codes, the start from enable, the servo that finds the feedback offset of zero net charge (the balance),
+the tune ripple there, the charge slope around it and the sampler's decision points.
+
+| run | parts |
+|---|---|
+| pump bench at a corner | oscillator gain, current sweep, enable, balance, ripple, charge slope |
+| pump bench at a mismatch seed | oscillator gain, balance, ripple, sampler |
+| trim bench | balance, sampler |
 
 The model and loop benches fit afresh at every corner and read no parameter file. The files in
 `model/params/` are written by `make fit` for `make model` and `make tempsweep`, and say so in their first
