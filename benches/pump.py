@@ -310,7 +310,9 @@ def ripple_amplitude(time, vtune, start, cycles):
     return abs(phasor)
 
 
-PROBE_PS = [-LARGE_PS, -SMALL_PS, 0, SMALL_PS, 2 * SMALL_PS, 3 * SMALL_PS, 4 * SMALL_PS, LARGE_PS]
+# Staircase offsets that bracket the balance. The inner pair lies within the balances seen so far
+# (-11 to +28 ps) and the outer pair keeps a reach of 100 ps either way.
+PROBE_PS = [-LARGE_PS, -SMALL_PS, 2 * SMALL_PS, LARGE_PS]
 
 
 def probe(setting, bits):
@@ -399,6 +401,12 @@ def decisions(log):
 
 def sampler_trim(setting, bits):
     _, log = simulate(setting, "pump_sampler.spice", "sampler", extra=[sampler_line(bits)])
+    count = re.search(r"(?m)^sampler: (\S+) transients", log)
+    if count:
+        print(f"sampler decision points from {float(count[1]):.0f} transients", flush=True)
+    lost = re.findall(r"(?m)^sampler: code (\S+) has no decision point", log)
+    if lost:
+        raise BenchError(f"sampler has no decision point in the window at code {', '.join(lost)}")
     return decisions(log)
 
 

@@ -483,6 +483,71 @@ def test_plan_of_each_run():
     assert "oscillator" in why
 
 
+# Sampler deck on a stand-in sampler with known decision points
+
+SAMPLER_STAND_IN = """* sampler stand-ins
+.subckt pfd ref fb up upb dn dnb vdd vss
+rup up vss 1meg
+rupb upb vss 1meg
+rdn dn vss 1meg
+rdnb dnb vss 1meg
+.ends pfd
+
+.subckt lockdet ref fb up dn lock vdd vss
+rlock lock vss 1meg
+.ends lockdet
+
+* The lag node integrates d less clk, so it holds the lag of clk behind d at 1 V a ns. Both inputs
+* are smoothed alike first, which keeps the integral and lets the 10 ps step follow the edges.
+.subckt bbpd d clk o0 o1 o2 o3 o4 q vdd vss
+ed dcopy vss d vss 1
+rd dcopy dslow 1k
+cd dslow vss 100f
+eclk clkcopy vss clk vss 1
+rclk clkcopy clkslow 1k
+cclk clkslow vss 100f
+blag vss lag i = (v(dslow) - v(clkslow)) / v(vdd)
+clag lag vss 1n
+rlag lag vss 1e12
+bcode code vss v = (v(o0) + 2 * v(o1) + 4 * v(o2) + 8 * v(o3) + 16 * v(o4)) / v(vdd)
+bq q vss v = v(lag) > ({base} + {unit} * v(code) + {carry} * (v(code) > 15.5) + {extra} * (abs(v(code) - {odd}) < 0.5)) * 1e-3 ? v(vdd) : 0
+.ends bbpd
+"""
+
+
+def stand_in_decisions(base, unit, carry):
+    """Decision points (ps) that the stand-in sampler is built with."""
+    return {code: base + unit * code + carry * (code >= 16) for code in pump.SAMPLER_CODES}
+
+
+def test_sampler_deck_finds_known_decision_points(tmp_path, capsys):
+    # A carry of 6 ps into code 16 puts codes 16 and 15 off their interpolated points, late and early
+    setting = stand_in_setting(tmp_path, SAMPLER_STAND_IN.format(base=-40, unit=2.5, carry=6, extra=0, odd=0))
+    points = pump.sampler_trim(setting, 5)
+    expected = stand_in_decisions(-40, 2.5, 6)
+
+    # The driven edges fall on the 10 ps step differently at each lag, which moves the simulated lag
+    # by up to 0.3 ps and 2 %, so points and steps are held only to that
+    for code in pump.SAMPLER_CODES:
+        assert points[code] == pytest.approx(expected[code], abs=0.3 + 0.02 * abs(expected[code])), code
+    trim = pump.trim_figures(points, 5, 0.0)
+    assert trim["trim_step_ps"] == pytest.approx(8.5, abs=0.6)
+    assert trim["trim_reach_up_ps"] == pytest.approx(37.5, abs=1)
+    assert trim["trim_reach_down_ps"] == pytest.approx(46, abs=1)
+
+    # Two whole-window bisections of 11 runs, then far fewer for each later code
+    count = int(capsys.readouterr().out.split("decision points from ")[1].split()[0])
+    assert 22 + 8 * 3 <= count <= 22 + 8 * 7
+
+
+@pytest.mark.parametrize("odd, extra", [(31, 300), (0, -200), (16, 300)])
+def test_sampler_deck_fails_past_the_window(tmp_path, odd, extra):
+    # One code's point moved past the window's end (250 ps) or start (-150 ps)
+    setting = stand_in_setting(tmp_path, SAMPLER_STAND_IN.format(base=-40, unit=2.5, carry=0, extra=extra, odd=odd))
+    with pytest.raises(pump.BenchError, match=f"no decision point in the window at code {odd}$"):
+        pump.sampler_trim(setting, 5)
+
+
 # Figures of each run, with the simulations stood in
 
 @pytest.fixture
