@@ -310,9 +310,10 @@ def ripple_amplitude(time, vtune, start, cycles):
     return abs(phasor)
 
 
-# Staircase offsets that bracket the balance. The inner pair lies within the balances seen so far
-# (-11 to +28 ps) and the outer pair keeps a reach of 100 ps either way.
-PROBE_PS = [-LARGE_PS, -SMALL_PS, 2 * SMALL_PS, LARGE_PS]
+# Staircase offsets that bracket the balance. The inner ones span the balances seen so far (-11 to
+# +28 ps) 20 ps apart, and the outer ones keep a reach of 100 ps either way. With a 30 ps gap the first
+# locked run landed 0.7 ps further off at a tt seed, which moved its spur by 2 dB within the tolerance.
+PROBE_PS = [-LARGE_PS, -SMALL_PS, SMALL_PS, 3 * SMALL_PS, LARGE_PS]
 
 
 def probe(setting, bits):

@@ -136,8 +136,8 @@ part is also listed in ``signoff/pending``.
        and reaches at least 35.7 ps on each side at every corner and temperature end (pump bench,
        schematic, after the units were shortened to 0.3 um, doc/failures/bbpd-trim-step.md). The balance offset itself was not reduced: it still spans -1 to
        +28 ps over five seeds at tt (pump bench), with the PFD's dn edge as the largest seed-to-seed term.
-     - Project rows trim_margin (every corner and temperature end), trim_margin_mismatch (five seeds) and
-       trim_step, all from the pump bench with the bbpd in it.
+     - Project rows trim_margin and trim_step (trim bench, every corner and temperature end) and
+       trim_margin_mismatch (pump bench, five seeds), both benches with the bbpd in them.
    * - 17
      - The first filter crossed over at 1.73 MHz, a closed-loop bandwidth of 2.82 MHz with 56 degrees, so a
        6 % rise in loop gain reached 3 MHz.
