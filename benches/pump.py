@@ -445,7 +445,7 @@ def plan(trim, sampled):
         return {"vco", "servo", "sampler"}, ("current sweep, enable and charge slope, because the rows "
                                              "at a mismatch sample read only the spur and the trim margin")
     return {"vco", "dc", "enable", "servo", "slope"}, ("sampler trim, because the trim bench measures "
-                                                       "it at each corner and temperature end")
+                                                       "it at both temperature ends of each corner")
 
 
 def main():

@@ -82,7 +82,8 @@ settled tank runs 0.33 % above the fitted curve in band 16, and the error walks 
 within the ten cycles (`doc/failures/loop-tank-settle.md`). The flow rows and the goal total_power_mw
 wait for the flow of the logic. The osc rows ran at both temperature ends of every corner, and the trim
 rows at both temperature ends too. In that run the pump bench still measured the sampler trim in every
-run, and the trim rows read their figures from it.
+run, and the trim rows read their figures from it. The trim bench gives the same figures at ff and
+125 C (`doc/failures/pump-bench-runtime.md`).
 
 ## Start-up and modes
 
