@@ -4,10 +4,11 @@ CONFIG  ?= signoff/meitune.toml
 CORNER  ?= tt
 BLOCK   ?= dtc
 TEMP    ?=
+SAMPLES ?= 0
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff bench loop pending model fit tempsweep logic layout datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep logic layout datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -29,6 +30,11 @@ pending:
 # One block's bench at one corner
 bench:
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(AT)
+
+# Converter over all 256 codes at one corner (SAMPLES=5 for the mismatch seeds instead), against which
+# the dtc bench's linearity is checked
+dtc-sweep:
+	signoff sim $(CONFIG) dtc_sweep --corner $(CORNER) --samples $(SAMPLES) -j 1 $(AT)
 
 # Loop bench, with the lock transient of its settling run as a plot
 loop:

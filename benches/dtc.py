@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-# DTC code sweep and sampler check
+# DTC linearity and sampler check
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
+import fit
 import spice
 from spice import BenchError
 
@@ -18,8 +20,11 @@ SUPPLY_START = 5e-9
 PERIOD = 9e-9
 HIGH_TIME = 2.5e-9
 CODES = 256
-QUICK_CODES = list(range(0, CODES, 17))
 SWEEP_STEP = (10e-12, 20e-12)
+
+# Code 0, each bit alone, code 255 and mixed codes that check superposition and set the bow
+MIXED_CODES = [3, 15, 51, 85, 127, 170, 204, 240]
+CONVERTER_CODES = sorted({0, *(1 << bit for bit in range(8)), CODES - 1, *MIXED_CODES})
 
 # The logic registers the next code 0.3 to 0.5 ns after the DTC output edge. The bench predicts
 # each output edge from a short run at codes 0 and 255 and moves the code pins 0.4 ns after it,
@@ -32,7 +37,12 @@ PROBE_STEP = 7e-9
 # supply kicks it down and shortens the next delay by up to 60 ps at ss
 PROBE_CODES = [0, 0, 255, 255]
 
-# Sampler trim at mid code during the code sweep, and the reference edge there
+# Measure each converter code in the second of two cycles at that code, as the sweep measures each
+# code after its neighbour. At ss a long delay leaves the ramp less time to recover before the next
+# edge, and code 255 read 0.26 ps longer after code 0 than after code 254 or 255.
+REPEATS = 2
+
+# Sampler trim at mid code during the converter runs, and the reference edge there
 TRIM_CODES = 32
 MID_TRIM = 16
 REF_DELAY = 2.2e-9
@@ -56,9 +66,10 @@ RESOLVE_MARGIN = 1e-12
 
 
 def parse_args():
-    parser = argparse.ArgumentParser(description="sweep the DTC over all codes and check the sampler")
-    parser.add_argument("--quick", action="store_true", help="sweep every 17th code only (hand runs)")
-    parser.add_argument("--skip-sweep", action="store_true", help="check the sampler only (hand runs)")
+    parser = argparse.ArgumentParser(description="measure the DTC's range and linearity and check the sampler")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--sweep", action="store_true", help="run all 256 codes in turn, converter only")
+    mode.add_argument("--sampler-only", action="store_true", help="check the sampler only (hand runs)")
     return parser.parse_args()
 
 
@@ -197,7 +208,8 @@ def output_edges(waves, vdd, count, period):
 
 
 def check_code_steps(waves, vdd, codes, in_edges, rises):
-    # Every cycle must see its own code, and every step must land in its window after the output edge
+    # Every cycle must see its own code, every step must land in its window after the output edge, and
+    # the pins must stay still between two cycles of the same code
     time = waves["time"]
     half = vdd / 2
     pin_edges = np.sort(np.concatenate(
@@ -210,6 +222,10 @@ def check_code_steps(waves, vdd, codes, in_edges, rises):
         if cycle == len(in_edges) - 1:
             break
         step = first_between(pin_edges, start, in_edges[cycle + 1])
+        if codes[cycle + 1] == codes[cycle]:
+            if step is not None:
+                raise BenchError(f"code pins moved between cycles {cycle} and {cycle + 1} of code {codes[cycle]}")
+            continue
         lag = None if step is None else step - rises[cycle]
         if lag is None or not STEP_WINDOW[0] <= lag <= STEP_WINDOW[1]:
             raise BenchError(f"code step of cycle {cycle} missed its window after the output edge")
@@ -240,6 +256,33 @@ def linearity(delays, codes=None):
         "dnl": np.max(np.abs(steps - lsb)),
         "residual": residual,
     }
+
+
+def bit_linearity(codes, delays):
+    """Range and INL from code 0, each bit alone, code 255 and mixed codes.
+
+    Every code's delay is built from its bits' own steps and the bow of fit.binary_table, and INL is taken
+    from that table as linearity() takes it from a sweep. The range is code 255 less code 0, both measured,
+    and the superposition figure is the largest miss of the table at a mixed code."""
+    codes = [int(code) for code in codes]
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (len(codes),) or not np.all(np.isfinite(delays)):
+        raise BenchError("delays are missing or not finite")
+    if len(set(codes)) != len(codes):
+        raise BenchError("a code was measured twice")
+    if 0 not in codes or CODES - 1 not in codes:
+        raise BenchError(f"codes 0 and {CODES - 1} must both be measured")
+    measured = dict(zip(codes, delays))
+    try:
+        table, bow, miss = fit.binary_table(measured, 8)
+    except fit.FitError as error:
+        raise BenchError(str(error)) from None
+    span = measured[CODES - 1] - measured[0]
+    if span <= 0:
+        raise BenchError("delay does not grow with code")
+    line = linearity(table)
+    return {"range": span, "lsb": span / (CODES - 1), "inl": line["inl"], "residual": line["residual"],
+            "table": table, "bow": bow, "superposition": miss}
 
 
 def shortest(values):
@@ -313,34 +356,57 @@ def cycle_outcomes(time, q, vdd, clocks, stop):
 
 # Runs
 
-def code_sweep(setting, codes, temp=None):
-    vdd = setting.vdd
-
-    # probe codes 0 and 255 to place the code steps
+def probe(setting, temp=None):
+    """Delays at codes 0 and 255 (s), and the lag of the input pin behind its source (s)."""
     print("probing codes 0 and 255", flush=True)
     count = len(PROBE_CODES)
     starts = SUPPLY_START + np.arange(count) * PERIOD
     lines = stimulus(starts, starts + REF_DELAY, PERIOD / 2, PROBE_CODES, starts[:-1] + PROBE_STEP,
                      [MID_TRIM], [])
     waves, _ = simulate(setting, "dtc_probe", lines, SUPPLY_START + count * PERIOD, SWEEP_STEP, False, temp)
-    in_edges, rises, _ = output_edges(waves, vdd, count, PERIOD)
+    in_edges, rises, _ = output_edges(waves, setting.vdd, count, PERIOD)
     delay0, delay255 = (rises - in_edges)[[1, 3]]
+
     # Place steps from the input pin, because the bench buffer adds 40 to 80 ps over corners
     input_lag = np.mean(in_edges - starts)
     print(f"probe delays {delay0 * 1e9:.3f} and {delay255 * 1e9:.3f} ns", flush=True)
+    return delay0, delay255, input_lag
 
-    # sweep the codes, each step just after the predicted output edge
+
+def code_run(setting, name, codes, probed, temp=None):
+    """Delay and output high time of every cycle (s), and the converter's mean supply current (A)."""
+    vdd = setting.vdd
+    delay0, delay255, input_lag = probed
+
+    # step each code just after the predicted output edge
     count = len(codes)
     starts = SUPPLY_START + np.arange(count) * PERIOD
     predicted = delay0 + (delay255 - delay0) * np.asarray(codes) / (CODES - 1)
     steps = starts[:-1] + input_lag + predicted[:-1] + CODE_LAG
     lines = stimulus(starts, starts + REF_DELAY, PERIOD / 2, codes, steps, [MID_TRIM], [])
-    print(f"sweeping {count} codes", flush=True)
-    waves, currents = simulate(setting, "dtc_sweep", lines, SUPPLY_START + count * PERIOD, SWEEP_STEP, False, temp)
+    print(f"running {count} converter cycles", flush=True)
+    waves, currents = simulate(setting, name, lines, SUPPLY_START + count * PERIOD, SWEEP_STEP, False, temp)
     in_edges, rises, falls = output_edges(waves, vdd, count, PERIOD)
     lags = check_code_steps(waves, vdd, codes, in_edges, rises)
-    print(f"code steps {np.min(lags) * 1e9:.3f} to {np.max(lags) * 1e9:.3f} ns after the output edge", flush=True)
+    if lags.size:
+        print(f"code steps {np.min(lags) * 1e9:.3f} to {np.max(lags) * 1e9:.3f} ns after the output edge",
+              flush=True)
     return rises - in_edges, falls - rises, currents["idtc"]
+
+
+def code_sweep(setting, temp=None):
+    """Delay and high time at every code (s), each after its lower neighbour, and the mean current (A)."""
+    # Lead with a cycle at code 0 that is not measured, because the first edge after power-up read
+    # code 0 0.16 ps short at tt and 0.32 ps short at ss
+    delays, high_times, current = code_run(setting, "dtc_sweep", [0, *range(CODES)], probe(setting, temp), temp)
+    return delays[1:], high_times[1:], current
+
+
+def converter_codes(setting, temp=None):
+    """Delay and high time at each of CONVERTER_CODES (s), each after the same code, and the mean current (A)."""
+    sequence = [code for code in CONVERTER_CODES for _ in range(REPEATS)]
+    delays, high_times, current = code_run(setting, "dtc_codes", sequence, probe(setting, temp), temp)
+    return delays[REPEATS - 1::REPEATS], high_times[REPEATS - 1::REPEATS], current
 
 
 def sampler_run(setting, name, trims, leads, temp=None):
@@ -444,7 +510,7 @@ def agreement(setup_low, setup_high, tolerance=HYSTERESIS_LIMIT):
 
 def converter_table(setting, temp):
     """Delay at each of the 256 codes less that at code 0 (s), at the setting's corner and temp (C)."""
-    delays, _, _ = code_sweep(setting, list(range(CODES)), temp)
+    delays, _, _ = code_sweep(setting, temp)
     return delays - delays[0]
 
 
@@ -458,61 +524,95 @@ def sampler_table(setting, temp):
     return {"trim_s": results["trim_delays"] - results["trim_delays"][0], "offset_s": low}
 
 
+def converter_check(setting, sweep):
+    if sweep:
+        codes = list(range(CODES))
+        delays, high_times, current = code_sweep(setting)
+        figures = linearity(delays)
+        figures["superposition"] = None
+    else:
+        codes = list(CONVERTER_CODES)
+        delays, high_times, current = converter_codes(setting)
+        figures = bit_linearity(codes, delays)
+    figures.update(codes=codes, delays=delays, high_times=high_times, out_high=shortest(high_times),
+                   current=current, delay0=delays[codes.index(0)], delay255=delays[codes.index(CODES - 1)])
+    return figures
+
+
+def write_converter(folder, converter):
+    codes, delays = converter["codes"], converter["delays"]
+    if converter["superposition"] is None:
+        columns = [codes, delays * 1e12, converter["residual"] * 1e12, converter["high_times"] * 1e12]
+        header = "code delay_ps residual_ps high_ps"
+    else:
+        built = converter["delay0"] + converter["table"][codes]
+        columns = [codes, delays * 1e12, built * 1e12, converter["high_times"] * 1e12]
+        header = "code delay_ps built_ps high_ps"
+        np.savetxt(folder / "table.txt",
+                   np.column_stack([np.arange(CODES), converter["table"] * 1e12, converter["residual"] * 1e12]),
+                   fmt="%d %.3f %.3f", header="code delay_less_code0_ps residual_ps")
+    np.savetxt(folder / "delays.txt", np.column_stack(columns), fmt="%d %.3f %.3f %.1f", header=header)
+
+
 def main():
     args = parse_args()
     setting = spice.setting(CELLS, "dtc")
-    codes = QUICK_CODES if args.quick else list(range(CODES))
-    sweep = not args.skip_sweep
+    converter_wanted = not args.sampler_only
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+    sampler_wanted = args.sampler_only or not (args.sweep or sampled)
     print(f"dtc bench at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C in {setting.folder}", flush=True)
+    if sampled and not (sampler_wanted or args.sweep):
+        print("sampler checks left out, because no row on a mismatch sample reads them", flush=True)
 
     # simulate
     try:
-        if sweep:
-            delays, high_times, dtc_current = code_sweep(setting, codes)
-            converter = linearity(delays, codes)
-            out_high = shortest(high_times)
-        sampler = sampler_check(setting)
-        trim_span, trim_step_max, trim_step_min = trim_figures(sampler["trim_delays"])
+        if converter_wanted:
+            converter = converter_check(setting, args.sweep)
+        if sampler_wanted:
+            sampler = sampler_check(setting)
+            trim_span, trim_step_max, trim_step_min = trim_figures(sampler["trim_delays"])
     except BenchError as error:
         print(error, file=sys.stderr)
         return 1
     vdd = setting.vdd
 
     # converter figures
-    if sweep:
-        np.savetxt(setting.folder / "delays.txt",
-                   np.column_stack([codes, delays * 1e12, converter["residual"] * 1e12, high_times * 1e12]),
-                   fmt="%d %.3f %.3f %.1f", header="code delay_ps residual_ps high_ps")
-        print(f"delay_code0_ns = {delays[0] * 1e9:.4f}")
-        print(f"delay255_ns = {delays[-1] * 1e9:.4f}")
+    if converter_wanted:
+        write_converter(setting.folder, converter)
+        print(f"delay_code0_ns = {converter['delay0'] * 1e9:.4f}")
+        print(f"delay255_ns = {converter['delay255'] * 1e9:.4f}")
         print(f"range_ns = {converter['range'] * 1e9:.4f}")
         print(f"lsb_ps = {converter['lsb'] * 1e12:.3f}")
         print(f"inl_ps = {converter['inl'] * 1e12:.3f}")
-        print(f"dnl_ps = {converter['dnl'] * 1e12:.3f}")
-        print(f"out_high_ns = {out_high * 1e9:.4f}")
-        print(f"dtc_power_uw = {dtc_current * vdd * 1e6:.1f}")
+        if converter["superposition"] is None:
+            print(f"dnl_ps = {converter['dnl'] * 1e12:.3f}")
+        else:
+            print(f"superposition_ps = {converter['superposition'] * 1e12:.3f}")
+        print(f"out_high_ns = {converter['out_high'] * 1e9:.4f}")
+        print(f"dtc_power_uw = {converter['current'] * vdd * 1e6:.1f}")
 
     # sampler figures
-    print(f"trim_span_ps = {trim_span * 1e12:.2f}")
-    print(f"trim_step_max_ps = {trim_step_max * 1e12:.2f}")
-    print(f"trim_step_min_ps = {trim_step_min * 1e12:.2f}")
-    if sampler["setup"] is not None:
-        low, high = reach(sampler["trim_delays"], sampler["setup"])
-        print(f"trim_reach_low_ps = {low * 1e12:.2f}")
-        print(f"trim_reach_high_ps = {high * 1e12:.2f}")
-        print(f"bbpd_setup_ps = {sampler['setup'] * 1e12:.2f}")
-        print(f"bbpd_hysteresis_ps = {sampler['hysteresis'] * 1e12:.2f}")
-    if sampler["clock_to_q"] is not None:
-        print(f"bbpd_clk_to_q_ns = {sampler['clock_to_q'] * 1e9:.4f}")
-    if sampler["resolve"] is not None and np.isfinite(sampler["resolve"]):
-        print(f"bbpd_resolve_ns = {sampler['resolve'] * 1e9:.4f}")
-    elif sampler["resolve"] is not None:
-        print("q did not move in a cycle at least 1 ps from the decision point", file=sys.stderr)
-    print(f"bbpd_polarity_ok = {int(sampler['polarity_ok'])}")
-    print(f"bbpd_q_held = {int(sampler['held'])}")
-    print(f"bbpd_power_uw = {sampler['current'] * vdd * 1e6:.1f}")
-    if sweep:
-        print(f"wrote per-code delays to {setting.folder / 'delays.txt'}")
+    if sampler_wanted:
+        print(f"trim_span_ps = {trim_span * 1e12:.2f}")
+        print(f"trim_step_max_ps = {trim_step_max * 1e12:.2f}")
+        print(f"trim_step_min_ps = {trim_step_min * 1e12:.2f}")
+        if sampler["setup"] is not None:
+            low, high = reach(sampler["trim_delays"], sampler["setup"])
+            print(f"trim_reach_low_ps = {low * 1e12:.2f}")
+            print(f"trim_reach_high_ps = {high * 1e12:.2f}")
+            print(f"bbpd_setup_ps = {sampler['setup'] * 1e12:.2f}")
+            print(f"bbpd_hysteresis_ps = {sampler['hysteresis'] * 1e12:.2f}")
+        if sampler["clock_to_q"] is not None:
+            print(f"bbpd_clk_to_q_ns = {sampler['clock_to_q'] * 1e9:.4f}")
+        if sampler["resolve"] is not None and np.isfinite(sampler["resolve"]):
+            print(f"bbpd_resolve_ns = {sampler['resolve'] * 1e9:.4f}")
+        elif sampler["resolve"] is not None:
+            print("q did not move in a cycle at least 1 ps from the decision point", file=sys.stderr)
+        print(f"bbpd_polarity_ok = {int(sampler['polarity_ok'])}")
+        print(f"bbpd_q_held = {int(sampler['held'])}")
+        print(f"bbpd_power_uw = {sampler['current'] * vdd * 1e6:.1f}")
+    if converter_wanted:
+        print(f"wrote the converter's delays to {setting.folder / 'delays.txt'}")
     return 0
 
 

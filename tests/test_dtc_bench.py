@@ -33,8 +33,8 @@ def delay_line(count=dtc.CODES, start=1e-9, lsb=4e-12, bow=0.0):
 
 def test_linearity_of_a_straight_line():
     figures = dtc.linearity(delay_line())
-    assert figures["range"] == pytest.approx(255 * 4e-12, rel=1e-9)
-    assert figures["lsb"] == pytest.approx(4e-12, rel=1e-9)
+    assert figures["range"] == pytest.approx(255 * 4e-12, rel=1e-9, abs=0)
+    assert figures["lsb"] == pytest.approx(4e-12, rel=1e-9, abs=0)
     assert figures["inl"] < 1e-18
     assert figures["dnl"] < 1e-18
 
@@ -42,8 +42,8 @@ def test_linearity_of_a_straight_line():
 def test_linearity_of_a_bow():
     # A parabola of 2 ps peak above its chord leaves 2/3 ps on each side of the best-fit line
     figures = dtc.linearity(delay_line(bow=2e-12))
-    assert figures["range"] == pytest.approx(255 * 4e-12, rel=1e-9)
-    assert figures["inl"] == pytest.approx(2e-12 * 2 / 3, rel=0.01)
+    assert figures["range"] == pytest.approx(255 * 4e-12, rel=1e-9, abs=0)
+    assert figures["inl"] == pytest.approx(2e-12 * 2 / 3, rel=0.01, abs=0)
 
 
 def test_linearity_finds_one_bad_step_either_way():
@@ -51,15 +51,15 @@ def test_linearity_finds_one_bad_step_either_way():
         delays = delay_line()
         delays[100:] += sign * 3e-12
         figures = dtc.linearity(delays)
-        assert figures["dnl"] == pytest.approx(3e-12 - 3e-12 / 255, rel=0.01)
-        assert figures["lsb"] == pytest.approx(4e-12 + sign * 3e-12 / 255, rel=1e-6)
+        assert figures["dnl"] == pytest.approx(3e-12 - 3e-12 / 255, rel=0.01, abs=0)
+        assert figures["lsb"] == pytest.approx(4e-12 + sign * 3e-12 / 255, rel=1e-6, abs=0)
 
 
 def test_linearity_of_sparse_codes():
-    codes = np.array(dtc.QUICK_CODES)
+    codes = np.arange(0, dtc.CODES, 17)
     assert codes[-1] == 255
     figures = dtc.linearity(delay_line()[codes], codes)
-    assert figures["lsb"] == pytest.approx(4e-12, rel=1e-9)
+    assert figures["lsb"] == pytest.approx(4e-12, rel=1e-9, abs=0)
     assert figures["dnl"] < 1e-18
 
 
@@ -72,6 +72,154 @@ def test_linearity_refuses_a_falling_line():
 def test_linearity_refuses_missing_delays(delays):
     with pytest.raises(dtc.BenchError):
         dtc.linearity(delays)
+
+
+# Linearity from the bit steps
+
+def binary_delays(bow=0.0, bit_errors=None):
+    # Delay of every code from its bits' own steps and a bow, as fit.binary_table builds it
+    steps = 4e-12 * 2.0 ** np.arange(8) + (0 if bit_errors is None else np.asarray(bit_errors))
+    codes = np.arange(dtc.CODES)
+    ones = (codes[:, None] >> np.arange(8)[None, :]) & 1
+    total = ones @ steps
+    return 1e-9 + total + bow * (total ** 2 - ones @ steps ** 2)
+
+
+def test_bit_linearity_of_a_bowed_converter():
+    delays = binary_delays(bow=-2e7)
+    codes = dtc.CONVERTER_CODES
+    figures = dtc.bit_linearity(codes, delays[codes])
+    swept = dtc.linearity(delays)
+    assert swept["inl"] > 1e-12
+    assert figures["inl"] == pytest.approx(swept["inl"], rel=1e-6, abs=0)
+    assert figures["table"] == pytest.approx(delays - delays[0], rel=0, abs=1e-18)
+    assert figures["range"] == pytest.approx(delays[255] - delays[0], rel=1e-12, abs=0)
+    assert figures["bow"] == pytest.approx(-2e7, rel=1e-6, abs=0)
+    assert figures["superposition"] < 1e-18
+
+
+def test_bit_linearity_finds_a_bad_msb_either_way():
+    for sign in (1, -1):
+        errors = np.zeros(8)
+        errors[7] = sign * 3e-12
+        delays = binary_delays(bit_errors=errors)
+        figures = dtc.bit_linearity(dtc.CONVERTER_CODES, delays[dtc.CONVERTER_CODES])
+        step = figures["table"][128] - figures["table"][127]
+        assert step == pytest.approx(4e-12 + sign * 3e-12, rel=1e-9, abs=0)
+        assert figures["inl"] == pytest.approx(dtc.linearity(delays)["inl"], rel=1e-6, abs=0)
+
+
+def test_bit_linearity_reports_a_miss_at_a_mixed_code_either_way():
+    delays = binary_delays(bow=-2e7)
+    for sign in (1, -1):
+        measured = delays[dtc.CONVERTER_CODES].copy()
+        measured[dtc.CONVERTER_CODES.index(3)] += sign * 0.5e-12
+        figures = dtc.bit_linearity(dtc.CONVERTER_CODES, measured)
+        assert figures["superposition"] == pytest.approx(0.5e-12, rel=0.02, abs=0)
+        assert figures["table"][3] == pytest.approx(delays[3] - delays[0], abs=0.01e-12)
+
+
+def test_bit_linearity_takes_the_range_from_the_measured_ends():
+    delays = binary_delays()
+    measured = delays[dtc.CONVERTER_CODES].copy()
+    measured[-1] += 2e-12
+    figures = dtc.bit_linearity(dtc.CONVERTER_CODES, measured)
+    assert figures["range"] == pytest.approx(delays[255] - delays[0] + 2e-12, rel=1e-12, abs=0)
+    assert figures["lsb"] == pytest.approx(figures["range"] / 255, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("drop", [0, 16, 255])
+def test_bit_linearity_refuses_a_missing_code(drop):
+    codes = [code for code in dtc.CONVERTER_CODES if code != drop]
+    with pytest.raises(dtc.BenchError):
+        dtc.bit_linearity(codes, binary_delays()[codes])
+
+
+def test_bit_linearity_refuses_garbled_delays():
+    codes = dtc.CONVERTER_CODES
+    delays = binary_delays()[codes]
+    with pytest.raises(dtc.BenchError):
+        dtc.bit_linearity(codes, np.where(np.arange(len(codes)) == 4, np.nan, delays))
+    with pytest.raises(dtc.BenchError):
+        dtc.bit_linearity(codes, delays[:-1])
+    with pytest.raises(dtc.BenchError):
+        dtc.bit_linearity([*codes, 85], [*delays, delays[codes.index(85)]])
+    with pytest.raises(dtc.BenchError):
+        dtc.bit_linearity(codes, 2e-9 - delays)
+
+
+# Code sequences
+
+def fake_runs(monkeypatch):
+    # Stand in for ngspice: each cycle's delay is its own index in ps
+    runs = []
+
+    def code_run(setting, name, codes, probed, temp=None):
+        runs.append(list(codes))
+        cycles = np.arange(len(codes)) * 1e-12
+        return cycles, cycles + 2e-9, 1e-4
+
+    monkeypatch.setattr(dtc, "probe", lambda setting, temp=None: (1e-9, 2e-9, 50e-12))
+    monkeypatch.setattr(dtc, "code_run", code_run)
+    return runs
+
+
+def test_converter_codes_each_follow_the_same_code(monkeypatch):
+    runs = fake_runs(monkeypatch)
+    delays, high_times, _ = dtc.converter_codes(None)
+    sequence = runs[0]
+    assert sequence[0::2] == dtc.CONVERTER_CODES
+    assert sequence[1::2] == dtc.CONVERTER_CODES
+    assert list(delays * 1e12) == pytest.approx(list(range(1, len(sequence), 2)))
+    assert len(high_times) == len(dtc.CONVERTER_CODES)
+
+
+def test_sweep_skips_its_first_cycle(monkeypatch):
+    runs = fake_runs(monkeypatch)
+    delays, _, _ = dtc.code_sweep(None)
+    assert runs[0] == [0, *range(dtc.CODES)]
+    assert len(delays) == dtc.CODES
+    assert delays[0] == pytest.approx(1e-12, abs=1e-18)
+
+
+# Runs on a mismatch sample
+
+def fake_bench(monkeypatch, tmp_path, seed):
+    called = []
+    delays = binary_delays()[dtc.CONVERTER_CODES]
+
+    def converter_codes(setting, temp=None):
+        called.append("converter")
+        return delays, np.full(len(delays), 2e-9), 1e-4
+
+    def sampler_check(setting, temp=None):
+        called.append("sampler")
+        raise dtc.BenchError("sampler stand-in")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(sys, "argv", ["dtc.py"])
+    monkeypatch.setattr(dtc, "converter_codes", converter_codes)
+    monkeypatch.setattr(dtc, "sampler_check", sampler_check)
+    return called
+
+
+def test_sampled_run_leaves_the_sampler_out(monkeypatch, tmp_path, capsys):
+    called = fake_bench(monkeypatch, tmp_path, "3")
+    assert dtc.main() == 0
+    out = capsys.readouterr().out
+    assert called == ["converter"]
+    assert "sampler checks left out" in out
+    assert "inl_ps = " in out and "range_ns = " in out
+    assert "bbpd_" not in out and "trim_" not in out
+    assert (tmp_path / "delays.txt").exists()
+
+
+def test_corner_run_checks_the_sampler(monkeypatch, tmp_path, capsys):
+    called = fake_bench(monkeypatch, tmp_path, "")
+    assert dtc.main() == 1
+    assert called == ["converter", "sampler"]
+    assert "left out" not in capsys.readouterr().out
 
 
 def test_shortest_high_time_in_both_orders():
@@ -87,13 +235,13 @@ def test_trim_figures_of_a_known_trim():
     steps[20] = 1e-12
     delays = np.concatenate([[50e-12], 50e-12 + np.cumsum(steps)])
     span, largest, smallest = dtc.trim_figures(delays)
-    assert span == pytest.approx(93e-12, rel=1e-9)
-    assert largest == pytest.approx(5e-12, rel=1e-9)
-    assert smallest == pytest.approx(1e-12, rel=1e-9)
+    assert span == pytest.approx(93e-12, rel=1e-9, abs=0)
+    assert largest == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert smallest == pytest.approx(1e-12, rel=1e-9, abs=0)
     span, largest, smallest = dtc.trim_figures(delays[::-1])
-    assert span == pytest.approx(-93e-12, rel=1e-9)
-    assert largest == pytest.approx(-1e-12, rel=1e-9)
-    assert smallest == pytest.approx(-5e-12, rel=1e-9)
+    assert span == pytest.approx(-93e-12, rel=1e-9, abs=0)
+    assert largest == pytest.approx(-1e-12, rel=1e-9, abs=0)
+    assert smallest == pytest.approx(-5e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("delays", [np.zeros(16), np.zeros(31), np.full(32, np.nan)])
@@ -106,11 +254,11 @@ def test_reach_of_a_known_trim():
     # 3 ps a code, with the decision 5 ps ahead of zero lead at mid code
     delays = 100e-12 + 3e-12 * np.arange(32)
     low, high = dtc.reach(delays, 5e-12)
-    assert low == pytest.approx(48e-12 - 5e-12, rel=1e-9)
-    assert high == pytest.approx(45e-12 + 5e-12, rel=1e-9)
+    assert low == pytest.approx(48e-12 - 5e-12, rel=1e-9, abs=0)
+    assert high == pytest.approx(45e-12 + 5e-12, rel=1e-9, abs=0)
     low, high = dtc.reach(delays, -5e-12)
-    assert low == pytest.approx(53e-12, rel=1e-9)
-    assert high == pytest.approx(40e-12, rel=1e-9)
+    assert low == pytest.approx(53e-12, rel=1e-9, abs=0)
+    assert high == pytest.approx(40e-12, rel=1e-9, abs=0)
 
 
 def test_reach_refuses_missing_inputs():
@@ -186,6 +334,26 @@ def test_code_steps_inside_the_window(lag):
     in_edges, rises, _ = dtc.output_edges(waves, VDD, len(codes), 9e-9)
     lags = dtc.check_code_steps(waves, VDD, codes, in_edges, rises)
     assert lags == pytest.approx([lag] * 3, abs=1e-12)
+
+
+def test_code_steps_of_repeated_codes():
+    codes = [0, 0, 255, 255]
+    waves = code_waves(codes, 1.0e-9, 0.4e-9)
+    in_edges, rises, _ = dtc.output_edges(waves, VDD, len(codes), 9e-9)
+    lags = dtc.check_code_steps(waves, VDD, codes, in_edges, rises)
+    assert lags == pytest.approx([0.4e-9], abs=1e-12)
+
+
+def test_code_steps_refuse_pins_that_move_within_a_repeated_code():
+    # A pulse on d1 between the last two cycles, back before the next edge
+    waves = code_waves([0, 1, 1, 1], 1.0e-9, 0.4e-9)
+    in_edges, rises, _ = dtc.output_edges(waves, VDD, 4, 9e-9)
+    lags = dtc.check_code_steps(waves, VDD, [0, 1, 1, 1], in_edges, rises)
+    assert len(lags) == 1
+    time = waves["time"]
+    waves["v(d1)"] = np.where((time > 25e-9) & (time < 26e-9), VDD, waves["v(d1)"])
+    with pytest.raises(dtc.BenchError):
+        dtc.check_code_steps(waves, VDD, [0, 1, 1, 1], in_edges, rises)
 
 
 @pytest.mark.parametrize("lag", [-0.1e-9, 0.1e-9, 0.8e-9])
