@@ -134,6 +134,7 @@ after the next search or from off.
 |---|---|
 | `make test` | unit tests of the logic, the model and the measurement code, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make bench BLOCK=dtc CORNER=ff TEMP=-40` | one block's bench at one corner through `signoff sim` |
+| `make dtc-sweep CORNER=ss` | the converter over all 256 codes at one corner (`TEMP=` for another temperature), to check the dtc bench's INL against |
 | `make loop CORNER=ss` | the loop bench at one corner (fit, model, settling run, transistor run and step comparison), and `doc/plots/loop_CORNER.png` of its settling run |
 | `make fit CORNER=ss` | the model bench at one corner, keeping its fitted parameters in `model/params/ss.toml` |
 | `make model FRAC=0x5A3C MODE=frac` | the time-domain model from a cold start: lock time, jitter, worst spur, bandwidth, peaking and a lock transient plot under `build/model/` (`MODE=int` for integer mode, `CORNER=` for another fit) |
@@ -165,7 +166,8 @@ and where a script drives it, the script sets parameters and runs ngspice throug
 |---|---|---|
 | osc | vco, coil, wires and div2, every band at 0.35, 0.9 and 1.45 V, and a start from en | range_low, range_high, band_overlap, osc_start |
 | pump | pfd, cp, lpf, sense, bbpd and lockdet with the oscillator gain measured in the same run | ref_spur, ref_spur_mismatch, dead_zone, trim_margin, trim_margin_mismatch, trim_step |
-| dtc | dtc loaded by bbpd and pfd, all 256 codes, and the sampler's trim and decision | dtc_range, dtc_inl_mismatch |
+| dtc | dtc loaded by bbpd and pfd at code 0, each bit alone, code 255 and eight mixed codes, with the INL built from the bit steps (`doc/dtc-linearity.md`), then the sampler's trim and decision, which a mismatch sample leaves out | dtc_range, dtc_inl_mismatch |
+| dtc_sweep | the same converter over all 256 codes in turn, the reference for the dtc bench's INL (`make dtc-sweep`) | none |
 | bias | bias from enable | bias_start |
 | divider | div2, cml2cmos and the MMD at the bank ends | divider_range, converter_duty |
 | lockdet | the lock detector window, both ways | lockdet_window_low, lockdet_window_high |
