@@ -37,8 +37,8 @@ MOVE_MV = 0.5
 CORRECTION_PS = 30.0
 
 # Settling run: reference placed 300 ps ahead of the feedback, step once lock has held (at cycle 200 at
-# the latest), and the run stops 60 cycles after it, four times the 15 cycles at which the gap to the model
-# peaks
+# the latest), and the run stops 60 cycles after it. In runs with 150 cycles after the step, the gap to the
+# model peaked within 20 cycles at tt and ss and within 60 at ff, and never grew past that.
 SETTLE_ANCHOR_NS = 40.0
 SETTLE_LEAD_PS = 300.0
 SETTLE_STEP_CYCLE = 200

@@ -6,7 +6,10 @@ again later from the specification alone. Findings 16 to 24 came from reading th
 its sign-off run. Findings 25 to 30 came from a review of the changed plan (the replica pump trim, the 5-bit
 sampler trim, the search and lock rules, and the behavioural oscillator of the settling run) by a reviewer
 who had only the requirements and that plan. Finding 44 came from a clean-clone CI run on a second machine,
-and keeps the plan's own number. Each finding below is a case that fails without its fix. The
+and keeps the plan's own number. Findings 45 to 53 came from a review of the benches as changed for it (the
+loop bench's fit, the settling run's step on lock and shorter window, the comparison cycle by cycle, the dtc
+bench's two forms and the pump and trim benches) by a reviewer who had only the requirements and that plan,
+worked by hand without simulation. Each finding below is a case that fails without its fix. The
 last column names the test or run that covers it, or says that the part is still to be built. Every open
 part is also listed in ``signoff/pending``.
 
@@ -255,3 +258,48 @@ part is also listed in ``signoff/pending``.
        mismatch sample runs only the converter. The pump bench runs only the parts that each of its rows
        reads, and the trim rows have a bench of their own.
      - ``.ci/run`` prints its time, the number of cores and the minutes of each bench's runs.
+   * - 45
+     - The loop bench's minutes (130) exceed CI's 120-minute limit, so a hung loop run ends CI before sign-off's own guard names it. At twice the bench's time with every core busy the guard cannot sit below that limit, and a machine 1.7 times slower cannot finish the bench at all.
+     - serious
+     - Not fixed. The transistor run spends 300 of its 412 ns waiting for the bank's switch nodes (finding 36 of the plan's review); a switch-node bias near 30 ns would let that wait shrink and the guard sit under CI's limit.
+     - Open, in ``signoff/pending`` (ci_time). The per-bench table of ``.ci/run``.
+   * - 46
+     - trim_margin_mismatch runs its five seeds at tt and 27 C only, where the plan asks for seeds at every corner and both temperature ends. At ff and 125 C the nominal margin is 68 %, and the seeds spread the balance by about 29 ps.
+     - serious
+     - Not built yet. The trim bench already makes only the servo and the sampler, so the row can read it at every corner and temperature end.
+     - Open, in ``signoff/pending`` (trim_mismatch_corners).
+   * - 47
+     - The settling run's window after the step is 60 cycles, where the plan's definition of step_mismatch_pct asks for 1.5 us. At ff the largest gap fell in cycles 50 to 60, and a gap carried by the filter zero's slow tail peaks near R C1 (0.67 us at ff, 1.22 us at ss).
+     - moderate
+     - Not changed. In the runs with 150 cycles after the step no cycle past 60 exceeded the gap within 60 at tt, ss or ff (``doc/failures/loop-step-early.md``), so the window stays at 60 cycles until a run shows otherwise.
+     - Open, in ``signoff/pending`` (settle_window). Row step_agreement.
+   * - 48
+     - The step is forced at cycle 200 at the latest, so a corner that enters the lock window only after cycle 136 is judged unlocked, although the lock-time budget allows settling for up to 3 us.
+     - moderate
+     - Not changed. The latest step is where the fixed step used to be, so no corner that locked before is judged otherwise.
+     - Row lock at every corner.
+   * - 49
+     - The servo stops at 0.1 fC of residual charge a cycle, 1.6 to 2.5 ps of balance offset at tt, while the sampler's points are bisected to 0.195 ps. Near zero margin, where the servo stops moves trim_margin by up to about 11 points.
+     - moderate
+     - Not fixed. Correcting the last locked run's offset by its residual over the bracket's slope needs no extra run.
+     - Open, in ``signoff/pending`` (servo_resolution).
+   * - 50
+     - The trim bench servos the pump with vtune at vdd/2, while the loop can lock anywhere from 0.35 to 1.45 V, where up/down mismatch times the reset width moves the balance by 4 to 12 ps.
+     - moderate
+     - Not built yet.
+     - Open, in ``signoff/pending`` (trim_tune_ends).
+   * - 51
+     - The model's DTC table, which sets frac_spur, is built by the same bit-step table from 12 codes and has not been compared with the 256-code sweep, which the dtc bench's own bit-step INL misses by up to 0.53 ps at ss and ff.
+     - moderate
+     - Not done yet. A comparison of the fit's table with ``make dtc-sweep`` at tt, ss and ff is the next step.
+     - Open, in ``signoff/pending`` (fit_dtc_table).
+   * - 52
+     - The plan states no total of simulation time, no per-bench table and no fewest cores on which CI lands.
+     - moderate
+     - ``.ci/run`` prints the per-bench table and its cores, and the README gives the measured totals of the sign-off run.
+     - The per-bench table of ``.ci/run``.
+   * - 53
+     - When the step is forced at cycle 200, done can rise after the deck's stop time, and the judge then compares 59 cycles after the step without failing. The logic's settle test (8 ps over 40 cycles) is stricter than the judge's (10 ps over 32).
+     - minor
+     - Not fixed yet. The stop time needs one more period, and the judge must fail with fewer than 60 cycles after the step.
+     - Open, in ``signoff/pending`` (settle_stop).

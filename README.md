@@ -211,8 +211,8 @@ left to the model bench.
    has held, it takes a 200 ps reference phase step with LMS frozen, and the model runs from the same state
    with the same step. The logic in the run decides when: 64 edges in a row inside the lock detector's
    window and a 64-cycle mean error that has stayed within 8 ps for 40 cycles, or cycle 200 at the latest.
-   It freezes LMS three cycles ahead of the step and ends the run 60 cycles after it, four times the
-   15 cycles at which the gap to the model peaks.
+   It freezes LMS three cycles ahead of the step and ends the run 60 cycles after it. In runs with 150
+   cycles after the step, the gap to the model peaked within 20 cycles at tt and ss and within 60 at ff.
 2. A transistor run (`benches/loop_tran.spice`) of the whole analog top, started in lock from the settled
    filter state. The MMD's clocked nodes leave the whole top without a single operating point, so the bench
    first takes it with the MMD held at rest (`benches/loop_rest_mmd.spice`) and starts the run from those
