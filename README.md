@@ -34,8 +34,8 @@ make test
 
 ## Results
 
-Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit e8312e6
-(`signoff run signoff/meitune.toml`, SIGNOFF OPEN; CI took 45 min 55 s in all). Each is a schematic
+Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit a10accb
+(`signoff run signoff/meitune.toml`, SIGNOFF OPEN, 8 cores; the time is given under Sign-off time below). Each is a schematic
 figure of the bench named in its row, at the corner where it is worst among the corners its row judges;
 the model rows come from the model fitted to schematic block runs at that corner. Nothing is extracted
 yet. The step figures of the transistor runs are the largest cycle-by-cycle gap to the model.
@@ -45,7 +45,7 @@ yet. The step figures of the transistor runs are the largest cycle-by-cycle gap 
 | lock_typical | loop.locked | 1 | at least 1 | tt |
 | lock | loop.locked | 1 at tt and ss, 0 at ff | at least 1 | open at ff, see `signoff/pending` |
 | power | loop.power_mw | 8.95 mW (7.83 at ss and 10.09 at ff, not judged there) | at most 22 | tt, transistor run |
-| step_agreement | loop.step_mismatch_pct | 10.5 % at tt (settling run 5.5 %), 9.0 % at ss (settling run 9.0 %, transistor run 6.3 %); 138 % at ff | at most 20 | open at ff |
+| step_agreement | loop.step_mismatch_pct | 23.8 % at tt (settling run 6.2 %), 18.0 % at ss (settling run 10.6 %), 126.6 % at ff (settling run 2.5 %), each the transistor run's | at most 20 | open at tt and ff |
 | jitter | model.jitter_ps | 1.83 ps (estimate; 2.60 at ss, not judged there) | at most 3 | tt |
 | frac_spur | model.frac_spur_dbc | -45.2 dBc | at most -38 | ff |
 | dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.78 % | at most 2 | ss |
@@ -60,16 +60,16 @@ yet. The step figures of the transistor runs are the largest cycle-by-cycle gap 
 | range_high | osc.fout_max_ghz | 1.4518 GHz | at least 1.23 | ss, 125 C |
 | band_overlap | osc.overlap_min_pct | 90.0 % | at least 30 | ff, 125 C |
 | osc_start | osc.start_us | 0.150 us | at most 0.5 | ss, -40 C |
-| ref_spur | pump.ref_spur_dbc | -98.2 dBc | at most -42 | ff |
-| ref_spur_mismatch | pump.ref_spur_dbc | -97.5 dBc | at most -42 | tt, five seeds |
+| ref_spur | pump.ref_spur_dbc | -98.3 dBc | at most -42 | ff |
+| ref_spur_mismatch | pump.ref_spur_dbc | -97.1 dBc | at most -42 | tt, five seeds |
 | dead_zone | pump.small_gain_pct | 101.9 % | at least 80 | ss |
-| dtc_range | dtc.range_ns | 0.986 ns | at least 0.9 | ff |
-| dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.10 ps | at most 2.5 | tt, five seeds |
+| dtc_range | dtc.range_ns | 0.9863 ns | at least 0.9 | ff |
+| dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.102 ps | at most 2.5 | tt, five seeds |
 | bias_start | bias.start_us | 0.018 us | at most 1 | ss |
 | logic_tests | logic.tests | 13 | at least 10 | no corner |
 | logic_failures | logic.failures | 0 | at most 0 | no corner |
 | trim_margin (project) | trim.trim_margin_pct | 68.3 % | at least 0 | ff, 125 C |
-| trim_margin_mismatch (project) | pump.trim_margin_pct | 214.3 % | at least 0 | tt, five seeds |
+| trim_margin_mismatch (project) | pump.trim_margin_pct | 210.2 % | at least 0 | tt, five seeds |
 | trim_step (project) | trim.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
 | divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner |
 | converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff |
@@ -79,11 +79,42 @@ yet. The step figures of the transistor runs are the largest cycle-by-cycle gap 
 
 The lock row is open at ff. There the transistor run counts every divider cycle right, but the top's
 settled tank runs 0.33 % above the fitted curve in band 16, and the error walks away from the model
-within the ten cycles (`doc/failures/loop-tank-settle.md`). The flow rows and the goal total_power_mw
-wait for the flow of the logic. The osc rows ran at both temperature ends of every corner, and the trim
-rows at both temperature ends too. In that run the pump bench still measured the sampler trim in every
-run, and the trim rows read their figures from it. The trim bench gives the same figures at ff and
-125 C (`doc/failures/pump-bench-runtime.md`).
+within the ten cycles (`doc/failures/loop-tank-settle.md`). The same gap, about 0.15 % at tt, now shows in
+the transistor run's step at tt as well, since that run starts from a settling run that steps earlier
+(`doc/failures/loop-tran-start.md`). The flow rows and the goal total_power_mw wait for the flow of the
+logic. The osc rows ran at both temperature ends of every corner, and the trim rows at both temperature
+ends too.
+
+## Sign-off time
+
+No script bounds a run by wall clock. Each run ends at its own stop time, each search after its count, and
+sign-off's `minutes` on a bench is the only guard against a hung run. `.ci/run` prints its wall time, the
+number of cores and the minutes of each bench's runs, from the first to the last file of each run folder.
+
+On this 8-core machine the clean-clone run of a10accb took 76 min 42 s (SIGNOFF OPEN) and used 412
+CPU-minutes in all. The run folders of its sign-off run add up as follows.
+
+| bench | runs | minutes each | minutes in all |
+|---|---|---|---|
+| loop | 3 | 48.7 to 53.1 | 152.4 |
+| dtc | 8 | 6.1 to 11.5 | 74.4 |
+| pump | 8 | 4.4 to 7.2 | 43.8 |
+| model | 3 | 10.0 to 11.3 | 31.3 |
+| trim | 6 | 3.7 to 4.4 | 23.8 |
+| osc | 6 | 3.2 to 3.4 | 19.7 |
+| divider | 3 | 5.8 to 6.8 | 19.0 |
+| lockdet | 3 | 2.6 to 6.7 | 12.4 |
+| logic, lms, bias | 5 | | 2.6 |
+| all | 45 | | 379.4 |
+
+The planted faults then took 19 minutes, most of it the DTC fault's model bench at three corners (27.5
+minutes of runs on the two cores that sign-off gives each fault). The same machine ran the clean-clone CI
+of 6161696, the commit before these changes, while other simulations shared it: it took 120 min 34 s,
+used 458 CPU-minutes and ended SIGNOFF FAIL, because every loop run passed its own 45-minute bound on the
+settling run and every dtc run its 10-minute bound on the code sweep. Its run folders added up to 698
+minutes (pump 244, loop 191 cut short, dtc 83 cut short, model 57, divider 49, osc 36, lockdet 33). The
+loop bench is the longest run. Its transistor run takes about 26 minutes, 300 of its 412 ns waiting for the
+bank's switch nodes to settle, so CI stays above its 30-minute aim (`ci_time` in `signoff/pending`).
 
 ## Start-up and modes
 
