@@ -13,8 +13,9 @@ AT       = $(if $(TEMP),--at temp=$(TEMP))
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
 
+# Side by side on every core
 unit:
-	$(PYTHON) -m pytest -q tests tb
+	$(PYTHON) -m pytest -q -n auto tests tb
 
 signoff:
 	@for config in signoff/*.toml; do \

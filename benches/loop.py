@@ -32,6 +32,11 @@ REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 STEP_PS = 200.0
 LOCK_CYCLES = 64
+# The fractional pattern of FRAC 0x9000 repeats every 8 cycles, so a mean over 8 cycles takes out the
+# sawtooth that a gain preset off the corner's converter leaves; settled is that mean within
+# SETTLED_PS for 32 cycles
+MEAN_CYCLES = 8
+SETTLED_HOLD = 32
 SETTLED_PS = 20.0
 MOVE_MV = 0.5
 CORRECTION_PS = 30.0
@@ -45,18 +50,26 @@ SETTLE_STEP_CYCLE = 200
 SETTLE_AFTER_CYCLES = 60
 SETTLE_MAX_STEP = 100e-12
 
-# Transistor run: tank start, then ten cycles in lock with the step at the second. The switch nodes of
-# the bank bits that are off recover from the tank's start through 100 kOhm for about 300 ns, and the
-# tank's frequency falls 0.27 % from 80 to 380 ns (band 7 at ss and 125 C), so the first reference edge waits.
-TRAN_ANCHOR_NS = 300.0
+# Transistor run: ten cycles in lock with the step at the second. The switch nodes of the bank bits that
+# are off recover from the tank's start through 100 kOhm for about 300 ns, and the tank's frequency falls
+# 0.27 % from 80 to 380 ns (band 7 at ss and 125 C), so the tank starts from the state that a run of the
+# oscillator alone reaches after 400 ns (loop_tank.spice), taken at a peak of its swing, where the coil's
+# current passes zero. The first reference edge then waits only for the logic's reset (15 ns) and a few
+# divider cycles. The step is the fit's, so that the trapezoidal rule, which slows a tank by about
+# (w h)^2 / 12 (0.12 % at 8 ps and 2.4 GHz), slows the top as much as the fitted curve.
+TRAN_ANCHOR_NS = 60.0
 TRAN_CYCLES = 10
 TRAN_STEP_CYCLE = 1
-TRAN_MAX_STEP = 5e-12
+TRAN_MAX_STEP = 8e-12
 TRAN_WAVES = ["ref", "fb", "div", "clk", "vtune", "c1", "gate", "supply"]
 # The MMD held at rest for the operating point that starts the transistor run, and the run's own initial
 # conditions (tune nodes and the tank's nudge), which the rest state leaves to the deck
 REST_MMD = BENCHES / "loop_rest_mmd.spice"
-TRAN_OWN_IC = {"vtune", "xdut.xvco.vtf", "xdut.outp", "xdut.outn", "xdut.ip", "xdut.in"}
+TRAN_OWN_IC = {"vtune"}
+# Nodes of the tank run that the transistor run starts from. The varactor gates (vtf) ripple by some
+# 40 mV over a cycle, so they too are taken at the peak, which keeps their charge and so vtune's mean.
+TANK_NODE = re.compile(r"^v\(((?:outp|outn|ip|in|qp|qn|clk|clk_out)|(?:xvco|xcoil|xdiv2|xbuf)\.[\w.]+)\)$")
+TANK_COIL = "i(l.xcoil.l1)"
 
 # The reference leaves the logic 300 ps late (the co-simulation's output delay), and its bridge and
 # two drivers add about 120 ps more (settling run at tt), so the logic places it that much early
@@ -223,11 +236,11 @@ def judge_settling(folder, vdd, close_cycle, step_cycle):
     lock_index = int(ready[0]) if ready.size else None
     held = lock_index is not None and bool(np.all(inside[lock_index:]) and np.all(count_ok[lock_index:]))
 
-    # Settle on the 64-cycle mean: within a 20 ps band up to the step
+    # Settle on the 8-cycle mean: within a 20 ps band for 32 cycles up to the step
     before = slice(0, step_cycle)
-    kernel = np.ones(LOCK_CYCLES) / LOCK_CYCLES
+    kernel = np.ones(MEAN_CYCLES) / MEAN_CYCLES
     mean = np.convolve(np.nan_to_num(errors[before], nan=1.0), kernel, mode="valid") * 1e12
-    settled = measure.settled_cycle(mean - mean[-1], SETTLED_PS / 2, LOCK_CYCLES // 2)
+    settled = measure.settled_cycle(mean - mean[-1], SETTLED_PS / 2, SETTLED_HOLD)
 
     # Find the first vtune move of the right sign after closing
     width = 5 / (ratio * REFERENCE_HZ)
@@ -242,13 +255,13 @@ def judge_settling(folder, vdd, close_cycle, step_cycle):
         "settle_first_error_ps": errors[0] * 1e12,
         "settle_first_move_cycles": moved,
         "settle_lock_us": edges[lock_index] * 1e6 if lock_index is not None else None,
-        "settle_settled_us": edges[settled + LOCK_CYCLES - 1] * 1e6 if settled is not None else None,
+        "settle_settled_us": edges[settled + MEAN_CYCLES - 1] * 1e6 if settled is not None else None,
         "settle_mean_error_ps": float(mean[-1]),
-        "settle_ripple_ps": float(np.nanmax(errors[step_cycle - LOCK_CYCLES:step_cycle])
-                                  - np.nanmin(errors[step_cycle - LOCK_CYCLES:step_cycle])) * 1e12,
+        "settle_ripple_ps": float(np.nanmax(errors[step_cycle - SETTLED_HOLD:step_cycle])
+                                  - np.nanmin(errors[step_cycle - SETTLED_HOLD:step_cycle])) * 1e12,
         "settle_gain_word": int(codes["gain"][-1]),
         "settle_late_reads": int(codes["late"][-1]),
-        "settle_vtune_v": float(np.mean(tune[step_cycle - LOCK_CYCLES:step_cycle])),
+        "settle_vtune_v": float(np.mean(tune[step_cycle - MEAN_CYCLES:step_cycle])),
         "settle_locked": int(held and settled is not None),
     }
     paired = edges + np.nan_to_num(errors)
@@ -300,8 +313,11 @@ def judge_transistors(folder, vdd, step_cycle):
         "tran_correction_right": right,
         "power_mw": power * 1e3,
     }
+    # The loop's state ahead of each edge, for the model. The varactor gates ripple by some 30 mV at twice
+    # the tank's frequency, so each node is the mean over five tank cycles that end 1 ns before the edge.
     paired = edges + errors
-    nodes = np.stack([np.interp(edges - 1e-9, time, waves[name]) for name in ("vtune", "c1", "gate")], axis=1)
+    nodes = np.stack([window_mean(time, waves[name], edges - 1e-9 - width, width) for name in ("vtune", "c1", "gate")],
+                     axis=1)
     cycle = {"edges": edges, "errors": errors, "tune": nodes[:, 0], "nodes": nodes,
              "gain": logged_at(codes, paired, "gain"), "trim": logged_at(codes, paired, "trim"),
              "residue": logged_at(codes, paired, "residue")}
@@ -357,7 +373,7 @@ def link_program(setting, name, program):
 
 
 def rest_conditions(text, own):
-    """.ic lines for every node of an operating-point log's 'name = value' lines, less the deck's own.
+    """Every node of an operating-point log's 'name = value' lines, less the deck's own.
 
     Branch currents and device-internal nodes carry '#' in their names and are left out."""
     values = {}
@@ -367,6 +383,41 @@ def rest_conditions(text, own):
             values[match.group(1).lower()] = float(match.group(2))
     if not values:
         raise BenchError("the operating point printed no node voltages")
+    return values
+
+
+def tank_nodes(vectors):
+    """.ic values of the transistor run from the tank run's vectors, at the last peak of the swing.
+
+    The tank run's names are the top's inside xdut, but for clk_out, which is the bench's own node."""
+    if "v(outp)" not in vectors or "v(outn)" not in vectors or TANK_COIL not in vectors:
+        raise BenchError("the tank run saved no tank nodes or coil current")
+    swing = vectors["v(outp)"] - vectors["v(outn)"]
+    peaks = np.flatnonzero((swing[1:-1] > swing[:-2]) & (swing[1:-1] >= swing[2:]) & (swing[1:-1] > 0)) + 1
+    if peaks.size == 0:
+        raise BenchError("the tank run shows no peak of the swing")
+    index = int(peaks[-1])
+    values = {}
+    for name, vector in vectors.items():
+        match = TANK_NODE.match(name)
+        if match:
+            node = match.group(1)
+            values[node if node == "clk_out" else f"xdut.{node}"] = float(vector[index])
+    coil = float(vectors[TANK_COIL][index]) / float(np.max(np.abs(vectors[TANK_COIL])))
+    return values, float(swing[index]), coil
+
+
+def tank_state(setting, band, vtune):
+    """Settled oscillator, divider and buffer state, from a run of those blocks alone at this band and tune voltage."""
+    place, _ = spice.run("loop_tank.spice", setting, "tank", {"band": band, "vtune_start": vtune})
+    values, swing, coil = tank_nodes(measure.read_raw(place / "tank.raw"))
+    print(f"loop: tank state from {len(values)} nodes at a peak of {swing:.4g} V, coil current "
+          f"{coil * 100:.2g} % of its peak", flush=True)
+    return values
+
+
+def ic_lines(values):
+    """.ic lines, eight nodes a line."""
     pairs = [f"v({name})={volts:.6g}" for name, volts in values.items()]
     return [".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
 
@@ -469,11 +520,14 @@ def main():
     print(f"settle_kvco_mhz_v = {params.kvco_hz_v(band, vtune, setting.temp) / 1e6:.5g}")
 
     # Settling run: close 300 ps off, step once lock has held, LMS frozen from the step on
-    stop_ns = SETTLE_ANCHOR_NS + (SETTLE_STEP_CYCLE + SETTLE_AFTER_CYCLES + 1) * PERIOD * 1e9 + 2
+    # The first reference edge comes a period after the anchor's feedback edge, and done 6 ns after
+    # edge SETTLE_AFTER_CYCLES past the step, so a step forced at the last cycle still ends before the stop
+    stop_ns = SETTLE_ANCHOR_NS + (SETTLE_STEP_CYCLE + SETTLE_AFTER_CYCLES + 2) * PERIOD * 1e9 + 2
     parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{gain}", "LMS_MU": f"3'd{LMS_MU}",
                   "READ_PS": f"{5e12 / target:.1f}", "ANCHOR_PS": f"{SETTLE_ANCHOR_NS * 1e3:.1f}",
                   "LEAD_PS": f"{SETTLE_LEAD_PS + REFERENCE_DELAY_PS:.1f}", "CLOSE_CYCLE": CLOSE_CYCLE,
                   "STEP_CYCLE": SETTLE_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}", "LOCK_CYCLES": LOCK_CYCLES,
+                  "MEAN_CYCLES": MEAN_CYCLES, "SETTLED_CYCLES": SETTLED_HOLD,
                   "AFTER_CYCLES": SETTLE_AFTER_CYCLES}
     program = compile_logic(setting.folder, "settle_cosim", parameters)
     deck_params = {**oscillator_params(params, band, setting.temp), "vtune_start": vtune,
@@ -494,8 +548,10 @@ def main():
     # tail through the filter zero is still decaying, and the model, started from the whole filter state,
     # carries the same tail, which a baseline of the mean before the step would not.
     errors, step = settle_cycle["errors"], settle_cycle["step"]
-    before = errors[step - LOCK_CYCLES:step]
+    before = errors[step - MEAN_CYCLES:step]
     after = errors[step:step + SETTLE_AFTER_CYCLES]
+    if after.size < SETTLE_AFTER_CYCLES:
+        raise measure.MeasureError(f"the settling run ends {after.size} cycles after the step, short of {SETTLE_AFTER_CYCLES}")
     state = model_state(band, trim, setting.temp, settle_cycle, step)
     settle_gap = compare(params, state, after, None, place / "step.txt")
     print(f"settle_step_mismatch_pct = {settle_gap:.4g}", flush=True)
@@ -514,10 +570,10 @@ def main():
     if extra := behavioural_blocks(deck, [*setting.includes[1:], *includes]):
         raise BenchError(f"the transistor run holds behavioural elements: {extra[:3]}")
     print("loop: operating point of the top with the MMD at rest", flush=True)
-    rest = rest_state(setting, deck_params, program, includes)
-    print(f"loop: transistor run to {stop_ns:.1f} ns from {sum(line.count('v(') for line in rest)} node voltages",
-          flush=True)
-    place = run_deck("loop_tran.spice", setting, "tran", deck_params, rest, program, stop_ns * 1e-9,
+    start = {**rest_state(setting, deck_params, program, includes),
+             **tank_state(setting, band, settled["settle_vtune_v"])}
+    print(f"loop: transistor run to {stop_ns:.1f} ns from {len(start)} node voltages", flush=True)
+    place = run_deck("loop_tran.spice", setting, "tran", deck_params, ic_lines(start), program, stop_ns * 1e-9,
                      includes)
     transistors, tran_cycle = judge_transistors(place, setting.vdd, TRAN_STEP_CYCLE)
     for name, value in transistors.items():

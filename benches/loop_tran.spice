@@ -19,8 +19,8 @@ meitune loop transistor run
 .param vdd=1.8
 
 * Band, pump trim, start state and run length
-.param band=12 trim=5 vtune_start=0.9 common=0.9
-.param stop=200n tmax=5p
+.param band=12 trim=5 vtune_start=0.9
+.param stop=200n tmax=8p
 
 * supplies: the IP alone on vdd, the bench drivers on vdrv
 vdd vdd 0 {vdd}
@@ -98,14 +98,11 @@ xrefb ref_b ref vdrv 0 loop_driver
 xclosea close_a close_b vdrv 0 loop_driver
 xcloseb close_b close vdrv 0 loop_driver
 
-* Start the tank 20 mV off balance and the divider off its midpoint, as the osc bench does,
-* because a noiseless run stays at the balance point. The kick also fixes the start phase.
-.ic v(vtune)={vtune_start} v(xdut.xvco.vtf)={vtune_start}
-.ic v(xdut.outp)={common+0.01} v(xdut.outn)={common-0.01} v(xdut.ip)={vdd-0.1} v(xdut.in)={vdd-0.6}
-
-* The tank's start pushes about 50 mV onto vtune through the varactor gates, and it relaxes into C1
-* for some 100 ns, so the run saves the C1 node (rb inside lpf) and the gates (vtf) and the model
-* starts from that whole filter state
+* Tune line at the settled voltage. The bench adds the tank's state (oscillator, div2 and buffer
+* nodes, the varactor gates among them, at a peak of the swing of benches/loop_tank.spice) and every
+* other node's rest voltage as .ic lines. The run saves the C1 node (rb inside lpf) and the gates (vtf),
+* and the model starts from that whole filter state.
+.ic v(vtune)={vtune_start}
 * The whole loop at rest has more than one logic state, since the MMD, converter, sampler and lock
 * detector hold their states on clocked nodes, and at ss the operating point then fails in gmin and
 * source stepping. A 1e9 ohm shunt on every node settles it on one state, and draws about 1 nA from

@@ -1,5 +1,7 @@
 """Loop measurements on ngspice waveforms"""
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -20,6 +22,32 @@ def read_columns(path, names):
     if np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Every vector of an ngspice ASCII raw file of one real plot, by its name as the file gives it."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[first:first + count]]
+        start = lines.index("Values:") + 1
+        words = " ".join(lines[start:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    if "Flags: real" not in lines or len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: expected {points} points of {count} real vectors")
+    try:
+        table = np.array(words, float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not a number")
+    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def crossings(time, value, level, rising=True):

@@ -11,7 +11,9 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
 RTL = ROOT / "rtl"
-BUILD = Path(os.environ.get("SIGNOFF_DIR", tempfile.gettempdir())) / "meitune_tb" / "meitune_ctrl"
+# One build a test worker, since pytest -n runs several side by side
+WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
+BUILD = Path(os.environ.get("SIGNOFF_DIR", tempfile.gettempdir())) / "meitune_tb" / WORKER / "meitune_ctrl"
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "logic.toml").read_text())
 MISSES = set(CASES["expected_miss"]["tests"])
 

@@ -10,7 +10,9 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
-BUILD = Path(os.environ.get("SIGNOFF_DIR", tempfile.gettempdir())) / "meitune_tb"
+# One build a test worker, since pytest -n runs several side by side
+WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
+BUILD = Path(os.environ.get("SIGNOFF_DIR", tempfile.gettempdir())) / "meitune_tb" / WORKER
 SOURCES = [ROOT / "rtl" / name for name in ("frac_acc.sv", "dtc_lms.sv", "loop_logic.sv")]
 MISSES = set(tomllib.loads((ROOT / "tests" / "cases" / "logic.toml").read_text())
              ["expected_miss"]["tests"])

@@ -327,12 +327,30 @@ endmodule
 def test_rest_conditions_keep_plain_nodes_only():
     log = ("Warning: A2 = 1.14755 is larger than 1.\nvtune = 9.129000e-01\nxdut.xlpf.rb = 9.128846e-01\n"
            "vdd#branch = -1.2e-03\nxdut.xvco.vtf = 9.1e-01\nxdut.xbias.n1 = 1.2\n")
-    lines = loop.rest_conditions(log, {"vtune", "xdut.xvco.vtf"})
-    assert lines == [".ic v(xdut.xlpf.rb)=0.912885 v(xdut.xbias.n1)=1.2"]
+    values = loop.rest_conditions(log, {"vtune", "xdut.xvco.vtf"})
+    assert loop.ic_lines(values) == [".ic v(xdut.xlpf.rb)=0.912885 v(xdut.xbias.n1)=1.2"]
     many = "".join(f"n{index} = {index}\n" for index in range(9))
-    assert [line.count("v(") for line in loop.rest_conditions(many, set())] == [8, 1]
+    assert [line.count("v(") for line in loop.ic_lines(loop.rest_conditions(many, set()))] == [8, 1]
     with pytest.raises(loop.BenchError):
         loop.rest_conditions("vdd#branch = 1\nno values here\n", set())
+
+
+def test_tank_nodes_at_the_last_peak():
+    # Two cycles of a tank swinging 1 V about 0.9 V, with the coil's current a quarter cycle behind
+    phase = np.linspace(0, 4 * np.pi, 81)
+    vectors = {"time": phase, "v(outp)": 0.9 + 0.5 * np.cos(phase), "v(outn)": 0.9 - 0.5 * np.cos(phase),
+               "i(l.xcoil.l1)": 0.02 * np.sin(phase), "v(xvco.s4p)": 1.0 + 0.01 * phase, "v(xvco.vtf)": 0.8 + 0 * phase,
+               "v(clk_out)": 1.8 + 0 * phase, "v(xbias.vbn)": 0.7 + 0 * phase, "v(in)": 0.3 + 0 * phase}
+    values, swing, coil = loop.tank_nodes(vectors)
+    # a peak needs a point either side, so the last one is the middle point, at the end of the first cycle
+    assert swing == pytest.approx(1.0)
+    assert coil == pytest.approx(0.0, abs=1e-9)
+    assert values["xdut.outp"] == pytest.approx(1.4)
+    assert values["xdut.xvco.s4p"] == pytest.approx(1.0 + 0.01 * phase[40])
+    assert values["clk_out"] == pytest.approx(1.8) and values["xdut.in"] == pytest.approx(0.3)
+    assert values["xdut.xvco.vtf"] == pytest.approx(0.8) and "xdut.xbias.vbn" not in values
+    with pytest.raises(loop.BenchError):
+        loop.tank_nodes({"v(outp)": phase, "v(outn)": phase})
 
 
 def run_reference(folder, outside, drift_ps=0.0):
@@ -344,7 +362,7 @@ module bench;
   logic fb = 0, ref_clk, close, frozen, done;
   real edge_ps = 5000.0;
   loop_reference #(.ANCHOR_PS(20000.0), .LEAD_PS(300.0), .CLOSE_CYCLE(2), .STEP_CYCLE(15), .STEP_PS(200.0),
-                   .STEP_ON_LOCK(1'b1), .LOCK_CYCLES(4), .SETTLED_CYCLES(3), .SETTLED_PS(8.0), .STEP_DELAY(3),
+                   .STEP_ON_LOCK(1'b1), .LOCK_CYCLES(4), .MEAN_CYCLES(4), .SETTLED_CYCLES(3), .SETTLED_PS(8.0), .STEP_DELAY(3),
                    .AFTER_CYCLES(2))
     reference (.fb, .outside(1'b{outside}), .ref_clk, .close, .frozen, .done);
   initial forever begin

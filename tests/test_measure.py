@@ -84,3 +84,43 @@ def test_read_columns_rejects_garbled_tables(tmp_path):
         measure.read_columns(garbled, ["a", "b"])
     with pytest.raises(measure.MeasureError):
         measure.read_columns(tmp_path / "missing.txt", ["a", "b"])
+
+
+RAW = """Title: test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(outp)\tvoltage
+\t2\ti(l.xcoil.l1)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t9.000000000000000e-01
+\t1.000000000000000e-03
+ 1\t8.000000000000000e-12
+\t9.500000000000000e-01
+\t-2.000000000000000e-03
+"""
+
+
+def test_read_raw_gives_each_vector_by_name(tmp_path):
+    path = tmp_path / "tank.raw"
+    path.write_text(RAW)
+    vectors = measure.read_raw(path)
+    assert list(vectors) == ["time", "v(outp)", "i(l.xcoil.l1)"]
+    assert vectors["v(outp)"] == pytest.approx([0.9, 0.95])
+    assert vectors["i(l.xcoil.l1)"] == pytest.approx([1e-3, -2e-3])
+
+
+@pytest.mark.parametrize("change", [("No. Points: 2", "No. Points: 3"), ("Flags: real", "Flags: complex"),
+                                    ("Values:", "Binary:"), ("-2.000000000000000e-03", "nan")])
+def test_read_raw_refuses_a_file_it_cannot_read_whole(tmp_path, change):
+    path = tmp_path / "tank.raw"
+    path.write_text(RAW.replace(*change))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "absent.raw")

@@ -7,9 +7,11 @@
 //
 // The step edge is STEP_CYCLE. With STEP_ON_LOCK set it comes earlier once lock has held:
 // LOCK_CYCLES edges in a row with the lock detector's outside low 5 ns after the edge, and the
-// mean error over the last LOCK_CYCLES edges within SETTLED_PS of its newest value for
-// SETTLED_CYCLES edges. The error is the feedback edge less the reference edge leaving here,
-// which differs from the error at the detector by a fixed delay that the mean's changes cancel.
+// mean error over the last MEAN_CYCLES edges within SETTLED_PS of its newest value for
+// SETTLED_CYCLES edges. MEAN_CYCLES is the period of the word's fractional pattern, so that the
+// mean takes out the sawtooth that a gain off the converter's leaves. The error is the feedback
+// edge less the reference edge leaving here, which differs from the error at the detector by a
+// fixed delay that the mean's changes cancel.
 // frozen rises STEP_DELAY edges ahead of the step, and done 6 ns after edge AFTER_CYCLES past
 // the step, so that the analog run can stop there. The step edge is written to step_edge.txt.
 module loop_reference #(
@@ -21,7 +23,8 @@ module loop_reference #(
   parameter real    STEP_PS = 200.0,
   parameter bit     STEP_ON_LOCK = 1'b0,
   parameter integer LOCK_CYCLES = 64,
-  parameter integer SETTLED_CYCLES = 40,
+  parameter integer MEAN_CYCLES = 8,
+  parameter integer SETTLED_CYCLES = 32,
   parameter real    SETTLED_PS = 8.0,
   parameter integer STEP_DELAY = 3,
   parameter integer AFTER_CYCLES = 150
@@ -38,7 +41,7 @@ module loop_reference #(
   real    last_fb;
   real    mean;
   real    sum;
-  real    errors [0:LOCK_CYCLES-1];
+  real    errors [0:MEAN_CYCLES-1];
   real    means [0:SETTLED_CYCLES-1];
   integer count;
   integer step_cycle;
@@ -68,20 +71,20 @@ module loop_reference #(
       #(when - $realtime) ref_clk = 1'b1;
       #(PERIOD_PS / 2) ref_clk = 1'b0;
 
-      // Keep the run of edges inside the window and the mean error over the last LOCK_CYCLES
+      // Keep the run of edges inside the window and the mean error over the last MEAN_CYCLES
       if (STEP_ON_LOCK && !frozen && count > CLOSE_CYCLE) begin
         inside_run = outside ? 0 : inside_run + 1;
-        if (filled >= LOCK_CYCLES)
-          sum = sum - errors[filled % LOCK_CYCLES];
-        errors[filled % LOCK_CYCLES] = last_fb - when;
-        sum = sum + errors[filled % LOCK_CYCLES];
-        mean = sum / LOCK_CYCLES;
-        if (filled >= LOCK_CYCLES - 1)
-          means[(filled - LOCK_CYCLES + 1) % SETTLED_CYCLES] = mean;
+        if (filled >= MEAN_CYCLES)
+          sum = sum - errors[filled % MEAN_CYCLES];
+        errors[filled % MEAN_CYCLES] = last_fb - when;
+        sum = sum + errors[filled % MEAN_CYCLES];
+        mean = sum / MEAN_CYCLES;
+        if (filled >= MEAN_CYCLES - 1)
+          means[(filled - MEAN_CYCLES + 1) % SETTLED_CYCLES] = mean;
         filled = filled + 1;
 
         // Take the step early once lock has held and the mean has settled
-        steady = filled >= LOCK_CYCLES + SETTLED_CYCLES - 1 && inside_run >= LOCK_CYCLES;
+        steady = filled >= MEAN_CYCLES + SETTLED_CYCLES - 1 && inside_run >= LOCK_CYCLES;
         for (index = 0; index < SETTLED_CYCLES; index = index + 1)
           steady = steady && means[index] - mean <= SETTLED_PS && mean - means[index] <= SETTLED_PS;
         if (steady && count + STEP_DELAY < step_cycle)

@@ -13,6 +13,8 @@ module settle_cosim #(
   parameter integer      STEP_CYCLE = 200,
   parameter real         STEP_PS = 200.0,
   parameter integer      LOCK_CYCLES = 64,
+  parameter integer      MEAN_CYCLES = 8,
+  parameter integer      SETTLED_CYCLES = 32,
   parameter integer      AFTER_CYCLES = 150
 ) (
   input  logic       div,
@@ -40,7 +42,8 @@ module settle_cosim #(
   // Step the reference once lock has held, by STEP_CYCLE at the latest, with the gain loop frozen from then on
   loop_reference #(
     .ANCHOR_PS(ANCHOR_PS), .LEAD_PS(LEAD_PS), .CLOSE_CYCLE(CLOSE_CYCLE), .STEP_CYCLE(STEP_CYCLE),
-    .STEP_PS(STEP_PS), .STEP_ON_LOCK(1'b1), .LOCK_CYCLES(LOCK_CYCLES), .AFTER_CYCLES(AFTER_CYCLES)
+    .STEP_PS(STEP_PS), .STEP_ON_LOCK(1'b1), .LOCK_CYCLES(LOCK_CYCLES), .MEAN_CYCLES(MEAN_CYCLES),
+    .SETTLED_CYCLES(SETTLED_CYCLES), .AFTER_CYCLES(AFTER_CYCLES)
   ) reference (.fb, .outside, .ref_clk, .close, .frozen, .done);
 
   loop_logic logic_core (

@@ -16,3 +16,12 @@ Fix: the model starts from the whole filter state of the step cycle (vtune, C1 a
 so it carries the same tail. The settling run is now compared with the model's stepped response cycle
 by cycle, as the transistor run already was (loop-step-baseline.md). The same run then gives 6.2 %, its
 largest gap 17 cycles after the step.
+
+Later, the step test itself: the logic waited for the 64-cycle mean error to hold within 8 ps for 40
+cycles, and the judge for it to hold within 10 ps for 32. A 64-cycle mean holds only once the start's
+large errors have left its window, so the step came some 57 cycles after lock detect (cycles 117 to 123
+at tt, ss and ff), although the comparison cycle by cycle no longer needs a level mean. Both tests now take
+the mean over 8 cycles, the period of the fractional pattern at FRAC 0x9000, which still takes out the
+sawtooth of a gain preset off the converter, and hold it 32 cycles. The steps then came at cycles 70 to
+73 (0.76 to 0.78 us), the settling run took 10.4 to 10.7 minutes in place of 17 to 19, and its gap read
+6.4 % at tt and 10.7 % at ss against 6.2 % and 10.6 % before (loop bench, schematic).

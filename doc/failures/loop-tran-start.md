@@ -26,3 +26,9 @@ ten cycles.
 Not fixed. The gap's cause is the slow recovery of the bank's switch nodes (design review finding 36),
 which the oscillator's switch-node bias must mend before the transistor run can show the model's step at
 every corner. step_agreement stays in `signoff/pending` with these figures.
+
+Since then the transistor run starts from a tank run's settled state (loop-tran-tank-state.md) and reads
+the model's start state as a mean over five tank cycles (loop-gate-ripple.md). Its step gap then read
+18.5 % at tt and 10.8 % at ss, with the settling run stepping at cycles 70 to 73 (loop bench, schematic).
+At ff it read 87.4 %, with the correction check failing, because the tank alone runs 0.27 % above the
+fitted curve there.
