@@ -15,7 +15,7 @@ test: unit signoff pending
 
 # Side by side on every core
 unit:
-	$(PYTHON) -m pytest -q -n auto tests tb
+	$(PYTHON) -m pytest -q -n auto --dist worksteal tests tb
 
 signoff:
 	@for config in signoff/*.toml; do \

@@ -1,6 +1,7 @@
 """Loop bench: block fits, then the model's figures or the settling run and transistor run"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -32,10 +33,9 @@ REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 STEP_PS = 200.0
 LOCK_CYCLES = 64
-# The fractional pattern of FRAC 0x9000 repeats every 8 cycles, so a mean over 8 cycles takes out the
-# sawtooth that a gain preset off the corner's converter leaves; settled is that mean within
-# SETTLED_PS for 32 cycles
-MEAN_CYCLES = 8
+# The settle test takes the mean error over one period of the word's fractional pattern (8 cycles at
+# FRAC 0x9000), which takes out the sawtooth that a gain preset off the corner's converter leaves, and
+# needs it within SETTLED_PS / 2 of its last value for SETTLED_HOLD cycles
 SETTLED_HOLD = 32
 SETTLED_PS = 20.0
 MOVE_MV = 0.5
@@ -53,23 +53,29 @@ SETTLE_MAX_STEP = 100e-12
 # Transistor run: ten cycles in lock with the step at the second. The switch nodes of the bank bits that
 # are off recover from the tank's start through 100 kOhm for about 300 ns, and the tank's frequency falls
 # 0.27 % from 80 to 380 ns (band 7 at ss and 125 C), so the tank starts from the state that a run of the
-# oscillator alone reaches after 400 ns (loop_tank.spice), taken at a peak of its swing, where the coil's
-# current passes zero. The first reference edge then waits only for the logic's reset (15 ns) and a few
-# divider cycles. The step is the fit's, so that the trapezoidal rule, which slows a tank by about
-# (w h)^2 / 12 (0.12 % at 8 ps and 2.4 GHz), slows the top as much as the fitted curve.
+# oscillator alone reaches after 400 ns (loop_tank.spice), taken where the coil's current passes zero.
+# The anchor then waits only for the logic's reset (15 ns) and a few divider cycles. The step is the
+# fit's, so that the trapezoidal rule, which slows a tank by about (w h)^2 / 12 (0.12 % at 8 ps and
+# 2.4 GHz), slows the top about as much as the fitted curve.
 TRAN_ANCHOR_NS = 60.0
 TRAN_CYCLES = 10
 TRAN_STEP_CYCLE = 1
 TRAN_MAX_STEP = 8e-12
 TRAN_WAVES = ["ref", "fb", "div", "clk", "vtune", "c1", "gate", "supply"]
-# The MMD held at rest for the operating point that starts the transistor run, and the run's own initial
-# conditions (tune nodes and the tank's nudge), which the rest state leaves to the deck
+# The MMD held at rest for the operating point that starts the transistor run, and the deck's own
+# initial condition (vtune), which the rest state leaves to the deck
 REST_MMD = BENCHES / "loop_rest_mmd.spice"
 TRAN_OWN_IC = {"vtune"}
 # Nodes of the tank run that the transistor run starts from. The varactor gates (vtf) ripple by some
-# 40 mV over a cycle, so they too are taken at the peak, which keeps their charge and so vtune's mean.
+# 40 mV over a cycle, so they too come from the tank run, which keeps their charge and so vtune's mean.
 TANK_NODE = re.compile(r"^v\(((?:outp|outn|ip|in|qp|qn|clk|clk_out)|(?:xvco|xcoil|xdiv2|xbuf)\.[\w.]+)\)$")
 TANK_COIL = "i(l.xcoil.l1)"
+TANK_TOP = re.compile(r"^(?:clk_out|xdut\.(?:outp|outn|ip|in|qp|qn|clk)|xdut\.(?:xvco|xcoil|xdiv2|xbuf)\..+)$")
+TANK_COIL_LIMIT = 0.1
+TANK_STEADY = 0.01
+# Open-loop stretch of the transistor run, from after the logic's reset to 2 ns ahead of the first
+# reference edge, over which the top's own clk frequency is read against the fitted curve
+TRAN_FREE_FROM = 20e-9
 
 # The reference leaves the logic 300 ps late (the co-simulation's output delay), and its bridge and
 # two drivers add about 120 ps more (settling run at tt), so the logic places it that much early
@@ -236,9 +242,9 @@ def judge_settling(folder, vdd, close_cycle, step_cycle):
     lock_index = int(ready[0]) if ready.size else None
     held = lock_index is not None and bool(np.all(inside[lock_index:]) and np.all(count_ok[lock_index:]))
 
-    # Settle on the 8-cycle mean: within a 20 ps band for 32 cycles up to the step
+    # Settle on the mean over the fractional pattern: within a 20 ps band for 32 cycles up to the step
     before = slice(0, step_cycle)
-    kernel = np.ones(MEAN_CYCLES) / MEAN_CYCLES
+    kernel = np.ones(pattern_cycles(FRAC)) / pattern_cycles(FRAC)
     mean = np.convolve(np.nan_to_num(errors[before], nan=1.0), kernel, mode="valid") * 1e12
     settled = measure.settled_cycle(mean - mean[-1], SETTLED_PS / 2, SETTLED_HOLD)
 
@@ -255,13 +261,13 @@ def judge_settling(folder, vdd, close_cycle, step_cycle):
         "settle_first_error_ps": errors[0] * 1e12,
         "settle_first_move_cycles": moved,
         "settle_lock_us": edges[lock_index] * 1e6 if lock_index is not None else None,
-        "settle_settled_us": edges[settled + MEAN_CYCLES - 1] * 1e6 if settled is not None else None,
+        "settle_settled_us": edges[settled + pattern_cycles(FRAC) - 1] * 1e6 if settled is not None else None,
         "settle_mean_error_ps": float(mean[-1]),
         "settle_ripple_ps": float(np.nanmax(errors[step_cycle - SETTLED_HOLD:step_cycle])
                                   - np.nanmin(errors[step_cycle - SETTLED_HOLD:step_cycle])) * 1e12,
         "settle_gain_word": int(codes["gain"][-1]),
         "settle_late_reads": int(codes["late"][-1]),
-        "settle_vtune_v": float(np.mean(tune[step_cycle - MEAN_CYCLES:step_cycle])),
+        "settle_vtune_v": float(np.mean(tune[step_cycle - pattern_cycles(FRAC):step_cycle])),
         "settle_locked": int(held and settled is not None),
     }
     paired = edges + np.nan_to_num(errors)
@@ -313,6 +319,13 @@ def judge_transistors(folder, vdd, step_cycle):
         "tran_correction_right": right,
         "power_mw": power * 1e3,
     }
+    # Read the top's own clk over the open-loop stretch, for its gap to the fitted curve
+    free = clocks[(clocks > TRAN_FREE_FROM) & (clocks < edges[0] - 2e-9)]
+    if free.size < 10:
+        raise measure.MeasureError(f"the transistor run has {free.size} clk edges ahead of its first reference edge")
+    free_hz = (free.size - 1) / (free[-1] - free[0])
+    free_vtune = float(window_mean(time, waves["vtune"], [free[0]], free[-1] - free[0])[0])
+
     # The loop's state ahead of each edge, for the model. The varactor gates ripple by some 30 mV at twice
     # the tank's frequency, so each node is the mean over five tank cycles that end 1 ns before the edge.
     paired = edges + errors
@@ -320,7 +333,7 @@ def judge_transistors(folder, vdd, step_cycle):
                      axis=1)
     cycle = {"edges": edges, "errors": errors, "tune": nodes[:, 0], "nodes": nodes,
              "gain": logged_at(codes, paired, "gain"), "trim": logged_at(codes, paired, "trim"),
-             "residue": logged_at(codes, paired, "residue")}
+             "residue": logged_at(codes, paired, "residue"), "free_hz": free_hz, "free_vtune": free_vtune}
     return figures, cycle
 
 
@@ -350,6 +363,22 @@ def behavioural_blocks(text, files=()):
 
 
 # Runs
+
+def settle_stop_ns():
+    """Stop time of the settling run, late enough for a step forced at the last cycle.
+
+    The anchor's feedback edge comes up to a period after the anchor, reference edge k a period after that
+    edge and k periods more, and done 6 ns after edge SETTLE_AFTER_CYCLES past the step."""
+    return SETTLE_ANCHOR_NS + (SETTLE_STEP_CYCLE + SETTLE_AFTER_CYCLES + 3) * PERIOD * 1e9 + 2
+
+
+def window_after(errors, step):
+    """The errors of the SETTLE_AFTER_CYCLES cycles from the step on; fewer is a failed run."""
+    after = np.asarray(errors)[step:step + SETTLE_AFTER_CYCLES]
+    if after.size < SETTLE_AFTER_CYCLES:
+        raise measure.MeasureError(f"the settling run ends {after.size} cycles after the step, short of {SETTLE_AFTER_CYCLES}")
+    return after
+
 
 def read_step(path):
     """Reference edge of the settling run's step, as the logic wrote it."""
@@ -387,33 +416,67 @@ def rest_conditions(text, own):
 
 
 def tank_nodes(vectors):
-    """.ic values of the transistor run from the tank run's vectors, at the last peak of the swing.
+    """.ic values of the transistor run from the tank run's vectors, where the coil's current last passes
+    zero with the swing positive, since uic starts the coil with no current.
 
-    The tank run's names are the top's inside xdut, but for clk_out, which is the bench's own node."""
+    The tank run's names are the top's inside xdut, but for clk_out, which is the bench's own node. The
+    swing must hold its amplitude within TANK_STEADY over the stretch kept, and the current at the point
+    taken must be within TANK_COIL_LIMIT of its peak."""
     if "v(outp)" not in vectors or "v(outn)" not in vectors or TANK_COIL not in vectors:
         raise BenchError("the tank run saved no tank nodes or coil current")
     swing = vectors["v(outp)"] - vectors["v(outn)"]
-    peaks = np.flatnonzero((swing[1:-1] > swing[:-2]) & (swing[1:-1] >= swing[2:]) & (swing[1:-1] > 0)) + 1
-    if peaks.size == 0:
-        raise BenchError("the tank run shows no peak of the swing")
-    index = int(peaks[-1])
+    current = vectors[TANK_COIL]
+    half = swing.size // 2
+    if half < 2 or not np.ptp(swing[:half]) > 0:
+        raise BenchError("the tank run shows no swing")
+    change = np.ptp(swing[half:]) / np.ptp(swing[:half]) - 1
+    if abs(change) > TANK_STEADY:
+        raise BenchError(f"the tank's swing still moves by {change * 100:.2g} % over the stretch kept")
+    zeros = np.flatnonzero((np.sign(current[:-1]) != np.sign(current[1:])) & (swing[:-1] > 0))
+    if zeros.size == 0:
+        raise BenchError("the tank run shows no zero of the coil current")
+    index = int(zeros[-1]) if abs(current[zeros[-1]]) <= abs(current[zeros[-1] + 1]) else int(zeros[-1]) + 1
+    coil = float(current[index]) / float(np.max(np.abs(current)))
+    if abs(coil) > TANK_COIL_LIMIT:
+        raise BenchError(f"the coil current is {coil * 100:.2g} % of its peak where the state is taken")
     values = {}
     for name, vector in vectors.items():
         match = TANK_NODE.match(name)
         if match:
             node = match.group(1)
             values[node if node == "clk_out" else f"xdut.{node}"] = float(vector[index])
-    coil = float(vectors[TANK_COIL][index]) / float(np.max(np.abs(vectors[TANK_COIL])))
     return values, float(swing[index]), coil
 
 
 def tank_state(setting, band, vtune):
     """Settled oscillator, divider and buffer state, from a run of those blocks alone at this band and tune voltage."""
+    (setting.folder / "tank" / "tank.raw").unlink(missing_ok=True)
     place, _ = spice.run("loop_tank.spice", setting, "tank", {"band": band, "vtune_start": vtune})
     values, swing, coil = tank_nodes(measure.read_raw(place / "tank.raw"))
-    print(f"loop: tank state from {len(values)} nodes at a peak of {swing:.4g} V, coil current "
+    print(f"loop: tank state from {len(values)} nodes at a swing of {swing:.4g} V, coil current "
           f"{coil * 100:.2g} % of its peak", flush=True)
     return values
+
+
+def start_state(rest, tank):
+    """The transistor run's initial conditions: the rest voltages, with the tank run's in place of every
+    node of the oscillator, div2 and buffer. The two runs must name those nodes alike."""
+    extra = sorted(set(tank) - set(rest))
+    if extra:
+        raise BenchError(f"the tank run's nodes {', '.join(extra[:3])} are not nodes of the top")
+    untaken = sorted(name for name in rest if TANK_TOP.match(name) and name not in tank)
+    if untaken:
+        raise BenchError(f"the tank run gives no voltage for {', '.join(untaken[:3])}")
+    return {**rest, **tank}
+
+
+def pattern_cycles(frac):
+    """Period in reference cycles of the fractional pattern of FRAC, which must be at most LOCK_CYCLES."""
+    fraction = frac % 2**15
+    cycles = 2**15 // math.gcd(fraction, 2**15)
+    if cycles > LOCK_CYCLES:
+        raise BenchError(f"FRAC 0x{frac:04X} repeats every {cycles} cycles, longer than the {LOCK_CYCLES}-cycle lock count")
+    return cycles
 
 
 def ic_lines(values):
@@ -520,14 +583,12 @@ def main():
     print(f"settle_kvco_mhz_v = {params.kvco_hz_v(band, vtune, setting.temp) / 1e6:.5g}")
 
     # Settling run: close 300 ps off, step once lock has held, LMS frozen from the step on
-    # The first reference edge comes a period after the anchor's feedback edge, and done 6 ns after
-    # edge SETTLE_AFTER_CYCLES past the step, so a step forced at the last cycle still ends before the stop
-    stop_ns = SETTLE_ANCHOR_NS + (SETTLE_STEP_CYCLE + SETTLE_AFTER_CYCLES + 2) * PERIOD * 1e9 + 2
+    stop_ns = settle_stop_ns()
     parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{gain}", "LMS_MU": f"3'd{LMS_MU}",
                   "READ_PS": f"{5e12 / target:.1f}", "ANCHOR_PS": f"{SETTLE_ANCHOR_NS * 1e3:.1f}",
                   "LEAD_PS": f"{SETTLE_LEAD_PS + REFERENCE_DELAY_PS:.1f}", "CLOSE_CYCLE": CLOSE_CYCLE,
                   "STEP_CYCLE": SETTLE_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}", "LOCK_CYCLES": LOCK_CYCLES,
-                  "MEAN_CYCLES": MEAN_CYCLES, "SETTLED_CYCLES": SETTLED_HOLD,
+                  "MEAN_CYCLES": pattern_cycles(FRAC), "SETTLED_CYCLES": SETTLED_HOLD,
                   "AFTER_CYCLES": SETTLE_AFTER_CYCLES}
     program = compile_logic(setting.folder, "settle_cosim", parameters)
     deck_params = {**oscillator_params(params, band, setting.temp), "vtune_start": vtune,
@@ -548,10 +609,8 @@ def main():
     # tail through the filter zero is still decaying, and the model, started from the whole filter state,
     # carries the same tail, which a baseline of the mean before the step would not.
     errors, step = settle_cycle["errors"], settle_cycle["step"]
-    before = errors[step - MEAN_CYCLES:step]
-    after = errors[step:step + SETTLE_AFTER_CYCLES]
-    if after.size < SETTLE_AFTER_CYCLES:
-        raise measure.MeasureError(f"the settling run ends {after.size} cycles after the step, short of {SETTLE_AFTER_CYCLES}")
+    before = errors[step - pattern_cycles(FRAC):step]
+    after = window_after(errors, step)
     state = model_state(band, trim, setting.temp, settle_cycle, step)
     settle_gap = compare(params, state, after, None, place / "step.txt")
     print(f"settle_step_mismatch_pct = {settle_gap:.4g}", flush=True)
@@ -562,7 +621,9 @@ def main():
                   "LEAD_PS": f"{REFERENCE_DELAY_PS - float(np.mean(before)) * 1e12:.1f}", "CLOSE_CYCLE": 0,
                   "STEP_CYCLE": TRAN_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}"}
     program = compile_logic(setting.folder, "loop_cosim", parameters)
-    stop_ns = TRAN_ANCHOR_NS + (TRAN_CYCLES + 1) * PERIOD * 1e9 + 2
+    # The anchor's feedback edge comes up to a period after the anchor, and the correction check reads
+    # 3.5 ns past the last edge
+    stop_ns = TRAN_ANCHOR_NS + (TRAN_CYCLES + 2) * PERIOD * 1e9 + 2
     deck_params = {"band": band, "trim": trim, "vtune_start": settled["settle_vtune_v"],
                    "stop": stop_ns * 1e-9, "tmax": TRAN_MAX_STEP}
     includes = [str(ROOT / "cells" / "mmd.spice"), str(ROOT / "cells" / "meitune.spice")]
@@ -570,14 +631,17 @@ def main():
     if extra := behavioural_blocks(deck, [*setting.includes[1:], *includes]):
         raise BenchError(f"the transistor run holds behavioural elements: {extra[:3]}")
     print("loop: operating point of the top with the MMD at rest", flush=True)
-    start = {**rest_state(setting, deck_params, program, includes),
-             **tank_state(setting, band, settled["settle_vtune_v"])}
+    start = start_state(rest_state(setting, deck_params, program, includes),
+                        tank_state(setting, band, settled["settle_vtune_v"]))
     print(f"loop: transistor run to {stop_ns:.1f} ns from {len(start)} node voltages", flush=True)
     place = run_deck("loop_tran.spice", setting, "tran", deck_params, ic_lines(start), program, stop_ns * 1e-9,
                      includes)
     transistors, tran_cycle = judge_transistors(place, setting.vdd, TRAN_STEP_CYCLE)
     for name, value in transistors.items():
         print(f"{name} = {value:.5g}", flush=True)
+    fitted = params.output_hz_at(band, tran_cycle["free_vtune"], setting.temp)
+    print(f"tran_free_vtune_v = {tran_cycle['free_vtune']:.5g}")
+    print(f"tran_free_gap_pct = {(tran_cycle['free_hz'] / fitted - 1) * 100:.4g}", flush=True)
 
     # Compare the transistor run's step with the model
     state = model_state(band, trim, setting.temp, tran_cycle, TRAN_STEP_CYCLE)

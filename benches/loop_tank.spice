@@ -44,7 +44,7 @@ cqn qn 0 2f
 cclk clk 0 5f
 cload clk_out 0 100f
 
-* Nudge the tank off its balance point, because a noiseless run would stay there
+* Offer the operating point an unbalanced tank, as the fit's deck does, so that the swing grows at once
 .nodeset v(outp)={0.56*vdd} v(outn)={0.52*vdd}
 
 .options method=trap
@@ -52,8 +52,8 @@ cload clk_out 0 100f
 .csparam start={stop-keep}
 .csparam tstep={tstep}
 
-* Every node over the last stretch; the bench takes them at the last peak of the tank's swing, where
-* the coil's current passes zero, as the transistor run's initial conditions
+* Every node over the last stretch; the bench takes them where the coil's current last passes zero
+* with the swing positive, as the transistor run's initial conditions
 .control
 set num_threads=1
 set filetype=ascii

@@ -9,7 +9,9 @@ who had only the requirements and that plan. Finding 44 came from a clean-clone 
 and keeps the plan's own number. Findings 45 to 53 came from a review of the benches as changed for it (the
 loop bench's fit, the settling run's step on lock and shorter window, the comparison cycle by cycle, the dtc
 bench's two forms and the pump and trim benches) by a reviewer who had only the requirements and that plan,
-worked by hand without simulation. Each finding below is a case that fails without its fix. The
+worked by hand without simulation. Findings 54 to 61 came from a review, in the same way, of the loop bench
+as changed again (the transistor run's start from a run of the tank alone, its 8 ps step, the model's
+start state averaged over the gate ripple, and the settling run's step on an 8-cycle mean). Each finding below is a case that fails without its fix. The
 last column names the test or run that covers it, or says that the part is still to be built. Every open
 part is also listed in ``signoff/pending``.
 
@@ -261,8 +263,8 @@ part is also listed in ``signoff/pending``.
    * - 45
      - The loop bench's minutes (130) exceed CI's 120-minute limit, so a hung loop run ends CI before sign-off's own guard names it. At twice the bench's time with every core busy the guard cannot sit below that limit, and a machine 1.7 times slower cannot finish the bench at all.
      - serious
-     - Not fixed. The transistor run spends 300 of its 412 ns waiting for the bank's switch nodes (finding 36 of the plan's review); a switch-node bias near 30 ns would let that wait shrink and the guard sit under CI's limit.
-     - Open, in ``signoff/pending`` (ci_time). The per-bench table of ``.ci/run``.
+     - The transistor run starts its tank from a run of the oscillator alone that has settled, so its 300 ns wait is gone, and the settling run steps about 50 cycles sooner. The loop bench took 28 to 33 minutes a corner with every core busy (clean-clone run of da274ba), and its guard is 70 minutes.
+     - The per-bench table of ``.ci/run``. CI's own time stays open, in ``signoff/pending`` (ci_time).
    * - 46
      - trim_margin_mismatch runs its five seeds at tt and 27 C only, where the plan asks for seeds at every corner and both temperature ends. At ff and 125 C the nominal margin is 68 %, and the seeds spread the balance by about 29 ps.
      - serious
@@ -301,5 +303,45 @@ part is also listed in ``signoff/pending``.
    * - 53
      - When the step is forced at cycle 200, done can rise after the deck's stop time, and the judge then compares 59 cycles after the step without failing. The logic's settle test (8 ps over 40 cycles) is stricter than the judge's (10 ps over 32).
      - minor
-     - Not fixed yet. The stop time needs one more period, and the judge must fail with fewer than 60 cycles after the step.
-     - Open, in ``signoff/pending`` (settle_stop).
+     - The stop time allows for the anchor's feedback edge coming a period late and for done 6 ns after the window's last edge, and the bench fails when fewer than 60 cycles follow the step. The logic's test still holds its mean within 8 ps and the judge within 10 ps, both over 32 cycles, so the judge never finds a step unsettled that the logic took as settled.
+     - ``tests/test_loop_bench.py`` (settling window and stop time).
+   * - 54
+     - The transistor run compares the nine cycles after its step (90 ns), where the figure's definition asks for a window of at least 1.5 us. A gap from the tank running off the fitted curve keeps growing past 90 ns and peaks some 230 to 300 ns after the step (calculation for this loop), so 18.5 % at tt could read some 26 to 31 % at its peak (estimate).
+     - serious
+     - Not changed. The plan sets the run on transistors alone at ten reference cycles, and the settling run carries the long window. The gap's source, the fit reading bands before their switch nodes settle (finding 36 of the plan's review), is what the oscillator's repair must remove.
+     - Open, in ``signoff/pending`` (tran_window). Row step_agreement.
+   * - 55
+     - The trapezoidal slowdown depends on the steps taken, 0.124 % at a steady 8 ps and 0.095 % at 7 ps at 2.425 GHz. The top cuts its step at every buffer, MMD, DTC and pump edge, so it can run some 0.02 % faster than the fitted curve on numerics alone (estimate), and the 1.5 points left at tt are worth only about 0.005 % of frequency. The bench never read the top's own frequency.
+     - serious
+     - The transistor run reads its own clk over the open-loop stretch ahead of the first reference edge against the fitted curve at the mean vtune there, and prints it as tran_free_gap_pct at every corner. The fit's step is not changed yet.
+     - The loop bench's log at tt, ss and ff. Open, in ``signoff/pending`` (step_agreement).
+   * - 56
+     - The tank run's state was merged into the rest state with no check that the two runs name the same nodes, so a node missing from either would start the top from a DC value inside a running tank. Both filters also drop every name holding '#', which Magic uses for unlabelled extracted nets.
+     - moderate
+     - The bench fails unless every node the tank run gives is a node of the top and every node of the oscillator, div2 and buffer in the top comes from the tank run. Extracted net names are left to the drawn core.
+     - ``tests/test_loop_bench.py`` (start state). Open for the extracted core, in ``signoff/pending`` (tank_state_extracted).
+   * - 57
+     - The tank run's state was taken at the swing's peak, where the coil current is 9.5 % of its peak at a Q of 10, although uic starts the coil at zero, and neither the tank's settling nor a stale raw file was checked. The deck's .nodeset does not set when the tank starts.
+     - moderate
+     - The state is taken at the time point nearest the coil current's last zero with the swing positive, and the bench fails if the current there exceeds a tenth of its peak or if the swing moves by more than 1 % over the last 4 ns. The raw file is removed before the run. The start itself is left as the fit's deck makes it.
+     - ``tests/test_loop_bench.py`` (tank state).
+   * - 58
+     - The settle tests (8 ps in the logic, 10 ps in the judge, over 32 cycles) see only the slope of the 8-cycle mean, and the 64-edge lock count now sets the step. A single-exponential tail through R C1 still 24 ps high at tt or 33 ps at ss passes (estimates), where the 64-cycle mean over 40 cycles passed about 10 and 16 ps.
+     - moderate
+     - Not changed. Lock is the lock detector's 64 edges inside with the right count, held to the end, and the model, started from the whole filter state, carries the tail that is left. A level test on the model's own prediction of that tail is listed.
+     - Open, in ``signoff/pending`` (settle_level).
+   * - 59
+     - The 8-cycle mean was a constant, right for FRAC 0x9000 alone. At another word the pattern is thousands of cycles long, and the mean would keep the sawtooth.
+     - minor
+     - The period comes from the word (2^15 over the greatest common divisor of its fraction and 2^15), and the bench refuses a word whose pattern is longer than the lock count.
+     - ``tests/test_loop_bench.py`` (pattern of the word).
+   * - 60
+     - The transistor run stopped 2 ns after the anchor's eleventh period, so when the anchor's feedback edge came late, the correction check's last window ran past the run's end and read a held value.
+     - minor
+     - The run stops one period later.
+     - The loop bench's transistor run.
+   * - 61
+     - Several records no longer matched the code: the ci_time row and finding 45, a note's citation, the first reference edge given as 60 ns (the anchor), and the tank deck's .nodeset called a nudge.
+     - minor
+     - The records are mended.
+     - ``signoff/pending``, ``doc/failures/loop-tran-tank-state.md``.

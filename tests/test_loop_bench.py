@@ -129,14 +129,17 @@ def test_settling_refuses_a_short_run(tmp_path):
 # Transistor run
 
 def transistor_case(folder, errors_ps, tune_sign, skip_clock=None, drift=0.0):
-    """Ten cycles at modulus 12 from 90 ns, vtune moving by 1 mV with tune_sign times each error's sign."""
+    """Ten cycles at modulus 12 from 90 ns, vtune moving by 1 mV with tune_sign times each error's sign.
+    Ahead of them clk runs free at 1.2 GHz from 10 ns."""
     rises = 90e-9 + PERIOD * np.arange(len(errors_ps))
     feedback = rises + np.asarray(errors_ps, float) * 1e-12
     moves = [(rise + max(error, 0) * 1e-12 + 0.6e-9, 1e-3 * tune_sign * np.sign(error))
              for rise, error in zip(rises, errors_ps)]
-    clocks = [edge - 1.1e-9 + j * PERIOD / 12 for edge in feedback for j in range(12)]
+    free = [10e-9 + j * PERIOD / 12 for j in range(int((feedback[0] - 1.1e-9 - 10e-9) / (PERIOD / 12)))]
+    locked = [edge - 1.1e-9 + j * PERIOD / 12 for edge in feedback for j in range(12)]
     if skip_clock is not None:
-        clocks.pop(skip_clock)
+        locked.pop(skip_clock)
+    clocks = free + locked
     stop = rises[-1] + 8e-9
     tune = steps(0.0, moves)
     tune = [(when, volts + drift * when) for when, volts in tune] + [(stop, tune[-1][1] + drift * stop)]
@@ -158,6 +161,8 @@ def test_transistor_run_right_count_and_sign(tmp_path):
     assert figures["tran_correction_right"] == 1
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
     assert cycle["errors"][1] * 1e12 == pytest.approx(-190, abs=1)
+    assert cycle["free_hz"] == pytest.approx(1.2e9, rel=1e-6)
+    assert cycle["free_vtune"] == pytest.approx(1.0, abs=1e-9)
 
 
 def test_transistor_run_wrong_sign_and_missing_cycle(tmp_path):
@@ -335,22 +340,55 @@ def test_rest_conditions_keep_plain_nodes_only():
         loop.rest_conditions("vdd#branch = 1\nno values here\n", set())
 
 
-def test_tank_nodes_at_the_last_peak():
-    # Two cycles of a tank swinging 1 V about 0.9 V, with the coil's current a quarter cycle behind
-    phase = np.linspace(0, 4 * np.pi, 81)
-    vectors = {"time": phase, "v(outp)": 0.9 + 0.5 * np.cos(phase), "v(outn)": 0.9 - 0.5 * np.cos(phase),
-               "i(l.xcoil.l1)": 0.02 * np.sin(phase), "v(xvco.s4p)": 1.0 + 0.01 * phase, "v(xvco.vtf)": 0.8 + 0 * phase,
-               "v(clk_out)": 1.8 + 0 * phase, "v(xbias.vbn)": 0.7 + 0 * phase, "v(in)": 0.3 + 0 * phase}
+def tank_vectors(cycles=2.0, lag_deg=84.6, growth=0.0, points=161):
+    """A tank swinging 1 V about 0.9 V, its coil current lagging by lag_deg, its swing growing by growth over the run."""
+    phase = np.linspace(0, cycles * 2 * np.pi, points)
+    swing = 0.5 * (1 + growth * phase / phase[-1]) * np.cos(phase)
+    return phase, {"time": phase, "v(outp)": 0.9 + swing, "v(outn)": 0.9 - swing,
+                   "i(l.xcoil.l1)": 0.02 * np.sin(phase - np.radians(90 - lag_deg)),
+                   "v(xvco.s4p)": 1.0 + 0.01 * phase, "v(xvco.vtf)": 0.8 + 0 * phase,
+                   "v(clk_out)": 1.8 + 0 * phase, "v(xbias.vbn)": 0.7 + 0 * phase, "v(in)": 0.3 + 0 * phase}
+
+
+def test_tank_state_where_the_coil_current_passes_zero():
+    # With a Q of 10 the current lags the swing by 84.6 degrees, so it passes zero 5.4 degrees after each
+    # peak of the swing; the last such zero of the run follows the peak at the end of the first cycle
+    phase, vectors = tank_vectors()
     values, swing, coil = loop.tank_nodes(vectors)
-    # a peak needs a point either side, so the last one is the middle point, at the end of the first cycle
-    assert swing == pytest.approx(1.0)
-    assert coil == pytest.approx(0.0, abs=1e-9)
-    assert values["xdut.outp"] == pytest.approx(1.4)
-    assert values["xdut.xvco.s4p"] == pytest.approx(1.0 + 0.01 * phase[40])
-    assert values["clk_out"] == pytest.approx(1.8) and values["xdut.in"] == pytest.approx(0.3)
-    assert values["xdut.xvco.vtf"] == pytest.approx(0.8) and "xdut.xbias.vbn" not in values
+    index = int(np.argmin(np.abs(phase - (2 * np.pi + np.radians(5.4)))))
+    assert abs(coil) < 0.05
+    assert swing == pytest.approx(np.cos(phase[index]), abs=1e-9)
+    assert values["xdut.xvco.s4p"] == pytest.approx(1.0 + 0.01 * phase[index])
+    assert values["xdut.xvco.vtf"] == pytest.approx(0.8) and values["clk_out"] == pytest.approx(1.8)
+    assert values["xdut.in"] == pytest.approx(0.3) and "xdut.xbias.vbn" not in values
+
+
+def test_tank_state_refuses_a_tank_still_growing_or_absent():
     with pytest.raises(loop.BenchError):
-        loop.tank_nodes({"v(outp)": phase, "v(outn)": phase})
+        loop.tank_nodes(tank_vectors(growth=0.05)[1])
+    _, vectors = tank_vectors()
+    with pytest.raises(loop.BenchError):
+        loop.tank_nodes({"v(outp)": vectors["v(outp)"], "v(outn)": vectors["v(outp)"], "i(l.xcoil.l1)": vectors["i(l.xcoil.l1)"]})
+    with pytest.raises(loop.BenchError):
+        loop.tank_nodes({"v(outp)": vectors["v(outp)"], "v(outn)": vectors["v(outn)"]})
+
+
+def test_start_state_needs_the_same_tank_nodes_in_both_runs():
+    rest = {"vtune": 0.9, "xdut.outp": 0.9, "xdut.xvco.s4p": 0.9, "xdut.xcp.ne": 0.2, "clk_out": 1.8}
+    tank = {"xdut.outp": 1.4, "xdut.xvco.s4p": 1.1, "clk_out": 1.7}
+    state = loop.start_state(rest, tank)
+    assert state == {"vtune": 0.9, "xdut.outp": 1.4, "xdut.xvco.s4p": 1.1, "xdut.xcp.ne": 0.2, "clk_out": 1.7}
+    with pytest.raises(loop.BenchError):
+        loop.start_state(rest, {**tank, "xdut.xvco.s9p": 1.0})
+    with pytest.raises(loop.BenchError):
+        loop.start_state({**rest, "xdut.xdiv2.hold1": 0.7}, tank)
+
+
+def test_pattern_of_the_fractional_word():
+    assert loop.pattern_cycles(0x9000) == 8
+    assert loop.pattern_cycles(0x8000) == 1
+    with pytest.raises(loop.BenchError):
+        loop.pattern_cycles(0x5A3C)
 
 
 def run_reference(folder, outside, drift_ps=0.0):
@@ -407,6 +445,20 @@ def test_reference_waits_while_the_mean_error_drifts(tmp_path):
     # A feedback edge 5 ps later every cycle moves the four-cycle mean 5 ps a cycle, past 8 ps in three
     refs, step, _ = run_reference(tmp_path, outside=0, drift_ps=5.0)
     assert step == 15
+
+
+def test_settling_window_needs_every_cycle_after_the_step():
+    errors = np.zeros(loop.SETTLE_STEP_CYCLE + loop.SETTLE_AFTER_CYCLES)
+    assert loop.window_after(errors, loop.SETTLE_STEP_CYCLE).size == loop.SETTLE_AFTER_CYCLES
+    with pytest.raises(measure.MeasureError):
+        loop.window_after(errors, loop.SETTLE_STEP_CYCLE + 1)
+
+
+def test_settling_run_reaches_the_window_after_a_forced_step():
+    # the anchor's feedback edge at most a period late, done 6 ns after edge SETTLE_AFTER_CYCLES past the step
+    anchor_ns = loop.SETTLE_ANCHOR_NS + 10
+    done_ns = anchor_ns + (loop.SETTLE_STEP_CYCLE + loop.SETTLE_AFTER_CYCLES + 1) * 10 + 6
+    assert loop.settle_stop_ns() > done_ns
 
 
 def test_read_step_needs_one_edge_number(tmp_path):

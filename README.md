@@ -241,24 +241,30 @@ left to the model bench.
    curve, the DTC_GAIN reset value and a first reference edge 300 ps ahead of the feedback edge. Once lock
    has held, it takes a 200 ps reference phase step with LMS frozen, and the model runs from the same state
    with the same step. The logic in the run decides when: 64 edges in a row inside the lock detector's
-   window and a 64-cycle mean error that has stayed within 8 ps for 40 cycles, or cycle 200 at the latest.
-   It freezes LMS three cycles ahead of the step and ends the run 60 cycles after it. In runs with 150
-   cycles after the step, the gap to the model peaked within 20 cycles at tt and ss and within 60 at ff.
+   window and a mean error over one period of the fractional pattern (8 cycles at 0x9000) that has stayed
+   within 8 ps for 32 cycles, or cycle 200 at the latest. It freezes LMS three cycles ahead of the step and
+   ends the run 60 cycles after it. In runs with 150 cycles after the step, the gap to the model peaked
+   within 20 cycles at tt and ss and within 60 at ff.
 2. A transistor run (`benches/loop_tran.spice`) of the whole analog top, started in lock from the settled
    filter state. The MMD's clocked nodes leave the whole top without a single operating point, so the bench
    first takes it with the MMD held at rest (`benches/loop_rest_mmd.spice`) and starts the run from those
-   node voltages with uic, the real MMD coming up from zero. It lets the tank and the switch nodes of its
-   bank settle for 300 ns, runs ten reference cycles, takes the same step at the second cycle and is
-   compared with the model cycle by cycle.
+   node voltages with uic, the real MMD coming up from zero. The oscillator, div2 and buffer start instead
+   from a 400 ns run of those blocks alone at the same band and tune voltage (`benches/loop_tank.spice`),
+   taken where the coil current passes zero, because the bank's switch nodes take some 300 ns to settle
+   after the tank starts. The run then waits 60 ns for the logic's reset and the dividers, runs ten
+   reference cycles at the fit's 8 ps step, takes the same step at the second cycle and is compared with
+   the model cycle by cycle. It also reads its own clk frequency ahead of the first reference edge against
+   the fitted curve (`tran_free_gap_pct`).
 
 `locked` needs both runs: in the settling run 64 consecutive cycles inside the lock detector's window with
-the output count right, held to the end, and a 64-cycle mean phase error that stays within a 20 ps band up to
-the step; in the transistor run the right output count in every divider cycle and a correction of the right
+the output count right, held to the end, and a mean phase error over the fractional pattern that stays
+within a 20 ps band for 32 cycles up to the step; in the transistor run the right output count in every divider cycle and a correction of the right
 sign. `step_mismatch_pct` is the worse of the two comparisons, each printed beside it. Each run is compared
 with the model cycle by cycle, the model started from that run's own step cycle with its whole filter
-state. The 8-cycle sawtooth of a gain preset off the corner's converter then cancels, and so does the slow
-tail through the filter zero that is still decaying when the settling run steps
-(`doc/failures/loop-step-baseline.md`, `doc/failures/loop-step-early.md`). Every run of the loop bench is at the corner's supply. `power_mw` comes from
+state, read as a mean over five tank cycles because the varactor gates ripple by some 30 mV
+(`doc/failures/loop-gate-ripple.md`). The 8-cycle sawtooth of a gain preset off the corner's converter then
+cancels, and so does the slow tail through the filter zero that is still decaying when the settling run
+steps (`doc/failures/loop-step-baseline.md`, `doc/failures/loop-step-early.md`). Every run of the loop bench is at the corner's supply. `power_mw` comes from
 the transistor run alone, averaged over whole reference cycles, and the bench stops with an error when the
 transistor deck holds any behavioural element. Figures from the settling run start with `settle_`, from the
 transistor run with `tran_`.

@@ -2,7 +2,7 @@
 
 The transistor run is compared with the model's step response from the loop's state at the step cycle:
 vtune, the C1 node and the varactor gates (vtf), read 1 ns before the reference edge. Started from the
-tank run's settled state (loop-tank-start.md), that comparison read 49.4 % at ss and 52.9 % at tt, where the
+tank run's settled state (loop-tran-tank-state.md), that comparison read 49.4 % at ss and 52.9 % at tt, where the
 model's error after the step moved 9 ps in the first cycle and the run's 36 ps (loop bench's transistor
 run at ss, from the settling run of the clean-clone run of a10accb, schematic).
 

@@ -8,12 +8,15 @@ some 26 minutes of each loop run (clean-clone run of a10accb, 8 cores).
 A run of the oscillator, div2 and buffer alone (`benches/loop_tank.spice`, loaded as in the top) goes
 at some 400 ns a minute, so the bench now lets that run settle for 400 ns at the loop's band and tune
 voltage and starts the top from its state. It takes every node of the oscillator, div2 and buffer at the
-last peak of the tank's swing, where the coil's current is near zero (5 to 11 % of its peak at the
-nearest time point), since `uic` starts the coil with no current. The first reference edge then comes
-after the logic's reset and a few divider cycles, at 60 ns.
+time point nearest the coil current's last zero while the swing is positive, since `uic` starts the coil
+with no current, and it fails if the swing still moves by more than 1 % over the last 4 ns or if the
+current there exceeds a tenth of its peak. Both runs must name those nodes alike. The reference's anchor
+then waits only for the logic's reset and a few divider cycles, at 60 ns, so the first reference edge
+comes at 70 to 80 ns.
 
-First attempt: the varactor gates (vtf) were held at the settled tune voltage, as the deck held them
-before. vtune then fell 26 mV and vtf 38 mV within 1 ns of the start (tt), because vtf ripples by some
+The first runs took the state at the last peak of the swing, where the coil current is 5 to 11 % of its
+peak (it lags the swing by some 85 degrees at a Q of 10), and held the varactor gates (vtf) at the settled
+tune voltage, as the deck held them before. vtune then fell 26 mV and vtf 38 mV within 1 ns of the start (tt), because vtf ripples by some
 40 mV over a cycle and its charge at the peak is not its charge at the mean. Taking vtf at the peak as
 well left vtune within 2 mV of its start over the 60 ns (ss).
 
