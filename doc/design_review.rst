@@ -255,15 +255,17 @@ part is also listed in ``signoff/pending``.
      - No script bounds a run by wall clock. A run is bounded by its stop time and step, a search by its
        count, and sign-off's ``minutes`` on each bench is the one guard against a hang. The loop bench fits
        only what its runs use and leaves the model's figures to the model bench. Its settling run steps
-       once lock has held and ends 60 cycles after the step, and both runs are compared with the model
-       cycle by cycle. The dtc bench takes INL from the bits' own steps and a set of mixed codes, and a
-       mismatch sample runs only the converter. The pump bench runs only the parts that each of its rows
-       reads, and the trim rows have a bench of their own.
-     - ``.ci/run`` prints its time, the number of cores and the minutes of each bench's runs.
+       once lock has held and ends 60 cycles after the step, its transistor run starts from a settled run of
+       the tank alone, and both runs are compared with the model cycle by cycle. The dtc bench takes the
+       range from 18 codes at a corner and keeps the 256-code sweep for the INL on a mismatch sample, which
+       runs only the converter. The pump bench runs only the parts that each of its rows reads, and the trim
+       rows have a bench of their own.
+     - ``.ci/run`` prints its time, the number of cores and the minutes of each bench's runs. The
+       clean-clone run of 92a7009 took 54 min 57 s on 8 cores, with 281.8 minutes of sign-off runs.
    * - 45
      - The loop bench's minutes (130) exceed CI's 120-minute limit, so a hung loop run ends CI before sign-off's own guard names it. At twice the bench's time with every core busy the guard cannot sit below that limit, and a machine 1.7 times slower cannot finish the bench at all.
      - serious
-     - The transistor run starts its tank from a run of the oscillator alone that has settled, so its 300 ns wait is gone, and the settling run steps about 50 cycles sooner. The loop bench took 28 to 33 minutes a corner with every core busy (clean-clone run of da274ba), and its guard is 70 minutes.
+     - The transistor run starts its tank from a run of the oscillator alone that has settled, so its 300 ns wait is gone, and the settling run steps about 50 cycles sooner. The loop bench took 25 to 30 minutes a corner with every core busy (clean-clone run of 92a7009), and its guard is 70 minutes.
      - The per-bench table of ``.ci/run``. CI's own time stays open, in ``signoff/pending`` (ci_time).
    * - 46
      - trim_margin_mismatch runs its five seeds at tt and 27 C only, where the plan asks for seeds at every corner and both temperature ends. At ff and 125 C the nominal margin is 68 %, and the seeds spread the balance by about 29 ps.

@@ -34,7 +34,7 @@ make test
 
 ## Results
 
-Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit a10accb
+Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit 92a7009
 (`signoff run signoff/meitune.toml`, SIGNOFF OPEN, 8 cores; the time is given under Sign-off time below). Each is a schematic
 figure of the bench named in its row, at the corner where it is worst among the corners its row judges;
 the model rows come from the model fitted to schematic block runs at that corner. Nothing is extracted
@@ -44,8 +44,8 @@ yet. The step figures of the transistor runs are the largest cycle-by-cycle gap 
 |---|---|---|---|---|
 | lock_typical | loop.locked | 1 | at least 1 | tt |
 | lock | loop.locked | 1 at tt and ss, 0 at ff | at least 1 | open at ff, see `signoff/pending` |
-| power | loop.power_mw | 8.95 mW (7.83 at ss and 10.09 at ff, not judged there) | at most 22 | tt, transistor run |
-| step_agreement | loop.step_mismatch_pct | 23.8 % at tt (settling run 6.2 %), 18.0 % at ss (settling run 10.6 %), 126.6 % at ff (settling run 2.5 %), each the transistor run's | at most 20 | open at tt and ff |
+| power | loop.power_mw | 8.96 mW (7.85 at ss and 10.12 at ff, not judged there) | at most 22 | tt, transistor run |
+| step_agreement | loop.step_mismatch_pct | 18.2 % at tt (settling run 6.4 %), 11.4 % at ss (settling run 10.7 %), 87.4 % at ff (settling run 2.7 %), each the transistor run's | at most 20 | open at ff |
 | jitter | model.jitter_ps | 1.83 ps (estimate; 2.60 at ss, not judged there) | at most 3 | tt |
 | frac_spur | model.frac_spur_dbc | -45.2 dBc | at most -38 | ff |
 | dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.78 % | at most 2 | ss |
@@ -91,30 +91,29 @@ No script bounds a run by wall clock. Each run ends at its own stop time, each s
 sign-off's `minutes` on a bench is the only guard against a hung run. `.ci/run` prints its wall time, the
 number of cores and the minutes of each bench's runs, from the first to the last file of each run folder.
 
-On this 8-core machine the clean-clone run of a10accb took 76 min 42 s (SIGNOFF OPEN) and used 412
-CPU-minutes in all. The run folders of its sign-off run add up as follows.
+On this 8-core machine the clean-clone run of 92a7009 took 54 min 57 s (SIGNOFF OPEN) and used 314
+CPU-minutes in all: about 1 minute of unit tests, 36.9 minutes of sign-off runs and 17.0 minutes of
+planted faults. The run folders of its sign-off run add up as follows.
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| loop | 3 | 48.7 to 53.1 | 152.4 |
-| dtc | 8 | 6.1 to 11.5 | 74.4 |
-| pump | 8 | 4.4 to 7.2 | 43.8 |
-| model | 3 | 10.0 to 11.3 | 31.3 |
-| trim | 6 | 3.7 to 4.4 | 23.8 |
-| osc | 6 | 3.2 to 3.4 | 19.7 |
-| divider | 3 | 5.8 to 6.8 | 19.0 |
-| lockdet | 3 | 2.6 to 6.7 | 12.4 |
-| logic, lms, bias | 5 | | 2.6 |
-| all | 45 | | 379.4 |
+| loop | 3 | 25.2 to 30.3 | 81.7 |
+| dtc | 8 | 4.6 to 8.6 | 55.6 |
+| pump | 8 | 4.0 to 6.7 | 37.4 |
+| model | 3 | 10.6 to 11.7 | 33.0 |
+| trim | 6 | 2.8 to 4.2 | 21.8 |
+| osc | 6 | 3.0 to 3.9 | 20.9 |
+| divider | 3 | 5.2 to 6.0 | 16.8 |
+| lockdet | 3 | 2.6 to 7.0 | 12.2 |
+| logic, lms, bias | 5 | | 2.4 |
+| all | 45 | | 281.8 |
 
-The planted faults then took 19 minutes, most of it the DTC fault's model bench at three corners (27.5
-minutes of runs on the two cores that sign-off gives each fault). The same machine ran the clean-clone CI
-of 6161696, the commit before these changes, while other simulations shared it: it took 120 min 34 s,
-used 458 CPU-minutes and ended SIGNOFF FAIL, because every loop run passed its own 45-minute bound on the
-settling run and every dtc run its 10-minute bound on the code sweep. Its run folders added up to 698
-minutes (pump 244, loop 191 cut short, dtc 83 cut short, model 57, divider 49, osc 36, lockdet 33). The
-loop bench is the longest run. Its transistor run takes about 26 minutes, 300 of its 412 ns waiting for the
-bank's switch nodes to settle, so CI stays above its 30-minute aim (`ci_time` in `signoff/pending`).
+A loop run spends about 5 minutes on its fit, 13 to 14 on the settling run (step at cycles 70 to 73),
+1 on the tank run and 7 to 9 on the transistor run. The planted faults took 17 minutes, most of it the DTC
+fault's model bench at three corners (25.2 minutes of runs), which takes two rounds because sign-off gives
+each of the three faults 2 of the 8 cores. The oscillator fit's wait of 300 ns a temperature for the bank's
+switch nodes is the largest part of the model bench left. CI's 30-minute aim is not met (`ci_time` in
+`signoff/pending`).
 
 ## Start-up and modes
 
@@ -165,7 +164,7 @@ after the next search or from off.
 
 | command | what it does |
 |---|---|
-| `make test` | unit tests of the logic, the model and the measurement code, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make test` | unit tests of the logic, the model and the measurement code, side by side on every core, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make bench BLOCK=dtc CORNER=ff TEMP=-40` | one block's bench at one corner through `signoff sim` |
 | `make dtc-sweep CORNER=ss` | the converter over all 256 codes at one corner (`TEMP=` for another temperature), to check the dtc bench's INL against |
 | `make loop CORNER=ss` | the loop bench at one corner (fit, settling run, transistor run and step comparison), and `doc/plots/loop_CORNER.png` of its settling run |
@@ -187,7 +186,7 @@ You need the following on the machine. `.ci/run` installs the Python packages fr
 | ngspice 45 with its XSPICE code models and `ivlng` | every bench, and d_cosim for the logic in the loop |
 | Icarus Verilog 13 | the logic in the loop, and the cocotb tests |
 | Yosys with `read_slang` | the synthesis test of `rtl/` |
-| Python 3.11 with numpy, cocotb 2.1, pytest and matplotlib | bench scripts, the model, tests and plots |
+| Python 3.11 with numpy, cocotb 2.1, pytest, pytest-xdist and matplotlib | bench scripts, the model, tests and plots |
 | SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models |
 
 ## Benches
