@@ -24,7 +24,8 @@ The run's step is now the fit's 8 ps, in place of 5 ps. The trapezoidal rule slo
 (w h)^2 / 12, 0.12 % at 8 ps and 0.05 % at 5 ps at 2.4 GHz, and the fit reads its curve at 8 ps, so the
 top at 5 ps ran some 0.07 % faster than the curve for that reason alone.
 
-With both, the transistor run took 7 to 8 minutes in place of 26 (tt, ss and ff, three runs side by side),
+With both, the transistor run took 7 to 8 minutes in place of 26 (hand runs of the bench's transistor run at tt, ss
+and ff from the settling runs of the clean-clone run of a10accb, three side by side, schematic),
 counted every divider cycle right at every corner, and corrected with the right sign at tt and ss. The
 tank alone at the loop's band and tune voltage ran above the fitted curve by 0.089 % at tt, 0.020 % at ss
 and 0.269 % at ff (tank run at 400 ns, schematic): that gap, from the fit reading bands before their switch
