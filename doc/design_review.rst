@@ -261,7 +261,9 @@ part is also listed in ``signoff/pending``.
        runs only the converter. The pump bench runs only the parts that each of its rows reads, and the trim
        rows have a bench of their own.
      - ``.ci/run`` prints its time, the number of cores and the minutes of each bench's runs. The
-       clean-clone run of 92a7009 took 54 min 57 s on 8 cores, with 281.8 minutes of sign-off runs.
+       clean-clone run of 92a7009 took 54 min 57 s on 8 cores, with 281.8 minutes of sign-off runs against
+       483.5 for 6161696 on the same machine. That is 58 %, not the half asked for (``sim_time`` in
+       ``signoff/pending``).
    * - 45
      - The loop bench's minutes (130) exceed CI's 120-minute limit, so a hung loop run ends CI before sign-off's own guard names it. At twice the bench's time with every core busy the guard cannot sit below that limit, and a machine 1.7 times slower cannot finish the bench at all.
      - serious

@@ -115,6 +115,11 @@ each of the three faults 2 of the 8 cores. The oscillator fit's wait of 300 ns a
 switch nodes is the largest part of the model bench left. CI's 30-minute aim is not met (`ci_time` in
 `signoff/pending`).
 
+The sign-off runs of 6161696 added up to 483.5 minutes on the same machine, so these take 58 % of them,
+where the aim is half (`sim_time` in `signoff/pending`). The solver, step and save settings that were
+tried either moved a figure or saved no time, and one run's sum moves by some 10 % with the host's
+load (doc/failures/signoff-sim-time.md).
+
 ## Start-up and modes
 
 The logic runs on the reference clock, and its accumulator, converter code, LMS and search counter run on the
