@@ -117,8 +117,9 @@ switch nodes is the largest part of the model bench left. CI's 30-minute aim is 
 
 The sign-off runs of 6161696 added up to 483.5 minutes on the same machine, so these take 58 % of them,
 where the aim is half (`sim_time` in `signoff/pending`). The solver, step and save settings that were
-tried either moved a figure or saved no time, and one run's sum moves by some 10 % with the host's
-load (doc/failures/signoff-sim-time.md).
+tried either moved a figure or saved no time (doc/failures/signoff-sim-time.md). The clean-clone run of
+9fd6dbb, with the same benches and every figure the same, took 63 min 20 s and 324.9 minutes of sign-off
+runs, so one run's time moves by up to 15 % with the host's load.
 
 ## Start-up and modes
 

@@ -31,7 +31,9 @@ Each trial ran by hand on a copy of a run folder of the 92a7009 sign-off run (sc
 
 The same sign-off runs, repeated with the save lists on the same machine eight hours later, summed to 304.4
 minutes with every figure the same. The unchanged loop transistor run at tt took 8.8 minutes there for
-7.6, so one run's sum moves by some 10 % from the host alone, and a comparison needs both runs on one day.
+7.6. A clean-clone CI run of 9fd6dbb, with the same benches, summed to 324.9 minutes and took
+63 min 20 s, so one run's sum moves by up to 15 % with the host alone, and a comparison needs both runs
+close together.
 
 ## What is left
 
