@@ -14,7 +14,10 @@ are simulated.
 
 ## What was tried
 
-Each trial ran by hand on a copy of a run folder of the 92a7009 sign-off run (schematic).
+Each trial ran by hand on a copy of a run folder of the 92a7009 sign-off run (schematic), except the first
+KLU run, which used the loop bench's transistor deck of da274ba at tt. The run times below come from single
+runs with others beside them, so only a change well over 15 % says anything (see the end of this section).
+Time-point counts and figures do not move with the host.
 
 - KLU in place of the default solver. The loop transistor run at tt took 6.0 minutes for 7.2, but its step
   gap moved from 18.18 % to 18.73 %. A 200 ns stretch of the settling run took 78 s either way.
@@ -23,8 +26,8 @@ Each trial ran by hand on a copy of a run folder of the 92a7009 sign-off run (sc
   100 ps. The INL follows the step, so the 20 ps cap stays.
 - A larger step cap on the settling run. With 200 ps or 400 ps for 100 ps, the 200 ns stretch took 8057
   and 8306 time points for 8450, because its edges set the step.
-- Device bypass. The settling run's stretch took 70 s for 78 s, but bypass tilts the dtc sweep by 3 ps
-  (`benches/dtc.spice`), so it is not used in any bench.
+- Device bypass. The settling run's stretch took 70 s for 78 s, inside the host's spread. The dtc deck
+  also records that bypass tilted the code sweep by 3 ps at tt, so no bench uses it.
 - Saving only the vectors that a script reads. Every figure came out the same and the dtc sweep held
   0.31 GB in place of 1.09 GB, but with eight runs side by side the oscillator fit took 90 to 121 s
   either way (four runs each, mean 105.8 s without and 107.9 s with the save lists). It was left out.
@@ -43,5 +46,5 @@ These change what a run measures, or a cell, and are not taken here.
   at cycles 21, 19 and 26 at tt, ss and ff, and the gaps after cycle 30 were smaller (11.4, 15.5 and
   4.6 ps for 12.8, 21.4 and 5.5 ps). That saves some 9 minutes, and the plan asks for 1.5 us.
 - A bias on the oscillator bank's switch nodes that takes out the 300 ns wait of every oscillator fit
-  and tank run (finding 36 of the plan's review), about 6 minutes of sign-off runs and as much in the
-  faults.
+  and tank run (finding 36 of the plan's review). By the share of the wait in each fit, that is about
+  6 minutes of sign-off runs and as much in the faults (estimate).
