@@ -15,7 +15,7 @@ are simulated.
 ## What was tried
 
 Each trial ran by hand on a copy of a run folder of the 92a7009 sign-off run (schematic), except the first
-KLU run, which used the loop bench's transistor deck of da274ba at tt. The run times below come from single
+KLU run, an earlier hand run of the loop bench's transistor deck at tt. The run times below come from single
 runs with others beside them, so only a change well over 15 % says anything (see the end of this section).
 Time-point counts and figures do not move with the host.
 
