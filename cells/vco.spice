@@ -14,12 +14,13 @@ XM6 foot en vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=
 
 * bias input and tail filter
 XM7 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit at 20 uA
-XR1 ib gate vss sky130_fd_pr__res_high_po w=0.35 l=800 $ about 800 kOhm, pole near 60 kHz with XC1
-XC1 gate vss sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58 $ 3 pF, charged by ib in about 0.15 us with fast high
+XR1 ib gate vss sky130_fd_pr__res_high_po w=0.35 l=800 $ about 800 kOhm, pole near 60 kHz with XC1a and XC1b
+XC1a gate vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ two 1.5 pF plates make 3 pF, charged by ib in about 0.15 us with fast high
+XC1b gate vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XM8 ib fast gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low threshold, so it still shorts XR1 cold at ss with gate near 0.9 V
 
 * tune filter
-XR2 vtune vtf vss sky130_fd_pr__res_high_po w=2 l=4.92 $ about 1 kOhm, pole near 50 MHz with the varactor gates
+XR2 vtune vtf vss sky130_fd_pr__res_high_po w=2.85 l=7.52 $ about 1 kOhm, pole near 50 MHz with the varactor gates
 
 * fixed tank capacitance
 XC2 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91 $ 130 fF, puts band 0 near 2.75 GHz
@@ -29,10 +30,29 @@ XC2 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91 $ 130 fF, puts band 0 nea
 * coupled to the tank and their wells sit on vdd, so the gate to well capacitance stays off the
 * tank. An accumulation varactor of this size would have a Q near 3, because the kit model gives
 * every instance a fixed 50 Ohm body network.
-XC3 outp chanp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pF, about twice the varactor at its largest
-XC4 outn chann sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-XR3 chanbias chanp vss sky130_fd_pr__res_high_po w=1 l=7.5 $ about 2.5 kOhm, costs about a tenth of the tank loss
-XR4 chanbias chann vss sky130_fd_pr__res_high_po w=1 l=7.5
+XC3a outp chanp sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67 $ three 1.33 pF plates make 4 pF, about twice the varactor at its largest
+XC3b outp chanp sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+XC3c outp chanp sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+XC4a outn chann sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+XC4b outn chann sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+XC4c outn chann sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+
+* channel filter
+* The channel nodes see about 5.5 pF to ground, so each side needs some 8 MOhm before its own
+* thermal noise at 1 MHz falls a tenth below the core's. Four 2 MOhm sections a side, shorted by
+* XM31 and XM32 while fast is high, because the tank common mode steps by some 0.3 V at enable.
+XR3a chanbias chanp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ about 2 MOhm a section
+XR3b chanp1 chanp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+XR3c chanp2 chanp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+XR3d chanp3 chanp vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+XR4a chanbias chann1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+XR4b chann1 chann2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+XR4c chann2 chann3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+XR4d chann3 chann vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+XM31 chanp fastb chanbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet, since chanbias reaches vdd cold at ss
+XM32 chann fastb chanbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM33 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM34 fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * channel bias
 * XM30 is a copy of the varactor that holds chanbias one threshold above half. The tuning curve
@@ -48,14 +68,15 @@ XM11 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=
 XM12 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=88.16 pd=630 ps=630
 
 * bank bit 0
-* While a bit is off, 100 kOhm holds each switch node at the tank voltage, which reverse biases the
+* While a bit is off, a resistor holds each switch node at the tank voltage, which reverse biases the
 * switch and lets the node follow a step of the tank common mode. While it is on, the one pull-down
-* holds both nodes low through the switch.
+* holds both nodes low through the switch. Each resistor is scaled to its node's capacitance (84 fF a
+* unit) for a time constant near 25 ns, so that the tank settles within 0.1 % soon after a band step.
 XC10 outp s0p sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64 $ one unit of 67 fF
 XC11 outn s0n sky130_fd_pr__cap_mim_m3_1 w=5.64 l=5.64
 XM13 s0p b0 s0n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 24 um a unit in 8 um fingers, which stay inside one model bin
 XM14 s0p b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the 20 uA of the two resistors
-XR10 outp s0p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm
+XR10 outp s0p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm, 8 ns
 XR11 outn s0n vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * bank bit 1
@@ -63,7 +84,7 @@ XC20 outp s1p sky130_fd_pr__cap_mim_m3_1 w=8.04 l=8.04
 XC21 outn s1n sky130_fd_pr__cap_mim_m3_1 w=8.04 l=8.04
 XM15 s1p b1 s1n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 XM16 s1p b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR20 outp s1p vss sky130_fd_pr__res_high_po w=0.35 l=100
+XR20 outp s1p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 16 ns
 XR21 outn s1n vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * bank bit 2
@@ -71,23 +92,23 @@ XC30 outp s2p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
 XC31 outn s2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
 XM17 s2p b2 s2n vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
 XM18 s2p b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR30 outp s2p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XR31 outn s2n vss sky130_fd_pr__res_high_po w=0.35 l=100
+XR30 outp s2p vss sky130_fd_pr__res_high_po w=0.35 l=76 $ about 77 kOhm, 25 ns
+XR31 outn s2n vss sky130_fd_pr__res_high_po w=0.35 l=76
 
 * bank bit 3
 XC40 outp s3p sky130_fd_pr__cap_mim_m3_1 w=16.22 l=16.22
 XC41 outn s3n sky130_fd_pr__cap_mim_m3_1 w=16.22 l=16.22
 XM19 s3p b3 s3n vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5
-XM20 s3p b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR40 outp s3p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XR41 outn s3n vss sky130_fd_pr__res_high_po w=0.35 l=100
+XM20 s3p b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks about 50 uA
+XR40 outp s3p vss sky130_fd_pr__res_high_po w=0.35 l=38 $ about 39 kOhm, 25 ns
+XR41 outn s3n vss sky130_fd_pr__res_high_po w=0.35 l=38
 
 * bank bit 4
 XC50 outp s4p sky130_fd_pr__cap_mim_m3_1 w=23.00 l=23.00
 XC51 outn s4n sky130_fd_pr__cap_mim_m3_1 w=23.00 l=23.00
 XM21 s4p b4 s4n vss sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=48 ad=55.68 as=58 pd=397.9 ps=414.5
-XM22 s4p b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR50 outp s4p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XR51 outn s4n vss sky130_fd_pr__res_high_po w=0.35 l=100
+XM22 s4p b4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks about 100 uA
+XR50 outp s4p vss sky130_fd_pr__res_high_po w=0.35 l=19 $ about 20 kOhm, 25 ns
+XR51 outn s4n vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 .ends vco
