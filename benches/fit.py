@@ -29,15 +29,16 @@ NOISE_OFFSETS_HZ = (1e4, 1e5, 1e6, 1e7, 5e7)
 REFERENCE_DBC_HZ = -150.0
 
 # Oscillator schedule, 50 steps a cycle at 2.4 GHz at the tank. A tune step leaves the varactor
-# channels settling for about 30 ns, a band step for a few ns, so the tune voltage changes seldom and the
-# bands are stepped under it. A step of bit 3 or 4 takes longer, because their large switch nodes recover
-# through 100 kOhm. After the start, the switch nodes of the bits that are off recover for about 300 ns
-# (band 7 at ss, 125 C and 0.8 V fell 0.27 % from 80 to 380 ns), so the first segment waits that long.
+# channels settling for about 30 ns, so the tune voltage changes seldom and the bands are stepped under
+# it. A bit that turns on settles in a few ns. A bit that turns off leaves its switch nodes to recover
+# through their resistors, about 8, 16 and 25 ns a time constant for bits 0, 1 and 2 to 4, from some
+# 0.5 % of frequency (band 15 to 16 at ff), so a step waits for the highest bit it turns off. The first
+# segment waits for the tank's start.
 OSC_STEP = 8e-12
 FIRST_SETTLE = 300e-9
 TUNE_SETTLE = 100e-9
 BAND_SETTLE = 20e-9
-BIT_SETTLE = 40e-9
+OFF_SETTLE = (30e-9, 60e-9, 130e-9, 130e-9, 130e-9)
 WINDOW = 4e-9
 PROBE_BANDS = (4, 24)
 # At ss, 1.71 V and 125 C the tank reaches its amplitude only about 18 ns after the nudge, so the first
@@ -112,7 +113,8 @@ def osc_schedule(bands, sweep_bands, first, settle_tune):
     other tune voltages for the sweep bands. The first segment of each tune voltage is the longest."""
 
     def band_step(before, after):
-        return BIT_SETTLE if (before ^ after) >> 3 else BAND_SETTLE
+        off = before & ~after
+        return OFF_SETTLE[off.bit_length() - 1] if off else BAND_SETTLE
 
     middle = VTUNE_V[2]
     segments = [(bands[0], middle, first)]
@@ -205,7 +207,7 @@ def fit_oscillator(setting, temps, probe_temps, progress):
     vdd = setting.vdd
 
     # Probe two bands at the temperature ends for the band range
-    segments = [(PROBE_BANDS[0], VTUNE_V[2], PROBE_SETTLE), (PROBE_BANDS[1], VTUNE_V[2], BIT_SETTLE)]
+    segments = [(PROBE_BANDS[0], VTUNE_V[2], PROBE_SETTLE), (PROBE_BANDS[1], VTUNE_V[2], BAND_SETTLE * 2)]
     lines, starts = osc_sources(segments, vdd)
     params = {"stop": float(starts[-1]), "tstep": OSC_STEP, "temp_count": len(probe_temps),
               **{f"temp_{index}": value for index, value in enumerate(probe_temps)}}

@@ -448,14 +448,42 @@ def tank_nodes(vectors):
     return values, float(swing[index]), coil
 
 
+def tank_run(setting, band, vtune, name="tank"):
+    """Vectors of a run of the oscillator, divider and buffer alone at this band and tune voltage."""
+    (setting.folder / name / "tank.raw").unlink(missing_ok=True)
+    place, _ = spice.run("loop_tank.spice", setting, name, {"band": band, "vtune_start": vtune})
+    return measure.read_raw(place / "tank.raw")
+
+
+def tank_output_hz(vectors):
+    """Output frequency (half the tank's) over the stretch that a tank run keeps."""
+    if "time" not in vectors or "v(outp)" not in vectors or "v(outn)" not in vectors:
+        raise BenchError("the tank run saved no time or tank nodes")
+    edges = measure.crossings(vectors["time"], vectors["v(outp)"] - vectors["v(outn)"], 0.0)
+    if edges.size < 5:
+        raise BenchError(f"the tank run keeps only {edges.size} rising edges")
+    return (edges.size - 1) / (edges[-1] - edges[0]) / 2
+
+
 def tank_state(setting, band, vtune):
     """Settled oscillator, divider and buffer state, from a run of those blocks alone at this band and tune voltage."""
-    (setting.folder / "tank" / "tank.raw").unlink(missing_ok=True)
-    place, _ = spice.run("loop_tank.spice", setting, "tank", {"band": band, "vtune_start": vtune})
-    values, swing, coil = tank_nodes(measure.read_raw(place / "tank.raw"))
+    values, swing, coil = tank_nodes(tank_run(setting, band, vtune))
     print(f"loop: tank state from {len(values)} nodes at a swing of {swing:.4g} V, coil current "
           f"{coil * 100:.2g} % of its peak", flush=True)
     return values
+
+
+def lock_point(data, setting, band, vtune):
+    """The fit's table with the lock band's row scaled through a tank run at the lock tune voltage, and
+    the fitted curve's gap to that run (percent). The tank run is the transistor run's own start, so
+    the settling run, the model and the transistor run then share one frequency at lock."""
+    measured = tank_output_hz(tank_run(setting, band, vtune, "lock_point"))
+    fitted = model.params.load(data).output_hz_at(band, vtune, setting.temp)
+    oscillator = data["oscillator"]
+    table = np.array(oscillator["output_hz"], float)
+    temp_index = [float(temp) for temp in oscillator["temps_c"]].index(float(setting.temp))
+    table[temp_index, list(oscillator["bands"]).index(band)] *= measured / fitted
+    return {**data, "oscillator": {**oscillator, "output_hz": table}}, (measured / fitted - 1) * 100
 
 
 def start_state(rest, tank):
@@ -565,7 +593,8 @@ def main():
         params = model.params.load(args.params)
         print(f"loop: parameters from {args.params}", flush=True)
     else:
-        params = model.params.load(fit.fit(setting, loop_only=not args.model))
+        data = fit.fit(setting, loop_only=not args.model)
+        params = model.params.load(data)
     if args.model:
         for name, value in model.bench.figures(params, progress=print).items():
             print(f"{name} = {value:.6g}", flush=True)
@@ -576,6 +605,13 @@ def main():
     target = ratio * REFERENCE_HZ
     band = search_band(params, setting.temp, ratio, setting.vdd)
     vtune = lock_tune(params, band, setting.temp, target)
+
+    # Read the lock band at its lock voltage on the tank itself, and put the fitted curve through it
+    if not args.params:
+        data, gap = lock_point(data, setting, band, vtune)
+        params = model.params.load(data)
+        print(f"fit_lock_gap_pct = {gap:.4g}", flush=True)
+        vtune = lock_tune(params, band, setting.temp, target)
     trim = model.params.trim_from_sense(params, setting.temp)
     gain = gain_reset()
     print(f"loop: band {band}, vtune {vtune:.4f} V, icp_trim {trim}, G {gain}, FRAC 0x{FRAC:04X}", flush=True)

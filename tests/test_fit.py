@@ -136,7 +136,9 @@ def test_schedule_visits_every_band_and_tune():
     assert {(band, tune) for band in (8, 10) for tune in fit.VTUNE_V} <= points
     assert segments[0][2] == 100e-9
     lengths = {(band, tune): length for band, tune, length in fit.osc_schedule([14, 15, 16], [14, 16], 100e-9, 70e-9)}
-    assert lengths[(15, 0.9)] == fit.BAND_SETTLE and lengths[(16, 0.9)] == fit.BIT_SETTLE
+    assert lengths[(15, 0.9)] == fit.BAND_SETTLE and lengths[(16, 0.9)] == fit.OFF_SETTLE[3]
+    lengths = {(band, tune): length for band, tune, length in fit.osc_schedule([16, 17, 18], [16, 18], 100e-9, 70e-9)}
+    assert lengths[(17, 0.9)] == fit.BAND_SETTLE and lengths[(18, 0.9)] == fit.OFF_SETTLE[0]
 
 
 def test_step_pwl_holds_levels():

@@ -469,3 +469,14 @@ def test_read_step_needs_one_edge_number(tmp_path):
         loop.read_step(tmp_path / "step_edge.txt")
     with pytest.raises(measure.MeasureError):
         loop.read_step(tmp_path / "none.txt")
+
+
+def test_tank_output_is_half_the_tank():
+    time = np.linspace(0, 4e-9, 4001)
+    swing = np.sin(2 * np.pi * 2.4e9 * time + 0.3)
+    vectors = {"time": time, "v(outp)": 1 + swing / 2, "v(outn)": 1 - swing / 2}
+    assert loop.tank_output_hz(vectors) == pytest.approx(1.2e9, rel=1e-4)
+    with pytest.raises(loop.BenchError):
+        loop.tank_output_hz({"time": time, "v(outp)": vectors["v(outp)"]})
+    with pytest.raises(loop.BenchError):
+        loop.tank_output_hz({name: vector[:1000] for name, vector in vectors.items()})
