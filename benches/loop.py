@@ -50,10 +50,11 @@ SETTLE_STEP_CYCLE = 200
 SETTLE_AFTER_CYCLES = 60
 SETTLE_MAX_STEP = 100e-12
 
-# Transistor run: ten cycles in lock with the step at the second. The switch nodes of the bank bits that
-# are off recover from the tank's start through 100 kOhm for about 300 ns, and the tank's frequency falls
-# 0.27 % from 80 to 380 ns (band 7 at ss and 125 C), so the tank starts from the state that a run of the
-# oscillator alone reaches after 400 ns (loop_tank.spice), taken where the coil's current passes zero.
+# Transistor run: ten cycles in lock with the step at the second. The tank takes some 100 ns to start
+# and the switch nodes of the bank bits that are off recover for about 150 ns more, so the tank starts
+# from the state that a run of the oscillator alone reaches after 400 ns (loop_tank.spice), taken where
+# the coil's current passes zero. The same run at the lock band and tune voltage, ahead of the settling
+# run, puts the fitted curve through the tank's own frequency there.
 # The anchor then waits only for the logic's reset (15 ns) and a few divider cycles. The step is the
 # fit's, so that the trapezoidal rule, which slows a tank by about (w h)^2 / 12 (0.12 % at 8 ps and
 # 2.4 GHz), slows the top about as much as the fitted curve.

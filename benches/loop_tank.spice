@@ -9,8 +9,8 @@ meitune loop tank run: the oscillator's settled state for the transistor run
 .param vdd=1.8
 
 * Band and tune voltage of the transistor run, run length, and the last stretch that is kept. The
-* switch nodes of the bank bits that are off recover from the tank's start through 100 kOhm for about
-* 300 ns (doc/failures/loop-tank-settle.md), so the run goes on 100 ns past that. 8 ps is the fit's step.
+* tank starts in some 100 ns and the switch nodes of the bank bits that are off recover for about
+* 150 ns after that, so the run goes on well past both. 8 ps is the fit's step.
 .param band=12 vtune_start=0.9
 .param stop=400n keep=4n tstep=8p
 
