@@ -8,7 +8,7 @@ SAMPLES ?= 0
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep logic layout datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic layout datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -56,6 +56,11 @@ tempsweep:
 # Cocotb bench of the control logic around the model, the loop logic's unit tests and synthesis
 logic:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tb tests/test_synth.py
+
+# Model plots of one corner's fit, and the bandwidth of every corner's fit over temperature
+plots:
+	$(PYTHON) -m model plots --params model/params/$(CORNER).toml
+	$(PYTHON) -m model corners model/params/tt.toml model/params/ss.toml model/params/ff.toml
 
 # Model parameters of one corner from its block simulations
 fit:

@@ -10,7 +10,7 @@ import numpy as np
 from . import bench, loopgain, spectra
 from . import logic as ctrl
 from .loop import Session
-from .params import REFERENCE_HZ, ParamsError, load, ratio_of
+from .params import REFERENCE_HZ, ParamsError, load, ratio_of, trim_from_sense
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_FOLDER = ROOT / "build" / "model"
@@ -72,6 +72,110 @@ def plot_phase_noise(params, state, path, title):
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def plot_tuning(params, path, title):
+    """Fitted tuning curve of every fitted band at each fitted temperature."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    volts = np.linspace(params.vtune_v[0], params.vtune_v[-1], 60)
+    temps = list(params.osc_temps)
+    figure, axes = plt.subplots(1, len(temps), figsize=(9, 3.8), sharey=True, squeeze=False)
+    for axis, temp_c in zip(axes[0], temps):
+        for band in params.bands:
+            curve = params.tuning(band, temp_c)
+            axis.plot(volts, [curve(v)[0] / 1e9 for v in volts], linewidth=0.8)
+            axis.annotate(str(band), (volts[-1], curve(volts[-1])[0] / 1e9), fontsize=6)
+        for edge in (1.17, 1.23):
+            axis.axhline(edge, color="black", linestyle=":", linewidth=0.8)
+        axis.set_title(f"{temp_c:g} C", fontsize=9)
+        axis.set_xlabel("vtune (V)")
+        axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("clk_out (GHz)")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=70)
+    plt.close(figure)
+
+
+def plot_spurs(runs, path, title):
+    """Fractional tones after LMS, one panel a word."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(len(runs), 1, figsize=(8, 2.6 * len(runs)), sharex=True, squeeze=False)
+    for axis, (label, run) in zip(axes[:, 0], runs.items()):
+        offsets = np.array([offset for offset, _ in run["tones"]]) / 1e6
+        levels = np.array([level for _, level in run["tones"]])
+        axis.vlines(offsets, -160, levels, linewidth=0.7)
+        axis.axhline(-38, color="red", linestyle="--", linewidth=0.8, label="limit -38 dBc")
+        axis.set_xscale("log")
+        axis.set_ylim(-160, -20)
+        axis.set_ylabel("tone (dBc)")
+        axis.set_title(f"{label}: worst {run['spur_dbc']:.1f} dBc, G error {run['gain_error_pct']:+.2f} %",
+                       fontsize=9)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=8, loc="upper right")
+    axes[-1, 0].set_xlabel("offset from the carrier (MHz)")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def bandwidth_spread(params, temps, ratios):
+    """Least and greatest bandwidth and the largest peaking at each temperature, at the lock voltage of every
+    band that the search can pick there or at either end, with the pump trims that the search or the tracker
+    can leave."""
+    low, high = params.temperature_ends()
+    rows = []
+    for temp_c in temps:
+        settled = loopgain.settled_trims(params, temp_c)
+        trims = sorted(set(settled) | {trim_from_sense(params, temp_c)})
+        states = []
+        for ratio in ratios:
+            states += loopgain.states(params, ratio, temp_c, trims=trims)
+            for search_c in (low, high):
+                states += loopgain.states(params, ratio, search_c, temp_c, trims=settled)
+        loops = [loopgain.figures(params, state) for state in states]
+        rows.append((min(loop["bandwidth_hz"] for loop in loops) / 1e6,
+                     max(loop["bandwidth_hz"] for loop in loops) / 1e6,
+                     max(loop["peaking_db"] for loop in loops), len(states)))
+    return np.array(rows)
+
+
+def plot_bandwidth(spreads, temps, path, title):
+    """Bandwidth range and peaking against temperature, one colour a corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (width, peaking) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    for origin, (corner, rows) in spreads.items():
+        label = f"{corner}, {origin}"
+        line, = width.plot(temps, rows[:, 1], label=label)
+        width.plot(temps, rows[:, 0], color=line.get_color())
+        width.fill_between(temps, rows[:, 0], rows[:, 1], color=line.get_color(), alpha=0.15)
+        peaking.plot(temps, rows[:, 2], color=line.get_color(), label=label)
+    for limit in (1.2, 3.0):
+        width.axhline(limit, color="red", linestyle="--", linewidth=0.8)
+    peaking.axhline(2.0, color="red", linestyle="--", linewidth=0.8)
+    width.set_ylabel("bandwidth (MHz)")
+    peaking.set_ylabel("largest peaking (dB)")
+    peaking.set_xlabel("temperature (C)")
+    width.legend(fontsize=8)
+    for axis in (width, peaking):
+        axis.grid(True, alpha=0.3)
+    width.set_title(title, fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
     plt.close(figure)
 
 
@@ -174,7 +278,48 @@ def command_plots(arguments):
     else:
         plot_phase_noise(params, state, folder / f"phase_noise_{params.corner}.png",
                          f"model estimate of output phase noise, FRAC 0x{frac:04X}, corner {params.corner} ({source})")
+
+    # Tuning curves of the fit
+    plot_tuning(params, folder / f"tuning_{params.corner}.png",
+                f"fitted tuning curves of the schematic oscillator, corner {params.corner} ({params.origin}), "
+                f"bands {params.bands[0]} to {params.bands[-1]}")
+
+    # Spur spectra at 1.201 GHz and near integer, as the model bench runs them
+    print("fractional tones at 0x8148 and 0x8042 (time-domain model, without random noise)")
+    preset = ctrl.Logic().dtc_gain_reset
+    high_gain = round(1.1 * bench.ideal_gain(params, bench.NEAR_INTEGER_WORD, params.temp_c, preset))
+    runs = {
+        "0x8148 (1.2010 GHz), G from reset": bench.spur_run(params, 0x8148, print),
+        f"0x{bench.NEAR_INTEGER_WORD:04X} (1.2002 GHz), G from {high_gain} (10 % high)": bench.spur_run(
+            params, bench.NEAR_INTEGER_WORD, print, chunks=bench.NEAR_INTEGER_CHUNKS, gain_preset=high_gain),
+    }
+    plot_spurs(runs, folder / f"spur_{params.corner}.png",
+               f"model fractional tones at clk_out after LMS, corner {params.corner} ({params.origin}), no random noise")
     print(f"plots written to {folder}")
+
+
+def command_corners(arguments):
+    temps = np.linspace(-40, 125, 12)
+    ratios = np.linspace(11.7, 12.3, 13)
+    spreads = {}
+    for name in arguments.params:
+        params = load(name)
+        print(f"small-signal loop of {params.origin} at {len(temps)} temperatures and {len(ratios)} ratios")
+        rows = bandwidth_spread(params, temps, ratios)
+        for temp_c, (least, most, peak, count) in zip(temps, rows):
+            print(f"  {temp_c:6.1f} C: {least:.2f} to {most:.2f} MHz, peaking up to {peak:.2f} dB ({count:.0f} states)")
+        spreads[params.origin] = (params.corner, rows)
+    out = Path(arguments.out)
+    plot_bandwidth(spreads, temps, out,
+                   "model closed-loop bandwidth and peaking over temperature, 1.17 to 1.23 GHz")
+
+    # Keep the figures beside the plot for the datasheet
+    with open(out.with_suffix(".csv"), "w") as stream:
+        stream.write("params,temp_c,bw_min_mhz,bw_max_mhz,peaking_max_db,states\n")
+        for origin, (_, rows) in spreads.items():
+            for temp_c, (least, most, peak, count) in zip(temps, rows):
+                stream.write(f"{origin},{temp_c:g},{least:.4f},{most:.4f},{peak:.4f},{count:.0f}\n")
+    print(f"plot and table written to {out} and {out.with_suffix('.csv')}")
 
 
 def main(argv=None):
@@ -204,10 +349,15 @@ def main(argv=None):
     figures.add_argument("--params", default=default)
     figures.set_defaults(function=command_figures)
 
-    plots = commands.add_parser("plots", help="lock transient and phase noise plots for the documents")
+    plots = commands.add_parser("plots", help="lock transient, phase noise, tuning and spur plots for the documents")
     plots.add_argument("--params", default=default)
     plots.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     plots.set_defaults(function=command_plots)
+
+    corners = commands.add_parser("corners", help="bandwidth and peaking over temperature, one curve a parameter file")
+    corners.add_argument("params", nargs="+")
+    corners.add_argument("--out", default=str(ROOT / "doc" / "plots" / "bandwidth_corners.png"))
+    corners.set_defaults(function=command_corners)
 
     arguments = parser.parse_args(argv)
     try:

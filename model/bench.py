@@ -81,7 +81,8 @@ def spur_run(params, frac, progress, chunks=SETTLE_CHUNKS, gain_preset=None, lab
     trace = session.trace()
     if np.any(trace.state[start:] != ctrl.LOCKED):
         raise BenchError(f"0x{frac:04X} left lock while its spur was measured")
-    spur, offset = spectra.worst_spur(trace.output_phase_rad(start), period)
+    phase = trace.output_phase_rad(start)
+    spur, offset = spectra.worst_spur(phase, period)
     gain = float(np.mean(trace.gain[start:]))
     ideal = ideal_gain(params, frac, session.analog.temp_c, gain)
     error = (gain / ideal - 1) * 100
@@ -90,7 +91,7 @@ def spur_run(params, frac, progress, chunks=SETTLE_CHUNKS, gain_preset=None, lab
     state = loopgain.State(band=int(trace.band[-1]), vtune_v=float(np.mean(trace.vtune_v[start:])),
                            temp_c=session.analog.temp_c, icp_trim=int(trace.icp_trim[-1]), ratio=trace.ratio)
     return {"spur_dbc": spur, "gain_error_pct": error, "lock_us": lock_us, "state": state,
-            "rate_hz": trace.rate_hz}
+            "rate_hz": trace.rate_hz, "tones": spectra.tones(phase, period)}
 
 
 def sweep_run(params, frac, start_c, end_c, progress, every=0):

@@ -25,7 +25,8 @@ You run the model from the top of the tree. Each command prints its progress as 
 | `make tempsweep CORNER=tt` | band search at each temperature end, then a sweep to the other end, at 0x5A3D and 0xA5C3 |
 | `python3 -m model loop FILE` | small-signal bandwidth, peaking and phase margin at every temperature and word |
 | `python3 -m model figures --params FILE` | every figure of the model bench, as `name = value` lines |
-| `python3 -m model plots --params FILE` | `lock_model_CORNER.png` and `phase_noise_CORNER.png` in `doc/plots/` |
+| `python3 -m model plots --params FILE` | `lock_model_CORNER.png`, `phase_noise_CORNER.png`, `tuning_CORNER.png` and `spur_CORNER.png` (0x8148 and 0x8042 after LMS, as the bench runs them) in `doc/plots/` |
+| `python3 -m model corners FILE...` | `doc/plots/bandwidth_corners.png` and its table `bandwidth_corners.csv`: least and greatest bandwidth and largest peaking from -40 to 125 C in 15 C steps, one curve a parameter file |
 
 `make model` and `make tempsweep` read `model/params/$(CORNER).toml`. The tests use
 `tests/cases/plant_tt.toml`, a hand-written set of round figures near tt.
