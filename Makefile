@@ -66,8 +66,12 @@ plots:
 fit:
 	MEITUNE_PARAMS_OUT=model/params/$(CORNER).toml signoff sim $(CONFIG) model --corner $(CORNER)
 
-layout datasheet:
+layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# Datasheet from the last sign-off run of the configuration, README.md and the plots in doc/plots
+datasheet:
+	$(PYTHON) doc/datasheet.py --config $(CONFIG)
 
 clean:
 	rm -rf build
