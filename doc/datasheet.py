@@ -67,10 +67,6 @@ class Row:
     values: list = field(default_factory=list)
 
     @property
-    def stretch(self):
-        return self.status.endswith(" (stretch)")
-
-    @property
     def is_open(self):
         return not self.status.startswith("met")
 
@@ -188,7 +184,17 @@ def bind(table, values, config):
                         origin=entry["origin"], values=values.get(entry["name"], [])))
     if unbound := [name for name in values if name not in {row.name for row in rows}]:
         raise DatasheetError(f"values.csv holds rows that are not in the table: {', '.join(unbound)}")
-    return rows
+
+    # List the configuration's rows that the run left out of its table, in the configuration's order
+    named = {row.name: row for row in rows}
+    return [named.get(entry["name"]) or absent(entry) for entry in config["rows"]]
+
+
+def absent(entry):
+    bars = [f"at {word} {entry[key]:.7g}" for word, key in (("least", "min"), ("most", "max")) if key in entry]
+    return Row(name=entry["name"], about=entry.get("about") or entry["name"], limit=", ".join(bars) or "no limit",
+               worst="", unit=entry.get("unit", ""), where="", status="not in the run's table",
+               bench=entry.get("figure", "").split(".")[0], origin=entry["origin"])
 
 
 # Other inputs

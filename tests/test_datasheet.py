@@ -212,3 +212,36 @@ def test_bandwidth_table_names_missing_fits_and_excursions(tmp_path):
 
 def test_missing_bandwidth_table_is_named(tmp_path):
     assert "is missing" in datasheet.bandwidth_summary(tmp_path / "bandwidth_corners.csv")
+
+
+def test_row_left_out_of_the_run_is_listed(tmp_path):
+    run = copy_run(tmp_path)
+    table = run / "spec" / "table.md"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True) if "cocotb" not in line))
+    text = make(tmp_path, run)
+    rows = table_rows(text, "Performance")
+    assert list(rows) == ROWS
+    assert rows["logic_tests"][0][2] == "at least 10"
+    assert rows["logic_tests"][0][7] == "not in the run's table"
+    assert table_rows(text, "Open rows")["logic_tests"][0][1] == "not in the run's table"
+
+
+def test_report_gives_the_verdict_and_changed_inputs(tmp_path):
+    import hashlib
+    import json
+
+    run = copy_run(tmp_path)
+    same = "tests/cases/datasheet/pending"
+    digest = hashlib.sha256((ROOT / same).read_bytes()).hexdigest()
+    inputs = {same: digest, "tests/cases/datasheet/README.md": "0" * 64}
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": inputs}))
+    text = section(make(tmp_path, run), "Performance")
+    assert "with the verdict SIGNOFF OPEN." in text
+    assert "1 of the run's 2 input files differ from the tree (`tests/cases/datasheet/README.md`)" in text
+
+
+def test_garbled_report_raises(tmp_path):
+    run = copy_run(tmp_path)
+    (run / "report.json").write_text('{"verdict": "OPEN"')
+    with pytest.raises(datasheet.DatasheetError, match="report.json"):
+        make(tmp_path, run)
