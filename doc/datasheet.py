@@ -270,7 +270,10 @@ def bandwidth_summary(path):
         return f"Its table `{shown(path)}` is missing, so the corners it covers are not known."
     low, high, peaking = BANDWIDTH_LIMITS
     fits, outside = {}, []
-    for entry in csv.DictReader(read(path, "bandwidth table").splitlines()):
+    lines = read(path, "bandwidth table").splitlines()
+    if len(lines) < 2:
+        raise DatasheetError(f"{shown(path)} holds no line")
+    for entry in csv.DictReader(lines):
         try:
             corner = Path(entry["params"]).stem
             temp, least, most, peak = (float(entry[key]) for key in ("temp_c", "bw_min_mhz", "bw_max_mhz",
@@ -303,7 +306,8 @@ def render(rows, config_path, folder, config, readme, pending, plots_folder):
     commit = git("rev-parse", "--short", "HEAD")
     judged = [row for row in rows if not row.is_open]
     open_rows = [row for row in rows if row.is_open]
-    keys = {key: reason for _, key, reason in pending}
+    keys = [key for _, key, _ in pending]
+    changes = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/datasheet.md")
     out = []
 
     out += ["# meitune datasheet", "",
@@ -312,20 +316,25 @@ def render(rows, config_path, folder, config, readme, pending, plots_folder):
             f"Edit those and run `make datasheet` again rather than editing this file.", ""]
 
     out += ["## Design", "", readme["opening"], "",
-            "The IP ships with the Python model of the loop (`model/`), which `model/README.md` describes. The "
-            "pins, registers, start-up sequence and modes below are copied from README.md.", ""]
+            "You integrate the analog top (`cells/meitune.spice`) with the control logic (`meitune_ctrl` in "
+            "`rtl/`), which drives the top's control pins and reads fb, q, lock and hi. The Python model of the "
+            "loop (`model/`, described in `model/README.md`) runs cold starts, temperature sweeps and spurs from "
+            "the fitted parameters of a corner. The pins, registers, start-up sequence and modes below are copied "
+            "from README.md.", ""]
     for title, heading in README_SECTIONS:
         out += [f"## {title}", "", readme[heading], ""]
 
     # Sign-off rows
     out += ["## Performance", ""]
-    run = f"`signoff run {shown(config_path)}`"
-    out.append(f"Every row of the specification is given below as the sign-off run {run} judged it"
-               + (f", with the verdict SIGNOFF {verdict}." if verdict else "."))
+    out.append(f"Every row of the specification is given below as the run in `{shown(folder)}/` of "
+               f"`{shown(config_path)}` judged it" + (f", with the verdict SIGNOFF {verdict}." if verdict else "."))
     out.append(inputs)
-    out.append(f"The tree was at commit {commit} when this file was generated (`git rev-parse --short HEAD`), "
-               "which is the run's commit only when the run was made from that tree."
-               if commit else "The commit is not known, because the tree is not a git checkout.")
+    if commit:
+        out.append(f"The tree was at commit {commit} when this file was generated (`git rev-parse --short HEAD`)"
+                   + (", with changes that were not committed" if changes else "")
+                   + ". That is the run's commit only when the run was made from the same tree.")
+    else:
+        out.append("The commit is not known, because the tree is not a git checkout.")
     out += ["", "The source column says where each figure comes from. Model figures come from the time-domain "
             "model fitted to schematic block runs at the row's corner. Schematic figures come from transistor "
             "benches on the schematic netlists, and extracted figures from the extracted layout. A row marked "
