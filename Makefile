@@ -8,7 +8,7 @@ SAMPLES ?= 0
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep logic layout datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic layout datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -57,12 +57,21 @@ tempsweep:
 logic:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tb tests/test_synth.py
 
+# Model plots of one corner's fit, and the bandwidth of every corner's fit over temperature
+plots:
+	$(PYTHON) -m model plots --params model/params/$(CORNER).toml
+	$(PYTHON) -m model corners model/params/tt.toml model/params/ss.toml model/params/ff.toml
+
 # Model parameters of one corner from its block simulations
 fit:
 	MEITUNE_PARAMS_OUT=model/params/$(CORNER).toml signoff sim $(CONFIG) model --corner $(CORNER)
 
-layout datasheet:
+layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# Datasheet from the last sign-off run of the configuration, README.md and the plots in doc/plots
+datasheet:
+	$(PYTHON) doc/datasheet.py --config $(CONFIG)
 
 clean:
 	rm -rf build
