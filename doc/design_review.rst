@@ -349,3 +349,65 @@ part is also listed in ``signoff/pending``.
      - minor
      - The records are mended.
      - ``signoff/pending``, ``doc/failures/loop-tran-tank-state.md``.
+
+Findings of the plan's review on the oscillator
+-----------------------------------------------
+
+The plan's review of the model and logic landing also read the oscillator as it will be drawn. Its
+findings keep the plan's numbers here, which differ from the project's own numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28 (plan)
+     - chanbias, behind both varactors' channels, was a follower's output with no filter. Its noise moved
+       both channels together at some -293 MHz/V of clk_out, about -112.7 dBc/Hz at 1 MHz against the
+       core's -123.8, and the fit, which holds both tank nodes, never saw it.
+     - serious
+     - The follower's input (half) carries 40 pF, a pole near 210 kHz, so chanbias falls from 11.2 to
+       4.7 nV/rtHz at 1 MHz (tt, ``.noise`` by hand, schematic). The fit measures the common-mode noise of
+       the channels and its gain to frequency and the supply's gain, and the model adds the source to the
+       oscillator's noise. A tenth of the core's noise is not reached (finding 42).
+     - Row jitter (model), the phase-noise plot by source. Open, in ``signoff/pending``
+       (chanbias_noise), with ``doc/failures/osc-channel-noise.md``.
+   * - 35 (plan)
+     - The vco cell used 1 and 2 um res_high_po and 38.58 and 44.57 um MIM plates, which the kit's Magic
+       generators do not draw, so no drawing could match it in LVS.
+     - blocking (for the layout)
+     - XR2 is 2.85 um wide, XR3 and XR4 1.41 um, every resistor at the same value. XC1 is two 27.24 um
+       plates and XC3 and XC4 three 25.67 um plates each, every plate at most 30 um a side.
+     - The osc rows and the fits at every corner (schematic). LVS of the drawn core.
+   * - 36 (plan)
+     - The switch nodes of a bank bit that turns off recovered through 100 kOhm, about 150 ns a time
+       constant for bit 4, and the fit read band 16 at ff 40 ns after bits 0 to 3 turned off, 0.33 % above
+       the settled tank. The transistor run then started off lock, and lock and step_agreement stayed open
+       at ff.
+     - blocking (row lock at ff)
+     - Each bit's resistors are scaled to its node's capacitance (100, 100, 77, 39 and 20 kOhm for bits 0
+       to 4), about 25 ns a time constant. The fit waits for the highest bit that a band step turns off,
+       and the loop bench puts the fitted curve through a run of the tank at the lock band and tune
+       voltage.
+     - Rows lock and step_agreement at ff, ``fit_lock_gap_pct`` and ``tran_free_gap_pct`` of the loop
+       bench, and the osc bench's settling after a band step (row osc_band_settle).
+   * - 41 (plan)
+     - A slow filter on chanbias behind the 4 pF couplings would take the tank's common-mode step at
+       enable, move chanbias by some 40 mV, and leave the search one or two bands off.
+     - serious
+     - The filter sits ahead of the follower, whose input the tank's step does not reach, so no switch
+       is needed. The osc bench prints the frequency at the first count window's start and end after fast
+       falls.
+     - Row osc_count_drift at both temperature ends of every corner.
+   * - 42 (plan)
+     - XR3 and XR4 after any chanbias filter give common-mode noise of their own, about -120.5 dBc/Hz at
+       1 MHz, in the same blind spot of the fit.
+     - serious
+     - The fit takes the noise at the common mode of chanp and chann, so the resistors are in it. Their
+       noise falls only far below 120 Ohm, which would short the varactors, or far above 7 MOhm, where the
+       varactors' gate and well currents move the channels (8 MOhm was tried), so they stay at 2.8 kOhm.
+     - Row jitter (model). Open, in ``signoff/pending`` (chanbias_noise).
