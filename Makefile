@@ -8,7 +8,7 @@ SAMPLES ?= 0
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep logic layout datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep logic layout layout-plot datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -61,7 +61,23 @@ logic:
 fit:
 	MEITUNE_PARAMS_OUT=model/params/$(CORNER).toml signoff sim $(CONFIG) model --corner $(CORNER)
 
-layout datasheet:
+# Oscillator core drawn in Magic, GDS and .mag under build/layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	@echo "layout: layout/vco.tcl in batch Magic"
+	@rm -f build/layout/vco.gds
+	@bash -o pipefail -c 'magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null 2>&1 \
+	  | tee build/layout.log | grep --line-buffered -E "^vco:|rror"'
+	@test -s build/layout/vco.gds || { echo "layout: no GDS written, see build/layout.log"; exit 1; }
+	@echo "layout: done"
+
+# Picture of the drawn core from the built GDS
+layout-plot:
+	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
