@@ -1,0 +1,137 @@
+Extracted oscillator core band sweep
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.spice
+.include ../cells/coil.spice
+.include ../cells/div2.spice
+.param vdd=1.8
+
+* The core is the extracted vco netlist, which benches/vco.py includes after these cells.
+
+* Point list. Each run visits bands band_first to band_last at up to two tune voltages.
+.param band_first=0 band_last=31 band_step=1 tunes=2
+.param tune_0=0.35 tune_1=1.45
+.param tstep=7p stop=9n
+
+* Start state. cm_low and cm_high are the running tank common mode in bands 0 and 31. The varactor
+* channels start above their rest level by dch and the varactor gates above the tune voltage by dvt,
+* each given at bands 0 and 31 for both tune slots and interpolated in between.
+.param cm_low=0.9 cm_high=0.9
+.param dch_low_0=0 dch_low_1=0 dch_high_0=0 dch_high_1=0
+.param dvt_low_0=0 dvt_low_1=0 dvt_high_0=0 dvt_high_1=0
+
+* Set by the control block for each point
+.param band=0 tune=0.9 cm=0.9 ch=0 vt=0.9
+
+* supplies
+vdd vdd 0 {vdd}
+vtune vtune 0 {tune}
+
+* band bits through a logic driver resistance
+vb0 drive0 0 {vdd*(band-2*floor(band/2))}
+vb1 drive1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 drive2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 drive3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vb4 drive4 0 {vdd*(floor(band/16)-2*floor(band/32))}
+rb0 drive0 b0 1k
+rb1 drive1 b1 1k
+rb2 drive2 b2 1k
+rb3 drive3 b3 1k
+rb4 drive4 b4 1k
+
+* enables held, fast low
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+rbias en_drive en_bias 1k
+vfast fast_drive 0 0
+rfast fast_drive fast 1k
+
+* bias cell, with its other outputs loaded by their own mirror inputs
+xbias en_bias ib_vco ib_cp ib_div ib_buf ib_sns vdd 0 bias
+XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XMsns ib_sns ib_sns 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* extracted core with the coil and divider
+xvco outp outn vtune b0 b1 b2 b3 b4 ib_vco en fast vdd 0 vco
+xcoil outp outn 0 coil
+xdiv outp outn ip in qp qn ib_div vdd 0 div2
+
+* cml2cmos input and 20 um of wire on ip and in, the same dummy on qp and qn
+cip ip 0 12f
+cin in 0 12f
+cqp qp 0 12f
+cqn qn 0 12f
+
+* Kick the tank and the divider off their balance points, because a noiseless run stays there.
+.ic v(outp)={cm+0.01} v(outn)={cm-0.01} v(ip)={vdd-0.1} v(in)={vdd-0.6}
+.ic v(xvco.chanp)={ch} v(xvco.chann)={ch} v(xvco.vtf)={vt}
+
+.options method=trap
+.csparam band_first={band_first}
+.csparam band_last={band_last}
+.csparam band_step={band_step}
+.csparam tunes={tunes}
+.csparam tune_0={tune_0}
+.csparam tune_1={tune_1}
+.csparam tstep={tstep}
+.csparam stop={stop}
+.csparam cm_low={cm_low}
+.csparam cm_high={cm_high}
+.csparam dch_low_0={dch_low_0}
+.csparam dch_low_1={dch_low_1}
+.csparam dch_high_0={dch_high_0}
+.csparam dch_high_1={dch_high_1}
+.csparam dvt_low_0={dvt_low_0}
+.csparam dvt_low_1={dvt_low_1}
+.csparam dvt_high_0={dvt_high_0}
+.csparam dvt_high_1={dvt_high_1}
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* find the channel rest level
+op
+let rest = v(xvco.chanp)
+set rest_v = "$&rest"
+echo vco: channel rest level $rest_v V
+setplot const
+let rest = $rest_v
+
+* run every point from its own start state
+let band = band_first
+while band le band_last
+  let share = band / 31
+  let slot = 0
+  while slot lt tunes
+    if slot eq 0
+      let tune = tune_0
+      let dch = dch_low_0 + (dch_high_0 - dch_low_0) * share
+      let dvt = dvt_low_0 + (dvt_high_0 - dvt_low_0) * share
+    end
+    if slot eq 1
+      let tune = tune_1
+      let dch = dch_low_1 + (dch_high_1 - dch_low_1) * share
+      let dvt = dvt_low_1 + (dvt_high_1 - dvt_low_1) * share
+    end
+    let cm = cm_low + (cm_high - cm_low) * share
+    let ch = rest + dch
+    let vt = tune + dvt
+    alterparam band = $&band
+    alterparam tune = $&tune
+    alterparam cm = $&cm
+    alterparam ch = $&ch
+    alterparam vt = $&vt
+    reset
+    tran $&tstep $&stop
+    set band_name = "$&band"
+    set slot_name = "$&slot"
+    wrdata point{$band_name}_{$slot_name}.txt v(outp)-v(outn) v(ip)-v(in) v(outp)+v(outn) v(xvco.chanp) v(xvco.vtf)
+    echo vco: point band $&band tune $&tune V done
+    setplot const
+    let slot = slot + 1
+  end
+  let band = band + band_step
+end
+.endc
+.end
