@@ -17,7 +17,8 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q -n auto --dist worksteal tests tb
 
-signoff:
+# The drawn core is built first, since signoff/vco.toml judges its GDS
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -1,0 +1,52 @@
+# Drawn oscillator core
+
+The core of `cells/vco.spice` is drawn by `layout/vco.tcl` in batch Magic from the kit's device
+generators, and `make layout` writes `build/layout/vco.gds` with its .mag views in about 3 s. Every
+device is placed at the schematic's size, so the drawn core matches the schematic without any change to it.
+
+## Floorplan
+
+The devices are stacked in one column on the tank axis, with a routing channel on each side. Each device
+carries its drain, source and gate out on second metal to a vertical third metal track of its net, and
+each capacitor carries its plates out on fourth metal. The outp side and its bank parts sit left of the
+axis and the outn side mirrors them on the right, so both tank nodes see the same wiring.
+
+- The cross-coupled NMOS and PMOS pairs are single fingers in one row each, ABBA-interleaved so that
+  the row is the same under a swap of the two sides, with a dummy at each end tied to the guard ring.
+  The PMOS row (8 fingers a side) is common-centroid, and the NMOS row (7 a side) is off by a seventh
+  of a finger.
+- The bank bits follow the pairs from the smallest bit down. Each bit has its switch on the axis, its
+  pull-down below, and its two resistors and two plates mirrored about the axis.
+- The tail source and enable switch sit just above the pairs, and the varactors, channel bias and tail
+  filter below the bank. The 22 filter plates of half stand in two outer columns.
+- outp and outn leave the top of their tracks on 4 um of fifth metal toward the coil, which stays a pi
+  model outside the cell. Every port is labelled on its track in the top cell.
+
+## Results
+
+The figures come from `signoff run signoff/vco.toml -j 2` (SIGNOFF PASS, 8 min 8 s on this machine).
+
+| check | result |
+|---|---|
+| DRC, kit KLayout deck and Magic full rules | 0 errors (22 s) |
+| LVS, Magic and Netgen | circuits match uniquely (6 s) |
+| extraction, capacitance only | 4181 fF of wiring in all (6 s) |
+| area | 122,900 um2 |
+| vco_cover, extracted core at 3 corners and both temperature ends | 114.6 MHz worst (ff, 125 C), at least 0 |
+
+The extracted tank nodes carry 427 fF (outp) and 421 fF (outn) against the 150 fF of `cells/vco_wires.spice`.
+Of outp's share, 176 fF couples to chanp and 49 fF to s4p, in parallel with the coupling plates, and about
+130 fF goes to the supplies and other nets. The separate fingers of the pairs also add junction capacitance
+that the schematic's shared diffusions do not have. Band 16 at 0.9 V runs at 2.203 GHz extracted against
+2.388 GHz for the schematic without its wire load (tt, 27 C), and the loop is to be fitted from the
+extracted core.
+
+## Band cover bench
+
+`benches/vco.py` runs `benches/vco.spice` on the extracted core with the coil's pi model, the divider as its
+load and the tail fed from the bias cell. It probes the tank common mode and the varactor drops in bands 0 and 31
+as `benches/osc.py` does, predicts from 1/f^2 which bands centre near 2.34 to 2.46 GHz, and sweeps those at
+0.35 and 1.45 V. cover_margin_mhz is the least distance, over the window in 1 MHz steps, from a frequency to
+the nearer end of the best band around it. A band left out can only lower the figure. By hand, run
+`signoff extract signoff/vco.toml vco` first, since the bench reads `build/extracted/vco.spice`.
+The six runs of sign-off take 2.1 to 3.1 minutes each.
