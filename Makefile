@@ -8,7 +8,7 @@ SAMPLES ?= 0
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic layout datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic layout layout-plot datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -17,7 +17,8 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q -n auto --dist worksteal tests tb
 
-signoff:
+# The drawn core is built first, since signoff/vco.toml judges its GDS
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -66,8 +67,21 @@ plots:
 fit:
 	MEITUNE_PARAMS_OUT=model/params/$(CORNER).toml signoff sim $(CONFIG) model --corner $(CORNER)
 
+# Oscillator core drawn in Magic, GDS and .mag under build/layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	@mkdir -p build/layout
+	@echo "layout: layout/vco.tcl in batch Magic"
+	@rm -f build/layout/vco.gds
+	@bash -o pipefail -c 'magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null 2>&1 \
+	  | tee build/layout.log | grep --line-buffered -E "^vco:|rror"'
+	@test -s build/layout/vco.gds || { echo "layout: no GDS written, see build/layout.log"; exit 1; }
+	@echo "layout: done"
+
+# Picture of the drawn core from the built GDS
+layout-plot:
+	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
 
 # Datasheet from the last sign-off run of the configuration, README.md and the plots in doc/plots
 datasheet:
