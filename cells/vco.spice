@@ -37,22 +37,8 @@ XC4a outn chann sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
 XC4b outn chann sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
 XC4c outn chann sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
 
-* channel filter
-* The channel nodes see about 5.5 pF to ground, so each side needs some 8 MOhm before its own
-* thermal noise at 1 MHz falls a tenth below the core's. Four 2 MOhm sections a side, shorted by
-* XM31 and XM32 while fast is high, because the tank common mode steps by some 0.3 V at enable.
-XR3a chanbias chanp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271 $ about 2 MOhm a section
-XR3b chanp1 chanp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XR3c chanp2 chanp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XR3d chanp3 chanp vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XR4a chanbias chann1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XR4b chann1 chann2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XR4c chann2 chann3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XR4d chann3 chann vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
-XM31 chanp fastb chanbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet, since chanbias reaches vdd cold at ss
-XM32 chann fastb chanbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM33 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM34 fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR3 chanbias chanp vss sky130_fd_pr__res_high_po w=1.41 l=11.04 $ about 2.8 kOhm, costs about a tenth of the tank loss
+XR4 chanbias chann vss sky130_fd_pr__res_high_po w=1.41 l=11.04
 
 * channel bias
 * XM30 is a copy of the varactor that holds chanbias one threshold above half. The tuning curve
@@ -62,6 +48,37 @@ XR5 vdd chanbias vss sky130_fd_pr__res_high_po w=0.35 l=4 $ 25 to 70 uA, so chan
 XM30 vss half chanbias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XR6 vdd half vss sky130_fd_pr__res_high_po w=0.35 l=40
 XR7 half vss vss sky130_fd_pr__res_high_po w=0.35 l=35 $ puts half at 0.47 vdd
+
+* channel bias filter
+* The divider's noise reaches both channels through the follower and moves them together, at some
+* -290 MHz/V of clk_out, so half is filtered near 210 kHz. The filter sits ahead of the follower,
+* because the varactors' gate and well currents (up to about 1 uA a side) would offset a resistor
+* after it. The follower keeps half clear of the tank's common-mode step at enable, so no switch
+* shorts this filter.
+XC5a half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 22 plates of 1.82 pF make 40 pF
+XC5b half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5c half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5d half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5e half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5f half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5g half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5h half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5i half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5j half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5k half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5l half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5m half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5n half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5o half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5p half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5q half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5r half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5s half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5t half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5u half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5v half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* varactor devices
 XM9 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=88.16 pd=630 ps=630 $ two devices a side, because one bin ends at w=1010
 XM10 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=88.16 pd=630 ps=630
 XM11 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=88.16 pd=630 ps=630
