@@ -55,6 +55,14 @@ TUNE_SOURCE_OHMS = 100.0
 RAMP_HOLD_OHMS = 100.0
 SAMPLER_LEAD_LIMIT = 400e-12
 
+# Steps after the kicks for the channel common-mode and supply gains. Each step goes up and back, and
+# the window after it is read against the windows either side, so the tank's own drift cancels.
+CHANNEL_CHARGE = 100e-15
+CHANNEL_PULSE = 200e-12
+SUPPLY_STEP = 0.02
+STEP_SETTLE = 4e-9
+STEP_WINDOW = 4e-9
+
 # The buffer's first stage takes the slow CML edge, and the div2 latch that makes that edge is counted as
 # noisy again. The sharp CMOS stages after them are left out.
 DIVIDER_STAGES = 2
@@ -483,11 +491,11 @@ def kick_times(start, period, count, spacing):
 
 
 def kick_pwl(times, charge, width=20e-12):
-    """Triangular current pulses of the given charge."""
-    peak = 2 * charge / width
+    """Triangular current pulses of the given charge, one for all pulses or one a pulse."""
+    charges = np.broadcast_to(np.asarray(charge, float), (len(times),))
     points = [(0.0, 0.0)]
-    for when in times:
-        points += [(when, 0.0), (when + width / 2, peak), (when + width, 0.0)]
+    for when, each in zip(times, charges):
+        points += [(when, 0.0), (when + width / 2, 2 * each / width), (when + width, 0.0)]
     return " ".join(f"{when:.9e} {value:.6g}" for when, value in points)
 
 
@@ -542,6 +550,45 @@ def phase_noise(phases, sensitivity, tank_noise, coil_density, tune_density, kvc
         total = (white_term + flicker + coil) / (2 * omega ** 2) + tune
         result.append(10 * np.log10(total))
     return np.array(result)
+
+
+def step_schedule(start, steps=4, settle=STEP_SETTLE, window=STEP_WINDOW):
+    """Step times from start, and the windows read: one ahead of the first step and one after each."""
+    events = [start + window + index * (settle + window) for index in range(steps)]
+    windows = [(start, start + window)] + [(event + settle, event + settle + window) for event in events]
+    return events, windows
+
+
+def cycle_mean(time, tank, wave, start, stop):
+    """Output frequency (half the tank's) and the mean of wave over the whole tank cycles in a window."""
+    edges = measure.crossings(time, tank, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 7:
+        raise FitError(f"only {edges.size} tank edges between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+    wave = np.asarray(wave, float)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))])
+    span = edges[-1] - edges[0]
+    mean = (np.interp(edges[-1], time, area) - np.interp(edges[0], time, area)) / span
+    return (edges.size - 1) / span / 2, float(mean)
+
+
+def step_gain(time, tank, level, windows):
+    """Output frequency change per unit of level (Hz per unit) and the step of level, from three windows:
+    before the step, after it and after its return. The middle window is read against the mean of the
+    other two, which are equally far from it."""
+    if len(windows) != 3:
+        raise FitError("a step gain needs three windows")
+    (before_hz, before), (during_hz, during), (after_hz, after) = [
+        cycle_mean(time, tank, level, start, stop) for start, stop in windows]
+    step = during - 0.5 * (before + after)
+    if not abs(step) > 1e-6:
+        raise FitError(f"the step moved its level by only {step:.3g}")
+    return float((during_hz - 0.5 * (before_hz + after_hz)) / step), float(step)
+
+
+def common_mode_dbc(gain_hz_v, density_v2_hz, offset_hz):
+    """Phase noise (dBc/Hz) that a voltage density gives through a frequency gain: K^2 S / (2 f^2)."""
+    return float(10 * np.log10(gain_hz_v ** 2 * density_v2_hz / (2 * offset_hz ** 2)))
 
 
 def edge_jitter(frequency_hz, density, slew):
@@ -792,16 +839,69 @@ def fit_tune(setting, band, progress):
     return tune_input(place, progress)
 
 
+def channel_strings(text):
+    """Note on the strings from chanbias to the channels: their resistance, and whether the noise analysis
+    counted their thermal noise (ratio near 1 at 10 Hz) or the deck added it (near 0, then near 1)."""
+    found = spice.figures(text, ["string_p_ohm", "string_n_ohm", "string_noise_ratio", "string_noise_added"])
+    strings = [found["string_p_ohm"], found["string_n_ohm"]]
+    counted, added = found["string_noise_ratio"], found["string_noise_added"]
+    if not all(1.0 < value < 1e12 for value in strings):
+        raise FitError(f"the channel strings measure {strings[0]:.4g} and {strings[1]:.4g} ohm")
+    if 0.1 < counted < 0.9 or not 0.9 < added < 1.1:
+        raise FitError(f"the channel strings carry {counted:.3f} of their thermal noise in the noise analysis, "
+                       f"{added:.3f} after the check, where 0 or 1 and then 1 are expected")
+    how = "counted by ngspice" if counted >= 0.9 else "noiseless in ngspice and added by the deck"
+    return (f"channel strings {strings[0] / 1e3:.4g} and {strings[1] / 1e3:.4g} kohm, their thermal noise {how} "
+            f"({counted:.3f}, then {added:.3f} of 4kTR at 10 Hz)")
+
+
+def channel_noise(place, progress):
+    """Common-mode voltage density of the channel nodes (V^2/Hz) at the noise offsets, the mean over the
+    cycle's bias points."""
+    grids, powers = [], []
+    for phase in range(ISF_PHASES):
+        grid, (density,) = load_table(place / f"channel_{phase}", 1)
+        grids.append(grid)
+        powers.append(density ** 2)
+    if any(grid.shape != grids[0].shape or not np.allclose(grid, grids[0]) for grid in grids):
+        raise FitError("the channel noise runs have different frequency grids")
+    mean = np.mean(powers, axis=0)
+    if np.any(mean <= 0):
+        raise FitError("the channel noise run gives a density that is not positive")
+    density = [spectrum_at(grids[0], mean, offset) for offset in NOISE_OFFSETS_HZ]
+    spread = [np.sqrt(spectrum_at(grids[0], power, 1e6)) for power in powers]
+    log(progress, "channel common-mode noise (estimate): " + ", ".join(
+        f"{np.sqrt(value) * 1e9:.3g} nV/rtHz at {offset:g} Hz" for offset, value in zip(NOISE_OFFSETS_HZ, density))
+        + f", {min(spread) * 1e9:.3g} to {max(spread) * 1e9:.3g} nV/rtHz at 1 MHz over the bias points")
+    return density
+
+
 def fit_isf(setting, band, output_hz, progress):
     period = 1 / (2 * output_hz)
     times = kick_times(30e-9, period, ISF_KICKS, ISF_SPACING)
-    stop = times[-1] + 12 * period
-    extra = [f"ikick outn outp pwl({kick_pwl(times, ISF_CHARGE)})"]
-    place, _ = spice.run("fit_isf.spice", setting, "isf", {"band": band, "stop": stop, "phases": ISF_PHASES},
-                         extra)
-    time_s, (tank,) = load_table(place / "isf", 1)
+    events, windows = step_schedule(times[-1] + 12 * period)
+    stop = windows[-1][1]
+    pulses = kick_pwl(events[:2], [CHANNEL_CHARGE, -CHANNEL_CHARGE], CHANNEL_PULSE)
+    extra = [f"ikick outn outp pwl({kick_pwl(times, ISF_CHARGE)})",
+             f"ichannelp 0 xvco.chanp pwl({pulses})", f"ichanneln 0 xvco.chann pwl({pulses})"]
+    params = {"band": band, "stop": stop, "phases": ISF_PHASES, "supply_step": SUPPLY_STEP,
+              "supply_up": events[2], "supply_down": events[3], "kelvin": setting.temp + 273.15}
+    place, text = spice.run("fit_isf.spice", setting, "isf", params, extra)
+    time_s, (tank, common, supply) = load_table(place / "isf", 3)
+    strings_note = channel_strings(text)
     phases, steps = phase_steps(time_s, tank, times)
     sensitivity = steps / ISF_CHARGE
+
+    # Output gains of the channel common mode and the supply
+    channel_gain, channel_step = step_gain(time_s, tank, common, windows[:3])
+    supply_gain, supply_step = step_gain(time_s, tank, supply, windows[2:])
+    log(progress, f"channel common-mode gain {channel_gain / 1e6:+.1f} MHz/V at clk_out from a "
+                  f"{channel_step * 1e3:+.2f} mV step, supply gain {supply_gain / 1e6:+.1f} MHz/V from a "
+                  f"{supply_step * 1e3:+.2f} mV step, each read {STEP_SETTLE * 1e9:g} to "
+                  f"{(STEP_SETTLE + STEP_WINDOW) * 1e9:g} ns after it, before the bias filters move")
+    log(progress, strings_note)
+    channel = {"density_v2_hz": channel_noise(place, progress), "gain_hz_v": channel_gain,
+               "supply_gain_hz_v": supply_gain}
     tank_noise = []
     for phase in range(ISF_PHASES):
         grid, (density,) = load_table(place / f"tank_{phase}", 1)
@@ -812,7 +912,7 @@ def fit_isf(setting, band, output_hz, progress):
     tune_r, tune_c = tune_input(place, progress)
     log(progress, f"impulse sensitivity from {len(times)} kicks: {np.abs(sensitivity).max() * 1e-12:.3g} rad/pC "
                   f"at most, {np.mean(sensitivity) * 1e-12:+.3g} rad/pC on average")
-    return sensitivity, phases, tank_noise, coil_density, (tune_grid, tune), tune_r, tune_c
+    return sensitivity, phases, tank_noise, coil_density, (tune_grid, tune), tune_r, tune_c, channel
 
 
 def fit(setting, progress=print, loop_only=False):
@@ -868,8 +968,8 @@ def fit(setting, progress=print, loop_only=False):
         tune_r, tune_c = fit_tune(setting, band, progress)
         log(progress, "noise sources left out, since the loop bench's runs are noiseless")
     else:
-        sensitivity, phases, tank_noise, coil_density, (tune_grid, tune_density), tune_r, tune_c = fit_isf(
-            setting, band, row[VTUNE_V.index(0.9)], progress)
+        (sensitivity, phases, tank_noise, coil_density, (tune_grid, tune_density), tune_r, tune_c,
+         channel) = fit_isf(setting, band, row[VTUNE_V.index(0.9)], progress)
         slope = np.gradient(row, VTUNE_V)[VTUNE_V.index(0.9)]
         dbc = phase_noise(phases, sensitivity, tank_noise, coil_density,
                           lambda offset: spectrum_at(tune_grid, tune_density, offset) ** 2, 2 * slope,
@@ -880,6 +980,16 @@ def fit(setting, progress=print, loop_only=False):
         log(progress, "noise estimates: clk_out phase noise " + ", ".join(
             f"{value:.1f} dBc/Hz at {offset:g} Hz" for offset, value in zip(NOISE_OFFSETS_HZ, output_dbc)))
 
+        # Compare the channel common mode with the oscillator's own noise at 1 MHz
+        at = NOISE_OFFSETS_HZ.index(1e6)
+        channel_density = channel["density_v2_hz"][at]
+        channel_dbc = common_mode_dbc(channel["gain_hz_v"], channel_density, 1e6)
+        margin = output_dbc[at] - channel_dbc
+        log(progress, f"at 1 MHz: channel common mode {np.sqrt(channel_density) * 1e9:.3g} nV/rtHz, "
+                      f"{channel_dbc:.1f} dBc/Hz at clk_out, the oscillator's own {output_dbc[at]:.1f} dBc/Hz, "
+                      f"{abs(margin):.1f} dB {'below' if margin >= 0 else 'above'} it "
+                      f"({'meets' if margin >= 10 else 'misses'} the aim of 10 dB below)")
+
         # Sampler noise from its reference input stage, taken twice for the clock input
         sampler_s = edge_jitter(*sampler_noise, trim_slew) * np.sqrt(2)
         log(progress, f"noise estimates: converter {dtc_jitter * 1e15:.0f} fs, sampler {sampler_s * 1e15:.0f} fs, "
@@ -887,7 +997,9 @@ def fit(setting, progress=print, loop_only=False):
         params["noise"] = {"oscillator_offsets_hz": list(NOISE_OFFSETS_HZ), "oscillator_dbc_hz": output_dbc,
                            "pump_a2_hz": static["pump_noise"], "pump_on_s": reset_s + abs(balance_s),
                            "dtc_s": dtc_jitter, "sampler_s": sampler_s, "dividers_s": dividers_s,
-                           "reference_dbc_hz": REFERENCE_DBC_HZ}
+                           "reference_dbc_hz": REFERENCE_DBC_HZ, "channel_offsets_hz": list(NOISE_OFFSETS_HZ),
+                           "channel_v2_hz": channel["density_v2_hz"], "channel_gain_hz_v": channel["gain_hz_v"],
+                           "supply_gain_hz_v": channel["supply_gain_hz_v"]}
     params["filter"].update(tune_r_ohm=tune_r, tune_c_f=tune_c)
 
     write(params, setting, progress)

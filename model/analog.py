@@ -201,9 +201,10 @@ class Analog:
         floor = 10 ** (noise["reference_dbc_hz"] / 10)
         reference = math.sqrt(floor * REFERENCE_HZ) / (2 * math.pi * REFERENCE_HZ)
 
-        # Oscillator as a random walk of phase, from its 1/f^2 part at 1 MHz
+        # Oscillator as a random walk of phase, from its 1/f^2 part at 1 MHz with the channel common mode
         offsets = np.log10(noise["oscillator_offsets_hz"])
         level = 10 ** (float(np.interp(6.0, offsets, noise["oscillator_dbc_hz"])) / 10)
+        level += 10 ** (float(self.params.channel_dbc([1e6])[0]) / 10)
         diffusion = 4 * math.pi ** 2 * 1e12 * level
         oscillator = math.sqrt(diffusion * period) / (2 * math.pi)
 

@@ -32,8 +32,13 @@ SCHEMA = {
 }
 NOISE = {"oscillator_offsets_hz": 1, "oscillator_dbc_hz": 1, "pump_a2_hz": 0, "pump_on_s": 0, "dtc_s": 0,
          "sampler_s": 0, "dividers_s": 0, "reference_dbc_hz": 0}
+
+# Channel common mode and supply, checked when present and demanded where the noise is used, so that an
+# older file still runs without noise
+CHANNEL = {"channel_offsets_hz": 1, "channel_v2_hz": 1, "channel_gain_hz_v": 0, "supply_gain_hz_v": 0}
 POSITIVE = {"vdd_v", "start_s", "mmd_delay_s", "reset_s", "enable_s", "r_ohm", "c1_f", "c2_f", "tune_r_ohm",
-            "tune_c_f", "window_s", "output_hz", "up_a", "down_a", "oscillator_offsets_hz", "pump_on_s"}
+            "tune_c_f", "window_s", "output_hz", "up_a", "down_a", "oscillator_offsets_hz", "pump_on_s",
+            "channel_offsets_hz", "channel_v2_hz"}
 
 
 def load(source):
@@ -79,6 +84,17 @@ def _value(data, section, key, axes, origin):
     if key in POSITIVE and np.any(array <= 0):
         raise ParamsError(f"{origin}: {name} must be positive")
     return float(array) if axes == 0 else array
+
+
+def continued(x, points, levels):
+    """Straight between points, and continued at the ends with the slope of the end segments."""
+    result = np.interp(x, points, levels)
+    if len(points) >= 2:
+        low_slope = (levels[1] - levels[0]) / (points[1] - points[0])
+        high_slope = (levels[-1] - levels[-2]) / (points[-1] - points[-2])
+        result = np.where(x < points[0], levels[0] + low_slope * (x - points[0]), result)
+        result = np.where(x > points[-1], levels[-1] + high_slope * (x - points[-1]), result)
+    return result
 
 
 def _sorted(values, name, origin):
@@ -232,6 +248,12 @@ class Params:
             _sorted(noise["oscillator_offsets_hz"], "noise.oscillator_offsets_hz", origin)
             if noise["oscillator_dbc_hz"].shape != noise["oscillator_offsets_hz"].shape:
                 raise ParamsError(f"{origin}: noise.oscillator_dbc_hz must match its offsets")
+            noise.update({key: _value(data, "noise", key, axes, origin) for key, axes in CHANNEL.items()
+                          if key in data["noise"]})
+            if "channel_offsets_hz" in noise:
+                _sorted(noise["channel_offsets_hz"], "noise.channel_offsets_hz", origin)
+                if "channel_v2_hz" in noise and noise["channel_v2_hz"].shape != noise["channel_offsets_hz"].shape:
+                    raise ParamsError(f"{origin}: noise.channel_v2_hz must match its offsets")
             self.noise = noise
         self._tunings = {}
         self.cache = {}
@@ -269,6 +291,26 @@ class Params:
 
     def kvco_hz_v(self, band, vtune_v, temp_c):
         return self.tuning(band, temp_c)(vtune_v)[1]
+
+    # Noise
+    def channel_noise(self):
+        """Offsets (Hz) and common-mode density (V^2/Hz) of the varactor channels, and their gain to the
+        output frequency (Hz/V). A file without them fails here, because a missing source must not read as
+        a silent one."""
+        keys = ("channel_offsets_hz", "channel_v2_hz", "channel_gain_hz_v")
+        missing = [f"noise.{key}" for key in keys if self.noise is None or key not in self.noise]
+        if missing:
+            raise ParamsError(f"{self.origin}: {', '.join(missing)} missing, so the channel common-mode noise "
+                              f"is not known; make fit writes it")
+        return tuple(self.noise[key] for key in keys)
+
+    def channel_dbc(self, frequency_hz):
+        """Free-running phase noise at clk_out from the channel common mode, K^2 S(f) / (2 f^2), with the
+        density straight on log axes between its offsets."""
+        offsets, density, gain = self.channel_noise()
+        frequency = np.asarray(frequency_hz, dtype=float)
+        level = 10 ** continued(np.log10(frequency), np.log10(offsets), np.log10(density))
+        return 10 * np.log10(gain ** 2 * level / (2 * frequency ** 2))
 
     # Pump
     def pump_a(self, code, temp_c):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import loopgain
-from .params import REFERENCE_HZ
+from .params import REFERENCE_HZ, continued
 
 JITTER_LOW_HZ = 1e4
 JITTER_HIGH_HZ = 50e6
@@ -101,16 +101,8 @@ def _loglog(frequency, density, points):
 
 def oscillator_dbc(noise, frequency_hz):
     """Free-running phase noise at clk_out, straight in dB against log frequency, continued at the ends."""
-    offsets = np.log10(noise["oscillator_offsets_hz"])
-    levels = noise["oscillator_dbc_hz"]
     x = np.log10(np.asarray(frequency_hz, dtype=float))
-    result = np.interp(x, offsets, levels)
-    if len(offsets) >= 2:
-        low_slope = (levels[1] - levels[0]) / (offsets[1] - offsets[0])
-        high_slope = (levels[-1] - levels[-2]) / (offsets[-1] - offsets[-2])
-        result = np.where(x < offsets[0], levels[0] + low_slope * (x - offsets[0]), result)
-        result = np.where(x > offsets[-1], levels[-1] + high_slope * (x - offsets[-1]), result)
-    return result
+    return continued(x, np.log10(noise["oscillator_offsets_hz"]), np.asarray(noise["oscillator_dbc_hz"], float))
 
 
 def jitter_sources(params, state, points=1500):
@@ -126,8 +118,10 @@ def jitter_sources(params, state, points=1500):
 
     # Each source as an input time error, then through its transfer
     white_edge = lambda sigma: np.full_like(frequency, 2 * sigma ** 2 / REFERENCE_HZ)
+    free_running = lambda dbc: 2 * 10 ** (dbc / 10) / (2 * math.pi * output_hz) ** 2 * around
     sources = {
-        "oscillator": 2 * 10 ** (oscillator_dbc(noise, frequency) / 10) / (2 * math.pi * output_hz) ** 2 * around,
+        "oscillator": free_running(oscillator_dbc(noise, frequency)),
+        "channel common mode": free_running(params.channel_dbc(frequency)),
         "reference": np.full_like(frequency, 2 * 10 ** (noise["reference_dbc_hz"] / 10)
                                   / (2 * math.pi * REFERENCE_HZ) ** 2) * through,
         "pump": np.full_like(frequency, noise["pump_a2_hz"] * noise["pump_on_s"] / period

@@ -339,6 +339,71 @@ def test_phase_noise_of_white_noise():
     assert doubled[0] - result[0] == pytest.approx(10 * np.log10(2), abs=1e-6)
 
 
+# Channel common mode and supply
+
+def test_kicks_take_a_charge_each():
+    values = [float(word) for word in fit.kick_pwl([1e-9, 3e-9], [100e-15, -100e-15], 200e-12).split()]
+    when, current = np.array(values[0::2]), np.array(values[1::2])
+    first = when < 2e-9
+    assert np.trapezoid(current[first], when[first]) == pytest.approx(100e-15, rel=1e-9)
+    assert np.trapezoid(current, when) == pytest.approx(0.0, abs=1e-24)
+
+
+def test_step_windows_are_equally_spaced():
+    events, windows = fit.step_schedule(100e-9, steps=4, settle=12e-9, window=4e-9)
+    assert len(events) == 4 and len(windows) == 5
+    assert np.diff([start for start, _ in windows]) == pytest.approx([16e-9] * 4)
+    for event, (start, stop) in zip(events, windows[1:]):
+        assert start - event == pytest.approx(12e-9) and stop - start == pytest.approx(4e-9)
+    assert windows[0][1] <= events[0]
+
+
+def stepped_tank(tank_gain_hz_v, step_v=0.02, drift=2e-4):
+    """A tank that drifts and moves with a level stepped up and back, the level rippling at twice the
+    tank frequency."""
+    events, windows = fit.step_schedule(5e-9, steps=2, settle=3e-9, window=4e-9)
+    time = np.arange(0, windows[-1][1] + 1e-9, 1e-12)
+    level = 1.6 + step_v * ((time >= events[0]) & (time < events[1]))
+    tank_hz = 2.4e9 * (1 + drift * time / time[-1]) + tank_gain_hz_v * (level - 1.6)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(tank_hz[:-1] * np.diff(time))])
+    return time, np.sin(phase), level + 0.3 * np.sin(2 * phase), windows
+
+
+def test_step_gain_is_the_output_gain_with_its_sign():
+    time, tank, level, windows = stepped_tank(-586e6)
+    gain, step = fit.step_gain(time, tank, level, windows)
+    assert step == pytest.approx(0.02, rel=1e-3)
+    assert gain == pytest.approx(-293e6, rel=2e-3)
+    time, tank, level, windows = stepped_tank(+586e6, step_v=-0.02)
+    gain, step = fit.step_gain(time, tank, level, windows)
+    assert step == pytest.approx(-0.02, rel=1e-3)
+    assert gain == pytest.approx(+293e6, rel=2e-3)
+
+
+def test_step_gain_refuses_a_step_that_moved_nothing():
+    time, tank, level, windows = stepped_tank(-586e6, step_v=0.0)
+    with pytest.raises(fit.FitError, match="moved its level"):
+        fit.step_gain(time, tank, level, windows)
+    with pytest.raises(fit.FitError):
+        fit.step_gain(time, tank, level, windows[:2])
+
+
+def test_common_mode_phase_noise_of_a_known_density():
+    # 300 MHz/V and 1e-18 V^2/Hz at 1 MHz: 9e16 1e-18 / 2e12 = 4.5e-14
+    assert fit.common_mode_dbc(300e6, 1e-18, 1e6) == pytest.approx(10 * np.log10(4.5e-14), abs=1e-9)
+    assert fit.common_mode_dbc(-300e6, 1e-18, 1e6) == pytest.approx(-133.4679, abs=1e-4)
+    assert fit.common_mode_dbc(300e6, 1e-18, 1e5) - fit.common_mode_dbc(300e6, 1e-18, 1e6) == pytest.approx(20.0)
+
+
+def test_fit_and_model_agree_on_the_common_mode():
+    model_params = pytest.importorskip("model.params")
+    data = params_example()
+    data["noise"].update(channel_offsets_hz=[1e4, 1e6, 1e8], channel_v2_hz=[1e-14, 1e-18, 1e-22],
+                         channel_gain_hz_v=-290e6)
+    loaded = model_params.load(tomllib.loads(fit.toml_text(data)))
+    assert loaded.channel_dbc([1e6])[0] == pytest.approx(fit.common_mode_dbc(-290e6, 1e-18, 1e6), abs=1e-9)
+
+
 # Parameter file
 
 def params_example():
@@ -358,7 +423,9 @@ def params_example():
         "lockdet": {"window_s": 1e-9},
         "noise": {"oscillator_offsets_hz": list(fit.NOISE_OFFSETS_HZ), "oscillator_dbc_hz": [-80, -105, -125, -145, -155],
                   "pump_a2_hz": 1e-22, "pump_on_s": 2.5e-10, "dtc_s": 1e-13, "sampler_s": 1e-13,
-                  "dividers_s": 1e-13, "reference_dbc_hz": -150.0},
+                  "dividers_s": 1e-13, "reference_dbc_hz": -150.0, "channel_offsets_hz": list(fit.NOISE_OFFSETS_HZ),
+                  "channel_v2_hz": [7e-15, 8e-17, 8e-19, 1e-20, 2e-21], "channel_gain_hz_v": -2.9e8,
+                  "supply_gain_hz_v": -1.4e8},
     }
 
 
@@ -370,9 +437,13 @@ def test_parameter_file_reads_back():
     assert data["sense"]["threshold_code"] == [9, 6, 3]
     assert np.array(data["oscillator"]["output_hz"]).shape == (3, 2, 5)
     assert data["dtc"]["delay_s"][0][10] == pytest.approx(48e-12)
+    assert data["noise"]["channel_gain_hz_v"] == pytest.approx(-2.9e8)
     params = pytest.importorskip("model.params")
     loaded = params.load(data)
     assert loaded.threshold(27.0) == 6
+    offsets, density, gain = loaded.channel_noise()
+    assert density[2] == pytest.approx(8e-19) and gain == pytest.approx(-2.9e8)
+    assert loaded.noise["supply_gain_hz_v"] == pytest.approx(-1.4e8)
 
 
 def test_gain_reset_from_the_converter_step():

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import bench, loopgain, params, spectra  # noqa: E402
+from model import analog, bench, loopgain, params, spectra  # noqa: E402
 
 PLANT = ROOT / "tests" / "cases" / "plant_tt.toml"
 
@@ -216,8 +216,91 @@ def test_reference_floor_jitter_in_band():
     state = loopgain.State(12, 0.9, 27.0, 5, 12.125)
     frequency, sources = spectra.jitter_sources(plant, state)
     density = 2 * 1e-15 / (2 * math.pi * 100e6) ** 2
-    assert sources["reference"][0] == pytest.approx(density, rel=1e-3)
+    assert sources["reference"][0] == pytest.approx(density, rel=1e-3, abs=0)
     assert sources["reference"][-1] < density / 100
     total = spectra.integrate(frequency, sources["reference"])
     bandwidth = loopgain.figures(plant, state)["bandwidth_hz"]
     assert 1.0 < total / (density * bandwidth) < 2.0
+
+
+# Channel common mode
+def channel_plant(data, offsets=(1e4, 1e6, 1e8), density=(1e-18, 1e-18, 1e-18), gain=300e6):
+    data = copy.deepcopy(data)
+    data["noise"].update(channel_offsets_hz=list(offsets), channel_v2_hz=list(density), channel_gain_hz_v=gain)
+    return params.load(data)
+
+
+def test_channel_phase_noise_of_a_known_density(plant_data):
+    # 300 MHz/V on 1e-18 V^2/Hz: 9e16 1e-18 / (2 f^2), -133.47 dBc/Hz at 1 MHz and 20 dB a decade
+    for gain in (300e6, -300e6):
+        plant = channel_plant(plant_data, gain=gain)
+        levels = plant.channel_dbc([1e5, 1e6, 1e7])
+        assert levels == pytest.approx([-113.4679, -133.4679, -153.4679], abs=1e-4)
+
+
+def test_channel_density_is_straight_on_log_axes(plant_data):
+    plant = channel_plant(plant_data, offsets=(1e4, 1e6), density=(1e-14, 1e-18))
+    expected = 10 * math.log10(9e16 * 1e-16 / (2 * 1e10))
+    assert plant.channel_dbc([1e5])[0] == pytest.approx(expected, abs=1e-9)
+    assert plant.channel_dbc([1e7])[0] == pytest.approx(10 * math.log10(9e16 * 1e-20 / 2e14), abs=1e-9)
+
+
+def test_channel_source_goes_through_the_oscillator_transfer(plant_data):
+    """A channel density that gives exactly the oscillator's phase noise gives exactly its jitter density."""
+    data = copy.deepcopy(plant_data)
+    offsets = data["noise"]["oscillator_offsets_hz"]
+    data["noise"]["oscillator_dbc_hz"] = [-133.4679 - 20 * math.log10(offset / 1e6) for offset in offsets]
+    plant = channel_plant(data, offsets=offsets, density=[1e-18] * len(offsets))
+    state = loopgain.State(12, 0.9, 27.0, 5, 12.125)
+    frequency, sources = spectra.jitter_sources(plant, state)
+    assert sources["channel common mode"] == pytest.approx(sources["oscillator"], rel=1e-4, abs=0)
+    total, shares = spectra.jitter(plant, state)
+    assert shares["channel common mode"] == pytest.approx(shares["oscillator"], rel=1e-4, abs=0)
+
+
+def test_channel_share_is_named_and_counted():
+    plant = params.load(PLANT)
+    state = loopgain.State(12, 0.9, 27.0, 5, 12.125)
+    total, shares = spectra.jitter(plant, state)
+    assert shares["channel common mode"] > 0
+    assert total ** 2 == pytest.approx(sum(shares.values()), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("key", ["channel_offsets_hz", "channel_v2_hz", "channel_gain_hz_v"])
+def test_missing_channel_key_fails_where_the_noise_is_used(plant_data, key):
+    data = copy.deepcopy(plant_data)
+    del data["noise"][key]
+    plant = params.load(data)
+    state = loopgain.State(12, 0.9, 27.0, 5, 12.125)
+    with pytest.raises(params.ParamsError, match=f"noise.{key}"):
+        spectra.jitter(plant, state)
+    with pytest.raises(params.ParamsError, match=f"noise.{key}"):
+        analog.Analog(plant, noise=True)
+    assert analog.Analog(plant, noise=False).vco_noise is not None
+
+
+def test_time_domain_walk_takes_the_channel_with_the_core(plant_data):
+    """A channel source as large as the core at 1 MHz doubles the walk's variance."""
+    plant = channel_plant(plant_data, gain=300e6)
+    core = 10 ** (float(np.interp(6.0, np.log10(plant.noise["oscillator_offsets_hz"]),
+                                  plant.noise["oscillator_dbc_hz"])) / 10)
+    data = copy.deepcopy(plant_data)
+    data["noise"].update(channel_offsets_hz=[1e4, 1e6, 1e8], channel_v2_hz=[core * 2e12 / 9e16] * 3,
+                         channel_gain_hz_v=-300e6)
+    equal = params.load(data)
+    expected = math.sqrt(4 * math.pi ** 2 * 1e12 * 2 * core * 1e-8) / (2 * math.pi)
+    assert analog.Analog(equal).vco_noise.scale == pytest.approx(expected, rel=1e-9, abs=0)
+    assert analog.Analog(plant).vco_noise.scale < expected
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("channel_v2_hz", [1e-15, -1e-17, 1e-19, 1e-20, 1e-21], "must be positive"),
+    ("channel_v2_hz", [1e-15, 1e-17], "must match its offsets"),
+    ("channel_offsets_hz", [1e4, 1e6, 1e5, 1e7, 5e7], "rising order"),
+    ("channel_gain_hz_v", "fast", "must be a number"),
+])
+def test_channel_schema_faults_fail(plant_data, key, value, message):
+    data = copy.deepcopy(plant_data)
+    data["noise"][key] = value
+    with pytest.raises(params.ParamsError, match=message):
+        params.load(data)

@@ -205,3 +205,7 @@ dtc_s = 2.0e-13
 sampler_s = 1.0e-13
 dividers_s = 1.0e-13
 reference_dbc_hz = -150.0
+channel_offsets_hz = [1e4, 1e5, 1e6, 1e7, 5e7]
+channel_v2_hz = [7.0e-15, 8.0e-17, 8.0e-19, 1.0e-20, 2.0e-21]
+channel_gain_hz_v = -3.0e8
+supply_gain_hz_v = -1.4e8

@@ -14,6 +14,38 @@ random walk of the oscillator phase from its 1/f^2 part, a random charge each cy
 random decision offset in the sampler. The jitter figure does not come from these runs. It is the sum of each
 source's spectrum times its transfer function, and it is an estimate because the spectra are estimates.
 
+## Noise sources
+
+`model.spectra.jitter_sources` gives each source below as a time-jitter density at clk_out with the loop
+closed, where H is the closed-loop transfer from the reference. `jitter_ps`, the printed shares and
+`phase_noise_CORNER.png` list them under these names.
+
+| source | spectrum from the parameter file | transfer |
+|---|---|---|
+| oscillator | free-running phase noise of the core (`oscillator_dbc_hz`), with the tune line's own noise through the tune gain | 1 - H |
+| channel common mode | K^2 S(f) / (2 f^2), from the common-mode density S of the varactor channels (`channel_v2_hz`) and its gain K to the output frequency (`channel_gain_hz_v`) | 1 - H |
+| reference | flat floor (`reference_dbc_hz`) | H |
+| pump | white current while a source is on (`pump_a2_hz`, `pump_on_s`) | H |
+| dtc, dividers | white jitter an edge (`dtc_s`, `dividers_s`) | H |
+| filter resistors | thermal noise of the filter and tune-line resistors | the tune gain, suppressed by the loop |
+
+The channel common mode is the mean of chanp and chann, the varactor channel nodes behind the coupling
+capacitors, which XR3 and XR4 bias from chanbias. The fit measures its density by `.noise` at the cycle's
+bias points with the tune line held, because the tune line's own noise reaches the channels through the
+varactor gates and is already in the oscillator's spectrum. The deck first checks that the noise analysis
+counts the thermal noise of XR3 and XR4, and puts it back where it does not, as for res_xhigh_po
+(`doc/failures/fit-channel-noiseless.md`). K comes from a charge step on both channel nodes in the impulse
+sensitivity run, with the tune line held through 100 Ohm. It is read 4 to 8 ns after the step against the
+windows before it and after its return, so a steady drift of the tank cancels. The supply gain
+(`supply_gain_hz_v`) comes from a 20 mV step of vdd in the same run. Since it is read within nanoseconds,
+it holds at offsets above the poles of the tail and channel bias filters. It is stored and printed, but
+the model takes no supply noise.
+
+The random walk of the time-domain runs takes the channel common mode at 1 MHz together with the core,
+since both are noise of the free-running oscillator. A file whose `[noise]` lacks `channel_offsets_hz`,
+`channel_v2_hz` or `channel_gain_hz_v` still runs without noise (the spur runs), but the jitter and every
+run with noise stop with an error.
+
 ## Running it
 
 You run the model from the top of the tree. Each command prints its progress as it goes.
