@@ -77,9 +77,6 @@ layout:
 	@bash -o pipefail -c 'magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null 2>&1 \
 	  | tee build/layout.log | grep --line-buffered -E "^vco:|rror"'
 	@test -s build/layout/vco.gds || { echo "layout: no GDS written, see build/layout.log"; exit 1; }
-	@echo "layout: extraction by signoff, then its fingers joined for the loop's benches"
-	signoff extract signoff/vco.toml vco
-	$(PYTHON) layout/merge.py build/extracted/vco.spice build/extracted/vco_merged.spice
 	@echo "layout: done"
 
 # Picture of the drawn core from the built GDS
