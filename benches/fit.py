@@ -47,6 +47,10 @@ PROBE_SETTLE = 40e-9
 
 # Noise estimates. ngspice's devices are silent in transient, so every noise figure of the fit is an
 # estimate from .noise at fixed bias points and from the impulse sensitivity of the tank.
+# The kicks begin once the tank has started from its nudge, some 40 ns at ss and 125 C on the extracted
+# core, and the swing must hold within ISF_STEADY over the kicks
+ISF_FIRST = 80e-9
+ISF_STEADY = 0.02
 ISF_KICKS = 20
 ISF_SPACING = 7
 ISF_CHARGE = 30e-15
@@ -522,6 +526,19 @@ def phase_steps(time, tank, times, before=3, skip=4, after=3):
     return np.array(phases), np.array(steps)
 
 
+def steady_swing(time, tank, start, stop, tolerance=ISF_STEADY):
+    """Fail unless the swing just ahead of start and just after stop agree within tolerance, so that no
+    kick falls while the tank is still starting."""
+    span = 2e-9
+    before = tank[(time >= start - span) & (time < start)]
+    after = tank[(time > stop) & (time <= stop + span)]
+    if before.size < 10 or after.size < 10:
+        raise FitError("the kick run holds no swing around its kicks")
+    change = np.ptp(after) / np.ptp(before) - 1
+    if not abs(change) <= tolerance:
+        raise FitError(f"the tank's swing changes by {change * 100:.3g} % over the kicks")
+
+
 def phase_noise(phases, sensitivity, tank_noise, coil_density, tune_density, kvco_hz_v, offsets_hz,
                 frequency_hz):
     """Single-sideband phase noise (dBc/Hz) of the tank at each offset.
@@ -880,7 +897,7 @@ def channel_noise(place, progress):
 
 def fit_isf(setting, band, output_hz, progress):
     period = 1 / (2 * output_hz)
-    times = kick_times(30e-9, period, ISF_KICKS, ISF_SPACING)
+    times = kick_times(ISF_FIRST, period, ISF_KICKS, ISF_SPACING)
     events, windows = step_schedule(times[-1] + 12 * period)
     stop = windows[-1][1]
     pulses = kick_pwl(events[:2], [CHANNEL_CHARGE, -CHANNEL_CHARGE], CHANNEL_PULSE)
@@ -891,6 +908,7 @@ def fit_isf(setting, band, output_hz, progress):
     place, text = spice.run("fit_isf.spice", setting, "isf", params, extra)
     time_s, (tank, common, supply) = load_table(place / "isf", 3)
     strings_note = channel_strings(text)
+    steady_swing(time_s, tank, times[0] - 4 * period, times[-1] + 4 * period)
     phases, steps = phase_steps(time_s, tank, times)
     sensitivity = steps / ISF_CHARGE
 

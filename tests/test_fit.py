@@ -457,3 +457,14 @@ def test_gain_reset_from_the_converter_step():
     flat["dtc"]["delay_s"] = [np.zeros(256)]
     with pytest.raises(fit.FitError):
         fit.gain_reset_text(flat)
+
+
+def test_kicks_need_a_steady_swing():
+    time = np.linspace(0, 100e-9, 100001)
+    steady = np.sin(2 * np.pi * 2.4e9 * time)
+    fit.steady_swing(time, steady, 40e-9, 80e-9)
+    growing = steady * np.minimum(1.0, time / 60e-9)
+    with pytest.raises(fit.FitError):
+        fit.steady_swing(time, growing, 40e-9, 80e-9)
+    with pytest.raises(fit.FitError):
+        fit.steady_swing(time[:10], steady[:10], 40e-9, 80e-9)

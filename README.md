@@ -241,7 +241,10 @@ line. The logic bench uses `tests/cases/plant_tt.toml`, a parameter set with rou
 ## Loop bench
 
 The whole loop on transistors runs too slowly to settle within the 30 minutes allowed a corner, so the loop
-bench makes two runs at each corner after its fit, both in `benches/loop.py`. The fit is the model bench's,
+bench makes two runs at each corner after its fit, both in `benches/loop.py`. Before them, the same tank run as
+below, at the band and tune voltage where the fitted curve gives the loop's frequency, scales that band's
+curve through the tank's own frequency (`fit_lock_gap_pct` is the fitted curve's gap there), so that the
+settling run, the model and the transistor run share one frequency at lock. The fit is the model bench's,
 less what the runs do not use: the oscillator, pump and sense cell are fitted at the corner's own
 temperature only, the tune input is read without the oscillator's noise runs, and the model's figures are
 left to the model bench.
@@ -263,8 +266,8 @@ left to the model bench.
    first takes it with the MMD held at rest (`benches/loop_rest_mmd.spice`) and starts the run from those
    node voltages with uic, the real MMD coming up from zero. The oscillator, div2 and buffer start instead
    from a 400 ns run of those blocks alone at the same band and tune voltage (`benches/loop_tank.spice`),
-   taken where the coil current passes zero, because the bank's switch nodes take some 300 ns to settle
-   after the tank starts. The run then waits 60 ns for the logic's reset and the dividers, runs ten
+   taken where the coil current passes zero, because the tank takes some 100 ns to start and the bank's
+   switch nodes some 150 ns more to settle. The run then waits 60 ns for the logic's reset and the dividers, runs ten
    reference cycles at the fit's 8 ps step, takes the same step at the second cycle and is compared with
    the model cycle by cycle. It also reads its own clk frequency ahead of the first reference edge against
    the fitted curve (`tran_free_gap_pct`).
