@@ -23,13 +23,32 @@ SWEEP_STOP = 9e-9
 SWEEP_FROM = 4e-9
 PROBE_STOP = 12e-9
 SETTLE_STOP = 150e-9
-START_STOP = 0.6e-6
 START_EN = 20e-9
 SETTLE_TOLERANCE = 0.01
 
+# Sequencer timing. fast falls 50 reference cycles after en, and the search's first count window
+# runs from 0.2 to 2.76 us after that. Each count time is read over 20 ns of whole cycles around it.
+FAST_FOR = 0.5e-6
+COUNT_EARLY = 0.2e-6
+COUNT_LATE = 2.76e-6
+COUNT_WINDOW = 20e-9
+RUN_MARGIN = 10e-9
+
+# Band steps of the search, each a bit cleared and the next one set. Each step comes 0.3 us after
+# fast falls. The settling is read on 4 ns means of whole cycles against the mean from 400 to 500 ns
+# after the step, and the drift 1 us after the step, over 20 ns, against that same mean.
+BAND_STEPS = [(24, 20), (16, 8)]
+BAND_WAIT = 0.3e-6
+BAND_AVERAGE = 4e-9
+BAND_FINAL = (400e-9, 500e-9)
+BAND_DRIFT_AT = 1e-6
+BAND_TOLERANCE = 1e-3
+BANK_BAND = 31
+
 # wrdata columns of both decks, after time
-COLUMNS = ["tank", "div", "i_vco", "i_div", "tank_sum", "div_sum", "en", "channel", "gate", "ib_vco", "ib_div"]
-TANK, DIV, I_VCO, I_DIV, TANK_SUM, DIV_SUM, EN, CHANNEL, GATE, IB_VCO, IB_DIV = range(1, len(COLUMNS) + 1)
+COLUMNS = ["tank", "div", "i_vco", "i_div", "tank_sum", "div_sum", "en", "channel", "gate", "ib_vco", "ib_div",
+           "fast", "bank"]
+TANK, DIV, I_VCO, I_DIV, TANK_SUM, DIV_SUM, EN, CHANNEL, GATE, IB_VCO, IB_DIV, FAST, BANK = range(1, len(COLUMNS) + 1)
 
 
 def log(message):
@@ -104,7 +123,11 @@ def measure_point(path, vdd):
     }
 
 
-def settle_time(time, signal, enable_at, tail=50e-9):
+def settle_time(time, signal, enable_at, end=None, tail=50e-9):
+    """Time from enable_at until period and amplitude stay within 1 % of their level over the tail before end."""
+    if end is not None:
+        keep = time <= end
+        time, signal = time[keep], signal[keep]
     crossings = rising_crossings(time, signal)
     if len(crossings) < 40:
         return None
@@ -124,6 +147,79 @@ def settle_time(time, signal, enable_at, tail=50e-9):
 def enable_time(time, en, vdd):
     rising = rising_crossings(time, en - vdd / 2)
     return rising[0] if len(rising) else None
+
+
+def fall_time(time, fast, vdd):
+    """First fall of fast through vdd/2 after it has been high."""
+    rising = rising_crossings(time, fast - vdd / 2)
+    falling = rising_crossings(time, vdd / 2 - fast)
+    if not len(rising) or not len(falling[falling > rising[0]]):
+        raise spice.BenchError("fast does not rise and fall in the run")
+    return float(falling[falling > rising[0]][0])
+
+
+def window_frequency(time, signal, start, stop, minimum_cycles=4):
+    """Frequency over the whole cycles that lie between start and stop."""
+    if len(time) < 2 or start < time[0] or stop > time[-1]:
+        raise spice.BenchError(f"window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the run")
+    keep = (time >= start) & (time <= stop)
+    crossings = rising_crossings(time[keep], signal[keep])
+    if len(crossings) < minimum_cycles + 1:
+        raise spice.BenchError(f"fewer than {minimum_cycles} cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def count_drift(time, tank, fall, early=COUNT_EARLY, late=COUNT_LATE, width=COUNT_WINDOW):
+    """Output frequency at the start and end of the first count window after fast falls, and their drift in %."""
+    f_early = window_frequency(time, tank, fall + early - width / 2, fall + early + width / 2) / 2
+    f_late = window_frequency(time, tank, fall + late - width / 2, fall + late + width / 2) / 2
+    return f_early, f_late, 100 * (f_late / f_early - 1)
+
+
+def band_settle(time, tank, step_at, average=BAND_AVERAGE, final=BAND_FINAL, tolerance=BAND_TOLERANCE,
+                drift_at=BAND_DRIFT_AT, width=COUNT_WINDOW):
+    """Settling of the tank frequency after a band step at step_at.
+
+    The final frequency is the mean over the final window after the step. Each cycle from the step on
+    starts a window of whole cycles at least `average` long, taken at its middle, and the tank has
+    settled at the first such window after which every window up to the end of the final one lies
+    within tolerance. Returns the settling time, the final frequency and the drift in % of the
+    frequency near drift_at after the step against the final one."""
+    f_final = window_frequency(time, tank, step_at + final[0], step_at + final[1])
+    f_drift = window_frequency(time, tank, step_at + drift_at - width / 2, step_at + drift_at + width / 2)
+    keep = (time >= step_at) & (time <= step_at + final[1])
+    crossings = rising_crossings(time[keep], tank[keep])
+    ends = np.searchsorted(crossings, crossings + average)
+    starts = np.nonzero(ends < len(crossings))[0]
+    if len(starts) < 2:
+        raise spice.BenchError("too few cycles after the band step")
+    ends = ends[starts]
+    freqs = (ends - starts) / (crossings[ends] - crossings[starts])
+    middles = (crossings[ends] + crossings[starts]) / 2
+    bad = np.nonzero(np.abs(freqs / f_final - 1) > tolerance)[0]
+    if not len(bad):
+        settled = middles[0]
+    elif bad[-1] + 1 < len(middles):
+        settled = middles[bad[-1] + 1]
+    else:
+        settled = step_at + final[1]
+    return settled - step_at, f_final, 100 * (f_drift / f_final - 1)
+
+
+def worst_step(steps):
+    """Longest settling time and the drift farthest from zero, signed, over {step: (settle, drift)}."""
+    if not steps:
+        raise spice.BenchError("no band step to judge")
+    return max(settle for settle, _ in steps.values()), max((drift for _, drift in steps.values()), key=abs)
+
+
+def tail_mean(time, tank, signal, width):
+    """Mean of signal over the whole tank cycles in the last `width` of the run."""
+    crossings = rising_crossings(time, tank)
+    crossings = crossings[crossings >= time[-1] - width]
+    if len(crossings) < 5:
+        raise spice.BenchError(f"fewer than 4 tank cycles in the last {width * 1e9:.0f} ns")
+    return cycle_mean(time, signal, crossings)
 
 
 def fit_tune(tunes, freqs):
@@ -243,15 +339,56 @@ def main():
     sweep_error = 100 * (freqs[preset][1] / settled - 1)
     log(f"sweep reads {sweep_error:+.3f} % against the settled frequency")
 
-    # Start the preset band from en
-    log("start from en")
+    # Start the preset band from en, with fast falling as the sequencer drops it
+    log("start from en, on through the first count window")
+    stop = START_EN + FAST_FOR + COUNT_LATE + COUNT_WINDOW / 2 + RUN_MARGIN
     place, _ = spice.run("osc_start.spice", setting, "start",
-                         {"band": preset, "tune": middle, "enable_at": START_EN, "tstep": STEP, "stop": START_STOP})
+                         {"band": preset, "tune": middle, "enable_at": START_EN, "fast_for": FAST_FOR,
+                          "tstep": STEP, "stop": stop})
     data = load(place / "start.txt")
-    enabled = enable_time(data[:, 0], data[:, EN], vdd)
-    start = settle_time(data[:, 0], data[:, TANK], enabled) if enabled is not None else None
+    time = data[:, 0]
+    enabled = enable_time(time, data[:, EN], vdd)
+    if enabled is None:
+        raise spice.BenchError("en does not rise in the start-up run")
+    fall = fall_time(time, data[:, FAST], vdd)
+    start = settle_time(time, data[:, TANK], enabled, end=fall)
     if start is None:
-        raise spice.BenchError("the start-up run did not settle")
+        raise spice.BenchError("the start-up run did not settle before fast fell")
+    count_early, count_late, count_drift_pct = count_drift(time, data[:, TANK], fall)
+    log(f"fast falls {(fall - enabled) * 1e9:.1f} ns after en, and the output runs at {count_early / 1e9:.5f} GHz "
+        f"at the count's start and {count_late / 1e9:.5f} GHz at its end")
+
+    # Step the band as the search clears a bit, each from a tank started as in the start run
+    band_steps = {}
+    for first, second in BAND_STEPS:
+        log(f"band step {first} to {second}")
+        step_at = START_EN + FAST_FOR + BAND_WAIT
+        place, _ = spice.run("osc_start.spice", setting, f"band{first}_{second}",
+                             {"band": first, "band_next": second, "step_at": step_at, "tune": middle,
+                              "enable_at": START_EN, "fast_for": FAST_FOR, "tstep": STEP,
+                              "stop": step_at + BAND_DRIFT_AT + COUNT_WINDOW / 2 + RUN_MARGIN})
+        data = load(place / "start.txt")
+        time = data[:, 0]
+        if fall_time(time, data[:, FAST], vdd) >= step_at:
+            raise spice.BenchError(f"fast has not fallen before the step from band {first}")
+        before = [window_frequency(time, data[:, TANK], step_at - offset - COUNT_WINDOW, step_at - offset)
+                  for offset in (BAND_WAIT / 2, 0)]
+        settle, final, drift = band_settle(time, data[:, TANK], step_at)
+        band_steps[first, second] = (settle, drift)
+        log(f"band {first} ran at {before[1] / 2e9:.5f} GHz before the step and moved "
+            f"{100 * (before[1] / before[0] - 1):+.3f} % over the {BAND_WAIT / 2 * 1e9:.0f} ns before it")
+        log(f"band {second} runs at {final / 2e9:.5f} GHz, settled {settle * 1e9:.1f} ns after the step "
+            f"and {drift:+.3f} % off at {BAND_DRIFT_AT * 1e6:g} us")
+        if settle >= BAND_FINAL[1]:
+            log(f"band {second} does not stay within {BAND_TOLERANCE * 100:g} % through the final window")
+    band_settle_worst, band_drift_worst = worst_step(band_steps)
+
+    # Read the bank resistors' current with every bit on, from the ten device currents that ngspice saves
+    log(f"bank resistor current in band {BANK_BAND}")
+    place = sweep(setting, "bank", (BANK_BAND, BANK_BAND, 1), [middle], SETTLE_STOP, (common[1],) * 2,
+                  {(end, 0): drops["high", 1] for end in ("low", "high")})
+    data = load(place / f"point{BANK_BAND}_0.txt")
+    bank_current = tail_mean(data[:, 0], data[:, TANK], data[:, BANK], COUNT_WINDOW)
 
     # Collect figures over all bands
     everything = [f for band in BANDS for f in freqs[band]]
@@ -271,6 +408,15 @@ def main():
     print(f"fout_max_ghz = {max(everything) / 2e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps):.1f}")
     print(f"start_us = {start * 1e6:.4f}")
+    print(f"count_early_ghz = {count_early / 1e9:.5f}")
+    print(f"count_late_ghz = {count_late / 1e9:.5f}")
+    print(f"count_drift_pct = {count_drift_pct:.3f}")
+    for (first, second), (settle, drift) in band_steps.items():
+        print(f"band_settle_{first}_{second}_ns = {settle * 1e9:.1f}")
+        print(f"band_drift_{first}_{second}_pct = {drift:.3f}")
+    print(f"band_settle_ns = {band_settle_worst * 1e9:.1f}")
+    print(f"band_drift_pct = {band_drift_worst:.3f}")
+    print(f"bank_resistor_ua = {bank_current * 1e6:.1f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"preset_band = {preset}")
     print(f"var_low_pct = {below:.2f}")

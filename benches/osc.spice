@@ -72,7 +72,9 @@ cqn qn 0 12f
 .ic v(outp)={cm+0.01} v(outn)={cm-0.01} v(ip)={vdd-0.1} v(in)={vdd-0.6}
 .ic v(xvco.chanp)={ch} v(xvco.chann)={ch} v(xvco.vtf)={vt}
 
-.options method=trap
+* Tighten reltol, because at the default the residue of the 4 pF couplings' current charges the channel
+* nodes on their 8 MOhm feed, and the settled run falls by 0.3 % in 150 ns (doc/failures/osc-bench-channel-charge.md)
+.options method=trap reltol=1e-5
 .csparam vdd={vdd}
 .csparam band_first={band_first}
 .csparam band_last={band_last}
@@ -101,6 +103,10 @@ cqn qn 0 12f
 .control
 set num_threads=1
 set wr_singlescale
+
+* save the bank resistors' own currents, tank to switch node
+save all @r.xvco.xr10.rbody[i] @r.xvco.xr11.rbody[i] @r.xvco.xr20.rbody[i] @r.xvco.xr21.rbody[i] @r.xvco.xr30.rbody[i]
+save @r.xvco.xr31.rbody[i] @r.xvco.xr40.rbody[i] @r.xvco.xr41.rbody[i] @r.xvco.xr50.rbody[i] @r.xvco.xr51.rbody[i]
 
 * find the channel rest level
 op
@@ -143,7 +149,8 @@ while band le band_last
     tran $&tstep $&stop
     set band_name = "$&band"
     set slot_name = "$&slot"
-    wrdata point{$band_name}_{$slot_name}.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf) i(vmvco) i(vmdiv)
+    let bank = @r.xvco.xr10.rbody[i] + @r.xvco.xr11.rbody[i] + @r.xvco.xr20.rbody[i] + @r.xvco.xr21.rbody[i] + @r.xvco.xr30.rbody[i] + @r.xvco.xr31.rbody[i] + @r.xvco.xr40.rbody[i] + @r.xvco.xr41.rbody[i] + @r.xvco.xr50.rbody[i] + @r.xvco.xr51.rbody[i]
+    wrdata point{$band_name}_{$slot_name}.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf) i(vmvco) i(vmdiv) v(fast) bank
     echo osc: point band $&band tune $&tune V done
     setplot const
     let slot = slot + 1

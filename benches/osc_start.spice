@@ -1,4 +1,4 @@
-Oscillator start from enable
+Oscillator start from enable and band step
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/vco.spice
@@ -6,7 +6,10 @@ Oscillator start from enable
 .include ../cells/coil.spice
 .include ../cells/div2.spice
 .param vdd=1.8
-.param band=15 tune=0.9 enable_at=20n tstep=7p stop=0.6u
+.param band=15 tune=0.9 enable_at=20n fast_for=0.5u tstep=7p stop=3.3u
+
+* The band moves from band to band_next at step_at, which lies past stop in a run without a step.
+.param band_next=15 step_at=1
 
 * supplies, split to measure each block
 vdd vdd 0 {vdd}
@@ -15,11 +18,11 @@ vdiv vdd vdd_div 0
 vtune vtune 0 {tune}
 
 * band bits through a logic driver resistance
-vb0 drive0 0 {vdd*(band-2*floor(band/2))}
-vb1 drive1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vb2 drive2 0 {vdd*(floor(band/4)-2*floor(band/8))}
-vb3 drive3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-vb4 drive4 0 {vdd*(floor(band/16)-2*floor(band/32))}
+vb0 drive0 0 pwl(0 {vdd*(band-2*floor(band/2))} {step_at} {vdd*(band-2*floor(band/2))} {step_at+50p} {vdd*(band_next-2*floor(band_next/2))})
+vb1 drive1 0 pwl(0 {vdd*(floor(band/2)-2*floor(band/4))} {step_at} {vdd*(floor(band/2)-2*floor(band/4))} {step_at+50p} {vdd*(floor(band_next/2)-2*floor(band_next/4))})
+vb2 drive2 0 pwl(0 {vdd*(floor(band/4)-2*floor(band/8))} {step_at} {vdd*(floor(band/4)-2*floor(band/8))} {step_at+50p} {vdd*(floor(band_next/4)-2*floor(band_next/8))})
+vb3 drive3 0 pwl(0 {vdd*(floor(band/8)-2*floor(band/16))} {step_at} {vdd*(floor(band/8)-2*floor(band/16))} {step_at+50p} {vdd*(floor(band_next/8)-2*floor(band_next/16))})
+vb4 drive4 0 pwl(0 {vdd*(floor(band/16)-2*floor(band/32))} {step_at} {vdd*(floor(band/16)-2*floor(band/32))} {step_at+50p} {vdd*(floor(band_next/16)-2*floor(band_next/32))})
 rb0 drive0 b0 1k
 rb1 drive1 b1 1k
 rb2 drive2 b2 1k
@@ -36,11 +39,12 @@ XM2 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 
 ven en_drive 0 {vdd}
 rbias en_drive en_bias 1k
 
-* raise en and fast together through two inverters each
+* raise en and fast together through two inverters each, and drop fast after fast_for
 vstep step 0 pulse(0 {vdd} {enable_at} 50p 50p 1 2)
+vfast_step fast_step 0 pulse(0 {vdd} {enable_at} 50p 50p {fast_for} 2)
 xen1 step en_mid vdd 0 inverter
 xen2 en_mid en vdd 0 inverter
-xfast1 step fast_mid vdd 0 inverter
+xfast1 fast_step fast_mid vdd 0 inverter
 xfast2 fast_mid fast vdd 0 inverter
 
 * bias cell, with the pump, sense and spare outputs loaded by their own mirror inputs
@@ -67,15 +71,22 @@ cqn qn 0 12f
 cseed_tank outp 0 2f
 cseed_div ip 0 1f
 
-.options method=trap
+* Tighten reltol, because once fast falls only 8 MOhm holds the channel nodes, and at the default the
+* residue of the 4 pF couplings' current charges them by some 70 mV/us (doc/failures/osc-bench-channel-charge.md)
+.options method=trap reltol=1e-5
 .csparam tstep={tstep}
 .csparam stop={stop}
 
 .control
 set num_threads=1
 set wr_singlescale
+
+* save the bank resistors' own currents, tank to switch node
+save all @r.xvco.xr10.rbody[i] @r.xvco.xr11.rbody[i] @r.xvco.xr20.rbody[i] @r.xvco.xr21.rbody[i] @r.xvco.xr30.rbody[i]
+save @r.xvco.xr31.rbody[i] @r.xvco.xr40.rbody[i] @r.xvco.xr41.rbody[i] @r.xvco.xr50.rbody[i] @r.xvco.xr51.rbody[i]
 tran $&tstep $&stop
-wrdata start.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf) i(vmvco) i(vmdiv)
+let bank = @r.xvco.xr10.rbody[i] + @r.xvco.xr11.rbody[i] + @r.xvco.xr20.rbody[i] + @r.xvco.xr21.rbody[i] + @r.xvco.xr30.rbody[i] + @r.xvco.xr31.rbody[i] + @r.xvco.xr40.rbody[i] + @r.xvco.xr41.rbody[i] + @r.xvco.xr50.rbody[i] + @r.xvco.xr51.rbody[i]
+wrdata start.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf) i(vmvco) i(vmdiv) v(fast) bank
 echo osc: start run done
 .endc
 .end

@@ -89,7 +89,7 @@ def test_tune_voltage_on_a_bent_curve():
 def test_measure_point_reads_a_running_tank(tmp_path):
     time = np.arange(0, 9e-9, 7e-12)
     columns = [time, 1.2 * np.sin(2 * np.pi * 2.4e9 * time), 0.8 * np.sin(2 * np.pi * 1.2e9 * time)]
-    columns += [np.full_like(time, value) for value in (3e-3, 0.7e-3, 2.0, 3.0, 1.8, 1.6, 0.9, 20e-6, 19e-6)]
+    columns += [np.full_like(time, value) for value in (3e-3, 0.7e-3, 2.0, 3.0, 1.8, 1.6, 0.9, 20e-6, 19e-6, 0, 0.2e-3)]
     path = tmp_path / "point0_0.txt"
     np.savetxt(path, np.column_stack(columns))
     result = osc.measure_point(path, 1.8)
@@ -119,6 +119,121 @@ def test_garbled_and_missing_waveforms_fail(tmp_path):
         osc.load(short)
     with pytest.raises(OSError):
         osc.load(tmp_path / "missing.txt")
+
+
+def tone_of(time, frequency):
+    """Unit tone whose instantaneous frequency follows the array frequency."""
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))))
+    return np.sin(phase + 0.3)
+
+
+def test_settling_is_judged_before_fast_falls():
+    # The tank settles as before, then runs 5 % faster once fast falls at 300 ns
+    time = np.arange(0, 500e-9, 7e-12)
+    envelope = 1 - np.exp(-np.clip(time - 20e-9, 0, None) / 20e-9)
+    frequency = np.where(time < 300e-9, 2.4e9, 2.52e9)
+    tank = envelope * tone_of(time, frequency)
+    settled = osc.settle_time(time, tank, 20e-9, end=300e-9)
+    assert 85e-9 < settled < 100e-9
+    assert osc.settle_time(time, tank, 20e-9) > 250e-9
+
+
+def test_fall_of_fast_after_its_rise():
+    time = np.linspace(0, 1e-6, 10001)
+    fast = np.where((time > 20e-9) & (time < 520e-9), 1.8, 0.0)
+    assert osc.fall_time(time, fast, 1.8) == pytest.approx(520e-9, abs=2e-10)
+    with pytest.raises(spice.BenchError):
+        osc.fall_time(time, np.where(time > 20e-9, 1.8, 0.0), 1.8)
+    with pytest.raises(spice.BenchError):
+        osc.fall_time(time, np.full_like(time, 1.8), 1.8)
+
+
+def test_window_frequency_and_its_failures():
+    time = np.arange(0, 100e-9, 7e-12)
+    tank = tone_of(time, np.full_like(time, 2.4e9))
+    assert osc.window_frequency(time, tank, 40e-9, 60e-9) == pytest.approx(2.4e9, rel=1e-5)
+    with pytest.raises(spice.BenchError):
+        osc.window_frequency(time, tank, 90e-9, 110e-9)
+    with pytest.raises(spice.BenchError):
+        osc.window_frequency(time, tank, 50e-9, 51e-9)
+    with pytest.raises(spice.BenchError):
+        osc.window_frequency(time, np.zeros_like(time), 40e-9, 60e-9)
+
+
+@pytest.mark.parametrize("slope", [0.4e-2 / 1e-6, -0.4e-2 / 1e-6])
+def test_count_drift_of_a_ramp_in_both_directions(slope):
+    # The tank frequency moves 0.4 % a microsecond from where fast falls at 0.5 us
+    time = np.arange(0, 3.3e-6, 7e-12)
+    frequency = 2.4e9 * (1 + slope * np.clip(time - 0.5e-6, 0, None))
+    early, late, drift = osc.count_drift(time, tone_of(time, frequency), 0.5e-6)
+    assert early == pytest.approx(1.2e9 * (1 + slope * 0.2e-6), rel=2e-5)
+    assert late == pytest.approx(1.2e9 * (1 + slope * 2.76e-6), rel=2e-5)
+    assert drift == pytest.approx(100 * ((1 + slope * 2.76e-6) / (1 + slope * 0.2e-6) - 1), abs=5e-3)
+
+
+def test_count_drift_needs_the_whole_window():
+    time = np.arange(0, 3.0e-6, 7e-12)
+    with pytest.raises(spice.BenchError):
+        osc.count_drift(time, tone_of(time, np.full_like(time, 2.4e9)), 0.5e-6)
+
+
+def band_step_run(jump, tau, slope=0.0, stop=1.4e-6, step_at=0.3e-6):
+    """A tank that steps from 2.3 to 2.5 GHz at step_at, jumps `jump` past it and settles with tau."""
+    time = np.arange(0, stop, 5e-12)
+    after = np.clip(time - step_at, 0, None)
+    frequency = np.where(time < step_at, 2.3e9, 2.5e9 * (1 + jump * np.exp(-after / tau) + slope * after))
+    return time, tone_of(time, frequency)
+
+
+@pytest.mark.parametrize("jump", [0.01, -0.01])
+def test_band_settle_of_an_exponential_from_either_side(jump):
+    # 1 % off with 25 ns comes within 0.1 % after 25 ns times ln 10
+    time, tank = band_step_run(jump, 25e-9)
+    settle, final, drift = osc.band_settle(time, tank, 0.3e-6)
+    assert settle == pytest.approx(25e-9 * np.log(10), abs=1e-9)
+    assert final == pytest.approx(2.5e9, rel=1e-5)
+    assert drift == pytest.approx(0, abs=2e-3)
+
+
+def test_band_settle_shows_a_slow_drift():
+    # 0.2 % a microsecond moves the tank 0.11 % from the final mean at 450 ns to 1 us
+    time, tank = band_step_run(0.01, 25e-9, slope=0.2e-2 / 1e-6)
+    settle, final, drift = osc.band_settle(time, tank, 0.3e-6)
+    assert drift == pytest.approx(100 * 0.2e-2 * 0.55, abs=5e-3)
+    assert final == pytest.approx(2.5e9 * (1 + 0.2e-2 * 0.45), rel=1e-5)
+
+
+def test_band_settle_that_never_settles_reads_the_final_window_end():
+    time, tank = band_step_run(0.01, 25e-9, slope=2e-2 / 1e-6)
+    settle, _, _ = osc.band_settle(time, tank, 0.3e-6)
+    assert settle > 350e-9
+
+
+@pytest.mark.parametrize("stop", [0.75e-6, 1.2e-6])
+def test_band_settle_needs_the_final_and_drift_windows(stop):
+    time, tank = band_step_run(0.01, 25e-9, stop=stop)
+    with pytest.raises(spice.BenchError):
+        osc.band_settle(time, tank, 0.3e-6)
+
+
+def test_worst_step_in_both_orders():
+    steps = {(24, 20): (60e-9, -0.05), (16, 8): (90e-9, 0.02)}
+    assert osc.worst_step(steps) == (90e-9, -0.05)
+    assert osc.worst_step(dict(reversed(list(steps.items())))) == (90e-9, -0.05)
+    assert osc.worst_step({(24, 20): (90e-9, 0.02), (16, 8): (60e-9, -0.01)}) == (90e-9, 0.02)
+    with pytest.raises(spice.BenchError):
+        osc.worst_step({})
+
+
+def test_tail_mean_over_whole_cycles():
+    time = np.arange(0, 150e-9, 7e-12)
+    tank = np.sin(2 * np.pi * 2.2e9 * time)
+    current = 210e-6 + 30e-6 * np.sin(2 * np.pi * 4.4e9 * time + 0.7)
+    assert osc.tail_mean(time, tank, current, 20e-9) == pytest.approx(210e-6, rel=1e-3)
+    with pytest.raises(spice.BenchError):
+        osc.tail_mean(time, np.zeros_like(time), current, 20e-9)
+    with pytest.raises(spice.BenchError):
+        osc.tail_mean(time, tank, current, 1e-9)
 
 
 # Deck measurements, run on logic stand-ins with known timing

@@ -202,7 +202,7 @@ and where a script drives it, the script sets parameters and runs ngspice throug
 
 | bench | what it runs | rows |
 |---|---|---|
-| osc | vco, coil, wires and div2, every band at 0.35, 0.9 and 1.45 V, and a start from en | range_low, range_high, band_overlap, osc_start |
+| osc | vco, coil, wires and div2, every band at 0.35, 0.9 and 1.45 V, a start from en on through the search's first count window, the band steps 24 to 20 and 16 to 8, and the bank resistors' current in band 31 | range_low, range_high, band_overlap, osc_start, osc_count_drift, osc_band_settle |
 | pump | pfd, cp, lpf, sense, bbpd and lockdet with the oscillator gain measured in the same run | ref_spur, ref_spur_mismatch, dead_zone, trim_margin_mismatch |
 | trim | the pump's balance offset and the sampler's decision points alone (`benches/pump.py --trim`) | trim_margin, trim_step |
 | dtc | at a corner: dtc loaded by bbpd and pfd at code 0, each bit alone, code 255 and eight mixed codes for the range, then the sampler's trim and decision; on a mismatch sample: all 256 codes in turn for the INL, converter only (`doc/dtc-linearity.md`) | dtc_range, dtc_inl_mismatch |
