@@ -72,9 +72,7 @@ cqn qn 0 12f
 .ic v(outp)={cm+0.01} v(outn)={cm-0.01} v(ip)={vdd-0.1} v(in)={vdd-0.6}
 .ic v(xvco.chanp)={ch} v(xvco.chann)={ch} v(xvco.vtf)={vt}
 
-* Tighten reltol, because at the default the residue of the 4 pF couplings' current charges the channel
-* nodes on their 8 MOhm feed, and the settled run falls by 0.3 % in 150 ns (doc/failures/osc-bench-channel-charge.md)
-.options method=trap reltol=1e-5
+.options method=trap
 .csparam vdd={vdd}
 .csparam band_first={band_first}
 .csparam band_last={band_last}

@@ -71,9 +71,7 @@ cqn qn 0 12f
 cseed_tank outp 0 2f
 cseed_div ip 0 1f
 
-* Tighten reltol, because once fast falls only 8 MOhm holds the channel nodes, and at the default the
-* residue of the 4 pF couplings' current charges them by some 70 mV/us (doc/failures/osc-bench-channel-charge.md)
-.options method=trap reltol=1e-5
+.options method=trap
 .csparam tstep={tstep}
 .csparam stop={stop}
 

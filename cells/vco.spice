@@ -52,9 +52,9 @@ XR7 half vss vss sky130_fd_pr__res_high_po w=0.35 l=35 $ puts half at 0.47 vdd
 * channel bias filter
 * The divider's noise reaches both channels through the follower and moves them together, at some
 * -290 MHz/V of clk_out, so half is filtered near 210 kHz. The filter sits ahead of the follower,
-* because the varactors' gate and well currents (up to about 1 uA a side) would offset a resistor
-* after it. The follower keeps half clear of the tank's common-mode step at enable, so no switch
-* shorts this filter.
+* because behind it any current that the channels draw becomes an offset that settles with the filter.
+* The follower keeps half clear of the tank's common-mode step at enable, so no switch shorts this
+* filter.
 XC5a half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 22 plates of 1.82 pF make 40 pF
 XC5b half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC5c half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

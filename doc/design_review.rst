@@ -408,6 +408,7 @@ findings keep the plan's numbers here, which differ from the project's own numbe
        1 MHz, in the same blind spot of the fit.
      - serious
      - The fit takes the noise at the common mode of chanp and chann, so the resistors are in it. Their
-       noise falls only far below 120 Ohm, which would short the varactors, or far above 7 MOhm, where the
-       varactors' gate and well currents move the channels (8 MOhm was tried), so they stay at 2.8 kOhm.
+       noise falls only far below 120 Ohm, which would short the varactors, or far above 7 MOhm. 8 MOhm
+       reached 9.6 dB below the core, short of the aim, and held the channels only at reltol 1e-5 in
+       every tank run, so they stay at 2.8 kOhm, 6.9 dB above the core at 1 MHz (model bench at tt).
      - Row jitter (model). Open, in ``signoff/pending`` (chanbias_noise).

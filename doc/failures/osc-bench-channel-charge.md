@@ -29,8 +29,7 @@ between 10 and 145 ns at the default and stayed within 0.01 % of 2.4020 GHz from
 and its 9 ns points in bands 0 and 31 moved by up to 0.11 % (hand runs of `benches/osc.spice` at tt,
 27 C, schematic).
 
-Fix, in the bench only: `benches/osc.spice` and `benches/osc_start.spice` run at reltol=1e-5. A run takes
-about 1.5 times as long for the 9 ns points and 2.4 times for the long runs.
-
-The model bench's oscillator fit and the loop bench's tank and transistor runs hold the oscillator for
-hundreds of nanoseconds at the default tolerance, and have not been checked against this.
+This decided the channel filter (doc/failures/osc-channel-noise.md). The channels are now fed through
+2.8 kOhm from a filtered chanbias, which drains such an error within nanoseconds, and the osc decks run at
+the default tolerance again. The model bench's oscillator fit and the loop bench's tank and transistor
+runs hold the oscillator at the default tolerance as well.
