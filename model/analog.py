@@ -8,6 +8,8 @@ from .params import REFERENCE_HZ, load
 
 INFINITY = math.inf
 BLOCK = 4096
+# Overshoot of an MMD edge that counts as the random walk's own step, some 1e-4 of a cycle at most
+MISSED_EDGE_CYCLES = 0.01
 
 
 class Noise:
@@ -288,6 +290,11 @@ class Analog:
     def _cross(self, current, horizon):
         """Time within horizon at which the output phase reaches the next MMD edge, or None."""
         target = self.mmd_cycles + int(self.modulus)
+        if target <= self.cycles < target + MISSED_EDGE_CYCLES:
+            # The phase's random walk steps once a reference cycle and can carry it just past an edge,
+            # which is then due at once rather than a whole output cycle later
+            self.mmd_cycles = target
+            return self.time
         if target < self.cycles:
             target = math.ceil(self.cycles)
         remaining = target - self.cycles
