@@ -8,7 +8,7 @@ SAMPLES ?= 0
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep logic layout datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep logic flow layout datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -56,6 +56,12 @@ tempsweep:
 # Cocotb bench of the control logic around the model, the loop logic's unit tests and synthesis
 logic:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tb tests/test_synth.py
+
+# OpenROAD flow of the logic to a routed GDS, then Magic DRC, Magic and Netgen LVS, antennas and power
+FLOW_THREADS ?= 2
+
+flow:
+	$(PYTHON) flow/flow.py --threads $(FLOW_THREADS)
 
 # Model parameters of one corner from its block simulations
 fit:

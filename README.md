@@ -178,6 +178,7 @@ after the next search or from off.
 | `make model FRAC=0x5A3C MODE=frac` | the time-domain model from a cold start: lock time, jitter, worst spur, bandwidth, peaking and a lock transient plot under `build/model/` (`MODE=int` for integer mode, `CORNER=` for another fit) |
 | `make tempsweep` | band search at each temperature end, then a sweep to the other end |
 | `make logic` | the cocotb bench of `meitune_ctrl` closed around the model, the unit tests of the loop logic, and synthesis of `rtl/` by Yosys with no latch |
+| `make flow` | `meitune_ctrl` through the OpenROAD flow for sky130hd to a routed GDS under `build/flow/` (`FLOW_THREADS=2` by default), then Magic DRC, Magic extraction with Netgen LVS, check_antennas, timing at the slow and fast corners and power at the LMS workload, each step printed as it starts |
 
 `make layout` and `make datasheet` belong to parts that are not built yet. They stop with a message, and
 `signoff/pending` lists them. `model/README.md` describes the model and its figures.
@@ -190,10 +191,12 @@ You need the following on the machine. `.ci/run` installs the Python packages fr
 |---|---|
 | `signoff` | the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items. |
 | ngspice 45 with its XSPICE code models and `ivlng` | every bench, and d_cosim for the logic in the loop |
-| Icarus Verilog 13 | the logic in the loop, and the cocotb tests |
-| Yosys with `read_slang` | the synthesis test of `rtl/` |
+| Icarus Verilog 13 | the logic in the loop, the cocotb tests, and the flow's power workload on the routed netlist |
+| Yosys with `read_slang` | the synthesis test of `rtl/`, and synthesis in the flow |
+| OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD and KLayout | `make flow` and the flow bench, on the kit's sky130hd platform |
+| Magic and Netgen with the kit's `sky130A` setup | DRC, extraction and LVS of the routed logic |
 | Python 3.11 with numpy, cocotb 2.1, pytest, pytest-xdist and matplotlib | bench scripts, the model, tests and plots |
-| SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models |
+| SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, and the sky130hd cells' Liberty, Verilog, SPICE and rule decks |
 
 ## Benches
 
@@ -214,6 +217,7 @@ and where a script drives it, the script sets parameters and runs ngspice throug
 | loop | the fits that its runs use, then the settling and transistor runs and the step comparison | lock_typical, lock, power, step_agreement |
 | logic | cocotb bench of `meitune_ctrl` around the model's plant | logic_tests, logic_failures |
 | lms | the gain loop's own cases | lms_cases, lms_cases_run |
+| flow | `flow/flow.py`: the OpenROAD flow of `meitune_ctrl` and its checks, as `make flow` on one thread | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna, logic_power |
 
 Each run of the pump bench makes only the parts that the rows reading it need, and prints what it left
 out. The parts are the oscillator gain, a sweep of the pump currents and the sense threshold over the trim
