@@ -53,7 +53,7 @@ set_output_delay -clock fb -min 0.0 [get_ports p]
 
 # Converter code, bypass and sampler trim
 # These must settle before the next divider edge reaches the DTC, which can come 2.66 ns less than
-# a period after fb; 0.3 ns is kept for the converter's own setup.
+# a period after fb, and 0.3 ns is kept for the converter's own setup.
 set dtc_pins [get_ports {d byp o}]
 set_output_delay -clock fb -max 2.96 $dtc_pins
 set_output_delay -clock fb -min 0.0 $dtc_pins

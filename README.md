@@ -81,8 +81,10 @@ The lock row is open at ff. There the transistor run counts every divider cycle 
 settled tank runs 0.33 % above the fitted curve in band 16, and the error walks away from the model
 within the ten cycles (`doc/failures/loop-tank-settle.md`). The same gap, about 0.15 % at tt, now shows in
 the transistor run's step at tt as well, since that run starts from a settling run that steps earlier
-(`doc/failures/loop-tran-start.md`). The flow rows and the goal total_power_mw wait for the flow of the
-logic. The osc rows ran at both temperature ends of every corner, and the trim rows at both temperature
+(`doc/failures/loop-tran-start.md`). The flow bench routes the logic to a GDS that is clean in Magic DRC,
+Netgen LVS and check_antennas, with 5.35 mW at its LMS workload at tt, but its setup slack is negative
+at the slow corner with fb at 180 MHz, because the LMS gain update does not fit one fb cycle and the
+modulus bits p, launched from fb, settle after the MMD reads them. The osc rows ran at both temperature ends of every corner, and the trim rows at both temperature
 ends too.
 
 ## Sign-off time
