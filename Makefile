@@ -8,7 +8,7 @@ SAMPLES ?= 0
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic layout layout-plot datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic flow layout layout-plot datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -62,6 +62,12 @@ logic:
 plots:
 	$(PYTHON) -m model plots --params model/params/$(CORNER).toml
 	$(PYTHON) -m model corners model/params/tt.toml model/params/ss.toml model/params/ff.toml
+
+# OpenROAD flow of the logic to a routed GDS, then Magic DRC, Magic and Netgen LVS, antennas and power
+FLOW_THREADS ?= 2
+
+flow:
+	$(PYTHON) flow/flow.py --threads $(FLOW_THREADS)
 
 # Model parameters of one corner from its block simulations
 fit:

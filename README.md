@@ -81,8 +81,10 @@ The lock row is open at ff. There the transistor run counts every divider cycle 
 settled tank runs 0.33 % above the fitted curve in band 16, and the error walks away from the model
 within the ten cycles (`doc/failures/loop-tank-settle.md`). The same gap, about 0.15 % at tt, now shows in
 the transistor run's step at tt as well, since that run starts from a settling run that steps earlier
-(`doc/failures/loop-tran-start.md`). The flow rows and the goal total_power_mw wait for the flow of the
-logic. The osc rows ran at both temperature ends of every corner, and the trim rows at both temperature
+(`doc/failures/loop-tran-start.md`). The flow bench routes the logic to a GDS that is clean in Magic DRC,
+Netgen LVS and check_antennas, with 5.35 mW at its LMS workload at tt, but its setup slack is negative
+at the slow corner with fb at 180 MHz, because the LMS gain update does not fit one fb cycle and the
+modulus bits p, launched from fb, settle after the MMD reads them. The osc rows ran at both temperature ends of every corner, and the trim rows at both temperature
 ends too.
 
 ## Sign-off time
@@ -182,6 +184,7 @@ after the next search or from off.
 | `make layout-plot` | `doc/plots/vco_layout.png` from the built GDS |
 | `make plots` | the model plots in `doc/plots/` from `model/params/$(CORNER).toml`, and the bandwidth of the tt, ss and ff fits over temperature |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off run in `build/signoff/meitune/`, this file and `doc/plots/` |
+| `make flow` | `meitune_ctrl` through the OpenROAD flow for sky130hd to a routed GDS under `build/flow/` (`FLOW_THREADS=2` by default), then Magic DRC, Magic extraction with Netgen LVS, check_antennas, timing at the slow and fast corners and power at the LMS workload, each step printed as it starts |
 
 `model/README.md` describes the model and its figures, and `doc/vco_layout.md` the drawn core.
 
@@ -199,11 +202,12 @@ You need the following on the machine. `.ci/run` installs the Python packages fr
 |---|---|
 | `signoff` | the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items. |
 | ngspice 45 with its XSPICE code models and `ivlng` | every bench, and d_cosim for the logic in the loop |
-| Icarus Verilog 13 | the logic in the loop, and the cocotb tests |
-| Yosys with `read_slang` | the synthesis test of `rtl/` |
+| Icarus Verilog 13 | the logic in the loop, the cocotb tests, and the flow's power workload on the routed netlist |
+| Yosys with `read_slang` | the synthesis test of `rtl/`, and synthesis in the flow |
+| OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD and KLayout | `make flow` and the flow bench, on the kit's sky130hd platform |
+| Magic and Netgen with the kit's `sky130A` setup | DRC, extraction and LVS of the routed logic and of the drawn oscillator core |
 | Python 3.11 with numpy, cocotb 2.1, pytest, pytest-xdist and matplotlib | bench scripts, the model, tests and plots |
-| SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, and the Magic device generators and rules |
-| Magic and Netgen | the drawn oscillator core, its DRC, extraction and LVS |
+| SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, the Magic device generators and rules, and the sky130hd cells' Liberty, Verilog, SPICE and rule decks |
 
 ## Benches
 
@@ -224,6 +228,7 @@ and where a script drives it, the script sets parameters and runs ngspice throug
 | loop | the fits that its runs use, then the settling and transistor runs and the step comparison | lock_typical, lock, power, step_agreement |
 | logic | cocotb bench of `meitune_ctrl` around the model's plant | logic_tests, logic_failures |
 | lms | the gain loop's own cases | lms_cases, lms_cases_run |
+| flow | `flow/flow.py`: the OpenROAD flow of `meitune_ctrl` and its checks, as `make flow` on one thread | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna, logic_power |
 
 Each run of the pump bench makes only the parts that the rows reading it need, and prints what it left
 out. The parts are the oscillator gain, a sweep of the pump currents and the sense threshold over the trim
