@@ -34,58 +34,75 @@ make test
 
 ## Results
 
-Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit 92a7009
-(`signoff run signoff/meitune.toml`, SIGNOFF OPEN, 8 cores; the time is given under Sign-off time below). Each is a schematic
-figure of the bench named in its row, at the corner where it is worst among the corners its row judges;
-the model rows come from the model fitted to schematic block runs at that corner. Nothing is extracted
-yet. The step figures of the transistor runs are the largest cycle-by-cycle gap to the model.
+Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit 516cbd4
+(`signoff run signoff/meitune.toml`, SIGNOFF OPEN, 8 cores; the time is given under Sign-off time below).
+Each is a schematic figure of the bench named in its row, at the corner where it is worst among the
+corners its row judges; the model rows come from the model fitted to schematic block runs at that corner,
+and the flow rows from the routed logic. The oscillator core is drawn and signed off on its own
+(`signoff/vco.toml`, below), but the loop's benches still simulate its schematic. The step figures are the
+largest cycle-by-cycle gap to the model.
 
 | row | figure | worst | limit | where |
 |---|---|---|---|---|
 | lock_typical | loop.locked | 1 | at least 1 | tt |
-| lock | loop.locked | 1 at tt and ss, 0 at ff | at least 1 | open at ff, see `signoff/pending` |
-| power | loop.power_mw | 8.96 mW (7.85 at ss and 10.12 at ff, not judged there) | at most 22 | tt, transistor run |
-| step_agreement | loop.step_mismatch_pct | 18.2 % at tt (settling run 6.4 %), 11.4 % at ss (settling run 10.7 %), 87.4 % at ff (settling run 2.7 %), each the transistor run's | at most 20 | open at ff |
-| jitter | model.jitter_ps | 1.83 ps (estimate; 2.60 at ss, not judged there) | at most 3 | tt |
+| lock | loop.locked | 1 at tt, ss and ff | at least 1 | every corner |
+| power | loop.power_mw | 9.01 mW (7.86 at ss and 10.34 at ff, not judged there) | at most 22 | tt, transistor run |
+| step_agreement | loop.step_mismatch_pct | 18.93 % at ss (13.23 at tt, 3.10 at ff; the transistor run's at tt and ss, the settling run's at ff) | at most 20 | ss |
+| jitter | model.jitter_ps | 1.858 ps (estimate, channel common mode included; 2.60 at ss, not judged there) | at most 3 | tt |
 | frac_spur | model.frac_spur_dbc | -45.2 dBc | at most -38 | ff |
 | dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.78 % | at most 2 | ss |
-| bw_low | model.bw_min_mhz | 1.278 MHz | at least 1.2 | ff |
-| bw_high | model.bw_max_mhz | 2.915 MHz | at most 3 | ss |
-| peaking | model.peaking_max_db | 1.49 dB | at most 2 | ff |
-| lock_time | model.lock_time_us | 16.66 us | at most 25 | tt and ff |
+| bw_low | model.bw_min_mhz | 1.342 MHz | at least 1.2 | ff |
+| bw_high | model.bw_max_mhz | 2.753 MHz | at most 3 | ss |
+| peaking | model.peaking_max_db | 1.44 dB | at most 2 | ff |
+| lock_time | model.lock_time_us | 17.18 us | at most 25 | ff |
 | sweep_locked | model.sweep_locked | 1 | at least 1 | every corner |
-| sweep_vtune_low | model.sweep_vtune_min_v | 0.701 V | at least 0.35 | ss |
-| sweep_vtune_high | model.sweep_vtune_max_v | 1.043 V | at most 1.45 | ff |
-| range_low | osc.fout_min_ghz | 1.0362 GHz | at most 1.17 | ff, -40 C |
-| range_high | osc.fout_max_ghz | 1.4518 GHz | at least 1.23 | ss, 125 C |
-| band_overlap | osc.overlap_min_pct | 90.0 % | at least 30 | ff, 125 C |
-| osc_start | osc.start_us | 0.150 us | at most 0.5 | ss, -40 C |
+| sweep_vtune_low | model.sweep_vtune_min_v | 0.691 V | at least 0.35 | ss |
+| sweep_vtune_high | model.sweep_vtune_max_v | 1.034 V | at most 1.45 | ff |
+| range_low | osc.fout_min_ghz | 1.0366 GHz | at most 1.17 | ff, -40 C |
+| range_high | osc.fout_max_ghz | 1.4531 GHz | at least 1.23 | ss, 125 C |
+| band_overlap | osc.overlap_min_pct | 90.3 % | at least 30 | ff, 125 C |
+| osc_start | osc.start_us | 0.141 us | at most 0.5 | ss, -40 C |
 | ref_spur | pump.ref_spur_dbc | -98.3 dBc | at most -42 | ff |
-| ref_spur_mismatch | pump.ref_spur_dbc | -97.1 dBc | at most -42 | tt, five seeds |
+| ref_spur_mismatch | pump.ref_spur_dbc | -96.8 dBc | at most -42 | tt, five seeds |
 | dead_zone | pump.small_gain_pct | 101.9 % | at least 80 | ss |
 | dtc_range | dtc.range_ns | 0.9863 ns | at least 0.9 | ff |
 | dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.102 ps | at most 2.5 | tt, five seeds |
 | bias_start | bias.start_us | 0.018 us | at most 1 | ss |
 | logic_tests | logic.tests | 13 | at least 10 | no corner |
 | logic_failures | logic.failures | 0 | at most 0 | no corner |
-| trim_margin (project) | trim.trim_margin_pct | 68.3 % | at least 0 | ff, 125 C |
-| trim_margin_mismatch (project) | pump.trim_margin_pct | 210.2 % | at least 0 | tt, five seeds |
+| flow_setup | flow.setup_slack_ns | -11.06 ns | at least 0 | slow corner, open in `signoff/pending` |
+| flow_hold | flow.hold_slack_ns | 0.117 ns | at least 0 | slow and fast corners |
+| flow_drc | flow.drc_violations | 0 | at most 0 | routed logic |
+| flow_lvs | flow.lvs_mismatches | 0 | at most 0 | routed logic |
+| flow_antenna | flow.antenna_violations | 0 | at most 0 | routed logic |
+| logic_power (stretch) | flow.power_mw | 5.35 mW | at most 3 | tt, missed |
+| total_power_mw (goal) | power + logic_power | 14.36 mW | at most 22 | tt |
+| trim_margin (project) | trim.trim_margin_pct | 68.4 % | at least 0 | ff, 125 C |
+| trim_margin_mismatch (project) | pump.trim_margin_pct | 210.7 % | at least 0 | tt, five seeds |
 | trim_step (project) | trim.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
 | divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner |
 | converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff |
 | lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff |
 | lockdet_window_high (project) | lockdet.window_max_ns | 1.369 ns | at most 1.6 | ss |
 | lms_cases (project) | lms.failures | 0 | at most 0 | no corner |
+| osc_count_drift (project) | osc.count_drift_pct | -0.696 % at ss and -40 C (-0.056 to -0.160 % elsewhere) | -0.26 to 0.26 | open in `signoff/pending` |
+| osc_band_settle (project) | osc.band_settle_ns | 77.1 ns | at most 150 | ss, -40 C |
 
-The lock row is open at ff. There the transistor run counts every divider cycle right, but the top's
-settled tank runs 0.33 % above the fitted curve in band 16, and the error walks away from the model
-within the ten cycles (`doc/failures/loop-tank-settle.md`). The same gap, about 0.15 % at tt, now shows in
-the transistor run's step at tt as well, since that run starts from a settling run that steps earlier
-(`doc/failures/loop-tran-start.md`). The flow bench routes the logic to a GDS that is clean in Magic DRC,
-Netgen LVS and check_antennas, with 5.35 mW at its LMS workload at tt, but its setup slack is negative
-at the slow corner with fb at 180 MHz, because the LMS gain update does not fit one fb cycle and the
-modulus bits p, launched from fb, settle after the MMD reads them. The osc rows ran at both temperature ends of every corner, and the trim rows at both temperature
-ends too.
+The loop locks at every corner. The fit waits for the bank's switch nodes, which now settle in about
+25 ns, and the loop bench puts the lock band's curve through a run of the tank at its lock voltage, where
+the fitted curve had read 0.088 % off at tt, 0.010 % at ss and 0.081 % at ff (`fit_lock_gap_pct`). The
+transistor runs then ran within 0.007 % of the fitted curve ahead of their first reference edge
+(`tran_free_gap_pct`). The flow bench routes the logic to a GDS that is clean in Magic DRC, Netgen LVS
+and check_antennas, but its setup slack is negative at the slow corner with fb at 180 MHz, because the
+LMS gain update does not fit one fb cycle and the modulus bits p, launched from fb, settle after the MMD
+reads them. The osc rows ran at both temperature ends of every corner, and the trim rows at both
+temperature ends too. At ss and -40 C the osc bench's start run shows the core current creeping for
+microseconds after fast falls (`doc/failures/osc-tail-creep.md`).
+
+The drawn oscillator core (`doc/vco_layout.md`) passes `signoff run signoff/vco.toml` with SIGNOFF PASS:
+zero DRC errors in the kit's deck and Magic's full rules, an LVS match, and vco_cover, the least margin by
+which its extracted bands cover 2.34 to 2.46 GHz, at 114.6 MHz (ff, 125 C, extracted) against at least 0.
+Its area is 122,900 um2 and its wiring 4181 fF (`vco.wiring_fF`), 427 fF on outp and 421 fF on outn.
 
 ## Sign-off time
 
