@@ -110,35 +110,34 @@ No script bounds a run by wall clock. Each run ends at its own stop time, each s
 sign-off's `minutes` on a bench is the only guard against a hung run. `.ci/run` prints its wall time, the
 number of cores and the minutes of each bench's runs, from the first to the last file of each run folder.
 
-On this 8-core machine the clean-clone run of 92a7009 took 54 min 57 s (SIGNOFF OPEN) and used 314
-CPU-minutes in all: about 1 minute of unit tests, 36.9 minutes of sign-off runs and 17.0 minutes of
-planted faults. The run folders of its sign-off run add up as follows.
+On this 8-core machine the clean-clone run of 516cbd4 took 54 min 48 s: under a minute of unit tests,
+37.7 minutes of sign-off of the loop (SIGNOFF OPEN), 13.8 minutes of its planted faults and 3 minutes for
+the drawn core (SIGNOFF PASS). The run folders of the loop's sign-off run add up as follows.
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| loop | 3 | 25.2 to 30.3 | 81.7 |
-| dtc | 8 | 4.6 to 8.6 | 55.6 |
-| pump | 8 | 4.0 to 6.7 | 37.4 |
-| model | 3 | 10.6 to 11.7 | 33.0 |
-| trim | 6 | 2.8 to 4.2 | 21.8 |
-| osc | 6 | 3.0 to 3.9 | 20.9 |
-| divider | 3 | 5.2 to 6.0 | 16.8 |
-| lockdet | 3 | 2.6 to 7.0 | 12.2 |
-| logic, lms, bias | 5 | | 2.4 |
-| all | 45 | | 281.8 |
+| osc | 6 | 10.5 to 11.6 | 66.6 |
+| loop | 3 | 15.0 to 18.0 | 48.5 |
+| dtc | 8 | 2.6 to 4.9 | 31.8 |
+| model | 3 | 8.5 to 9.3 | 26.5 |
+| pump | 8 | 2.2 to 3.7 | 19.9 |
+| flow | 1 | 15.6 | 15.6 |
+| trim | 6 | 1.6 to 2.5 | 12.3 |
+| divider | 3 | 2.9 to 3.1 | 8.9 |
+| lockdet | 3 | 1.2 to 3.5 | 6.0 |
+| logic, lms, bias | 5 | | 1.5 |
+| all | 46 | | 237.6 |
 
-A loop run spends about 5 minutes on its fit, 13 to 14 on the settling run (step at cycles 70 to 73),
-1 on the tank run and 7 to 9 on the transistor run. The planted faults took 17 minutes, most of it the DTC
-fault's model bench at three corners (25.2 minutes of runs), which takes two rounds because sign-off gives
-each of the three faults 2 of the 8 cores. The oscillator fit's wait of 300 ns a temperature for the bank's
-switch nodes is the largest part of the model bench left. CI's 30-minute aim is not met (`ci_time` in
-`signoff/pending`).
+The osc bench's start run now goes on through the search's first count window, 3.3 us of the tank, and
+with its two band steps takes most of each osc run. The loop bench's settling run and transistor run are
+as before, with one more 400 ns run of the tank ahead of the settling run. The planted faults took
+13.8 minutes, most of it the DTC fault's model bench at three corners (20.4 minutes of runs). CI's
+30-minute aim is not met (`ci_time` in `signoff/pending`).
 
-The sign-off runs of 6161696 added up to 483.5 minutes on the same machine, so these take 58 % of them,
-where the aim is half (`sim_time` in `signoff/pending`). The solver, step and save settings that were
-tried either moved a figure or saved no time (doc/failures/signoff-sim-time.md). The clean-clone run of
-9fd6dbb, with the same benches and every figure the same, took 63 min 20 s and 324.9 minutes of sign-off
-runs, so one run's time moves by up to 15 % with the host's load.
+The sign-off runs of 92a7009 added up to 281.8 minutes and those of 6161696 to 483.5 minutes on this
+machine (`sim_time` in `signoff/pending`). The solver, step and save settings that were tried either moved
+a figure or saved no time (doc/failures/signoff-sim-time.md). Two clean-clone runs with the same benches
+differed by up to 15 % in time with the host's load.
 
 ## Start-up and modes
 
