@@ -9,8 +9,9 @@ Over the same stretch the core's current rose from 2.10 to 2.53 mA and the tank 
 2.14 V, while the varactor channels and gates held within 5 mV. While fast is high, XM8 ties the tail's
 gate to the bias input. Once it falls, the gate hangs on 800 kOhm and 3 pF (2.4 us), so any change of
 its level settles only over several microseconds, and the frequency follows the swing. What moves the
-gate was not traced; the coupling of the swinging tail node through the tail device's gate is the
-likely path.
+gate was not traced. A node held only by a large resistor picked up a false drift from the simulator's
+current tolerance in earlier start runs with the channels on 8 MOhm (doc/failures/osc-bench-channel-charge.md),
+so part of this creep may be numerical as well; that run was at the default tolerance.
 
 Not mended. The tail filter needs a path that holds the gate's level after fast falls, such as a
 smaller resistor with a larger plate or a sample held by a switch, and the osc rows must then run
