@@ -96,8 +96,9 @@ transistor runs then ran within 0.007 % of the fitted curve ahead of their first
 and check_antennas, but its setup slack is negative at the slow corner with fb at 180 MHz, because the
 LMS gain update does not fit one fb cycle and the modulus bits p, launched from fb, settle after the MMD
 reads them. The osc rows ran at both temperature ends of every corner, and the trim rows at both
-temperature ends too. At ss and -40 C the osc bench's start run shows the core current creeping for
-microseconds after fast falls (`doc/failures/osc-tail-creep.md`).
+temperature ends too. At ss and -40 C the osc bench's start run reads a drift of -0.696 % over the count
+window at the simulator's default tolerance, and -0.016 % at reltol 1e-5 (hand run), so the row stays
+open until the start deck runs at the tighter tolerance (`doc/failures/osc-tail-creep.md`).
 
 The drawn oscillator core (`doc/vco_layout.md`) passes `signoff run signoff/vco.toml` with SIGNOFF PASS:
 zero DRC errors in the kit's deck and Magic's full rules, an LVS match, and vco_cover, the least margin by
