@@ -94,7 +94,7 @@ the off state, and setting pd returns to off from any state.
 
 Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF OPEN.
 Each of the run's 27 input files is the same as in the tree.
-The tree was at commit 16cc196 when this file was generated (`git rev-parse --short HEAD`). That is the run's commit only when the run was made from the same tree.
+The tree was at commit e10cc19 when this file was generated (`git rev-parse --short HEAD`). That is the run's commit only when the run was made from the same tree.
 
 The source column says where each figure comes from. Model figures come from the time-domain model fitted to schematic block runs at the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from the extracted layout. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
 
@@ -165,7 +165,7 @@ These rows were not met in the run, or were not judged. Each status is given as 
 
 | item | reason |
 |---|---|
-| `meitune:spec:osc_count_drift` | -0.696 % at ss and -40 C over the search's first count window, against 0.26 %, and -0.057 to -0.160 % at the other temperature ends of tt, ss and ff: once fast falls, the tail's gate node creeps through its 800 kOhm filter, the core current rises from 2.10 to 2.53 mA and the swing from 1.80 to 2.14 V in 2.7 us, and the frequency follows the swing (osc bench start run, schematic, doc/failures/osc-tail-creep.md) |
+| `meitune:spec:osc_count_drift` | -0.696 % at ss and -40 C over the search's first count window, against 0.26 %, and -0.057 to -0.160 % at the other temperature ends: the start run at the default tolerance lets the tail's gate, held by 800 kOhm after fast falls, charge numerically. The same deck at reltol 1e-5 reads -0.016 % with the core current flat (hand run, ss, -40 C, schematic); the start deck's tighter tolerance triples the osc bench's time and has not been through CI yet (doc/failures/osc-tail-creep.md) |
 
 ### Logic timing
 
