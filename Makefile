@@ -7,8 +7,9 @@ TEMP    ?=
 SAMPLES ?= 0
 PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
+JOINED   = build/layout/vco_joined.spice
 
-.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic flow layout layout-plot datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic flow layout extract layout-plot datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -17,8 +18,9 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q -n auto --dist worksteal tests tb
 
-# The drawn core is built first, since signoff/vco.toml judges its GDS
-signoff: layout
+# The drawn core is built and extracted first, since signoff/vco.toml judges its GDS and the loop's
+# benches simulate its extracted netlist
+signoff: extract
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -30,16 +32,16 @@ pending:
 	@cat signoff/pending
 
 # One block's bench at one corner
-bench:
+bench: $(JOINED)
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) $(AT)
 
 # Converter over all 256 codes at one corner (SAMPLES=5 for the mismatch seeds instead), against which
 # the dtc bench's linearity is checked
-dtc-sweep:
+dtc-sweep: $(JOINED)
 	signoff sim $(CONFIG) dtc_sweep --corner $(CORNER) --samples $(SAMPLES) -j 1 $(AT)
 
 # Loop bench, with the lock transient of its settling run as a plot
-loop:
+loop: $(JOINED)
 	signoff sim $(CONFIG) loop --corner $(CORNER) $(AT)
 	$(PYTHON) benches/loop_plot.py build/signoff/meitune.sim.loop/spec/loop/$(CORNER)/settle/cycles.csv \
 	  doc/plots/loop_$(CORNER).png $(CORNER)
@@ -70,7 +72,7 @@ flow:
 	$(PYTHON) flow/flow.py --threads $(FLOW_THREADS)
 
 # Model parameters of one corner from its block simulations
-fit:
+fit: $(JOINED)
 	MEITUNE_PARAMS_OUT=model/params/$(CORNER).toml signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Oscillator core drawn in Magic, GDS and .mag under build/layout
@@ -84,6 +86,15 @@ layout:
 	  | tee build/layout.log | grep --line-buffered -E "^vco:|rror"'
 	@test -s build/layout/vco.gds || { echo "layout: no GDS written, see build/layout.log"; exit 1; }
 	@echo "layout: done"
+
+# The drawn core's netlist for the loop's benches: sign-off's extraction, matched with cells/vco.spice,
+# with identical fingers joined on one line (layout/join.py)
+extract: $(JOINED)
+
+$(JOINED): layout/vco.tcl layout/join.py cells/vco.spice signoff/vco.toml
+	$(MAKE) layout
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) layout/join.py build/extracted/vco.spice $@
 
 # Picture of the drawn core from the built GDS
 layout-plot:

@@ -1,6 +1,7 @@
 """Model parameters from block simulations"""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -968,6 +969,7 @@ def fit(setting, progress=print, loop_only=False):
 
     params = {
         "corner": setting.corner,
+        "oscillator_view": oscillator_view(setting),
         "vdd_v": float(setting.vdd),
         "temp_c": float(setting.temp),
         "oscillator": {"temps_c": temps, "vtune_v": list(VTUNE_V), "bands": bands, "output_hz": output,
@@ -1029,6 +1031,20 @@ def fit(setting, progress=print, loop_only=False):
                   f"converter {dtc_step * 1e12:.3f} ps a code")
     log(progress, f"done in {time.monotonic() - began:.0f} s")
     return params
+
+
+def oscillator_view(setting):
+    """Whether the runs simulated the vco's schematic or its extracted netlist, from the included cells."""
+    for include in setting.includes:
+        try:
+            lines = Path(include).read_text().splitlines()
+        except OSError as error:
+            raise FitError(f"cell file {include}: {error}") from None
+        for index, line in enumerate(lines):
+            if re.match(r"(?i)^\.subckt\s+vco\s", line):
+                comments = " ".join(lines[max(0, index - 3):index])
+                return "extracted" if re.search(r"\bvco, extracted\b", comments) else "schematic"
+    raise FitError("no vco subcircuit among the included cells")
 
 
 def write(params, setting, progress):

@@ -43,12 +43,11 @@ BAND_AVERAGE = 4e-9
 BAND_FINAL = (400e-9, 500e-9)
 BAND_DRIFT_AT = 1e-6
 BAND_TOLERANCE = 1e-3
-BANK_BAND = 31
 
 # wrdata columns of both decks, after time
 COLUMNS = ["tank", "div", "i_vco", "i_div", "tank_sum", "div_sum", "en", "channel", "gate", "ib_vco", "ib_div",
-           "fast", "bank"]
-TANK, DIV, I_VCO, I_DIV, TANK_SUM, DIV_SUM, EN, CHANNEL, GATE, IB_VCO, IB_DIV, FAST, BANK = range(1, len(COLUMNS) + 1)
+           "fast"]
+TANK, DIV, I_VCO, I_DIV, TANK_SUM, DIV_SUM, EN, CHANNEL, GATE, IB_VCO, IB_DIV, FAST = range(1, len(COLUMNS) + 1)
 
 
 def log(message):
@@ -213,15 +212,6 @@ def worst_step(steps):
     return max(settle for settle, _ in steps.values()), max((drift for _, drift in steps.values()), key=abs)
 
 
-def tail_mean(time, tank, signal, width):
-    """Mean of signal over the whole tank cycles in the last `width` of the run."""
-    crossings = rising_crossings(time, tank)
-    crossings = crossings[crossings >= time[-1] - width]
-    if len(crossings) < 5:
-        raise spice.BenchError(f"fewer than 4 tank cycles in the last {width * 1e9:.0f} ns")
-    return cycle_mean(time, signal, crossings)
-
-
 def fit_tune(tunes, freqs):
     return np.polyfit(tunes, freqs, 2)
 
@@ -383,13 +373,6 @@ def main():
             log(f"band {second} does not stay within {BAND_TOLERANCE * 100:g} % through the final window")
     band_settle_worst, band_drift_worst = worst_step(band_steps)
 
-    # Read the bank resistors' current with every bit on, from the ten device currents that ngspice saves
-    log(f"bank resistor current in band {BANK_BAND}")
-    place = sweep(setting, "bank", (BANK_BAND, BANK_BAND, 1), [middle], SETTLE_STOP, (common[1],) * 2,
-                  {(end, 0): drops["high", 1] for end in ("low", "high")})
-    data = load(place / f"point{BANK_BAND}_0.txt")
-    bank_current = tail_mean(data[:, 0], data[:, TANK], data[:, BANK], COUNT_WINDOW)
-
     # Collect figures over all bands
     everything = [f for band in BANDS for f in freqs[band]]
     overlaps = [overlap_pct(freqs[band], freqs[band + 1]) for band in BANDS[:-1]]
@@ -416,7 +399,6 @@ def main():
         print(f"band_drift_{first}_{second}_pct = {drift:.3f}")
     print(f"band_settle_ns = {band_settle_worst * 1e9:.1f}")
     print(f"band_drift_pct = {band_drift_worst:.3f}")
-    print(f"bank_resistor_ua = {bank_current * 1e6:.1f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"preset_band = {preset}")
     print(f"var_low_pct = {below:.2f}")

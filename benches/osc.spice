@@ -102,10 +102,6 @@ cqn qn 0 12f
 set num_threads=1
 set wr_singlescale
 
-* save the bank resistors' own currents, tank to switch node
-save all @r.xvco.xr10.rbody[i] @r.xvco.xr11.rbody[i] @r.xvco.xr20.rbody[i] @r.xvco.xr21.rbody[i] @r.xvco.xr30.rbody[i]
-save @r.xvco.xr31.rbody[i] @r.xvco.xr40.rbody[i] @r.xvco.xr41.rbody[i] @r.xvco.xr50.rbody[i] @r.xvco.xr51.rbody[i]
-
 * find the channel rest level
 op
 let rest = v(xvco.chanp)
@@ -147,8 +143,7 @@ while band le band_last
     tran $&tstep $&stop
     set band_name = "$&band"
     set slot_name = "$&slot"
-    let bank = @r.xvco.xr10.rbody[i] + @r.xvco.xr11.rbody[i] + @r.xvco.xr20.rbody[i] + @r.xvco.xr21.rbody[i] + @r.xvco.xr30.rbody[i] + @r.xvco.xr31.rbody[i] + @r.xvco.xr40.rbody[i] + @r.xvco.xr41.rbody[i] + @r.xvco.xr50.rbody[i] + @r.xvco.xr51.rbody[i]
-    wrdata point{$band_name}_{$slot_name}.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf) i(vmvco) i(vmdiv) v(fast) bank
+    wrdata point{$band_name}_{$slot_name}.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf) i(vmvco) i(vmdiv) v(fast)
     echo osc: point band $&band tune $&tune V done
     setplot const
     let slot = slot + 1

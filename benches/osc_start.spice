@@ -71,7 +71,10 @@ cqn qn 0 12f
 cseed_tank outp 0 2f
 cseed_div ip 0 1f
 
-.options method=trap
+* reltol 1e-5: once fast falls, the tail's gate hangs on 800 kOhm and 3 pF, and at the default tolerance the
+* solver charges it so that the core's current creeps and the output fell 0.36 % over the count window at
+* ss and -40 C, against 0.011 % at 1e-5 (doc/failures/osc-tail-creep.md)
+.options method=trap reltol=1e-5
 .csparam tstep={tstep}
 .csparam stop={stop}
 
@@ -79,12 +82,8 @@ cseed_div ip 0 1f
 set num_threads=1
 set wr_singlescale
 
-* save the bank resistors' own currents, tank to switch node
-save all @r.xvco.xr10.rbody[i] @r.xvco.xr11.rbody[i] @r.xvco.xr20.rbody[i] @r.xvco.xr21.rbody[i] @r.xvco.xr30.rbody[i]
-save @r.xvco.xr31.rbody[i] @r.xvco.xr40.rbody[i] @r.xvco.xr41.rbody[i] @r.xvco.xr50.rbody[i] @r.xvco.xr51.rbody[i]
 tran $&tstep $&stop
-let bank = @r.xvco.xr10.rbody[i] + @r.xvco.xr11.rbody[i] + @r.xvco.xr20.rbody[i] + @r.xvco.xr21.rbody[i] + @r.xvco.xr30.rbody[i] + @r.xvco.xr31.rbody[i] + @r.xvco.xr40.rbody[i] + @r.xvco.xr41.rbody[i] + @r.xvco.xr50.rbody[i] + @r.xvco.xr51.rbody[i]
-wrdata start.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf) i(vmvco) i(vmdiv) v(fast) bank
+wrdata start.txt v(outp)-v(outn) v(ip)-v(in) i(vvco) i(vdiv) v(outp)+v(outn) v(ip)+v(in) v(en) v(xvco.chanp) v(xvco.vtf) i(vmvco) i(vmdiv) v(fast)
 echo osc: start run done
 .endc
 .end

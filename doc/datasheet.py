@@ -25,16 +25,17 @@ SIZE_LIMIT = 100_000
 
 # Plots in the order of the datasheet: file, title, how it is made, and the files it is made from
 PLOTS = (
-    ("tuning_tt.png", "Tuning curves",
-     "`make plots` (`python3 -m model plots`), from the model fit of the schematic oscillator runs at tt. They "
-     "are model figures. The fit measures whole curves only for its lowest and highest band and takes the others "
-     "from their 0.9 V points.", ("model/params/tt.toml",)),
+    ("tuning_extracted.png", "Tuning curves",
+     "`make plots` (`python3 -m model plots`), from the model fit at tt of the oscillator runs on the drawn "
+     "core's extracted netlist. The fit measures whole curves only for its lowest and highest band and takes the "
+     "others from their 0.9 V points.", ("model/params/tt.toml",)),
     ("lock_model_tt.png", "Lock transient from enable",
      "`make plots`. It is a model run at FRAC 0x9000 from power-down through bias, search, close and lock.",
      ("model/params/tt.toml",)),
     ("loop_tt.png", "Transistor lock transient",
      "`make loop CORNER=tt`, the settling run of the loop bench. Every block is on the schematic's transistors "
-     "except the oscillator and dividers, which are behavioural and fitted at tt. The run starts from preset "
+     "except the oscillator and dividers, which are behavioural and fitted at tt, the oscillator from its "
+     "extracted netlist. The run starts from preset "
      "codes with the reference 300 ps ahead, and takes a 200 ps reference step once it has locked.", ()),
     ("phase_noise_tt.png", "Phase noise by source",
      "`make plots`. It is a model estimate from the noise spectra of the fit at FRAC 0x9000, not a simulated "
@@ -65,6 +66,7 @@ class Row:
     bench: str
     origin: str
     values: list = field(default_factory=list)
+    extracted: tuple = ()
 
     @property
     def is_open(self):
@@ -74,10 +76,11 @@ class Row:
     def source(self):
         if not self.values:
             return "no value"
-        if self.bench == "model":
-            return "model, fitted to schematic blocks"
         netlists = dict.fromkeys(NETLISTS.get(value["netlist"], value["netlist"]) for value in self.values)
-        return ", ".join(netlists)
+        drawn = f", {' and '.join(self.extracted)} extracted" if self.extracted else ""
+        if self.bench == "model":
+            return "model, fitted to " + ", ".join(f"{netlist} blocks" for netlist in netlists) + drawn
+        return ", ".join(netlists) + drawn
 
 
 def shown(path):
@@ -106,12 +109,27 @@ def load_config(path, parents=()):
         raise DatasheetError(f"configuration {shown(path)}: {error}") from None
     included = data.get("include", [])
     rows = []
+    benches = {}
     for other in [included] if isinstance(included, str) else included:
         part = load_config(ROOT / other if not Path(other).is_absolute() else other, (*parents, path.resolve()))
         rows += part["rows"]
+        benches.update(part["benches"])
     for entry in data.get("spec", []):
         rows.append(dict(entry, origin=shown(path)))
-    return {"name": data.get("name", path.stem), "rows": rows}
+    for entry in data.get("bench", []):
+        cells = entry.get("cell", [])
+        benches[entry["name"]] = [cells] if isinstance(cells, str) else list(cells)
+    return {"name": data.get("name", path.stem), "rows": rows, "benches": benches}
+
+
+def extracted_cells(folder):
+    """Cells that the run simulated from an extracted netlist, by the first line of its copy in netlists/."""
+    cells = set()
+    for path in sorted((Path(folder) / "netlists").glob("*.spice")):
+        first = read(path, "run netlist").partition("\n")[0]
+        if "." not in path.stem and re.search(r"\bextracted\b", first):
+            cells.add(path.stem)
+    return cells
 
 
 # Sign-off tables
@@ -160,7 +178,7 @@ def parse_values(path):
     return values
 
 
-def bind(table, values, config):
+def bind(table, values, config, extracted=frozenset()):
     """Name each table row by its configuration row. Rows that share their words are told apart by which holds
     the table's worst figure, then by order."""
     free = list(config["rows"])
@@ -181,7 +199,9 @@ def bind(table, values, config):
         free.remove(entry)
         rows.append(Row(name=entry["name"], about=text, limit=line["Limit"], worst=line["Worst"], unit=line["Unit"],
                         where=line["Where"], status=line["Status"], bench=entry.get("figure", "").split(".")[0],
-                        origin=entry["origin"], values=values.get(entry["name"], [])))
+                        origin=entry["origin"], values=values.get(entry["name"], []),
+                        extracted=tuple(cell for cell in config["benches"].get(entry.get("figure", "").split(".")[0], [])
+                                        if cell in extracted)))
     if unbound := [name for name in values if name not in {row.name for row in rows}]:
         raise DatasheetError(f"values.csv holds rows that are not in the table: {', '.join(unbound)}")
 
@@ -336,8 +356,9 @@ def render(rows, config_path, folder, config, readme, pending, plots_folder):
     else:
         out.append("The commit is not known, because the tree is not a git checkout.")
     out += ["", "The source column says where each figure comes from. Model figures come from the time-domain "
-            "model fitted to schematic block runs at the row's corner. Schematic figures come from transistor "
-            "benches on the schematic netlists, and extracted figures from the extracted layout. A row marked "
+            "model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on "
+            "the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's "
+            "extracted netlist, with every other block on its schematic. A row marked "
             "(project) is one of the project's own rows, and a stretch row gates nothing.", ""]
     out += ["| row | what | limit | worst | unit | where | source | status |", "|---" * 8 + "|"]
     own = {shown(config_path)}
@@ -400,7 +421,10 @@ def generate(config_path, folder=None, out=None, readme=None, pending=None, plot
     progress(f"reading the run in {shown(folder)} of {shown(config_path)}")
     table = parse_table(folder / "spec" / "table.md")
     values = parse_values(folder / "spec" / "values.csv")
-    rows = bind(table, values, config)
+    extracted = extracted_cells(folder)
+    if extracted:
+        progress(f"cells simulated from their extraction: {', '.join(sorted(extracted))}")
+    rows = bind(table, values, config, extracted)
     progress(f"{len(rows)} rows, {sum(row.is_open for row in rows)} not met")
     sections = readme_sections(Path(readme) if readme else ROOT / "README.md")
     items = pending_items(Path(pending) if pending else ROOT / "signoff" / "pending")

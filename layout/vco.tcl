@@ -337,11 +337,8 @@ proc capacitor {name w plates cx cy top_net bottom_net side {both_below 0}} {
     if {$side eq "left"} {
         stub4 $top_net left $xm $yt
         stub4 $bottom_net left $strip2 $yb
-    } elseif {$side eq "right"} {
-        stub4 $top_net right $xm $yt
-        stub4 $bottom_net right $strip1 $yb
     } else {
-        stub4 $top_net left $xm $yt
+        stub4 $top_net right $xm $yt
         stub4 $bottom_net right $strip1 $yb
     }
     return [expr {$height + 4.0}]
@@ -427,14 +424,12 @@ proc cap_column {x side start list} {
         set half_width [expr {($w + 1.86) / 2.0}]
         set cx [expr {$side eq "left" ? $x - $half_width : $x + $half_width}]
         set mode $side
-        if {$name eq "xc2"} { set mode across }
         capacitor $name $w $plates $cx [expr {$yc - $height / 2.0}] $top $bottom $mode
         set yc [expr {$yc - $height - 1.0}]
     }
     return $yc
 }
-cap_column $left_x left -6.0 {
-    xc2 7.91 1 outp outn
+cap_column $left_x left -22.0 {
     xc10 5.64 1 outp s0p
     xc20 8.04 1 outp s1p
     xc30 11.43 1 outp s2p

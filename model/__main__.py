@@ -280,8 +280,10 @@ def command_plots(arguments):
                          f"model estimate of output phase noise, FRAC 0x{frac:04X}, corner {params.corner} ({source})")
 
     # Tuning curves of the fit
-    plot_tuning(params, folder / f"tuning_{params.corner}.png",
-                f"fitted tuning curves of the schematic oscillator, corner {params.corner} ({params.origin}), "
+    view = params.oscillator_view
+    name = f"tuning_{view}.png" if params.corner == "tt" else f"tuning_{view}_{params.corner}.png"
+    plot_tuning(params, folder / name,
+                f"fitted tuning curves of the {view} oscillator, corner {params.corner} ({params.origin}), "
                 f"bands {params.bands[0]} to {params.bands[-1]}")
 
     # Spur spectra at 1.201 GHz and near integer, as the model bench runs them

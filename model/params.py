@@ -19,7 +19,7 @@ class ParamsError(ValueError):
 
 # Keys of each section and what they hold: a number, a string or an array of that many axes
 SCHEMA = {
-    "": {"corner": "text", "vdd_v": 0, "temp_c": 0},
+    "": {"corner": "text", "oscillator_view": "text", "vdd_v": 0, "temp_c": 0},
     "oscillator": {"temps_c": 1, "vtune_v": 1, "bands": 1, "output_hz": 3, "start_s": 0},
     "dividers": {"mmd_delay_s": 0},
     "pump": {"temps_c": 1, "up_a": 2, "down_a": 2, "reset_s": 0, "balance_s": 0, "leakage_a": 0,
@@ -181,6 +181,9 @@ class Params:
             for key, axes in keys.items():
                 values[(section, key)] = _value(data, section, key, axes, origin)
         self.corner = values[("", "corner")]
+        self.oscillator_view = values[("", "oscillator_view")]
+        if self.oscillator_view not in ("schematic", "extracted"):
+            raise ParamsError(f"{origin}: oscillator_view must be schematic or extracted")
         self.vdd_v = values[("", "vdd_v")]
         self.temp_c = values[("", "temp_c")]
 

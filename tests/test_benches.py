@@ -89,7 +89,7 @@ def test_tune_voltage_on_a_bent_curve():
 def test_measure_point_reads_a_running_tank(tmp_path):
     time = np.arange(0, 9e-9, 7e-12)
     columns = [time, 1.2 * np.sin(2 * np.pi * 2.4e9 * time), 0.8 * np.sin(2 * np.pi * 1.2e9 * time)]
-    columns += [np.full_like(time, value) for value in (3e-3, 0.7e-3, 2.0, 3.0, 1.8, 1.6, 0.9, 20e-6, 19e-6, 0, 0.2e-3)]
+    columns += [np.full_like(time, value) for value in (3e-3, 0.7e-3, 2.0, 3.0, 1.8, 1.6, 0.9, 20e-6, 19e-6, 0)]
     path = tmp_path / "point0_0.txt"
     np.savetxt(path, np.column_stack(columns))
     result = osc.measure_point(path, 1.8)
@@ -223,17 +223,6 @@ def test_worst_step_in_both_orders():
     assert osc.worst_step({(24, 20): (90e-9, 0.02), (16, 8): (60e-9, -0.01)}) == (90e-9, 0.02)
     with pytest.raises(spice.BenchError):
         osc.worst_step({})
-
-
-def test_tail_mean_over_whole_cycles():
-    time = np.arange(0, 150e-9, 7e-12)
-    tank = np.sin(2 * np.pi * 2.2e9 * time)
-    current = 210e-6 + 30e-6 * np.sin(2 * np.pi * 4.4e9 * time + 0.7)
-    assert osc.tail_mean(time, tank, current, 20e-9) == pytest.approx(210e-6, rel=1e-3)
-    with pytest.raises(spice.BenchError):
-        osc.tail_mean(time, np.zeros_like(time), current, 20e-9)
-    with pytest.raises(spice.BenchError):
-        osc.tail_mean(time, tank, current, 1e-9)
 
 
 # Deck measurements, run on logic stand-ins with known timing

@@ -120,6 +120,23 @@ def test_sources(tmp_path):
     assert rows["logic_tests"][0][3] == "none"
 
 
+def test_sources_name_the_extracted_cells(tmp_path):
+    run = copy_run(tmp_path)
+    (run / "netlists").mkdir()
+    (run / "netlists" / "vco.spice").write_text("* vco, extracted by the project\n.subckt vco a b\n.ends\n")
+    (run / "netlists" / "coil.schematic.spice").write_text("* coil\n.subckt coil a b\n.ends\n")
+    config = tmp_path / "meitune.toml"
+    config.write_text('include = "tests/cases/datasheet/meitune.toml"\n'
+                      '[[bench]]\nname = "osc"\ncell = ["vco", "coil"]\n'
+                      '[[bench]]\nname = "model"\ncell = ["vco", "coil"]\n')
+    text = datasheet.generate(config, run, tmp_path / "datasheet.md", CASE / "README.md", CASE / "pending",
+                              tmp_path / "plots", progress=lambda line: None)
+    rows = table_rows(text, "Performance")
+    assert rows["range_low"][0][6] == "schematic, vco extracted"
+    assert rows["jitter"][0][6] == "model, fitted to schematic blocks, vco extracted"
+    assert rows["logic_tests"][0][6] == "no value"
+
+
 def test_project_rows_are_marked(tmp_path):
     text = make(tmp_path)
     assert "| trim_step (project) |" in text

@@ -412,7 +412,7 @@ def params_example():
     temps = [-40.0, 27.0, 125.0]
     output = np.array([[[1.1e9 + 0.1e9 * tune + 0.01e9 * band for tune in range(5)] for band in range(2)]] * 3)
     return {
-        "corner": "tt", "vdd_v": 1.8, "temp_c": 27.0,
+        "corner": "tt", "oscillator_view": "schematic", "vdd_v": 1.8, "temp_c": 27.0,
         "oscillator": {"temps_c": temps, "vtune_v": list(fit.VTUNE_V), "bands": [11, 12], "output_hz": output,
                        "start_s": 1e-7},
         "dividers": {"mmd_delay_s": 8e-11},

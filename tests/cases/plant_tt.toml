@@ -3,6 +3,7 @@
 # window, and the oscillator falls 0.01 %/C. The pump is 50 uA at code 5 and 27 C, and its current
 # times the filter resistor moves 1.97 times over temperature.
 corner = "tt"
+oscillator_view = "schematic"
 vdd_v = 1.8
 temp_c = 27.0
 

@@ -197,7 +197,8 @@ after the next search or from off.
 | `make model FRAC=0x5A3C MODE=frac` | the time-domain model from a cold start: lock time, jitter, worst spur, bandwidth, peaking and a lock transient plot under `build/model/` (`MODE=int` for integer mode, `CORNER=` for another fit) |
 | `make tempsweep` | band search at each temperature end, then a sweep to the other end |
 | `make logic` | the cocotb bench of `meitune_ctrl` closed around the model, the unit tests of the loop logic, and synthesis of `rtl/` by Yosys with no latch |
-| `make layout` | the oscillator core drawn by `layout/vco.tcl` in batch Magic, GDS and .mag under `build/layout/`; `make signoff` builds it first, and `signoff run signoff/vco.toml` checks DRC and LVS, extracts it and runs the `vco` bench (`vco_cover`) |
+| `make layout` | the oscillator core drawn by `layout/vco.tcl` in batch Magic, GDS and .mag under `build/layout/`; `make signoff` builds and extracts it first (`make extract`), and `signoff run signoff/vco.toml` checks DRC and LVS, extracts it and runs the `vco` bench (`vco_cover`) |
+| `make extract` | `make layout`, then the drawn core's extraction (`signoff extract signoff/vco.toml vco`) with identical fingers joined by `layout/join.py` into `build/layout/vco_joined.spice`, the vco netlist of every loop bench; run it before `make bench`, `make fit` or `make loop` |
 | `make layout-plot` | `doc/plots/vco_layout.png` from the built GDS |
 | `make plots` | the model plots in `doc/plots/` from `model/params/$(CORNER).toml`, and the bandwidth of the tt, ss and ff fits over temperature |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off run in `build/signoff/meitune/`, this file and `doc/plots/` |
@@ -233,7 +234,7 @@ and where a script drives it, the script sets parameters and runs ngspice throug
 
 | bench | what it runs | rows |
 |---|---|---|
-| osc | vco, coil, wires and div2, every band at 0.35, 0.9 and 1.45 V, a start from en on through the search's first count window, the band steps 24 to 20 and 16 to 8, and the bank resistors' current in band 31 | range_low, range_high, band_overlap, osc_start, osc_count_drift, osc_band_settle |
+| osc | the extracted vco, coil, the route to div2 and div2, every band at 0.35, 0.9 and 1.45 V, a start from en on through the search's first count window, and the band steps 24 to 20 and 16 to 8 | range_low, range_high, band_overlap, osc_start, osc_count_drift, osc_band_settle |
 | pump | pfd, cp, lpf, sense, bbpd and lockdet with the oscillator gain measured in the same run | ref_spur, ref_spur_mismatch, dead_zone, trim_margin_mismatch |
 | trim | the pump's balance offset and the sampler's decision points alone (`benches/pump.py --trim`) | trim_margin, trim_step |
 | dtc | at a corner: dtc loaded by bbpd and pfd at code 0, each bit alone, code 255 and eight mixed codes for the range, then the sampler's trim and decision; on a mismatch sample: all 256 codes in turn for the INL, converter only (`doc/dtc-linearity.md`) | dtc_range, dtc_inl_mismatch |
@@ -340,7 +341,7 @@ transistor run with `tran_`.
 | `benches/` | ngspice decks and the scripts that run and measure them |
 | `model/` | the Python model, and the parameter files that `make fit` writes |
 | `tb/` | cocotb tests of the logic |
-| `layout/` | the Magic script of the drawn oscillator core and its picture script |
+| `layout/` | the Magic script of the drawn oscillator core, the script that joins its extracted fingers, and its picture script |
 | `signoff/` | `meitune.toml` for the loop, `vco.toml` for the drawn core, the locked limits and `pending` |
 | `doc/` | design review, crossings, notes of design failures, plots, the datasheet and its generator |
 | `tests/` | tests of the measurement code and the model, inputs the project writes (`cases/`), deliberate test bugs (`faults/`) |

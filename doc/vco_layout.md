@@ -24,22 +24,28 @@ axis and the outn side mirrors them on the right, so both tank nodes see the sam
 
 ## Results
 
-The figures come from `signoff run signoff/vco.toml -j 2` (SIGNOFF PASS, 8 min 8 s on this machine).
+The figures come from `signoff run signoff/vco.toml -j 2` (SIGNOFF PASS), run on this machine beside a
+sign-off run of the loop, so its times are longer than on an idle machine.
 
 | check | result |
 |---|---|
-| DRC, kit KLayout deck and Magic full rules | 0 errors (22 s) |
-| LVS, Magic and Netgen | circuits match uniquely (6 s) |
-| extraction, capacitance only | 4181 fF of wiring in all (6 s) |
-| area | 122,900 um2 |
-| vco_cover, extracted core at 3 corners and both temperature ends | 114.6 MHz worst (ff, 125 C), at least 0 |
+| DRC, kit KLayout deck and Magic full rules | 0 errors (27 s) |
+| LVS, Magic and Netgen | circuits match uniquely (5 s) |
+| extraction, capacitance only | 4156 fF of wiring in all (4 s) |
+| area | 120,210 um2 |
+| vco_cover, extracted core at 3 corners and both temperature ends | 115.1 MHz worst (ff, 125 C), at least 0 |
+| planted layout slip (`tests/faults/vco_gate_via.patch`) | fails lvs |
 
-The extracted tank nodes carry 427 fF (outp) and 421 fF (outn) against the 150 fF of `cells/vco_wires.spice`.
-Of outp's share, 176 fF couples to chanp and 49 fF to s4p, in parallel with the coupling plates, and about
-130 fF goes to the supplies and other nets. The separate fingers of the pairs also add junction capacitance
-that the schematic's shared diffusions do not have. Band 16 at 0.9 V runs at 2.203 GHz extracted against
-2.388 GHz for the schematic without its wire load (tt, 27 C), and the loop is to be fitted from the
-extracted core.
+The extracted tank nodes carry 413 fF (outp) and 403 fF (outn), summed from the capacitors on each node in
+`build/extracted/vco.spice`. The separate fingers of the pairs add junction capacitance that the schematic's
+shared diffusions do not have. With the 130 fF plate across the tank in place, this wiring put 2.4 GHz in
+band 4 at tt. The plate is gone, and the wiring stands in for it (doc/failures/vco-extracted-band-plan.md):
+the extracted bands now run from 1.90 GHz (band 31 at 0.35 V, ss, 125 C) to 2.94 GHz (band 0 at 1.45 V,
+ff, -40 C), and the model bench's searches lock in bands 4 to 19 over the corners and temperature ends.
+
+The loop's benches simulate this extraction: `make extract` writes it with `signoff extract` and joins
+identical fingers on one line with m (`layout/join.py`, doc/failures/loop-extracted-core.md), and
+`signoff/meitune.toml` gives the result to sign-off as the vco's extracted netlist.
 
 ## Band cover bench
 
