@@ -37,7 +37,7 @@ bench: $(JOINED)
 
 # Converter over all 256 codes at one corner (SAMPLES=5 for the mismatch seeds instead), against which
 # the dtc bench's linearity is checked
-dtc-sweep: $(JOINED)
+dtc-sweep:
 	signoff sim $(CONFIG) dtc_sweep --corner $(CORNER) --samples $(SAMPLES) -j 1 $(AT)
 
 # Loop bench, with the lock transient of its settling run as a plot
@@ -91,10 +91,12 @@ layout:
 # with identical fingers joined on one line (layout/join.py)
 extract: $(JOINED)
 
-$(JOINED): layout/vco.tcl layout/join.py cells/vco.spice signoff/vco.toml
-	$(MAKE) layout
+$(JOINED): build/layout/vco.gds layout/join.py cells/vco.spice signoff/vco.toml
 	signoff extract signoff/vco.toml vco
 	$(PYTHON) layout/join.py build/extracted/vco.spice $@
+
+build/layout/vco.gds: layout/vco.tcl
+	$(MAKE) layout
 
 # Picture of the drawn core from the built GDS
 layout-plot:

@@ -1041,9 +1041,20 @@ def oscillator_view(setting):
         except OSError as error:
             raise FitError(f"cell file {include}: {error}") from None
         for index, line in enumerate(lines):
-            if re.match(r"(?i)^\.subckt\s+vco\s", line):
-                comments = " ".join(lines[max(0, index - 3):index])
-                return "extracted" if re.search(r"\bvco, extracted\b", comments) else "schematic"
+            if not re.match(r"(?i)^\.subckt\s+vco\s", line):
+                continue
+
+            # Sign-off heads an extraction with a comment, and only an extraction holds wiring capacitors
+            comments = " ".join(lines[max(0, index - 3):index])
+            body = lines[index + 1:]
+            body = body[:next((number for number, text in enumerate(body) if re.match(r"(?i)^\.ends", text)),
+                              len(body))]
+            headed = bool(re.search(r"\bvco, extracted\b", comments))
+            wired = any(re.match(r"(?i)^c\S*\s", text) for text in body)
+            if headed != wired:
+                raise FitError(f"the vco in {include} is {'headed' if headed else 'not headed'} as extracted "
+                               f"but {'holds' if wired else 'holds no'} wiring capacitors")
+            return "extracted" if headed else "schematic"
     raise FitError("no vco subcircuit among the included cells")
 
 

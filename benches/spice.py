@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+EXTRACTED_VCO = ROOT / "build" / "layout" / "vco_joined.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -28,7 +29,8 @@ class Setting:
 def setting(cells, name):
     """Run folder, corner and model includes from sign-off, or the kit at tt for a run by hand.
 
-    By hand, the run goes under build/NAME and the cells come from cells/."""
+    By hand, the run goes under build/NAME and the cells come from cells/, except the drawn vco, which comes
+    from its extraction as make extract writes it."""
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name))
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -39,7 +41,10 @@ def setting(cells, name):
     else:
         header = folder / "header.spice"
         header.write_text(f".lib {KIT} tt\n.temp {temp:g}\n.param vdd={vdd}\n")
-        includes = [str(header), *(str(ROOT / "cells" / f"{cell}.spice") for cell in cells)]
+        includes = [str(header), *(str(EXTRACTED_VCO if cell == "vco" else ROOT / "cells" / f"{cell}.spice")
+                                   for cell in cells)]
+        if "vco" in cells and not EXTRACTED_VCO.exists():
+            raise BenchError(f"no {EXTRACTED_VCO}; run make extract first, since the benches simulate the drawn vco")
     return Setting(folder, corner, vdd, temp, includes)
 
 

@@ -22,8 +22,8 @@ XM8 ib fast gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 
 * tune filter
 XR2 vtune vtf vss sky130_fd_pr__res_high_po w=2.85 l=7.52 $ about 1 kOhm, pole near 50 MHz with the varactor gates
 
-* No fixed tank capacitor: the drawn core's own wiring, about 430 fF a tank node (extraction), takes the
-* place of the 130 fF plate across the tank that the schematic once had, and keeps 2.4 GHz near band 12.
+* No fixed tank capacitor: the drawn core's own wiring, about 410 fF a tank node (extraction), takes the
+* place of a 130 fF plate across the tank and keeps 2.4 GHz near the middle of the bank.
 
 * varactors
 * The varactors work in inversion with their gates on the tune line. Their drains and sources are

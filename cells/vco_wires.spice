@@ -1,8 +1,8 @@
 * Tank node wiring outside the drawn core
 *
-* The core's own tank wiring, 427 fF on outp and 421 fF on outn, is in its extracted netlist. What is left
-* is the route from the core's pins to the divide-by-2 input beside it, about 100 um a node at the
-* 0.1 fF/um of the wire-load rule; the coil's pi model holds its own leads.
+* The core's own tank wiring, 413 fF on outp and 403 fF on outn, is in its extracted netlist, which every
+* bench simulates. What is left is the route from the core's pins to the divide-by-2 input beside it, about
+* 100 um a node at 0.1 fF/um. A run of the vco schematic leaves the core's wiring out and runs some 7 % high.
 
 .subckt vco_wires p n vss
 

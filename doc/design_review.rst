@@ -169,8 +169,8 @@ part is also listed in ``signoff/pending``.
        corner and read the tank before its bank's switch nodes settled; both are mended in the benches.
        See ``doc/failures/loop-operating-point.md``, ``loop-ss-gain-preset.md``, ``loop-ff-start.md``,
        ``bench-supply.md`` and ``loop-tank-settle.md``.
-     - Row lock: met at tt and ss (loop bench, schematic); open at ff, where the top's settled tank runs
-       0.33 % above the fitted curve in band 16, listed in ``signoff/pending``.
+     - Row lock at tt, ss and ff (loop bench, vco extracted, other blocks on their schematics; the ff
+       start was mended under finding 36 of the plan).
    * - 20
      - CI took 57 minutes, most of it in the dtc code sweep and the loop's settling run.
      - serious
@@ -190,8 +190,7 @@ part is also listed in ``signoff/pending``.
      - serious
      - The step is also taken in the ten-cycle run on transistors alone, and step_mismatch_pct is the worse
        of the two.
-     - Row step_agreement: 10.5 % at tt and 9.0 % at ss (loop bench, schematic); open at ff for the
-       reason under 19.
+     - Row step_agreement at tt, ss and ff (loop bench, vco extracted, other blocks on their schematics).
    * - 23
      - The pump bench fed the pump from a bench source, so the drift of I_cp R with temperature was never
        measured.
@@ -323,7 +322,7 @@ part is also listed in ``signoff/pending``.
      - The tank run's state was merged into the rest state with no check that the two runs name the same nodes, so a node missing from either would start the top from a DC value inside a running tank. Both filters also drop every name holding '#', which Magic uses for unlabelled extracted nets.
      - moderate
      - The bench fails unless every node the tank run gives is a node of the top and every node of the oscillator, div2 and buffer in the top comes from the tank run. Extracted net names are left to the drawn core.
-     - ``tests/test_loop_bench.py`` (start state). Open for the extracted core, in ``signoff/pending`` (tank_state_extracted).
+     - ``tests/test_loop_bench.py`` (start state), and the loop bench on the extracted core, whose transistor run starts from 142 tank nodes, Magic's unlabelled nets among them, at tt, ss and ff (sign-off run of the specification's rows).
    * - 57
      - The tank run's state was taken at the swing's peak, where the coil current is 9.5 % of its peak at a Q of 10, although uic starts the coil at zero, and neither the tank's settling nor a stale raw file was checked. The deck's .nodeset does not set when the tank starts.
      - moderate
@@ -410,5 +409,86 @@ findings keep the plan's numbers here, which differ from the project's own numbe
      - The fit takes the noise at the common mode of chanp and chann, so the resistors are in it. Their
        noise falls only far below 120 Ohm, which would short the varactors, or far above 7 MOhm. 8 MOhm
        reached 9.6 dB below the core, short of the aim, and held the channels only at reltol 1e-5 in
-       every tank run, so they stay at 2.8 kOhm, 6.9 dB above the core at 1 MHz (model bench at tt).
+       every tank run, so they stay at 2.8 kOhm, 6.5 dB above the core at 1 MHz (model bench at tt, vco extracted).
      - Row jitter (model). Open, in ``signoff/pending`` (chanbias_noise).
+
+Findings on the loop benches' move to the extracted core
+--------------------------------------------------------
+
+The move of the loop's benches to the drawn core's extraction (the finger join, the 10 fF route load, the
+fixed tank plate taken out, the start deck's tolerance and the view in the fit) was reviewed by a reviewer
+who had only the requirements and that change, reading files and running no simulation. Its findings are
+numbered E1 to E10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The osc bench had no ``minutes``, so sign-off stopped a run at 30 minutes, and the start deck at
+       reltol 1e-5 put a run at 21 to 24 minutes with every core busy. A time-out would leave six osc rows
+       without a value.
+     - blocking (estimate)
+     - The osc bench gets ``minutes = 50``, about twice its loaded time.
+     - The osc bench's times in the clean-clone CI run (README, Sign-off time).
+   * - E2
+     - The simulation time grows with the extracted core and the tighter start deck, and the recorded
+       times were those of the schematic run.
+     - serious
+     - The times are taken again from the clean-clone CI run.
+     - README, Sign-off time, and ``ci_time`` and ``sim_time`` in ``signoff/pending``.
+   * - E3
+     - The joined netlist's match with Magic's rested on one balance figure, taken on another drawing.
+     - moderate
+     - The vco bench ran on both netlists at tt: same common mode, bank ends and cover margin. A kit nfet
+       with m=20 gave the same noise as twenty fingers in ``.noise``.
+     - ``doc/failures/loop-extracted-core.md`` (hand runs).
+   * - E4
+     - ``layout/join.py`` kept any line it did not recognise, and the fit's view rested on a header
+       comment alone.
+     - moderate
+     - join.py fails on a continuation line and on a transistor it cannot join. The fit requires the
+       header and the wiring capacitors to agree.
+     - ``tests/test_join.py`` and ``tests/test_fit.py`` (oscillator view).
+   * - E5
+     - The joined netlist did not depend on the GDS, so a rebuilt layout could leave a stale extraction
+       in the benches, and the dtc sweep ran Magic for nothing.
+     - moderate
+     - The joined netlist depends on ``build/layout/vco.gds``, which depends on ``layout/vco.tcl``. The
+       dtc sweep no longer depends on it.
+     - ``make -n extract`` after touching the GDS.
+   * - E6
+     - A run of the vco schematic leaves out the core's 410 fF of wiring a node and runs some 7 % high.
+     - moderate
+     - A bench run by hand takes the joined extraction for the vco and fails without it. The note in
+       ``cells/vco_wires.spice`` says that the schematic alone runs high.
+     - ``tests/test_spice.py`` (hand run).
+   * - E7
+     - The bandwidth rows at the other supply pairings (finding 62 of the plan) are not in the
+       configuration, and bw_low at ff fell from 1.342 to 1.268 MHz on the extracted core.
+     - moderate
+     - Not built yet.
+     - Open, in ``signoff/pending`` (bw_supply_pairings).
+   * - E8
+     - osc_count_drift left the pending list after runs at two of its six conditions, and other tank
+       decks stay at the default tolerance.
+     - minor
+     - The row is judged at all six in the CI run. The fit, tank and transistor decks were not run at the
+       tighter tolerance.
+     - Row osc_count_drift. The other decks are not covered.
+   * - E9
+     - Several documents still gave the schematic's figures, the old wiring and a deleted plot.
+     - minor
+     - README, ``doc/vco_layout.md``, the cell comments, ``doc/crossings.md`` and the failure notes were
+       corrected, and the datasheet is generated again from the CI run.
+     - ``make datasheet``; ``crossings_extracted`` in ``signoff/pending``.
+   * - E10
+     - With the bank resistor probe gone, no figure checks the loss that the bank's resistors add.
+     - minor
+     - Not measured.
+     - Open, in ``signoff/pending`` (bank_resistor_loss).

@@ -31,9 +31,13 @@ def join(lines):
     """The netlist's lines with identical fingers on one line each, and the counts before and after."""
     groups = {}
     kept = []
-    for line in lines:
+    for number, line in enumerate(lines, 1):
+        if line.startswith("+"):
+            raise ValueError(f"line {number} continues a line, which joining would move")
         match = MOS.match(line)
         if not match:
+            if re.search(r"sky130_fd_pr__[np]fet", line):
+                raise ValueError(f"line {number} holds a transistor of another form: {line}")
             kept.append(line)
             continue
         name, drain, gate, source, body, model, rest = match.groups()
@@ -62,7 +66,7 @@ def join(lines):
         count += 1
         sizes = " ".join(f"{name}={value}" for name, value in values if value is not None)
         text.append(f"XM{count} {drain} {gate} {source} {body} {model} {sizes} m={fingers} mult={fingers}")
-    before = sum(fingers for item in kept if not isinstance(item, str) for fingers in [item[1]])
+    before = sum(item[1] for item in kept if not isinstance(item, str))
     return text, before, count
 
 

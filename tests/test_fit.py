@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import fit  # noqa: E402
+import spice  # noqa: E402
 
 
 def tone(frequency, stop, step=2e-12, phase=0.0):
@@ -468,3 +469,20 @@ def test_kicks_need_a_steady_swing():
         fit.steady_swing(time, growing, 40e-9, 80e-9)
     with pytest.raises(fit.FitError):
         fit.steady_swing(time[:10], steady[:10], 40e-9, 80e-9)
+
+
+# Oscillator view
+
+def test_oscillator_view_from_the_included_cells(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("* vco\n.subckt vco a b vss\nXC1 a b sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* vco, extracted by the project\n.subckt vco a b vss\nC0 a vss 1f\n.ends\n")
+    unheaded = tmp_path / "unheaded.spice"
+    unheaded.write_text("* vco\n.subckt vco a b vss\nC0 a vss 1f\n.ends\n")
+    assert fit.oscillator_view(spice.Setting(tmp_path, "tt", 1.8, 27, [str(schematic)])) == "schematic"
+    assert fit.oscillator_view(spice.Setting(tmp_path, "tt", 1.8, 27, [str(extracted)])) == "extracted"
+    with pytest.raises(fit.FitError):
+        fit.oscillator_view(spice.Setting(tmp_path, "tt", 1.8, 27, [str(unheaded)]))
+    with pytest.raises(fit.FitError):
+        fit.oscillator_view(spice.Setting(tmp_path, "tt", 1.8, 27, []))

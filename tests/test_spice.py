@@ -91,3 +91,17 @@ def test_a_deck_without_its_own_supply_takes_the_header(tmp_path):
     place, log = spice.run(deck, spice.Setting(tmp_path, "ff", 1.89, -40, [str(header)]), "plain")
     assert spice.figures(log, ["mid_v"])["mid_v"] == pytest.approx(1.89 / 2, rel=1e-6)
 
+
+
+def test_hand_run_takes_the_extracted_vco(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    extracted = tmp_path / "vco_joined.spice"
+    monkeypatch.setattr(spice, "EXTRACTED_VCO", extracted)
+    with pytest.raises(spice.BenchError, match="make extract"):
+        spice.setting(["bias", "vco"], "hand")
+    extracted.write_text("* vco, extracted\n")
+    run = spice.setting(["bias", "vco"], "hand")
+    assert run.includes[1].endswith("cells/bias.spice") and run.includes[2] == str(extracted)
+    assert spice.setting(["bias"], "hand").includes[1].endswith("cells/bias.spice")

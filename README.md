@@ -34,36 +34,36 @@ make test
 
 ## Results
 
-Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit 516cbd4
+Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit CICOMMIT
 (`signoff run signoff/meitune.toml`, SIGNOFF OPEN, 8 cores; the time is given under Sign-off time below).
-Each is a schematic figure of the bench named in its row, at the corner where it is worst among the
-corners its row judges; the model rows come from the model fitted to schematic block runs at that corner,
-and the flow rows from the routed logic. The oscillator core is drawn and signed off on its own
-(`signoff/vco.toml`, below), but the loop's benches still simulate its schematic. The step figures are the
-largest cycle-by-cycle gap to the model.
+The transistor benches that hold the oscillator (osc, pump, trim, model and loop) simulate the drawn core's
+extracted netlist with every other block on its schematic; the other benches run schematics alone. Each
+figure is worst among the corners that its row judges. The model rows come from the model fitted to the
+block runs at that corner, the oscillator extracted, and the flow rows from the routed logic. The step
+figures are the largest cycle-by-cycle gap to the model.
 
 | row | figure | worst | limit | where |
 |---|---|---|---|---|
 | lock_typical | loop.locked | 1 | at least 1 | tt |
 | lock | loop.locked | 1 at tt, ss and ff | at least 1 | every corner |
-| power | loop.power_mw | 9.01 mW (7.86 at ss and 10.34 at ff, not judged there) | at most 22 | tt, transistor run |
-| step_agreement | loop.step_mismatch_pct | 18.93 % at ss (13.23 at tt, 3.10 at ff; the transistor run's at tt and ss, the settling run's at ff) | at most 20 | ss |
-| jitter | model.jitter_ps | 1.858 ps (estimate, channel common mode included; 2.60 at ss, not judged there) | at most 3 | tt |
-| frac_spur | model.frac_spur_dbc | -45.2 dBc | at most -38 | ff |
+| power | loop.power_mw | 8.96 mW (7.80 at ss and 10.30 at ff, not judged there) | at most 22 | tt, transistor run |
+| step_agreement | loop.step_mismatch_pct | 14.02 % at ss (7.03 at tt, 3.04 at ff) | at most 20 | ss |
+| jitter | model.jitter_ps | 1.825 ps (estimate, channel common mode included; 2.55 at ss, not judged there) | at most 3 | tt |
+| frac_spur | model.frac_spur_dbc | -45.3 dBc | at most -38 | ff |
 | dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.78 % | at most 2 | ss |
-| bw_low | model.bw_min_mhz | 1.342 MHz | at least 1.2 | ff |
-| bw_high | model.bw_max_mhz | 2.753 MHz | at most 3 | ss |
-| peaking | model.peaking_max_db | 1.44 dB | at most 2 | ff |
-| lock_time | model.lock_time_us | 17.18 us | at most 25 | ff |
+| bw_low | model.bw_min_mhz | 1.268 MHz | at least 1.2 | ff |
+| bw_high | model.bw_max_mhz | 2.511 MHz | at most 3 | ss |
+| peaking | model.peaking_max_db | 1.52 dB | at most 2 | ff |
+| lock_time | model.lock_time_us | 16.73 us | at most 25 | ff |
 | sweep_locked | model.sweep_locked | 1 | at least 1 | every corner |
-| sweep_vtune_low | model.sweep_vtune_min_v | 0.691 V | at least 0.35 | ss |
-| sweep_vtune_high | model.sweep_vtune_max_v | 1.034 V | at most 1.45 | ff |
-| range_low | osc.fout_min_ghz | 1.0366 GHz | at most 1.17 | ff, -40 C |
-| range_high | osc.fout_max_ghz | 1.4531 GHz | at least 1.23 | ss, 125 C |
-| band_overlap | osc.overlap_min_pct | 90.3 % | at least 30 | ff, 125 C |
-| osc_start | osc.start_us | 0.141 us | at most 0.5 | ss, -40 C |
-| ref_spur | pump.ref_spur_dbc | -98.3 dBc | at most -42 | ff |
-| ref_spur_mismatch | pump.ref_spur_dbc | -96.8 dBc | at most -42 | tt, five seeds |
+| sweep_vtune_low | model.sweep_vtune_min_v | 0.690 V | at least 0.35 | ss |
+| sweep_vtune_high | model.sweep_vtune_max_v | 1.068 V | at most 1.45 | ff |
+| range_low | osc.fout_min_ghz | 1.0315 GHz | at most 1.17 | ff, -40 C |
+| range_high | osc.fout_max_ghz | 1.4011 GHz | at least 1.23 | ss, 125 C |
+| band_overlap | osc.overlap_min_pct | 89.1 % | at least 30 | ff, 125 C |
+| osc_start | osc.start_us | 0.142 us | at most 0.5 | ss, -40 C |
+| ref_spur | pump.ref_spur_dbc | -99.4 dBc | at most -42 | ff |
+| ref_spur_mismatch | pump.ref_spur_dbc | -98.0 dBc | at most -42 | tt, five seeds |
 | dead_zone | pump.small_gain_pct | 101.9 % | at least 80 | ss |
 | dtc_range | dtc.range_ns | 0.9863 ns | at least 0.9 | ff |
 | dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.102 ps | at most 2.5 | tt, five seeds |
@@ -76,34 +76,33 @@ largest cycle-by-cycle gap to the model.
 | flow_lvs | flow.lvs_mismatches | 0 | at most 0 | routed logic |
 | flow_antenna | flow.antenna_violations | 0 | at most 0 | routed logic |
 | logic_power (stretch) | flow.power_mw | 5.35 mW | at most 3 | tt, missed |
-| total_power_mw (goal) | power + logic_power | 14.36 mW | at most 22 | tt |
-| trim_margin (project) | trim.trim_margin_pct | 68.4 % | at least 0 | ff, 125 C |
-| trim_margin_mismatch (project) | pump.trim_margin_pct | 210.7 % | at least 0 | tt, five seeds |
+| total_power_mw (goal) | power + logic_power | 14.32 mW | at most 22 | tt |
+| trim_margin (project) | trim.trim_margin_pct | 68.2 % | at least 0 | ff, 125 C |
+| trim_margin_mismatch (project) | pump.trim_margin_pct | 210.1 % | at least 0 | tt, five seeds |
 | trim_step (project) | trim.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
 | divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner |
 | converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff |
 | lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff |
 | lockdet_window_high (project) | lockdet.window_max_ns | 1.369 ns | at most 1.6 | ss |
 | lms_cases (project) | lms.failures | 0 | at most 0 | no corner |
-| osc_count_drift (project) | osc.count_drift_pct | -0.696 % at ss and -40 C (-0.056 to -0.160 % elsewhere) | -0.26 to 0.26 | open in `signoff/pending` |
-| osc_band_settle (project) | osc.band_settle_ns | 77.1 ns | at most 150 | ss, -40 C |
+| osc_count_drift (project) | osc.count_drift_pct | OSCDRIFT | -0.26 to 0.26 | OSCDRIFTWHERE |
+| osc_band_settle (project) | osc.band_settle_ns | OSCSETTLE | at most 150 | OSCSETTLEWHERE |
 
-The loop locks at every corner. The fit waits for the bank's switch nodes, which now settle in about
-25 ns, and the loop bench puts the lock band's curve through a run of the tank at its lock voltage, where
-the fitted curve had read 0.088 % off at tt, 0.010 % at ss and 0.081 % at ff (`fit_lock_gap_pct`). The
-transistor runs then ran within 0.007 % of the fitted curve ahead of their first reference edge
-(`tran_free_gap_pct`). The flow bench routes the logic to a GDS that is clean in Magic DRC, Netgen LVS
-and check_antennas, but its setup slack is negative at the slow corner with fb at 180 MHz, because the
-LMS gain update does not fit one fb cycle and the modulus bits p, launched from fb, settle after the MMD
-reads them. The osc rows ran at both temperature ends of every corner, and the trim rows at both
-temperature ends too. At ss and -40 C the osc bench's start run reads a drift of -0.696 % over the count
-window at the simulator's default tolerance, and -0.016 % at reltol 1e-5 (hand run), so the row stays
-open until the start deck runs at the tighter tolerance (`doc/failures/osc-tail-creep.md`).
+The loop locks at every corner on the extracted core. The bands of the extracted core sit lower than the
+schematic's, because the drawn wiring puts 413 fF on outp and 403 fF on outn. The fixed 130 fF plate
+across the tank was therefore taken out, and the searches of the model bench now lock in bands 4 to 19 over
+the corners and temperature ends. The loop bench puts the lock band's fitted curve through a run of the
+tank at its lock voltage, where the fit had read 0.060 % off at tt, -0.028 % at ss and 0.073 % at ff
+(`fit_lock_gap_pct`), and the transistor runs, which start from 142 nodes of that tank run, ran within
+0.0044 % of the fitted curve ahead of their first reference edge (`tran_free_gap_pct`). The flow bench
+routes the logic to a GDS that is clean in Magic DRC, Netgen LVS and check_antennas, but its setup slack is
+negative at the slow corner with fb at 180 MHz, because the LMS gain update does not fit one fb cycle and
+the modulus bits p, launched from fb, settle after the MMD reads them.
 
 The drawn oscillator core (`doc/vco_layout.md`) passes `signoff run signoff/vco.toml` with SIGNOFF PASS:
 zero DRC errors in the kit's deck and Magic's full rules, an LVS match, and vco_cover, the least margin by
-which its extracted bands cover 2.34 to 2.46 GHz, at 114.6 MHz (ff, 125 C, extracted) against at least 0.
-Its area is 122,900 um2 and its wiring 4181 fF (`vco.wiring_fF`), 427 fF on outp and 421 fF on outn.
+which its extracted bands cover 2.34 to 2.46 GHz, at VCOCOVER MHz (ff, 125 C, extracted) against at least 0.
+Its area is 120,210 um2 and its wiring 4156 fF (`vco.wiring_fF`), 413 fF on outp and 403 fF on outn.
 
 ## Sign-off time
 

@@ -62,7 +62,9 @@ sample mismatch takes `--samples 0` here.
 The osc bench and the fits of the loop bench first ran every deck at 1.8 V whatever the crossing's
 supply (doc/failures/bench-supply.md). The osc lines below were run again after that fix, several at a
 time on the shared machine, so their run times are not given; the loop line is from before it and its
-model figures are void. The pump, dtc, divider, lockdet and bias benches set the supply themselves or
+model figures are void. The osc lines are from the schematic core with its 130 fF plate across the tank
+and 150 fF of estimated wiring a node, and were not run again on the extracted core, whose bands sit
+elsewhere (doc/failures/vco-extracted-band-plan.md). The pump, dtc, divider, lockdet and bias benches set the supply themselves or
 take it from sign-off, so their lines stand.
 
 In the command column, `M` stands for `signoff sim signoff/meitune.toml` and `X` for
