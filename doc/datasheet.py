@@ -358,7 +358,8 @@ def render(rows, config_path, folder, config, readme, pending, plots_folder):
     out += ["", "The source column says where each figure comes from. Model figures come from the time-domain "
             "model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on "
             "the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's "
-            "extracted netlist, with every other block on its schematic. A row marked "
+            "extracted netlist, with every other block on its schematic. The status column is sign-off's own, and it "
+            "says \"on the schematic\" for the rows whose benches hold the extracted core too. A row marked "
             "(project) is one of the project's own rows, and a stretch row gates nothing.", ""]
     out += ["| row | what | limit | worst | unit | where | source | status |", "|---" * 8 + "|"]
     own = {shown(config_path)}

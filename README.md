@@ -34,7 +34,7 @@ make test
 
 ## Results
 
-Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit CICOMMIT
+Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit fab245f
 (`signoff run signoff/meitune.toml`, SIGNOFF OPEN, 8 cores; the time is given under Sign-off time below).
 The transistor benches that hold the oscillator (osc, pump, trim, model and loop) simulate the drawn core's
 extracted netlist with every other block on its schematic; the other benches run schematics alone. Each
@@ -61,7 +61,7 @@ figures are the largest cycle-by-cycle gap to the model.
 | range_low | osc.fout_min_ghz | 1.0315 GHz | at most 1.17 | ff, -40 C |
 | range_high | osc.fout_max_ghz | 1.4011 GHz | at least 1.23 | ss, 125 C |
 | band_overlap | osc.overlap_min_pct | 89.1 % | at least 30 | ff, 125 C |
-| osc_start | osc.start_us | 0.142 us | at most 0.5 | ss, -40 C |
+| osc_start | osc.start_us | 0.138 us | at most 0.5 | ss, -40 C |
 | ref_spur | pump.ref_spur_dbc | -99.4 dBc | at most -42 | ff |
 | ref_spur_mismatch | pump.ref_spur_dbc | -98.0 dBc | at most -42 | tt, five seeds |
 | dead_zone | pump.small_gain_pct | 101.9 % | at least 80 | ss |
@@ -85,8 +85,8 @@ figures are the largest cycle-by-cycle gap to the model.
 | lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff |
 | lockdet_window_high (project) | lockdet.window_max_ns | 1.369 ns | at most 1.6 | ss |
 | lms_cases (project) | lms.failures | 0 | at most 0 | no corner |
-| osc_count_drift (project) | osc.count_drift_pct | OSCDRIFT | -0.26 to 0.26 | OSCDRIFTWHERE |
-| osc_band_settle (project) | osc.band_settle_ns | OSCSETTLE | at most 150 | OSCSETTLEWHERE |
+| osc_count_drift (project) | osc.count_drift_pct | -0.034 % (-0.003 to -0.023 % elsewhere) | -0.26 to 0.26 | ff, -40 C |
+| osc_band_settle (project) | osc.band_settle_ns | 84.6 ns | at most 150 | ss, -40 C |
 
 The loop locks at every corner on the extracted core. The bands of the extracted core sit lower than the
 schematic's, because the drawn wiring puts 413 fF on outp and 403 fF on outn. The fixed 130 fF plate
@@ -101,7 +101,7 @@ the modulus bits p, launched from fb, settle after the MMD reads them.
 
 The drawn oscillator core (`doc/vco_layout.md`) passes `signoff run signoff/vco.toml` with SIGNOFF PASS:
 zero DRC errors in the kit's deck and Magic's full rules, an LVS match, and vco_cover, the least margin by
-which its extracted bands cover 2.34 to 2.46 GHz, at VCOCOVER MHz (ff, 125 C, extracted) against at least 0.
+which its extracted bands cover 2.34 to 2.46 GHz, at 115.1 MHz (ff, 125 C, extracted) against at least 0.
 Its area is 120,210 um2 and its wiring 4156 fF (`vco.wiring_fF`), 413 fF on outp and 403 fF on outn.
 
 ## Sign-off time
@@ -110,29 +110,30 @@ No script bounds a run by wall clock. Each run ends at its own stop time, each s
 sign-off's `minutes` on a bench is the only guard against a hung run. `.ci/run` prints its wall time, the
 number of cores and the minutes of each bench's runs, from the first to the last file of each run folder.
 
-On this 8-core machine the clean-clone run of 516cbd4 took 54 min 48 s: under a minute of unit tests,
-37.7 minutes of sign-off of the loop (SIGNOFF OPEN), 13.8 minutes of its planted faults and 3 minutes for
-the drawn core (SIGNOFF PASS). The run folders of the loop's sign-off run add up as follows.
+On this 8-core machine the clean-clone run of fab245f took 79 min 47 s: under a minute of unit tests,
+52.3 minutes of sign-off of the loop (SIGNOFF OPEN), 23.1 minutes of its planted faults and about
+4 minutes for the drawn core (SIGNOFF PASS). The run folders of the loop's sign-off run add up as follows.
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| osc | 6 | 10.5 to 11.6 | 66.6 |
-| loop | 3 | 15.0 to 18.0 | 48.5 |
-| dtc | 8 | 2.6 to 4.9 | 31.8 |
-| model | 3 | 8.5 to 9.3 | 26.5 |
-| pump | 8 | 2.2 to 3.7 | 19.9 |
-| flow | 1 | 15.6 | 15.6 |
-| trim | 6 | 1.6 to 2.5 | 12.3 |
-| divider | 3 | 2.9 to 3.1 | 8.9 |
-| lockdet | 3 | 1.2 to 3.5 | 6.0 |
-| logic, lms, bias | 5 | | 1.5 |
-| all | 46 | | 237.6 |
+| osc | 6 | 22.6 to 34.4 | 161.6 |
+| loop | 3 | 15.4 to 17.9 | 49.6 |
+| model | 3 | 10.2 to 12.7 | 35.1 |
+| dtc | 8 | 2.5 to 4.7 | 29.8 |
+| pump | 8 | 2.1 to 4.1 | 20.9 |
+| flow | 1 | 18.3 | 18.3 |
+| trim | 6 | 2.1 to 2.5 | 13.2 |
+| divider | 3 | 2.6 to 2.8 | 8.1 |
+| lockdet | 3 | 1.2 to 3.1 | 5.8 |
+| logic, lms, bias | 5 | | 1.6 |
+| all | 46 | | 344.2 |
 
-The osc bench's start run now goes on through the search's first count window, 3.3 us of the tank, and
-with its two band steps takes most of each osc run. The loop bench's settling run and transistor run are
-as before, with one more 400 ns run of the tank ahead of the settling run. The planted faults took
-13.8 minutes, most of it the DTC fault's model bench at three corners (20.4 minutes of runs). CI's
-30-minute aim is not met (`ci_time` in `signoff/pending`).
+The osc bench's start deck now runs at reltol 1e-5 (doc/failures/osc-tail-creep.md), for the start run
+through the search's first count window and for both band steps, and the osc runs more than doubled. The
+flow bench starts only when a worker frees up after the osc runs, so it ends the loop's sign-off. The
+planted faults took 23.1 minutes, most of it the DTC fault's model bench at three corners (35.2 minutes of
+runs), and the drawn core's six vco runs 17.4 minutes. CI's 30-minute aim is not met (`ci_time` in
+`signoff/pending`).
 
 The sign-off runs of 92a7009 added up to 281.8 minutes and those of 6161696 to 483.5 minutes on this
 machine (`sim_time` in `signoff/pending`). The solver, step and save settings that were tried either moved

@@ -93,35 +93,35 @@ the off state, and setting pd returns to off from any state.
 ## Performance
 
 Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF OPEN.
-Each of the run's 27 input files is the same as in the tree.
-The tree was at commit e10cc19 when this file was generated (`git rev-parse --short HEAD`). That is the run's commit only when the run was made from the same tree.
+1 of the run's 29 input files differ from the tree (`build/layout/vco.gds`), so the commit below does not describe the run exactly.
+The tree was at commit fab245f when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
 
-The source column says where each figure comes from. Model figures come from the time-domain model fitted to schematic block runs at the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from the extracted layout. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
+The source column says where each figure comes from. Model figures come from the time-domain model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's extracted netlist, with every other block on its schematic. The status column is sign-off's own, and it says "on the schematic" for the rows whose benches hold the extracted core too. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
 
 | row | what | limit | worst | unit | where | source | status |
 |---|---|---|---|---|---|---|---|
-| lock_typical | the transistor loop reaches and holds lock from preset codes and voltages with a phase error | at least 1 | 1 |  | tt | schematic | met on the schematic |
-| lock | the transistor loop reaches and holds lock from preset codes and voltages with a phase error | at least 1 | 1 |  | tt | schematic | met on the schematic |
-| power | supply power of the locked transistor loop | at most 22 | 9.0121 | mW | tt | schematic | met on the schematic |
-| step_agreement | largest gap between model and transistors after a 200 ps reference phase step, as a share of the step | at most 20 | 18.93 | % | ss | schematic | met on the schematic |
-| jitter | integrated jitter 10 kHz to 50 MHz, worst of the four jitter words, from .noise | at most 3 | 1.8578 | ps | tt | model, fitted to schematic blocks | met on the schematic |
-| jitter_stretch | jitter_stretch | at most 2.5 | 1.8578 | ps | tt | model, fitted to schematic blocks | met on the schematic (stretch) |
-| frac_spur | worst fractional spur after LMS trim, over the four jitter words and 1.201 GHz | at most -38 | -45.241 | dBc | ff | model, fitted to schematic blocks | met on the schematic |
-| dtc_gain_error | converter gain error after LMS trim | at most 2 | 0.7836 | % | ss | model, fitted to schematic blocks | met on the schematic (stretch) |
-| bw_low | least closed-loop bandwidth over every band and both temperature ends | at least 1.2 | 1.3424 | MHz | ff | model, fitted to schematic blocks | met on the schematic |
-| bw_high | greatest closed-loop bandwidth over every band and both temperature ends | at most 3 | 2.7529 | MHz | ss | model, fitted to schematic blocks | met on the schematic |
-| peaking | greatest closed-loop peaking over every band and both temperature ends | at most 2 | 1.435 | dB | ff | model, fitted to schematic blocks | met on the schematic |
-| lock_time | enable to lock detect, band search included, converter gain preset from its register | at most 25 | 17.18 | us | ff | model, fitted to schematic blocks | met on the schematic |
-| sweep_locked | after band search at either temperature end, lock holds while temperature sweeps to the other | at least 1 | 1 |  | tt | model, fitted to schematic blocks | met on the schematic |
-| sweep_vtune_low | lowest tune voltage during both temperature sweeps | at least 0.35 | 0.69081 | V | ss | model, fitted to schematic blocks | met on the schematic |
-| sweep_vtune_high | highest tune voltage during both temperature sweeps | at most 1.45 | 1.034 | V | ff | model, fitted to schematic blocks | met on the schematic |
-| range_low | lowest output frequency (VCO/2) over all bands, tune 0.35 to 1.45 V | at most 1.17 | 1.0366 | GHz | ff temp=-40 | schematic | met on the schematic |
-| range_high | highest output frequency (VCO/2) over all bands, tune 0.35 to 1.45 V | at least 1.23 | 1.4531 | GHz | ss temp=125 | schematic | met on the schematic |
-| band_overlap | least overlap of adjacent bands, as a share of a band's varactor range | at least 30 | 90.3 | % | ff temp=125 | schematic | met on the schematic |
-| osc_start | from oscillator enable to amplitude and frequency within 1 % of final | at most 0.5 | 0.141 | us | ss temp=-40 | schematic | met on the schematic |
-| ref_spur | reference spur at the output, from the locked PFD, pump and filter ripple and the measured oscillator gain | at most -42 | -98.3 | dBc | ff | schematic | met on the schematic |
-| ref_spur_mismatch | reference spur with device mismatch, five fixed seeds at the typical corner | at most -42 | -96.8 | dBc | tt sample 2 | schematic | met on the schematic |
-| dead_zone | pump charge per ps at 10 ps phase error, as a share of that at 100 ps | at least 80 | 101.9 | % | ss | schematic | met on the schematic |
+| lock_typical | the transistor loop reaches and holds lock from preset codes and voltages with a phase error | at least 1 | 1 |  | tt | schematic, vco extracted | met on the schematic |
+| lock | the transistor loop reaches and holds lock from preset codes and voltages with a phase error | at least 1 | 1 |  | tt | schematic, vco extracted | met on the schematic |
+| power | supply power of the locked transistor loop | at most 22 | 8.9648 | mW | tt | schematic, vco extracted | met on the schematic |
+| step_agreement | largest gap between model and transistors after a 200 ps reference phase step, as a share of the step | at most 20 | 14.02 | % | ss | schematic, vco extracted | met on the schematic |
+| jitter | integrated jitter 10 kHz to 50 MHz, worst of the four jitter words, from .noise | at most 3 | 1.825 | ps | tt | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| jitter_stretch | jitter_stretch | at most 2.5 | 1.825 | ps | tt | model, fitted to schematic blocks, vco extracted | met on the schematic (stretch) |
+| frac_spur | worst fractional spur after LMS trim, over the four jitter words and 1.201 GHz | at most -38 | -45.276 | dBc | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| dtc_gain_error | converter gain error after LMS trim | at most 2 | 0.7836 | % | ss | model, fitted to schematic blocks, vco extracted | met on the schematic (stretch) |
+| bw_low | least closed-loop bandwidth over every band and both temperature ends | at least 1.2 | 1.2677 | MHz | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| bw_high | greatest closed-loop bandwidth over every band and both temperature ends | at most 3 | 2.5113 | MHz | ss | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| peaking | greatest closed-loop peaking over every band and both temperature ends | at most 2 | 1.5165 | dB | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| lock_time | enable to lock detect, band search included, converter gain preset from its register | at most 25 | 16.73 | us | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| sweep_locked | after band search at either temperature end, lock holds while temperature sweeps to the other | at least 1 | 1 |  | tt | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| sweep_vtune_low | lowest tune voltage during both temperature sweeps | at least 0.35 | 0.69027 | V | ss | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| sweep_vtune_high | highest tune voltage during both temperature sweeps | at most 1.45 | 1.0679 | V | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| range_low | lowest output frequency (VCO/2) over all bands, tune 0.35 to 1.45 V | at most 1.17 | 1.0315 | GHz | ff temp=-40 | schematic, vco extracted | met on the schematic |
+| range_high | highest output frequency (VCO/2) over all bands, tune 0.35 to 1.45 V | at least 1.23 | 1.4011 | GHz | ss temp=125 | schematic, vco extracted | met on the schematic |
+| band_overlap | least overlap of adjacent bands, as a share of a band's varactor range | at least 30 | 89.1 | % | ff temp=125 | schematic, vco extracted | met on the schematic |
+| osc_start | from oscillator enable to amplitude and frequency within 1 % of final | at most 0.5 | 0.1381 | us | ss temp=-40 | schematic, vco extracted | met on the schematic |
+| ref_spur | reference spur at the output, from the locked PFD, pump and filter ripple and the measured oscillator gain | at most -42 | -99.4 | dBc | ff | schematic, vco extracted | met on the schematic |
+| ref_spur_mismatch | reference spur with device mismatch, five fixed seeds at the typical corner | at most -42 | -98 | dBc | tt sample 2 | schematic, vco extracted | met on the schematic |
+| dead_zone | pump charge per ps at 10 ps phase error, as a share of that at 100 ps | at least 80 | 101.9 | % | ss | schematic, vco extracted | met on the schematic |
 | dtc_range | delay span of the converter from code 0 to code 255 | at least 0.9 | 0.9863 | ns | ff | schematic | met on the schematic |
 | dtc_inl_mismatch | converter integral nonlinearity after a best-fit gain, with device mismatch (budget of the fractional spur) | at most 2.5 | 1.102 | ps | tt sample 2 | schematic | met on the schematic (stretch) |
 | bias_start | from enable to 90 % of every bias current | at most 1 | 0.017525 | us | ss | schematic | met on the schematic |
@@ -137,15 +137,15 @@ The source column says where each figure comes from. Model figures come from the
 | lockdet_window_high (project) | wider side of the lock detector window, feedback edge lagging or leading | at most 1.6 | 1.3686 | ns | ss | schematic | met on the schematic |
 | divider_range (project) | div2 periods off by more than 5 % at 1.8 and 3.0 GHz in, and MMD cycles of the wrong length at moduli 8 to 15 behind div2 at 3.0 GHz and behind the converter at 1.2 GHz | at most 0 | 0 |  | tt | schematic | met on the schematic |
 | converter_duty (project) | duty cycle of the converter's clk and clkout farthest from 50 %, from a 0.5 V differential drive at 1.2 GHz | at least 45, at most 55 | 48.91 | % | ff | schematic | met on the schematic |
-| trim_margin (project) | reach of the sampler trim on the side the pump's balance offset needs, as a share of that offset (at least 1 ps), less 125 % | at least 0 | 68.4 | % | ff temp=125 | schematic | met on the schematic |
-| trim_margin_mismatch (project) | sampler trim margin over the pump's balance offset with device mismatch, five fixed seeds | at least 0 | 210.7 | % | tt sample 2 | schematic | met on the schematic |
-| trim_step (project) | largest step of the sampler trim between adjacent codes | at most 5 | 3.71 | ps | tt temp=-40 | schematic | met on the schematic |
+| trim_margin (project) | reach of the sampler trim on the side the pump's balance offset needs, as a share of that offset (at least 1 ps), less 125 % | at least 0 | 68.2 | % | ff temp=125 | schematic, vco extracted | met on the schematic |
+| trim_margin_mismatch (project) | sampler trim margin over the pump's balance offset with device mismatch, five fixed seeds | at least 0 | 210.1 | % | tt sample 2 | schematic, vco extracted | met on the schematic |
+| trim_step (project) | largest step of the sampler trim between adjacent codes | at most 5 | 3.71 | ps | tt temp=-40 | schematic, vco extracted | met on the schematic |
 | lms_cases (project) | failed cases of the sign-LMS gain loop at 0x8042 and 0x8148 and with a delayed logic clock | at most 0 | 0 |  | tt | configured netlist | met |
 | lms_cases_run (project) | cases of the sign-LMS gain loop that ran | at least 7 | 7 |  | tt | configured netlist | met |
-| osc_count_drift (project) | change of the output frequency from 0.2 to 2.76 us after fast falls, the search's first count window, preset band at vdd/2 | at least -0.26, at most 0.26 | -0.696 | % | ss temp=-40 | schematic | missed on the schematic |
-| osc_band_settle (project) | time for the output frequency to come within 0.1 % of its level 400 to 500 ns after a band step from 24 to 20 or 16 to 8 at vdd/2, the longer of the two | at most 150 | 77.1 | ns | ss temp=-40 | schematic | met on the schematic |
+| osc_count_drift (project) | change of the output frequency from 0.2 to 2.76 us after fast falls, the search's first count window, preset band at vdd/2 | at least -0.26, at most 0.26 | -0.034 | % | ff temp=-40 | schematic, vco extracted | met on the schematic |
+| osc_band_settle (project) | time for the output frequency to come within 0.1 % of its level 400 to 500 ns after a band step from 24 to 20 or 16 to 8 at vdd/2, the longer of the two | at most 150 | 84.6 | ns | ss temp=-40 | schematic, vco extracted | met on the schematic |
 
-41 of 44 rows are met.
+42 of 44 rows are met.
 
 ## Open rows
 
@@ -155,29 +155,16 @@ These rows were not met in the run, or were not judged. Each status is given as 
 |---|---|---|---|
 | flow_setup | missed | -11.064 ns at tt | `meitune:spec:flow_setup` |
 | logic_power | missed (stretch) | 5.3526 mW at tt | not on the list |
-| osc_count_drift | missed on the schematic | -0.696 % at ss temp=-40 | `meitune:spec:osc_count_drift` |
 
 ## Open items
 
 `signoff/pending` lists what is not met or not built yet, each with its reason. Items of the form NAME:CHECK:ITEM are sign-off items. The others are parts of the specification not built yet and budgets of the architecture that no locked row holds.
-
-### Oscillator through the search
-
-| item | reason |
-|---|---|
-| `meitune:spec:osc_count_drift` | -0.696 % at ss and -40 C over the search's first count window, against 0.26 %, and -0.057 to -0.160 % at the other temperature ends: the start run at the default tolerance lets the tail's gate, held by 800 kOhm after fast falls, charge numerically. The same deck at reltol 1e-5 reads -0.016 % with the core current flat (hand run, ss, -40 C, schematic); the start deck's tighter tolerance triples the osc bench's time and has not been through CI yet (doc/failures/osc-tail-creep.md) |
 
 ### Logic timing
 
 | item | reason |
 |---|---|
 | `meitune:spec:flow_setup` | -11.06 ns at the slow corner with fb at 180 MHz (flow bench, routed logic): the LMS gain update from the falling-edge sample through the add and saturation takes some 11.7 ns where one fb cycle gives 5.5 ns, and the modulus bits p, launched from fb, settle 2.55 ns after it where 0.83 ns is left before the MMD loads them (design review finding 39 of the plan, not yet in rtl/frac_acc.sv). Prefix adders and Booth multipliers reached -9.71 ns (doc/failures/flow-adder-chains.md). The fix is in the logic |
-
-### Parts of the specification not built yet
-
-| item | reason |
-|---|---|
-| `layout` | the drawn core passes DRC, LVS and vco_cover in signoff/vco.toml, but the loop's benches still run its schematic with 150 fF a tank node where the extraction gives 427 and 421 fF: Magic's finger-by-finger netlist runs the tank benches about four times slower, and a netlist with the fingers joined moved the fit's pump balance at ff from -5.5 to -58.1 ps (doc/failures/loop-extracted-core.md) |
 
 ### Budgets of the architecture that the cells miss (no locked row)
 
@@ -190,27 +177,29 @@ These rows were not met in the run, or were not judged. Each status is given as 
 | `dtc_inl_corners` | an INL built from the bit steps reads 0.53 ps above the full sweep at ss, 0.40 ps at ff and 0.33 ps at tt seed 5, against the 0.25 ps the two forms were to agree within (doc/failures/dtc-bit-table-corners.md), so the dtc bench keeps the 256-code sweep on its mismatch samples, where dtc_inl_mismatch reads the INL, and prints the bit-step INL at a corner only as inl_bits_ps |
 | `dtc_jitter` | the converter's jitter estimate is 164 fs at tt and 367 fs at ff from the ramp current alone (model fit); the slicer and output stages are not in the estimate, and the budget is 0.3 ps |
 | `sense_settle` | the sense cell's settling after a code change is not measured; the logic waits 32 reference cycles before it samples hi |
-| `fit_tune_curves` | the fit measures the full tune curve only for the lowest and highest fitted bands, at five tune voltages, and interpolates the others from their 0.9 V points. The loop bench puts the lock band's curve through a tank run at its lock voltage, where the fitted curve read 0.09 % off at tt, 0.01 % at ss and 0.08 % at ff (fit_lock_gap_pct, loop bench, schematic, hand runs); elsewhere in a band the interpolation error is not measured |
-| `chanbias_noise` | the common-mode noise of the varactor channels at 1 MHz is 6.9 dB above the core's own (-116.9 against -123.8 dBc/Hz of clk_out, model bench at tt, schematic), where the aim is 10 dB below: the channel bias is filtered ahead of its follower (4.7 nV/rtHz at 1 MHz in place of 11.2), and the follower's own noise and the 2.8 kOhm channel resistors remain. 8 MOhm channel resistors reached 9.6 dB below but held their nodes only at reltol 1e-5, and a 15 kOhm filter after the follower let the channels drift (doc/failures/osc-channel-noise.md). The fit measures the source and the model's jitter carries it (1.86 ps at tt) |
+| `fit_tune_curves` | the fit measures the full tune curve only for the lowest and highest fitted bands, at five tune voltages, and interpolates the others from their 0.9 V points. The loop bench puts the lock band's curve through a tank run at its lock voltage, where the fitted curve read 0.060 % off at tt, -0.028 % at ss and 0.073 % at ff (fit_lock_gap_pct, loop bench, vco extracted, sign-off run of the specification's rows); elsewhere in a band the interpolation error is not measured |
+| `chanbias_noise` | the common-mode noise of the varactor channels at 1 MHz is 6.5 dB above the core's own (-119.7 against -126.2 dBc/Hz of clk_out, model fitted at tt with the vco extracted, sign-off run of the specification's rows), where the aim is 10 dB below: the channel bias is filtered ahead of its follower (4.7 nV/rtHz at 1 MHz in place of 11.2), and the follower's own noise and the 2.8 kOhm channel resistors remain. 8 MOhm channel resistors reached 9.6 dB below but held their nodes only at reltol 1e-5, and a 15 kOhm filter after the follower let the channels drift (doc/failures/osc-channel-noise.md). The fit measures the source and the model's jitter carries it (1.82 ps at tt) |
 | `tune_resistor_twice` | the tune line's filter resistor noise reaches the model twice: in the oscillator's spectrum from the fit's .noise runs, and again among the filter resistors (tune_r_ohm), so the jitter estimate counts it twice (reading of model/spectra.py and benches/fit_isf.spice) |
 | `supply_gain_slow` | the fit's supply gain to frequency (-132.7 MHz/V at tt) is read 4 to 8 ns after a vdd step, while the bias filters hold; the slow gain, with half and the tail filter following the step, is not measured |
 | `logic_power_stretch` | the routed logic draws 5.35 mW at its LMS workload at tt (flow bench), against the 3 mW budget of the stretch row logic_power: about 2.4 mW in the clock tree and 2.3 mW in the flip-flops |
 | `vco_oxide` | the varactor gate oxide may see about 1.9 V at the tank peaks (estimate, not simulated against a rule) |
+| `bank_resistor_loss` | the loss that the bank's switch-node resistors add to the tank is not measured: the osc bench read their current from device names that only the schematic has, and the extracted core renames its devices (finding 36 of the plan, estimate only) |
+| `crossings_extracted` | the osc lines of doc/crossings.md come from the schematic core with its former 130 fF tank plate and 150 fF of estimated wiring, and were not run again on the extracted core |
+| `bw_supply_pairings` | the bandwidth rows at ss with 1.89 V and at ff with 1.71 V (finding 62 of the plan) are not in signoff/meitune.toml; bw_low at ff and 1.89 V is 1.268 MHz on the extracted core (sign-off run of the specification's rows), against 1.342 on the schematic |
 | `model_bins` | cp keeps multi-finger mirror devices whose 2 and 4 um fingers fall in another model bin than their total width, so they run outside their fit |
 
 ### Sign-off time and the benches' review (design review findings 45 to 61)
 
 | item | reason |
 |---|---|
-| `ci_time` | .ci/run took 54 min 48 s on 8 cores in the clean-clone run of 516cbd4 (unit tests under 1 min, sign-off of the loop 37.7 min, its faults 13.8 min, the drawn core 3 min), over its 30-minute aim. The osc bench's start run through the search's first count window and its two band steps take 10.5 to 11.6 minutes a run, the flow bench 15.6, and the DTC fault's model bench at three corners 20.4 run-minutes. On the same machine with nothing else running, the benches of 37969fe took 30.5 minutes of CI |
+| `ci_time` | .ci/run took 79 min 47 s on 8 cores in the clean-clone run of fab245f (unit tests under 1 min, sign-off of the loop 52.3 min, its faults 23.1 min, the drawn core about 4 min), over its 30-minute aim; its runs add up to 344.2 run-minutes for the loop's sign-off, 36.4 for the faults and 17.4 for the drawn core, so a 2-core machine would take about 200 minutes. The osc bench's start deck at reltol 1e-5 takes 22.6 to 34.4 minutes an osc run (161.6 in all) for its start run and both band steps; band steps at the default tolerance, with the start run alone at 1e-5, were not tried. On the same machine with nothing else running, the benches of 37969fe took 30.5 minutes of CI |
 | `sim_time` | the sign-off runs of 92a7009 add up to 281.8 run-folder minutes against 483.5 for 6161696 on this machine, 58 % where the aim is half. KLU, larger step caps, device bypass and save lists were tried on copies of the run folders and either moved a figure or saved no time (doc/failures/signoff-sim-time.md) |
 | `trim_mismatch_corners` | trim_margin_mismatch runs its seeds at tt and 27 C only; the plan asks for every corner and both temperature ends |
 | `settle_window` | the settling run keeps 60 cycles after its step where the plan's definition asks for 1.5 us; runs with 150 cycles showed no larger gap past cycle 60 at tt, ss or ff |
 | `servo_resolution` | the pump servo's 0.1 fC tolerance leaves the balance 1.6 to 2.5 ps uncertain, which moves trim_margin by up to about 11 points near zero margin |
 | `trim_tune_ends` | the trim bench finds the balance at vtune = vdd/2 only, not at the tune window's ends |
 | `fit_dtc_table` | the model fit's 12-code DTC table has not been compared with the 256-code sweep |
-| `tran_window` | the transistor run compares the nine cycles after its step, where a gap from its tank running off the fitted curve would peak some 230 to 300 ns after the step (design review finding 54, calculation); the tank now runs within 0.005 % of the fitted curve at every corner (tran_free_gap_pct, loop bench, schematic, hand runs), but the window is not lengthened |
-| `tank_state_extracted` | the transistor run's start from the tank run takes only node names of word characters; sign-off's extraction of the drawn core names its unlabelled nets that way (net_0_24_n510_63 in build/extracted/vco.spice), but no transistor run has started from an extracted tank yet (finding 56) |
+| `tran_window` | the transistor run compares the nine cycles after its step, where a gap from its tank running off the fitted curve would peak some 230 to 300 ns after the step (design review finding 54, calculation); the tank now runs within 0.0044 % of the fitted curve at every corner (tran_free_gap_pct, loop bench, vco extracted, sign-off run of the specification's rows), but the window is not lengthened |
 | `settle_level` | the settle tests see only the slope of the mean over the fractional pattern, so a tail of some 24 ps at tt and 33 ps at ss can pass (estimate); a level test on the model's own prediction of the tail is not built (finding 58) |
 
 ## Plots
@@ -219,43 +208,43 @@ Each plot names the run or parameter file that made it. Model plots are model fi
 
 ### Tuning curves
 
-![Tuning curves](plots/tuning_tt.png)
+![Tuning curves](plots/tuning_extracted.png)
 
-Made by `make plots` (`python3 -m model plots`), from the model fit of the schematic oscillator runs at tt. They are model figures. The fit measures whole curves only for its lowest and highest band and takes the others from their 0.9 V points. The plot was last committed in 7f54432. `model/params/tt.toml` was last committed in 934d4ee.
+Made by `make plots` (`python3 -m model plots`), from the model fit at tt of the oscillator runs on the drawn core's extracted netlist. The fit measures whole curves only for its lowest and highest band and takes the others from their 0.9 V points. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f.
 
 ### Lock transient from enable
 
 ![Lock transient from enable](plots/lock_model_tt.png)
 
-Made by `make plots`. It is a model run at FRAC 0x9000 from power-down through bias, search, close and lock. The plot was last committed in 7f54432. `model/params/tt.toml` was last committed in 934d4ee.
+Made by `make plots`. It is a model run at FRAC 0x9000 from power-down through bias, search, close and lock. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f.
 
 ### Transistor lock transient
 
 ![Transistor lock transient](plots/loop_tt.png)
 
-Made by `make loop CORNER=tt`, the settling run of the loop bench. Every block is on the schematic's transistors except the oscillator and dividers, which are behavioural and fitted at tt. The run starts from preset codes with the reference 300 ps ahead, and takes a 200 ps reference step once it has locked. The plot was last committed in 934d4ee.
+Made by `make loop CORNER=tt`, the settling run of the loop bench. Every block is on the schematic's transistors except the oscillator and dividers, which are behavioural and fitted at tt, the oscillator from its extracted netlist. The run starts from preset codes with the reference 300 ps ahead, and takes a 200 ps reference step once it has locked. The plot was last committed in 934d4ee.
 
 ### Phase noise by source
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-Made by `make plots`. It is a model estimate from the noise spectra of the fit at FRAC 0x9000, not a simulated noise figure. The plot was last committed in 7f54432. `model/params/tt.toml` was last committed in 934d4ee.
+Made by `make plots`. It is a model estimate from the noise spectra of the fit at FRAC 0x9000, not a simulated noise figure. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f.
 
 ### Fractional spurs at 1.201 GHz
 
 ![Fractional spurs at 1.201 GHz](plots/spur_tt.png)
 
-Made by `make plots`. These are model runs without random noise at 0x8148 (1.2010 GHz) and 0x8042 (1.2002 GHz), each after LMS has settled, as the model bench runs them. The plot was last committed in 7f54432. `model/params/tt.toml` was last committed in 934d4ee.
+Made by `make plots`. These are model runs without random noise at 0x8148 (1.2010 GHz) and 0x8042 (1.2002 GHz), each after LMS has settled, as the model bench runs them. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f.
 
 ### Bandwidth over corners and temperature
 
 ![Bandwidth over corners and temperature](plots/bandwidth_corners.png)
 
-Made by `make plots` (`python3 -m model corners`). It is the small-signal model at the lock voltage of every band the search can pick, with the pump trims that the search and the tracker can leave. The plot was last committed in 7f54432. `model/params/tt.toml` was last committed in 934d4ee. `model/params/ss.toml` was last committed in 934d4ee. `model/params/ff.toml` was last committed in 934d4ee.
+Made by `make plots` (`python3 -m model corners`). It is the small-signal model at the lock voltage of every band the search can pick, with the pump trims that the search and the tracker can leave. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f. `model/params/ss.toml` was last committed in 3bf9f4f. `model/params/ff.toml` was last committed in 3bf9f4f.
 It covers tt (`model/params/tt.toml`), ss (`model/params/ss.toml`), ff (`model/params/ff.toml`). Every curve stays within 1.2 to 3 MHz and 2 dB.
 
 ### Oscillator layout
 
 ![Oscillator layout](plots/vco_layout.png)
 
-Made by the layout flow of the drawn oscillator core. The plot was last committed in d6a97c6.
+Made by the layout flow of the drawn oscillator core. The plot was last committed in 3bf9f4f.
