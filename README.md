@@ -104,6 +104,12 @@ zero DRC errors in the kit's deck and Magic's full rules, an LVS match, and vco_
 which its extracted bands cover 2.34 to 2.46 GHz, at 115.1 MHz (ff, 125 C, extracted) against at least 0.
 Its area is 120,210 um2 and its wiring 4156 fF (`vco.wiring_fF`), 413 fF on outp and 403 fF on outn.
 
+A release run, `signoff run signoff/meitune.toml --release` on a clean clone of fab245f, ends SIGNOFF FAIL
+(exit 1). The one item that holds it back is flow_setup, -11.06 ns at the slow corner, since a release
+admits no open row. Every other check passed there: the lock, 39 of 40 rows, the goal total_power_mw and
+the three planted faults. The stretch row logic_power (5.35 mW against 3) is printed as missed and gates
+nothing.
+
 ## Sign-off time
 
 No script bounds a run by wall clock. Each run ends at its own stop time, each search after its count, and

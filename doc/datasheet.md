@@ -94,7 +94,7 @@ the off state, and setting pd returns to off from any state.
 
 Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF OPEN.
 1 of the run's 29 input files differ from the tree (`build/layout/vco.gds`), so the commit below does not describe the run exactly.
-The tree was at commit fab245f when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
+The tree was at commit 8a37385 when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
 
 The source column says where each figure comes from. Model figures come from the time-domain model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's extracted netlist, with every other block on its schematic. The status column is sign-off's own, and it says "on the schematic" for the rows whose benches hold the extracted core too. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
 
