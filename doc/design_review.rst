@@ -434,7 +434,7 @@ numbered E1 to E10.
        reltol 1e-5 put a run at 21 to 24 minutes with every core busy. A time-out would leave six osc rows
        without a value.
      - blocking (estimate)
-     - The osc bench gets ``minutes = 50``, about twice its loaded time.
+     - The osc bench gets ``minutes = 70``, about twice its longest run in CI (34.4 minutes).
      - The osc bench's times in the clean-clone CI run (README, Sign-off time).
    * - E2
      - The simulation time grows with the extracted core and the tighter start deck, and the recorded

@@ -94,7 +94,7 @@ the off state, and setting pd returns to off from any state.
 
 Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF OPEN.
 1 of the run's 29 input files differ from the tree (`build/layout/vco.gds`), so the commit below does not describe the run exactly.
-The tree was at commit 8a37385 when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
+The tree was at commit a3da2bc when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
 
 The source column says where each figure comes from. Model figures come from the time-domain model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's extracted netlist, with every other block on its schematic. The status column is sign-off's own, and it says "on the schematic" for the rows whose benches hold the extracted core too. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
 
@@ -192,7 +192,7 @@ These rows were not met in the run, or were not judged. Each status is given as 
 
 | item | reason |
 |---|---|
-| `ci_time` | .ci/run took 79 min 47 s on 8 cores in the clean-clone run of fab245f (unit tests under 1 min, sign-off of the loop 52.3 min, its faults 23.1 min, the drawn core about 4 min), over its 30-minute aim; its runs add up to 344.2 run-minutes for the loop's sign-off, 36.4 for the faults and 17.4 for the drawn core, so a 2-core machine would take about 200 minutes. The osc bench's start deck at reltol 1e-5 takes 22.6 to 34.4 minutes an osc run (161.6 in all) for its start run and both band steps; band steps at the default tolerance, with the start run alone at 1e-5, were not tried. On the same machine with nothing else running, the benches of 37969fe took 30.5 minutes of CI |
+| `ci_time` | .ci/run took 79 min 47 s on 8 cores in the clean-clone run of fab245f (unit tests under 1 min, sign-off of the loop 52.3 min, its faults 23.1 min, the drawn core about 4 min), over its 30-minute aim; its runs add up to 344.2 run-minutes for the loop's sign-off, 36.4 for the faults and 17.4 for the drawn core, so a 2-core machine would take about 200 minutes (estimate from those run-minutes). The osc bench's start deck at reltol 1e-5 takes 22.6 to 34.4 minutes an osc run (161.6 in all) for its start run and both band steps; band steps at the default tolerance, with the start run alone at 1e-5, were not tried. On the same machine with nothing else running, the benches of 37969fe took 30.5 minutes of CI |
 | `sim_time` | the sign-off runs of 92a7009 add up to 281.8 run-folder minutes against 483.5 for 6161696 on this machine, 58 % where the aim is half. KLU, larger step caps, device bypass and save lists were tried on copies of the run folders and either moved a figure or saved no time (doc/failures/signoff-sim-time.md) |
 | `trim_mismatch_corners` | trim_margin_mismatch runs its seeds at tt and 27 C only; the plan asks for every corner and both temperature ends |
 | `settle_window` | the settling run keeps 60 cycles after its step where the plan's definition asks for 1.5 us; runs with 150 cycles showed no larger gap past cycle 60 at tt, ss or ff |

@@ -24,14 +24,14 @@ axis and the outn side mirrors them on the right, so both tank nodes see the sam
 
 ## Results
 
-The figures come from `signoff run signoff/vco.toml -j 2` (SIGNOFF PASS), run on this machine beside a
-sign-off run of the loop, so its times are longer than on an idle machine.
+The figures come from `signoff run signoff/vco.toml` in the clean-clone CI run of fab245f (SIGNOFF PASS,
+8 cores).
 
 | check | result |
 |---|---|
-| DRC, kit KLayout deck and Magic full rules | 0 errors (27 s) |
-| LVS, Magic and Netgen | circuits match uniquely (5 s) |
-| extraction, capacitance only | 4156 fF of wiring in all (4 s) |
+| DRC, kit KLayout deck and Magic full rules | 0 errors (22 s) |
+| LVS, Magic and Netgen | circuits match uniquely (6 s) |
+| extraction, capacitance only | 4156 fF of wiring in all (6 s) |
 | area | 120,210 um2 |
 | vco_cover, extracted core at 3 corners and both temperature ends | 115.1 MHz worst (ff, 125 C), at least 0 |
 | planted layout slip (`tests/faults/vco_gate_via.patch`) | fails lvs |
@@ -41,7 +41,8 @@ The extracted tank nodes carry 413 fF (outp) and 403 fF (outn), summed from the 
 shared diffusions do not have. With the 130 fF plate across the tank in place, this wiring put 2.4 GHz in
 band 4 at tt. The plate is gone, and the wiring stands in for it (doc/failures/vco-extracted-band-plan.md):
 the extracted bands now run from 1.90 GHz (band 31 at 0.35 V, ss, 125 C) to 2.94 GHz (band 0 at 1.45 V,
-ff, -40 C), and the model bench's searches lock in bands 4 to 19 over the corners and temperature ends.
+ff, -40 C), and the model bench's searches lock in bands 4 to 19 over the corners and temperature ends
+(model bench in the same CI run, extracted vco).
 
 The loop's benches simulate this extraction: `make extract` writes it with `signoff extract` and joins
 identical fingers on one line with m (`layout/join.py`, doc/failures/loop-extracted-core.md), and
