@@ -29,7 +29,13 @@ TRACK_DOWN_TEST = -1
 TRACK_UP_TEST = 1
 
 GAIN_FRACTION = 21
-GAIN_TOP = (1 << (14 + GAIN_FRACTION)) - 1
+GAIN_WIDTH = 14 + GAIN_FRACTION
+SUM_MASK = (1 << (GAIN_WIDTH + 2)) - 1
+LOW_WIDTH = 18
+LOW_MASK = (1 << LOW_WIDTH) - 1
+HIGH_WIDTH = GAIN_WIDTH - LOW_WIDTH
+HIGH_TOP = (1 << HIGH_WIDTH) - 1
+HIGH_SUM_MASK = (1 << (HIGH_WIDTH + 2)) - 1
 OFFSET_FRACTION = 6
 OFFSET_TOP = (1 << (5 + OFFSET_FRACTION)) - 1
 
@@ -227,7 +233,7 @@ class Logic:
 
     @property
     def g(self):
-        return self.gain >> GAIN_FRACTION if self.preset_loaded else self.g_preset
+        return self.gain_high >> (HIGH_WIDTH - 14) if self.preset_loaded else self.g_preset
 
     @property
     def o(self):
@@ -519,10 +525,15 @@ class Logic:
         self.window_sync = [0, 0]
         self.running = 0
         self.count = 0
+        self.ahead = 0
+        self.carry_ahead = 0
+        self.loaded = 0
         self.residue_next = 0
         self.carry_next = 0
         self.residue = 0
         self.p = 3
+        self.multiplier_gain = 0
+        self.product = 0
         self.d = 0
         self.byp = 0
         self.residue_edge = 0
@@ -530,7 +541,18 @@ class Logic:
         self.primed = 0
         self.enable_sync = 0
         self.late = 0
-        self.gain = 0
+        self.sign = 0
+        self.step_taken = 0
+        self.offset_taken = 0
+        self.gain_taken = 0
+        self.addend = 0
+        self.add_one = 0
+        self.gain_add = 0
+        self.gain_low = 0
+        self.gain_high = 0
+        self.high_addend = 0
+        self.high_carry = 0
+        self.high_pending = 0
         self.preset_loaded = 0
         self.offset = 1 << (4 + OFFSET_FRACTION)
         self.lms_sat = 0
@@ -553,53 +575,87 @@ class Logic:
             self.count = 1 if not self.running else min(self.count + 1, 1023)
         self.running = window_fb
 
-        # Accumulator
+        # Accumulator, two sums ahead of p
         int_mode = self.int_mode_active
+        running = not int_mode and not hold
         frac = self.frac_active
-        residue_next, carry_next, residue = self.residue_next, self.carry_next, self.residue
         frac_zero = (frac & 0x7FFF) == 0
+        residue_ahead = self.ahead if self.loaded else frac & 0x7FFF
+        carry_taken = self.carry_ahead if self.loaded else frac >> 15
+        residue_next, carry_next, residue = self.residue_next, self.carry_next, self.residue
         if hold:
+            self.ahead = self.carry_ahead = self.loaded = 0
             self.residue_next = self.carry_next = self.residue = self.p = 0
         elif int_mode:
             self.p = 4
         else:
-            total = residue_next + frac
-            self.residue_next = total & 0x7FFF
-            self.carry_next = total >> 15
+            total = residue_ahead + frac
+            self.ahead = total & 0x7FFF
+            self.carry_ahead = total >> 15
+            self.loaded = 1
+            self.residue_next = residue_ahead
+            self.carry_next = carry_taken
             self.residue = residue_next
             self.p = 3 + carry_next
 
-        # Converter code of the next edge
+        # Converter code, from the product that the edge before formed
         g = self.g
-        if int_mode or hold:
-            self.d = 0
-            self.byp = 1
-        else:
-            code = (residue_next * g) >> 20 & 0x1FF
+        product = self.product
+        self.byp = int(not running)
+        if running:
+            self.product = residue_ahead * self.multiplier_gain
+            code = product >> 20 & 0x1FF
             self.d = 255 if code & 256 else code
-            self.byp = 0
+        else:
+            self.product = 0
+            self.d = 0
+        self.multiplier_gain = g
 
         # Sign LMS on the step and sample of the edge that has left
-        step = self.step
         run_offset = (self.enable_sync >> 1) & 1 and not int_mode and (self.primed >> 1) & 1
         run_gain = run_offset and not frac_zero
-        self.step = residue - self.residue_edge
+        step = self.step
+        self.step = ((residue - self.residue_edge + 0x8000) & 0xFFFF) - 0x8000
         self.residue_edge = residue
-        self.primed = 0 if (int_mode or hold) else ((self.primed << 1) | 1) & 3
+        self.primed = 0 if not running else ((self.primed << 1) | 1) & 3
         self.enable_sync = ((self.enable_sync << 1) | self.lms_enable) & 3
+
+        # Addend of the sign and step taken an edge ago
+        sign, step_taken = self.sign, self.step_taken
+        offset_taken, gain_taken = self.offset_taken, self.gain_taken
+        addend, add_one, gain_add = self.addend, self.add_one, self.gain_add
+        self.sign = self.late
+        self.step_taken = step
+        self.offset_taken = int(bool(run_offset))
+        self.gain_taken = int(bool(run_gain))
+        self.addend = ((step_taken << self.lms_mu_active) & SUM_MASK) ^ (SUM_MASK if sign else 0)
+        self.add_one = sign
+        self.gain_add = int(bool(gain_taken and running))
+
+        # Low half of G, then its carry and the high half an edge later
+        low_total = self.gain_low + (addend & LOW_MASK) + add_one
+        high_addend, high_carry, high_pending = self.high_addend, self.high_carry, self.high_pending
+        self.high_addend = addend >> LOW_WIDTH
+        self.high_carry = low_total >> LOW_WIDTH
+        self.high_pending = int(bool(self.preset_loaded and gain_add and running))
         if not self.preset_loaded:
-            gain = self.g_preset << GAIN_FRACTION
-        elif run_gain:
-            delta = step << self.lms_mu_active
-            gain = min(max(self.gain - delta if self.late else self.gain + delta, 0), GAIN_TOP)
+            self.gain_low = 0
+            self.gain_high = self.g_preset << (HIGH_WIDTH - 14)
         else:
-            gain = self.gain
-        self.gain = gain
+            if gain_add and running:
+                self.gain_low = low_total & LOW_MASK
+            if high_pending:
+                high_total = (self.gain_high + high_addend + high_carry) & HIGH_SUM_MASK
+                if high_total >> (HIGH_WIDTH + 1):
+                    self.gain_high = 0
+                elif high_total >> HIGH_WIDTH:
+                    self.gain_high = HIGH_TOP
+                else:
+                    self.gain_high = high_total
         self.preset_loaded = 1
-        word = gain >> GAIN_FRACTION
-        self.lms_sat = int(word == 0 or word == 0x3FFF)
-        if run_offset:
-            self.offset = min(self.offset + 1, OFFSET_TOP) if self.late else max(self.offset - 1, 0)
+        self.lms_sat = int(g == 0 or g == 0x3FFF)
+        if offset_taken and running:
+            self.offset = min(self.offset + 1, OFFSET_TOP) if sign else max(self.offset - 1, 0)
 
         # The falling edge takes q of this edge
         self.late = q

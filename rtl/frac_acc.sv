@@ -10,29 +10,51 @@ module frac_acc (
     input  logic [15:0] frac,
     output logic [2:0]  p,
     output logic [14:0] residue,
-    output logic [14:0] residue_next,
+    output logic [14:0] residue_ahead,
     output logic        frac_zero
 );
 
-    logic [16:0] sum;
+    logic [14:0] residue_next;
     logic [1:0]  carry_next;
+    logic [14:0] ahead;
+    logic [1:0]  carry_ahead;
+    logic        loaded;
+    logic [1:0]  carry_taken;
+    logic [15:0] sum;
+    logic        sum_carry;
 
-    // Add the word one cycle ahead
-    // The sum runs a cycle ahead of p, so the next DTC code is computed from a register
-    // and the adder stays out of the multiplier path.
-    assign sum = {2'b00, residue_next} + {1'b0, frac};
+    // Add the word two cycles ahead
+    // The DTC code takes two cycles from the residue, so the sum runs two cycles ahead of p.
+    // After reset or hold the register ahead is not yet loaded, and its value, one sum from
+    // residue 0, is the word itself.
+    assign residue_ahead = loaded ? ahead : frac[14:0];
+    assign carry_taken = loaded ? carry_ahead : {1'b0, frac[15]};
     assign frac_zero = (frac[14:0] == 15'd0);
+
+    prefix_add #(.Width(16)) adder (
+        .a         ({1'b0, residue_ahead}),
+        .b         (frac),
+        .carry_in  (1'b0),
+        .sum       (sum),
+        .carry_out (sum_carry)
+    );
 
     // Register the modulus bits and residues
     // Reset acts as one modulus-11 cycle at residue 0, and the first sum follows it. Hold
     // clears the same state and sets modulus 8 for the band search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            ahead        <= 15'd0;
+            carry_ahead  <= 2'd0;
+            loaded       <= 1'b0;
             residue_next <= 15'd0;
             carry_next   <= 2'd0;
             residue      <= 15'd0;
             p            <= 3'd3;
         end else if (hold) begin
+            ahead        <= 15'd0;
+            carry_ahead  <= 2'd0;
+            loaded       <= 1'b0;
             residue_next <= 15'd0;
             carry_next   <= 2'd0;
             residue      <= 15'd0;
@@ -40,8 +62,11 @@ module frac_acc (
         end else if (int_mode) begin
             p <= 3'd4;
         end else begin
-            residue_next <= sum[14:0];
-            carry_next   <= sum[16:15];
+            ahead        <= sum[14:0];
+            carry_ahead  <= {sum_carry, sum[15]};
+            loaded       <= 1'b1;
+            residue_next <= residue_ahead;
+            carry_next   <= carry_taken;
             residue      <= residue_next;
             p            <= 3'd3 + {1'b0, carry_next};
         end

@@ -18,7 +18,7 @@ module loop_logic (
 );
 
     logic [14:0] residue;
-    logic [14:0] residue_next;
+    logic [14:0] residue_ahead;
     logic        frac_zero;
     logic [13:0] g;
     logic        lms_sat;
@@ -31,7 +31,7 @@ module loop_logic (
         .frac         (frac),
         .p            (p),
         .residue      (residue),
-        .residue_next (residue_next),
+        .residue_ahead (residue_ahead),
         .frac_zero    (frac_zero)
     );
 
@@ -44,7 +44,7 @@ module loop_logic (
         .lms_mu       (lms_mu),
         .g_preset     (g_preset),
         .residue      (residue),
-        .residue_next (residue_next),
+        .residue_ahead (residue_ahead),
         .frac_zero    (frac_zero),
         .q            (q),
         .d            (d),

@@ -203,7 +203,7 @@ module meitune_ctrl (
     // Run the accumulator and LMS on the DTC output
     logic        hold_fb;
     logic [14:0] residue;
-    logic [14:0] residue_next;
+    logic [14:0] residue_ahead;
     logic        frac_zero;
     logic [13:0] g;
     logic        lms_sat;
@@ -229,7 +229,7 @@ module meitune_ctrl (
         .frac         (frac_active),
         .p            (p),
         .residue      (residue),
-        .residue_next (residue_next),
+        .residue_ahead (residue_ahead),
         .frac_zero    (frac_zero)
     );
 
@@ -242,7 +242,7 @@ module meitune_ctrl (
         .lms_mu       (lms_mu_active),
         .g_preset     (g_preset),
         .residue      (residue),
-        .residue_next (residue_next),
+        .residue_ahead (residue_ahead),
         .frac_zero    (frac_zero),
         .q            (q),
         .d            (d),

@@ -13,7 +13,8 @@ TB = ROOT / "tb"
 # One build a test worker, since pytest -n runs several side by side
 WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 BUILD = Path(os.environ.get("SIGNOFF_DIR", tempfile.gettempdir())) / "meitune_tb" / WORKER
-SOURCES = [ROOT / "rtl" / name for name in ("frac_acc.sv", "dtc_lms.sv", "loop_logic.sv")]
+SOURCES = [ROOT / "rtl" / name for name in ("prefix_add.sv", "carry_save.sv", "frac_acc.sv", "dtc_lms.sv",
+                                            "loop_logic.sv")]
 MISSES = set(tomllib.loads((ROOT / "tests" / "cases" / "logic.toml").read_text())
              ["expected_miss"]["tests"])
 
