@@ -492,3 +492,54 @@ numbered E1 to E10.
      - minor
      - Not measured.
      - Open, in ``signoff/pending`` (bank_resistor_loss).
+
+Findings on the pipelined feedback side
+---------------------------------------
+
+The feedback side of ``meitune_ctrl`` was pipelined for the 5.5 ns fb period (prefix adders, a
+two-edge product, a three-edge LMS update with G in two halves). A reviewer with only the
+requirements and that change read the RTL, the SDC and the mirror, and ran only short Python
+calculations (a bit-level copy of the product datapath against min(255, floor(r G / 2^20)) on 200,000
+operands, and the old and new mirrors closed around the cocotb sampler). It found no functional fault in
+``meitune_ctrl``. Its findings are numbered P1 to P5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Setup slack -2.18 ns at the slow corner on p and up to -2.07 ns on the new stages. A preload of
+       the accumulator during hold, the fix that ``doc/failures/flow-fb-pipeline.md`` proposes, would
+       break the two-period bound of the held words when a FRAC write under band_ovr drops hold on the
+       same reference edge.
+     - major
+     - Open. A preload must be bounded at one fb period or wait for the release synchroniser's first flop.
+     - ``make flow``; ``meitune:spec:flow_setup`` in ``signoff/pending``.
+   * - P2
+     - The logic draws 7.69 mW at its workload against the 3 mW stretch budget; about 12 uW a clocked flop.
+     - minor
+     - Open. Feeding the recoder from the G register's high half removes 14 flops (about 0.17 mW).
+     - ``make flow`` power; ``logic_power_stretch`` in ``signoff/pending``.
+   * - P3
+     - In ``loop_logic``, which leaves reset without hold, the code after edge 2 is 0 where it was the
+       product of the word and the preset (22 codes at 0x9000, 179 at 0xFFFF), so fb edge 3 comes early.
+     - minor
+     - Accepted: the edge comes before every co-simulation's anchor, and ``meitune_ctrl`` loads the
+       product's G during its held edges. No case pins the first codes yet.
+     - Open, in ``signoff/pending`` (loop_logic_first_codes).
+   * - P4
+     - lms_sat follows the G word one edge late, and ``saturation_flag`` passes only because it compares
+       them every 50th edge.
+     - minor
+     - Not mended. The check should allow one edge of lag and compare every edge.
+     - Open, in ``signoff/pending`` (saturation_flag_lag).
+   * - P5
+     - At saturation the low half of G keeps wrapping, so G rests up to 0.11 word above 0 or 0.6 to 0.9
+       times 2^18 below full scale. The G word and lms_sat read as before.
+     - note
+     - None needed. The mirror does the same.
+     - ``tests/test_model_mirror.py`` (its scenarios do not drive G to an end).
