@@ -7,11 +7,13 @@ module workload;
     localparam real RefPeriod = 10000.0;
     localparam real FbHigh = 1600.0;
     localparam real SamplerDelay = 700.0;
+    localparam real DtcDelay = 800.0;
     localparam real TrimStep = 3.7;
     localparam real WindowPs = 10.0e6;
 
     reg         ref_clk = 1'b0;
     reg         fb = 1'b0;
+    reg         div = 1'b0;
     reg         rst_n = 1'b0;
     reg         q = 1'b0;
     reg         lock = 1'b0;
@@ -27,7 +29,7 @@ module workload;
     wire        hi = s > 4'd6;
 
     meitune_ctrl dut (
-        .ref_clk(ref_clk), .fb(fb), .rst_n(rst_n), .q(q), .lock(lock), .hi(hi),
+        .ref_clk(ref_clk), .fb(fb), .div(div), .rst_n(rst_n), .q(q), .lock(lock), .hi(hi),
         .address(address), .write_data(write_data), .write(write), .read_data(read_data),
         .en_bias(en_bias), .en_vco(en_vco), .fast(fast), .en_cp(en_cp), .preset(preset),
         .b(b), .t(t), .s(s), .p(p), .d(d), .byp(byp), .o(o)
@@ -64,20 +66,23 @@ module workload;
     reg [8*256-1:0] vcd;
 
     // Run the divider and converter
-    // The divider edge advances by the modulus that the logic set on the last fb edge, and the
-    // converter adds the code that it set. A slow phase pull stands in for the loop filter.
+    // The divider edge advances by the modulus that the logic set on its last edge, and the
+    // converter adds its own delay and the code that the logic set. A slow phase pull stands in
+    // for the loop filter.
     initial begin
         step_ps = 32.0 * (RefPeriod / 12.125) / 5700.0;
         wait (en_vco);
         divider_edge = $realtime + 2000.0;
         forever begin
-            feedback_edge = divider_edge + (byp ? 0.0 : d * step_ps);
+            #(divider_edge - $realtime) div = 1'b1;
+            feedback_edge = divider_edge + DtcDelay + (byp ? 0.0 : d * step_ps);
             #(feedback_edge - $realtime) fb = 1'b1;
             reference_edge = RefPeriod * $floor(feedback_edge / RefPeriod + 0.5)
                              + (o - 16.0) * TrimStep;
             error = feedback_edge - reference_edge;
             #(SamplerDelay) q = error > 0.0;
             #(FbHigh - SamplerDelay) fb = 1'b0;
+            div = 1'b0;
             divider_edge = divider_edge + (8 + p) * output_period(!preset, b);
             if (!preset)
                 divider_edge = divider_edge - 0.05 * error;

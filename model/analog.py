@@ -157,6 +157,7 @@ class Analog:
         self.cycles = 0.0
         self.mmd_cycles = 0.0
         self.pending_fb = None
+        self.div_s = None
         self.ref_cycles = 0.0
 
         # Phase detector and pump
@@ -387,6 +388,7 @@ class Analog:
             self._hold_preset()
 
     def _schedule_fb(self, crossing):
+        self.div_s = crossing + self.params.mmd_delay_s
         delay = self.params.mmd_delay_s + self.fb_noise()
         if not self.bypass:
             delay += self.dtc_delays[min(max(int(self.dtc_code), 0), 255)]

@@ -557,6 +557,19 @@ class Logic:
         self.offset = 1 << (4 + OFFSET_FRACTION)
         self.lms_sat = 0
 
+    def div_edge(self):
+        """The MMD's edge ahead of each fb edge, on which the modulus bits are registered.
+
+        It reads only feedback-side state, which holds still from the fb edge before to the one after."""
+        if not self.fb_reset_sync[1]:
+            self.p = 3
+        elif not self.release_sync[1]:
+            self.p = 0
+        elif self.int_mode_active:
+            self.p = 4
+        else:
+            self.p = 3 + self.carry_next
+
     def fb_edge(self, q):
         """One rising edge of the DTC output; q is the sampler's decision on this edge."""
         in_reset = not self.fb_reset_sync[1]
@@ -585,10 +598,8 @@ class Logic:
         residue_next, carry_next, residue = self.residue_next, self.carry_next, self.residue
         if hold:
             self.ahead = self.carry_ahead = self.loaded = 0
-            self.residue_next = self.carry_next = self.residue = self.p = 0
-        elif int_mode:
-            self.p = 4
-        else:
+            self.residue_next = self.carry_next = self.residue = 0
+        elif not int_mode:
             total = residue_ahead + frac
             self.ahead = total & 0x7FFF
             self.carry_ahead = total >> 15
@@ -596,7 +607,6 @@ class Logic:
             self.residue_next = residue_ahead
             self.carry_next = carry_taken
             self.residue = residue_next
-            self.p = 3 + carry_next
 
         # Converter code, from the product that the edge before formed
         g = self.g

@@ -91,6 +91,8 @@ class Session:
                 kind, now = analog.advance()
                 if kind == "ref":
                     break
+                # div comes ahead of fb by the converter's delay, and p is registered on it
+                mirror.div_edge()
                 mirror.fb_edge(analog.q)
                 mirror.pins(analog)
 

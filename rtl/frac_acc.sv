@@ -4,6 +4,7 @@
 
 module frac_acc (
     input  logic        clk,
+    input  logic        div,
     input  logic        rst_n,
     input  logic        int_mode,
     input  logic        hold,
@@ -39,9 +40,9 @@ module frac_acc (
         .carry_out (sum_carry)
     );
 
-    // Register the modulus bits and residues
+    // Register the residues
     // Reset acts as one modulus-11 cycle at residue 0, and the first sum follows it. Hold
-    // clears the same state and sets modulus 8 for the band search.
+    // clears the same state, and p then sets modulus 8 for the band search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ahead        <= 15'd0;
@@ -50,7 +51,6 @@ module frac_acc (
             residue_next <= 15'd0;
             carry_next   <= 2'd0;
             residue      <= 15'd0;
-            p            <= 3'd3;
         end else if (hold) begin
             ahead        <= 15'd0;
             carry_ahead  <= 2'd0;
@@ -58,18 +58,30 @@ module frac_acc (
             residue_next <= 15'd0;
             carry_next   <= 2'd0;
             residue      <= 15'd0;
-            p            <= 3'd0;
-        end else if (int_mode) begin
-            p <= 3'd4;
-        end else begin
+        end else if (!int_mode) begin
             ahead        <= sum[14:0];
             carry_ahead  <= {sum_carry, sum[15]};
             loaded       <= 1'b1;
             residue_next <= residue_ahead;
             carry_next   <= carry_taken;
             residue      <= residue_next;
-            p            <= 3'd3 + {1'b0, carry_next};
         end
+    end
+
+    // Register the modulus bits on the divider's own edge
+    // The MMD loads p about 4.3 ns after div, and the DTC can take 2.7 ns of that at ss, so p
+    // launched from fb would reach it a cycle late for high codes. div of cycle k falls between fb
+    // edges k-1 and k, and p takes the state that fb edge k would give it, which applies cycle k
+    // its own modulus. hold, int_mode and carry_next come from fb edge k-1 at the latest.
+    always_ff @(posedge div or negedge rst_n) begin
+        if (!rst_n)
+            p <= 3'd3;
+        else if (hold)
+            p <= 3'd0;
+        else if (int_mode)
+            p <= 3'd4;
+        else
+            p <= 3'd3 + {1'b0, carry_next};
     end
 
 endmodule

@@ -4,6 +4,7 @@
 
 module loop_logic (
     input  logic        clk,
+    input  logic        div,
     input  logic        rst_n,
     input  logic        q,
     input  logic        int_mode,
@@ -25,6 +26,7 @@ module loop_logic (
 
     frac_acc accumulator (
         .clk          (clk),
+        .div          (div),
         .rst_n        (rst_n),
         .int_mode     (int_mode),
         .hold         (1'b0),

@@ -5,6 +5,7 @@
 module meitune_ctrl (
     input  logic        ref_clk,
     input  logic        fb,
+    input  logic        div,
     input  logic        rst_n,
     input  logic        q,
     input  logic        lock,
@@ -223,6 +224,7 @@ module meitune_ctrl (
 
     frac_acc accumulator (
         .clk          (fb),
+        .div          (div),
         .rst_n        (fb_rst_n),
         .int_mode     (int_mode_active),
         .hold         (hold_fb),

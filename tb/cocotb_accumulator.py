@@ -7,6 +7,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
+from divider import divider_edges
+
 CASES = tomllib.loads(
     (Path(__file__).resolve().parents[1] / "tests" / "cases" / "logic.toml").read_text()
 )
@@ -28,6 +30,7 @@ def reference(frac, count):
 async def modulus_sequence(dut):
     cycles = CASES["accumulator"]["cycles"]
     Clock(dut.clk, PERIOD_PS, unit="ps", impl="gpi").start(start_high=False)
+    cocotb.start_soon(divider_edges(dut.div, dut.clk, PERIOD_PS))
 
     for frac in CASES["accumulator"]["words"]:
         await Timer(1000, unit="ps")

@@ -9,6 +9,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
+from divider import divider_edges
 from sampler import TRIM_MID, TRIM_STEP_PS, LoopSampler
 
 CASES = tomllib.loads(
@@ -32,6 +33,7 @@ def gain_steps(dut):
 def start_clock(dut):
     # Hold the clock high for 1.6 ns, the shortest time that the sampler timing allows
     Clock(dut.clk, PERIOD_PS, unit="ps", impl="gpi", period_high=HIGH_PS).start(start_high=False)
+    cocotb.start_soon(divider_edges(dut.div, dut.clk, PERIOD_PS))
 
 
 async def reset_logic(dut, frac, g_preset, lms_mu=GAIN["mu"], lms_en=1, int_mode=0):

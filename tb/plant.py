@@ -130,6 +130,7 @@ class Loop:
         dut.rst_n.value = 0
         dut.ref_clk.value = 0
         dut.fb.value = 0
+        dut.div.value = 0
         dut.q.value = 0
         dut.lock.value = 1
         dut.hi.value = 0
@@ -151,12 +152,13 @@ class Loop:
             kind, time_s = self.plant.advance()
             edge_ps = self.origin_ps + round(time_s * 1e12)
             await self._falls_before(edge_ps, kind)
-            await self._wait(edge_ps)
             if kind == "ref":
+                await self._wait(edge_ps)
                 await self._ref_edge()
                 if until is not None and until(self):
                     return True
             else:
+                await self._div_edge(self.origin_ps + round(self.plant.div_s * 1e12), edge_ps)
                 await self._fb_edge()
         return False
 
@@ -235,8 +237,18 @@ class Loop:
             dut.write.value = 1
             self.writing = True
 
+    async def _div_edge(self, div_ps, edge_ps):
+        # Raise div at the MMD's edge, or just ahead of fb where an earlier edge was driven since
+        dut = self.dut
+        now = get_sim_time("ps")
+        await self._wait(min(max(div_ps, now + 1), edge_ps - 1))
+        dut.div.value = 1
+        await Timer(1, unit="ps")
+        await self._wait(edge_ps)
+
     async def _fb_edge(self):
         dut = self.dut
+        dut.div.value = 0
         dut.fb.value = 1
         self.falls["fb"] = get_sim_time("ps") + FB_HIGH_PS
         await Timer(1, unit="ps")

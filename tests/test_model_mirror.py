@@ -44,7 +44,9 @@ SCENARIOS = {
 
 
 def record(scenario):
-    """Edges, inputs and outputs of the mirror closed around the plant, from power-up."""
+    """Edges, inputs and outputs of the mirror closed around the plant, from power-up.
+
+    Each event holds the register write of a reference edge, or the div time of an fb edge."""
     if scenario.get("railed"):
         params = plant_params(scale_hz=scenario["scale_hz"])
         analog = RailedAnalog(params, temp_c=scenario["temp_c"], seed=5)
@@ -60,9 +62,10 @@ def record(scenario):
         lock, hi = analog.lock, analog.hi
         kind, now = analog.advance()
         if kind == "fb":
+            mirror.div_edge()
             mirror.fb_edge(analog.q)
             outputs = {"p": mirror.p, "d": mirror.d, "byp": mirror.byp, "o": mirror.o}
-            events.append(("fb", now, None, analog.q, outputs, analog.lock, analog.hi))
+            events.append(("fb", now, analog.div_s, analog.q, outputs, analog.lock, analog.hi))
         else:
             queue += scenario["writes"].get(count, [])
             if count in scenario["temps"]:
@@ -109,6 +112,7 @@ async def replay(dut, name):
     dut.rst_n.value = 0
     dut.ref_clk.value = 0
     dut.fb.value = 0
+    dut.div.value = 0
     dut.q.value = 0
     dut.lock.value = 1
     dut.hi.value = 0
@@ -127,7 +131,8 @@ async def replay(dut, name):
     # Drive each edge, compare, then set the inputs for the next edges
     mismatches = []
     falls = {}
-    for index, (kind, time_s, write, q, outputs, lock, hi) in enumerate(events):
+    for index, (kind, time_s, extra, q, outputs, lock, hi) in enumerate(events):
+        write = extra if kind == "ref" else None
         edge = origin + round(time_s * 1e12)
         for clock, fall in sorted(falls.items(), key=lambda item: item[1]):
             if fall <= edge:
@@ -137,8 +142,15 @@ async def replay(dut, name):
         if kind == "ref" and write is not None:
             await settle(dut, edge - 20)
             dut.address.value, dut.write_data.value, dut.write.value = write[0], write[1], 1
+        if kind == "fb":
+            # Raise div at the MMD's edge, or just ahead of fb where an earlier edge came since
+            div = origin + round(extra * 1e12)
+            await settle(dut, min(max(div, get_sim_time("ps") + 1), edge - 1))
+            dut.div.value = 1
+            await Timer(1, unit="ps")
         await settle(dut, edge)
         clock = "ref_clk" if kind == "ref" else "fb"
+        dut.div.value = 0
         getattr(dut, clock).value = 1
         falls[clock] = edge + (5_000 if kind == "ref" else 1_500)
         await Timer(10, unit="ps")

@@ -153,6 +153,7 @@ def test_accumulator_moduli_and_codes():
     mirror.state = ctrl.CLOSE
     moduli, codes = [], []
     for _ in range(40):
+        mirror.div_edge()
         mirror.fb_edge(0)
         moduli.append(8 + mirror.p)
         codes.append(mirror.d)
