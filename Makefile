@@ -9,7 +9,7 @@ PYTHON  ?= python3
 AT       = $(if $(TEMP),--at temp=$(TEMP))
 JOINED   = build/layout/vco_joined.spice
 
-.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic flow layout extract layout-plot datasheet clean
+.PHONY: test unit signoff bench dtc-sweep loop pending model fit tempsweep plots logic flow flow-delays layout extract layout-plot datasheet clean
 
 # Unit tests, then sign-off of every configuration
 test: unit signoff pending
@@ -70,6 +70,10 @@ FLOW_THREADS ?= 2
 
 flow:
 	$(PYTHON) flow/flow.py --threads $(FLOW_THREADS)
+
+# The same flow, writing the routed logic's delays for the co-simulation to flow/delays.toml
+flow-delays:
+	$(PYTHON) flow/flow.py --threads $(FLOW_THREADS) --write-delays
 
 # Model parameters of one corner from its block simulations
 fit: $(JOINED)
