@@ -527,7 +527,6 @@ class Logic:
         self.count = 0
         self.ahead = 0
         self.carry_ahead = 0
-        self.loaded = 0
         self.residue_next = 0
         self.carry_next = 0
         self.residue = 0
@@ -593,17 +592,18 @@ class Logic:
         running = not int_mode and not hold
         frac = self.frac_active
         frac_zero = (frac & 0x7FFF) == 0
-        residue_ahead = self.ahead if self.loaded else frac & 0x7FFF
-        carry_taken = self.carry_ahead if self.loaded else frac >> 15
+        # hold preloads ahead with the word, its value one sum from residue 0
+        residue_ahead = self.ahead
+        carry_taken = self.carry_ahead
         residue_next, carry_next, residue = self.residue_next, self.carry_next, self.residue
         if hold:
-            self.ahead = self.carry_ahead = self.loaded = 0
+            self.ahead = frac & 0x7FFF
+            self.carry_ahead = frac >> 15
             self.residue_next = self.carry_next = self.residue = 0
         elif not int_mode:
             total = residue_ahead + frac
             self.ahead = total & 0x7FFF
             self.carry_ahead = total >> 15
-            self.loaded = 1
             self.residue_next = residue_ahead
             self.carry_next = carry_taken
             self.residue = residue_next

@@ -238,18 +238,33 @@ module dtc_lms (
     prefix_add #(.Width(LowWidth)) gain_low_adder (
         .a(gain_low), .b(addend[LowWidth-1:0]), .carry_in(add_one), .sum(gain_low_sum),
         .carry_out(gain_low_carry));
-    prefix_add #(.Width(HighWidth+2)) gain_high_adder (
-        .a({2'b00, gain_high}), .b(high_addend), .carry_in(high_carry), .sum(high_sum),
+    // Carry select: both sums and their saturations are formed, and the registered carry from
+    // the low half picks one, so that it stays out of the adder.
+    logic [HighWidth+1:0]   high_sum_0;
+    logic [HighWidth+1:0]   high_sum_1;
+    logic [HighWidth-1:0]   high_next_0;
+    logic [HighWidth-1:0]   high_next_1;
+
+    prefix_add #(.Width(HighWidth+2)) gain_high_adder_0 (
+        .a({2'b00, gain_high}), .b(high_addend), .carry_in(1'b0), .sum(high_sum_0),
+        .carry_out());
+    prefix_add #(.Width(HighWidth+2)) gain_high_adder_1 (
+        .a({2'b00, gain_high}), .b(high_addend), .carry_in(1'b1), .sum(high_sum_1),
         .carry_out());
 
-    always_comb begin
-        if (high_sum[HighWidth+1])
-            high_next = '0;
-        else if (high_sum[HighWidth])
-            high_next = '1;
+    function automatic logic [HighWidth-1:0] saturate(input logic [HighWidth+1:0] total);
+        if (total[HighWidth+1])
+            return '0;
+        else if (total[HighWidth])
+            return '1;
         else
-            high_next = high_sum[HighWidth-1:0];
-    end
+            return total[HighWidth-1:0];
+    endfunction
+
+    assign high_next_0 = saturate(high_sum_0);
+    assign high_next_1 = saturate(high_sum_1);
+    assign high_sum = high_carry ? high_sum_1 : high_sum_0;
+    assign high_next = high_carry ? high_next_1 : high_next_0;
 
     assign gain = {gain_high, gain_low};
 

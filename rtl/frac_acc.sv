@@ -2,7 +2,12 @@
 
 `timescale 1ps/1ps
 
-module frac_acc (
+module frac_acc #(
+    // 1 where hold follows every reset (meitune_ctrl): hold preloads the word into ahead, and no
+    // select sits in the adder's loop. 0 where the top leaves reset without hold (loop_logic):
+    // ahead starts unloaded and the word stands in for it until the first sum.
+    parameter bit PreloadInHold = 0
+) (
     input  logic        clk,
     input  logic        div,
     input  logic        rst_n,
@@ -26,10 +31,16 @@ module frac_acc (
 
     // Add the word two cycles ahead
     // The DTC code takes two cycles from the residue, so the sum runs two cycles ahead of p.
-    // After reset or hold the register ahead is not yet loaded, and its value, one sum from
-    // residue 0, is the word itself.
-    assign residue_ahead = loaded ? ahead : frac[14:0];
-    assign carry_taken = loaded ? carry_ahead : {1'b0, frac[15]};
+    // After hold the register ahead holds its value one sum from residue 0, the word itself,
+    // which hold preloads. Without that preload (PreloadInHold = 0) ahead is not yet loaded after
+    // reset, and the word stands in for it.
+    if (PreloadInHold) begin : preload
+        assign residue_ahead = ahead;
+        assign carry_taken = carry_ahead;
+    end else begin : select
+        assign residue_ahead = loaded ? ahead : frac[14:0];
+        assign carry_taken = loaded ? carry_ahead : {1'b0, frac[15]};
+    end
     assign frac_zero = (frac[14:0] == 15'd0);
 
     prefix_add #(.Width(16)) adder (
@@ -52,8 +63,8 @@ module frac_acc (
             carry_next   <= 2'd0;
             residue      <= 15'd0;
         end else if (hold) begin
-            ahead        <= 15'd0;
-            carry_ahead  <= 2'd0;
+            ahead        <= PreloadInHold ? frac[14:0] : 15'd0;
+            carry_ahead  <= PreloadInHold ? {1'b0, frac[15]} : 2'd0;
             loaded       <= 1'b0;
             residue_next <= 15'd0;
             carry_next   <= 2'd0;

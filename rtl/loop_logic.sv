@@ -24,7 +24,8 @@ module loop_logic (
     logic [13:0] g;
     logic        lms_sat;
 
-    frac_acc accumulator (
+    // This top leaves reset without hold, so the word stands in for the unloaded sum
+    frac_acc #(.PreloadInHold(0)) accumulator (
         .clk          (clk),
         .div          (div),
         .rst_n        (rst_n),

@@ -222,7 +222,8 @@ module meitune_ctrl (
             lms_enable <= lms_en && lms_run;
     end
 
-    frac_acc accumulator (
+    // hold follows every reset of the fb side, and preloads the accumulator
+    frac_acc #(.PreloadInHold(1)) accumulator (
         .clk          (fb),
         .div          (div),
         .rst_n        (fb_rst_n),
