@@ -49,3 +49,65 @@ The p outputs need p launched from div, from a sum one edge further ahead, with 
 p crossings constrained by the DTC's largest delay. The internal paths need the `loaded` select out of
 the adder's loop (a preload during hold, which the co-simulation top must then also apply) and one more
 register in the product and in each gain half.
+
+## Fourth try: constraints at the rates the paths run, p on div (finding 68)
+
+`flow/meitune_ctrl.sdc` now times fb and div at 7.85 ns, the shortest fb period in lock (a carry cycle of
+modulus 12 at 1.27 GHz, 9.449 ns, less the DTC's code 0 to 255 range at ss, 1.601 ns from
+`doc/dtc-linearity.md`). fb carries the DTC's largest delay, 2.72 ns at ss, as a source latency equal
+early and late, so fb to fb paths keep no spread, and the fb to div crossing into the p register is timed
+for setup with fb launched 2.72 ns after div. For hold, an inter-clock hold uncertainty from fb to div of
+0.05 + 2.72 - 0.63 ns moves that launch back to 0.63 ns, the DTC's smallest delay (code 0 at ff,
+finding 67). The reports show both: carry_next into p at the slow corner is launched at
+2.72 + 1.39 ns of fb tree and captured at 7.85 + 0.63 ns of div tree, and at the fast corner the hold
+check adds 2.14 ns to the div edge. The paths that run during band search (search counter, fb-side
+synchronisers, the hold fan-out from release_sync, the resets from fb_reset, the preset load) are bounded
+at 5.5 ns with set_max_delay into fb endpoints; into the p register they are the crossing above. p has an
+output delay on div of 7.85 - (4.14 - 0.15) ns: div to m1 at 1.27 GHz is 4.14 ns at ff (finding 67's
+4.27 ns at 1.23 GHz less five MMD clock periods, plus five at 1.27 GHz; 4.24 at ss, 4.18 at tt), and
+0.15 ns is allowed for the setup of `mmd_flop`, which no run has measured. d, byp and o have 2.72 ns plus
+0.3 ns for the converter's setup (the earlier allowance, also not measured). The 2.72 ns is finding 68's
+figure; finding 67's transistor run gave 2.68 ns at ss (1.71 V, 125 C), so 2.72 ns is on the safe side.
+
+Each try, routed, timed by `flow/flow.py` at each corner on its own with the 5 % derate (slack in ns):
+
+| try | change | setup slow | setup fast | hold slow | hold fast | router, DRC, LVS, antenna | power (mW) |
+|---|---|---|---|---|---|---|---|
+| 4a (328c89a SDC on 71100a1 RTL) | new constraints only | -2.77 | -1.00 | +0.30 | +0.11 | 0, 0, 0, 0 | 6.26 |
+| 4b (c269129) | int_mode into div bounded as a held word, accumulator preloaded in hold, gain high half by carry select | +0.014 | +0.219 | +0.233 | +0.077 | 0, 0, 0, 0 | 6.42 |
+
+Try 4a, endpoint groups at the slow corner:
+
+| endpoint | slack | cause |
+|---|---|---|
+| p register D (div) | -2.77 to -2.55 | int_mode_active (ref_clk) into p: the held-word bound named only fb as its target, so the path was timed ref_clk to div |
+| lms.gain_high (fb) | -0.34 to -0.16 | the registered low-half carry entered the high half's prefix adder as its carry in, which ABC mapped as a maj3 ripple |
+| p outputs (div) | +1.38 | |
+| everything else | >= 0 | the product and the accumulator, which failed at 5.5 ns, pass at 7.85 ns |
+
+The loaded select that the third try named did not show at 7.85 ns after routing (it did at global
+routing, lms.partial -0.59 ns), and was taken out anyway as planned: in `meitune_ctrl` hold loads the word
+into `ahead`, which is the value one sum from residue 0, so `residue_ahead` is `ahead` itself and no select
+sits in the adder's loop or before the recoder. Every reset of the fb side is followed by hold (release_sync
+resets to hold), so the sequence after reset is unchanged. `loop_logic`, which ties hold to 0, keeps the
+select through the parameter `PreloadInHold = 0` (the default, which the accumulator's own cocotb cases
+also use), so its behaviour after reset is unchanged. The mirror (`model/logic.py`) preloads in hold and
+has lost `loaded`. The gain's high half forms both sums (carry in 0 and 1) and both saturations, and the
+registered carry picks one. Unit tests, mirror and synthesis: 76 passed.
+
+Try 4b, endpoint groups (worst five each):
+
+| group | setup at slow | hold at fast |
+|---|---|---|
+| fb internal | lms.d[5] +0.01, lms.d[1] +0.06, lms.step[14] +0.10 | lms.step_taken +0.11, lms.high_addend +0.15 |
+| fb to div, p register | p[2] D +1.10, p[0] D +1.97 (carry_next, hold_fb); recovery from fb_reset +2.07 | p D +1.23 to +1.33; removal +1.30 |
+| p outputs (div) | +1.94 | +0.39 |
+| d, byp, o outputs (fb) | o[1] +1.92 | |
+| search-rate bounds and crossings (path delay) | search.measured +2.72; fb internal from the search registers >= +5.4 | |
+| asynchronous (recovery, removal) | +2.07 | lms.step_taken reset +0.08 |
+| ref_clk | en_bias +0.29 | lock_sync +0.14 |
+
+The worst fb path is now the code d, the 20-bit carry and the select of the high sums, at +0.01 ns: no
+margin, so a change elsewhere may need a register there. The routed delays for the co-simulation are in
+`flow/delays.toml` (p after div 1.76 ns at the slow liberty, 0.88 typical, 0.56 fast; d, byp and o after fb
+2.58, 1.39 and 0.93 ns).
