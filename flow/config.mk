@@ -8,6 +8,9 @@ export VERILOG_FILES   = $(filter-out %/loop_logic.sv,$(wildcard $(ROOT)/rtl/*.s
 export VERILOG_INCLUDE_DIRS = $(ROOT)/rtl
 export SDC_FILE        = $(ROOT)/flow/meitune_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
+# The kit's clock gate in rtl/clock_gate.sv
+export VERILOG_DEFINES = -D MEITUNE_KIT_CELLS
+export SYNTH_SLANG_ARGS = --blackboxed-module sky130_fd_sc_hd__dlclkp_1
 
 # Leave adders to ABC, since the kit's full-adder cells give long ripple chains
 export ADDER_MAP_FILE :=

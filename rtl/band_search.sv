@@ -68,8 +68,17 @@ module band_search (
     assign distance = keep ? scaled - target : target - scaled;
     assign off_target = distance > OffTargetLimit;
 
+    // Gate the clock of the decision while it is idle
+    // With phase Idle, run equal to run_seen, and done and window low, every register below keeps
+    // its value, which is the state through lock.
+    logic active;
+    logic search_clk;
+
+    assign active = (phase != Idle) || (run != run_seen) || done || window;
+    clock_gate search_gate (.clk(clk), .en(active), .gclk(search_clk));
+
     // Decide the band from the MSB down
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase    <= Idle;
             run_seen <= 1'b0;
