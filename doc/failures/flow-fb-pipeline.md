@@ -111,3 +111,21 @@ The worst fb path is now the code d, the 20-bit carry and the select of the high
 margin, so a change elsewhere may need a register there. The routed delays for the co-simulation are in
 `flow/delays.toml` (p after div 1.76 ns at the slow liberty, 0.88 typical, 0.56 fast; d, byp and o after fb
 2.58, 1.39 and 0.93 ns).
+
+### Logic power: clock gate on band search's idle bank (try 4c)
+
+The reference side of band search (phase, timer, trial, band, window, counted, sample, measured, done,
+fail, run_seen: 48 flops) keeps every value while phase is Idle, run equals run_seen, and done and window
+are low, which is its state through lock. Its clock now goes through `rtl/clock_gate.sv`: with
+`MEITUNE_KIT_CELLS` (set in `flow/config.mk` with `VERILOG_DEFINES`, and the cell blackboxed for slang with
+`SYNTH_SLANG_ARGS`) it is the kit's `sky130_fd_sc_hd__dlclkp_1`; without it (Icarus, the generic synthesis
+check) the enable is taken on the falling edge, which gives the same gated edges. The kit names the cell
+with its drive, `dlclkp_1`; `dlclkp` alone does not elaborate. Unit tests, mirror and synthesis: 76 passed.
+
+`make flow` at this commit (3 threads): setup +0.301 ns slow, +0.225 ns fast; hold +0.053 ns slow,
++0.038 ns fast (removal of search.timer's reset, the new worst hold); router, DRC, LVS and antenna 0.
+Worst setup per group at the slow corner: fb accumulator.carry_ahead +0.32, div p[2] D +1.52, p outputs
+and d/byp/o outputs above +1.9, path delay (search rate) +2.65, asynchronous +1.94, ref_clk `fast`
++0.30. Logic power at the workload 5.62 mW (from 6.42 mW in try 4b): sequential 2.62, clock 2.33,
+combinational 0.68 mW, still above the 3 mW stretch budget. The registers bank and the sequencer are the
+next reference-side banks that sit idle in lock.
