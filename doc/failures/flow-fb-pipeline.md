@@ -75,6 +75,7 @@ Each try, routed, timed by `flow/flow.py` at each corner on its own with the 5 %
 |---|---|---|---|---|---|---|---|
 | 4a (328c89a SDC on 71100a1 RTL) | new constraints only | -2.77 | -1.00 | +0.30 | +0.11 | 0, 0, 0, 0 | 6.26 |
 | 4b (c269129) | int_mode into div bounded as a held word, accumulator preloaded in hold, gain high half by carry select | +0.014 | +0.219 | +0.233 | +0.077 | 0, 0, 0, 0 | 6.42 |
+| 4c (3bad842) | band search's reference-side bank on the kit's clock gate (below) | +0.301 | +0.225 | +0.053 | +0.038 | 0, 0, 0, 0 | 5.62 |
 
 Try 4a, endpoint groups at the slow corner:
 
@@ -108,9 +109,10 @@ Try 4b, endpoint groups (worst five each):
 | ref_clk | en_bias +0.29 | lock_sync +0.14 |
 
 The worst fb path is now the code d, the 20-bit carry and the select of the high sums, at +0.01 ns: no
-margin, so a change elsewhere may need a register there. The routed delays for the co-simulation are in
-`flow/delays.toml` (p after div 1.76 ns at the slow liberty, 0.88 typical, 0.56 fast; d, byp and o after fb
-2.58, 1.39 and 0.93 ns).
+margin, so a change elsewhere may need a register there (in try 4c it came out at +0.32 ns after
+placement moved). The routed delays for the co-simulation are in `flow/delays.toml`, now from try 4c
+(p after div 1.81 ns at the slow liberty, 0.91 typical, 0.58 fast; d, byp and o after fb 2.59, 1.40 and
+0.94 ns; try 4b gave 1.76, 0.88, 0.56 and 2.58, 1.39, 0.93 ns).
 
 ### Logic power: clock gate on band search's idle bank (try 4c)
 
