@@ -185,7 +185,7 @@ while side lt 2
   let side = side + 1
 end
 
-* Check every cycle against the p bits applied after its first edge
+* Check every cycle against the p bits applied after its first edge, and time div to m1
 * Each cycle must match the modulus that the counter set 2.5 ns after the edge
 * that starts it, which is read 4 ns after that edge.
 echo "divider: cycle lengths at 1.2 GHz"
@@ -196,12 +196,15 @@ let hmin = 1
 let hmax = 0
 let dmin = 1
 let dmax = 0
+let lmin = 1
+let lmax = 0
 meas tran ta when v(div)=$&vhalf rise=1 td=$&t0
 while k lt 8
   let tnext = ta + 200p
   meas tran tb when v(div)=$&vhalf rise=1 td=$&tnext
   meas tran tfall when v(div)=$&vhalf fall=1 td=$&ta
   meas tran tp when v(p0)=$&vhalf cross=1 td=$&ta
+  meas tran tm when v(xmmd.m1)=$&vhalf rise=1 td=$&ta
   let tsample = ta + 4n
   meas tran b0 find v(p0) at=$&tsample
   meas tran b1 find v(p1) at=$&tsample
@@ -225,6 +228,13 @@ while k lt 8
   end
   if delay gt dmax
     let dmax = delay
+  end
+  let load = tm - ta
+  if load lt lmin
+    let lmin = load
+  end
+  if load gt lmax
+    let lmax = load
   end
   let ta = tb
   let k = k + 1
@@ -295,6 +305,8 @@ let div_high_min_ns = hmin * 1e9
 let div_high_max_ns = hmax * 1e9
 let p_delay_min_ns = dmin * 1e9
 let p_delay_max_ns = dmax * 1e9
+let div_to_m1_min_ns = lmin * 1e9
+let div_to_m1_max_ns = lmax * 1e9
 let i_cml2cmos_ma = -1e3 * i_conv
 let i_mmd_ma = -1e3 * i_div
 let i_div2_top_ma = -1e3 * i_top
@@ -315,6 +327,8 @@ echo "div_high_min_ns = $&div_high_min_ns"
 echo "div_high_max_ns = $&div_high_max_ns"
 echo "p_delay_min_ns = $&p_delay_min_ns"
 echo "p_delay_max_ns = $&p_delay_max_ns"
+echo "div_to_m1_min_ns = $&div_to_m1_min_ns"
+echo "div_to_m1_max_ns = $&div_to_m1_max_ns"
 echo "i_cml2cmos_ma = $&i_cml2cmos_ma"
 echo "i_mmd_ma = $&i_mmd_ma"
 echo "i_div2_top_ma = $&i_div2_top_ma"

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time as clock
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -82,6 +83,22 @@ TRAN_FREE_FROM = 20e-9
 # two drivers add about 120 ps more (settling run at tt), so the logic places it that much early
 REFERENCE_DELAY_PS = 420.0
 CLOSE_CYCLE = 2
+
+# Routed logic delays, p after div and d, byp and o after fb, for each corner's Liberty. The slow
+# Liberty is 1.60 V and 100 C, slower than ss at 1.71 V and 125 C, so ss runs with some margin to spare.
+# The co-simulation's 300 ps output delay is part of each bridged delay, and the Verilog adds the rest.
+# A routed delay below it is taken as 300 ps, and the bench says so. The bridge's ramp and the two
+# drivers add about 120 ps more, which is left in, so the bridged outputs arrive a little late.
+DELAYS = ROOT / "flow" / "delays.toml"
+LIBERTY_CORNERS = {"tt": "typical", "ss": "slow", "ff": "fast"}
+BRIDGE_PS = 300.0
+DELAY_KEYS = ("p_ns", "d_ns")
+
+# The transistor MMD loads p on m1, five clk periods after div and a few gate delays more. These are
+# div to m1 less five periods of the 1.2 GHz clk (divider bench, div_to_m1_max_ns, schematic:
+# 4.3945 at tt, 4.4550 at ss, 4.3568 at ff, the latest of eight cycles), and the behavioural MMD reads
+# p that long after five periods of the loop's own clk.
+MMD_LOAD_EXTRA_PS = {"tt": 227.8, "ss": 288.3, "ff": 190.1}
 SETTLE_WAVES = ["ref", "fb", "vtune", "c1", "gate", "lock", "done"]
 
 
@@ -118,6 +135,49 @@ def lock_tune(params, band, temp_c, target_hz):
     if not tuning.knots[0] <= volts <= tuning.knots[-1]:
         raise BenchError(f"band {band} reaches {target_hz / 1e9:.4f} GHz only at {volts:.3f} V, outside the tune window")
     return volts
+
+
+def read_delays(corner, path=DELAYS):
+    """Routed logic delays (ns) at this corner, from the flow's table."""
+    if corner not in LIBERTY_CORNERS:
+        raise BenchError(f"no Liberty corner for {corner!r}, only for {', '.join(LIBERTY_CORNERS)}")
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"routed logic delays: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"routed logic delays: {path} is not TOML ({error})") from None
+    section = table.get(LIBERTY_CORNERS[corner])
+    if not isinstance(section, dict):
+        raise BenchError(f"routed logic delays: {path} has no [{LIBERTY_CORNERS[corner]}] table for {corner}")
+    delays = {}
+    for key in DELAY_KEYS:
+        value = section.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10:
+            raise BenchError(f"routed logic delays: {key} of [{LIBERTY_CORNERS[corner]}] in {path} is {value!r}, "
+                             "not a delay in ns")
+        delays[key] = float(value)
+    return delays
+
+
+def mmd_read_ps(corner, clk_hz):
+    """When the transistor MMD loads p after its own edge, at this corner and clk frequency."""
+    if corner not in MMD_LOAD_EXTRA_PS:
+        raise BenchError(f"no MMD load time for {corner!r}")
+    return 5e12 / clk_hz + MMD_LOAD_EXTRA_PS[corner]
+
+
+def logic_delays(delays, bridged):
+    """Delays (ps) that the Verilog adds to p and to d, byp and o, with the bridge's share taken off
+    the bridged ones."""
+    added = {}
+    for key, name in (("p_ns", "P_PS"), ("d_ns", "D_PS")):
+        routed = delays[key] * 1e3
+        if key in bridged and routed < BRIDGE_PS:
+            print(f"loop: routed {key[0]} delay {routed:.0f} ps is below the {BRIDGE_PS:.0f} ps bridge and "
+                  f"reaches the analog side {BRIDGE_PS - routed:.0f} ps late", flush=True)
+        added[name] = max(routed - BRIDGE_PS, 0.0) if key in bridged else routed
+    return added
 
 
 def gain_reset(path=GAIN_RESET):
@@ -619,14 +679,21 @@ def main():
     print(f"settle_band = {band}")
     print(f"settle_kvco_mhz_v = {params.kvco_hz_v(band, vtune, setting.temp) / 1e6:.5g}")
 
+    # Take the routed logic's delays and the MMD's load time at this corner
+    delays = read_delays(setting.corner)
+    read_ps = mmd_read_ps(setting.corner, target)
+    print(f"loop: routed logic at the {LIBERTY_CORNERS[setting.corner]} corner, p {delays['p_ns']:.3f} ns after div, "
+          f"d, byp and o {delays['d_ns']:.3f} ns after fb; MMD loads p {read_ps / 1e3:.3f} ns after div", flush=True)
+
     # Settling run: close 300 ps off, step once lock has held, LMS frozen from the step on
     stop_ns = settle_stop_ns()
     parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{gain}", "LMS_MU": f"3'd{LMS_MU}",
-                  "READ_PS": f"{5e12 / target:.1f}", "ANCHOR_PS": f"{SETTLE_ANCHOR_NS * 1e3:.1f}",
+                  "READ_PS": f"{read_ps:.1f}", "ANCHOR_PS": f"{SETTLE_ANCHOR_NS * 1e3:.1f}",
                   "LEAD_PS": f"{SETTLE_LEAD_PS + REFERENCE_DELAY_PS:.1f}", "CLOSE_CYCLE": CLOSE_CYCLE,
                   "STEP_CYCLE": SETTLE_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}", "LOCK_CYCLES": LOCK_CYCLES,
                   "MEAN_CYCLES": pattern_cycles(FRAC), "SETTLED_CYCLES": SETTLED_HOLD,
-                  "AFTER_CYCLES": SETTLE_AFTER_CYCLES}
+                  "AFTER_CYCLES": SETTLE_AFTER_CYCLES,
+                  **{name: f"{value:.1f}" for name, value in logic_delays(delays, {"d_ns"}).items()}}
     program = compile_logic(setting.folder, "settle_cosim", parameters)
     deck_params = {**oscillator_params(params, band, setting.temp), "vtune_start": vtune,
                    "trim": trim, "tune_side": float(np.sqrt(params.tune_c_f / 2e-15)),
@@ -656,7 +723,8 @@ def main():
     parameters = {"FRAC": f"16'h{FRAC:04X}", "G_PRESET": f"14'd{settle_cycle['gain'][step]}",
                   "LMS_MU": f"3'd{LMS_MU}", "ANCHOR_PS": f"{TRAN_ANCHOR_NS * 1e3:.1f}",
                   "LEAD_PS": f"{REFERENCE_DELAY_PS - float(np.mean(before)) * 1e12:.1f}", "CLOSE_CYCLE": 0,
-                  "STEP_CYCLE": TRAN_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}"}
+                  "STEP_CYCLE": TRAN_STEP_CYCLE, "STEP_PS": f"{STEP_PS:.1f}",
+                  **{name: f"{value:.1f}" for name, value in logic_delays(delays, {"p_ns", "d_ns"}).items()}}
     program = compile_logic(setting.folder, "loop_cosim", parameters)
     # The anchor's feedback edge comes up to a period after the anchor, and the correction check reads
     # 3.5 ns past the last edge

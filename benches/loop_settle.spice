@@ -60,6 +60,14 @@ xdiv2 divb div vdrv 0 loop_driver
 * wire load
 cdiv div 0 5f
 
+* div buffered for the logic, as in cells/meitune.spice
+xdivi1 div_b div 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdivi2 div_b div vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdivo1 div_out div_b 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdivo2 div_out div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* logic clock pin and its route
+cdivout div_out 0 10f
+
 * tune input of the oscillator: its filter resistor and the varactor gates behind it
 xrtune vtune vtf 0 sky130_fd_pr__res_high_po w=2 l=4.92
 xctune vtf 0 sky130_fd_pr__cap_mim_m3_1 w={tune_side} l={tune_side}
@@ -92,8 +100,8 @@ vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})
 .model to_count dac_bridge out_low=0 out_high=1 t_rise=50p t_fall=50p
 .model to_tick dac_bridge out_low=0 out_high=1 t_rise=5p t_fall=5p
 .model logic d_cosim simulation="ivlng" sim_args=["settle_cosim.vvp"] delay=300p
-ain [div fb q lock rst] [div_d fb_d q_d lock_d rst_d] to_logic
-alogic [div_d fb_d q_d lock_d rst_d] [n13_d n12_d n11_d n10_d n9_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d tick_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d byp_d ref_d close_d done_d] logic
+ain [div div_out fb q lock rst] [div_d div_out_d fb_d q_d lock_d rst_d] to_logic
+alogic [div_d div_out_d fb_d q_d lock_d rst_d] [n13_d n12_d n11_d n10_d n9_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d tick_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d byp_d ref_d close_d done_d] logic
 acount [n13_d n12_d n11_d n10_d n9_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d] [n13 n12 n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0] to_count
 atick [tick_d] [tick] to_tick
 rtick tick 0 1meg

@@ -46,9 +46,11 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 .ends loop_driver
 
 * analog top, oscillator on from the start and the pump enabled by the logic
-xdut ref clk_out fb q lock hi vtune ib_buf en en low close low b0 b1 b2 b3 b4 t0 t1 t2 t3 t0 t1 t2 t3
+xdut ref clk_out fb div_out q lock hi vtune ib_buf en en low close low b0 b1 b2 b3 b4 t0 t1 t2 t3 t0 t1 t2 t3
 + p0 p1 p2 d0 d1 d2 d3 d4 d5 d6 d7 byp o0 o1 o2 o3 o4 vdd 0 meitune
 cload clk_out 0 100f
+* logic clock pin and its route
+cdivout div_out 0 10f
 xbufload ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * logic and reference in Icarus, reset pulsed at the start
@@ -56,8 +58,8 @@ vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 15n 0 15.1n {vdd})
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .model logic d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay=300p
-ain [fb q rst] [fb_d q_d rst_d] to_logic
-alogic [fb_d q_d rst_d] [p2_d p1_d p0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d byp_d ref_d close_d] logic
+ain [fb div_out q rst] [fb_d div_out_d q_d rst_d] to_logic
+alogic [fb_d div_out_d q_d rst_d] [p2_d p1_d p0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d byp_d ref_d close_d] logic
 aout [p2_d p1_d p0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d o4_d o3_d o2_d o1_d o0_d byp_d ref_d close_d] [p2_a p1_a p0_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a o4_a o3_a o2_a o1_a o0_a byp_a ref_a close_a] from_logic
 xp2a p2_a p2_b vdrv 0 loop_driver
 xp2b p2_b p2 vdrv 0 loop_driver

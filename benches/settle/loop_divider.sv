@@ -3,9 +3,11 @@
 
 // The oscillator integrates its cycle count on an analog node, and div rises where that
 // count reaches target, which this module holds as a binary word. Each cycle, READ_PS after
-// the div edge, the modulus is read from p and added to target. The transistor MMD also loads
-// its bits five clk periods after its own edge, so a modulus that the logic sets late is
-// missed here in the same way.
+// the div edge, the modulus is read from p and added to target. READ_PS is the time from div
+// to the transistor MMD's load on m1 at the run's corner, so a modulus that reaches the MMD
+// after its load is missed here in the same way. p changing after the read and before the
+// next div edge counts as a late read. A late p that keeps its value sets the same modulus,
+// so it is not counted.
 //
 // ngspice may step 50 ps or more across the crossing, and the drivers after it then place the
 // edge up to 25 ps off. tick therefore toggles every TICK_PS over a window around the next
@@ -18,14 +20,13 @@ module loop_divider #(
   parameter integer TICKS = 16
 ) (
   input  logic        div,
-  input  logic        fb,
   input  logic [2:0]  p,
   output logic [13:0] target,
   output logic        tick,
   output integer      cycles,
   output integer      late
 );
-  logic   fresh;
+  logic   read;
   real    last_edge;
   real    period;
   real    expected;
@@ -39,7 +40,7 @@ module loop_divider #(
     tick = 1'b0;
     cycles = 0;
     late = 0;
-    fresh = 1'b0;
+    read = 1'b0;
     last_edge = -1.0;
     modulus = 0;
   end
@@ -48,11 +49,10 @@ module loop_divider #(
   always @(posedge div) begin
     period = modulus > 0 ? ($realtime - last_edge) / modulus : 0.0;
     last_edge = $realtime;
-    fresh = 1'b0;
+    read = 1'b0;
     #(READ_PS);
-    if (!fresh)
-      late = late + 1;
     modulus = 8 + p;
+    read = 1'b1;
     cycles = cycles + modulus;
     target = target + 14'(modulus);
 
@@ -70,6 +70,8 @@ module loop_divider #(
     end
   end
 
-  // Mark the modulus bits once the logic has clocked them for this cycle
-  always @(posedge fb) fresh = 1'b1;
+  // Count modulus bits that arrive after this cycle's read
+  always @(p)
+    if (read)
+      late = late + 1;
 endmodule

@@ -7,6 +7,8 @@ module settle_cosim #(
   parameter logic [2:0]  LMS_MU = 3'd4,
   parameter logic        INT_MODE = 1'b0,
   parameter real         READ_PS = 4100.0,
+  parameter real         P_PS = 0.0,
+  parameter real         D_PS = 0.0,
   parameter real         ANCHOR_PS = 20000.0,
   parameter real         LEAD_PS = 300.0,
   parameter integer      CLOSE_CYCLE = 2,
@@ -18,6 +20,7 @@ module settle_cosim #(
   parameter integer      AFTER_CYCLES = 150
 ) (
   input  logic       div,
+  input  logic       div_out,
   input  logic       fb,
   input  logic       q,
   input  logic       outside,
@@ -32,12 +35,17 @@ module settle_cosim #(
   output logic       done
 );
   logic [2:0] p;
+  logic [2:0] p_logic;
+  logic [7:0] d_logic;
+  logic [4:0] o_logic;
+  logic       byp_logic;
+  logic [2:0] p_ended;
   logic       frozen;
   integer     cycles;
   integer     late;
   integer     log_file;
 
-  loop_divider #(.READ_PS(READ_PS)) divider (.div, .fb, .p, .target, .tick, .cycles, .late);
+  loop_divider #(.READ_PS(READ_PS)) divider (.div, .p, .target, .tick, .cycles, .late);
 
   // Step the reference once lock has held, by STEP_CYCLE at the latest, with the gain loop frozen from then on
   loop_reference #(
@@ -47,13 +55,23 @@ module settle_cosim #(
   ) reference (.fb, .outside, .ref_clk, .close, .frozen, .done);
 
   loop_logic logic_core (
-    .clk(fb), .rst_n, .q, .int_mode(INT_MODE), .lms_en(!frozen), .lms_mu(LMS_MU),
-    .frac(FRAC), .g_preset(G_PRESET), .p, .d, .o, .byp
+    .clk(fb), .div(div_out), .rst_n, .q, .int_mode(INT_MODE), .lms_en(!frozen), .lms_mu(LMS_MU),
+    .frac(FRAC), .g_preset(G_PRESET), .p(p_logic), .d(d_logic), .o(o_logic), .byp(byp_logic)
   );
+
+  // Delay the outputs as the routed logic does
+  // p stays inside this module and takes its whole delay here. d, byp and o also pass the bridge.
+  always @(p_logic) p <= #(P_PS) p_logic;
+  always @(d_logic) d <= #(D_PS) d_logic;
+  always @(o_logic) o <= #(D_PS) o_logic;
+  always @(byp_logic) byp <= #(D_PS) byp_logic;
+
+  // Keep the modulus of the cycle that div ends
+  always @(posedge div_out) p_ended = p_logic;
 
   // Log codes, output cycles and late modulus reads at every feedback edge
   initial log_file = $fopen("codes.txt", "w");
   always @(posedge fb)
-    $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", $time, p, d, o, logic_core.g, q,
+    $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", $time, p_ended, d_logic, o_logic, logic_core.g, q,
               cycles, logic_core.residue, late);
 endmodule
