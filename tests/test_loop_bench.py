@@ -1,5 +1,7 @@
 """Loop bench measurement tests"""
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -305,7 +307,7 @@ module bench;
   integer cycles, late;
   loop_reference #(.ANCHOR_PS(20000.0), .LEAD_PS(300.0), .CLOSE_CYCLE(2), .STEP_CYCLE(3), .STEP_PS(200.0))
     reference (.fb, .outside(1'b0), .ref_clk, .close, .frozen, .done);
-  loop_divider #(.READ_PS(4100.0)) divider (.div, .fb, .p, .target, .tick, .cycles, .late);
+  loop_divider #(.READ_PS(4100.0)) divider (.div, .p, .target, .tick, .cycles, .late);
   always #5000 fb = !fb;
   initial begin
     #1000 div = 1; #2000 fb = fb; div = 0;
@@ -480,3 +482,154 @@ def test_tank_output_is_half_the_tank():
         loop.tank_output_hz({"time": time, "v(outp)": vectors["v(outp)"]})
     with pytest.raises(loop.BenchError):
         loop.tank_output_hz({name: vector[:1000] for name, vector in vectors.items()})
+
+
+# Routed delays and the MMD's load time
+
+DELAYS_TEXT = """[slow]
+liberty = "sky130_fd_sc_hd__ss_100C_1v60"
+p_ns = 2.298
+d_ns = 2.625
+[typical]
+liberty = "sky130_fd_sc_hd__tt_025C_1v80"
+p_ns = 1.181
+d_ns = 0.21
+[fast]
+liberty = "sky130_fd_sc_hd__ff_n40C_1v95"
+p_ns = 0.762
+d_ns = 0.949
+"""
+
+
+def test_delays_follow_the_corner_and_the_bridge(tmp_path, capsys):
+    table = tmp_path / "delays.toml"
+    table.write_text(DELAYS_TEXT)
+    assert loop.read_delays("ss", table) == {"p_ns": 2.298, "d_ns": 2.625}
+    assert loop.read_delays("ff", table)["p_ns"] == pytest.approx(0.762)
+    # p stays inside the settling run's module, so only d loses the bridge's 300 ps there
+    assert loop.logic_delays(loop.read_delays("ss", table), {"d_ns"}) == pytest.approx({"P_PS": 2298.0, "D_PS": 2325.0})
+    assert loop.logic_delays(loop.read_delays("tt", table), {"p_ns", "d_ns"}) == pytest.approx({"P_PS": 881.0, "D_PS": 0.0})
+    assert "below the 300 ps bridge" in capsys.readouterr().out
+
+
+def test_delays_refuse_a_missing_or_garbled_table(tmp_path):
+    table = tmp_path / "delays.toml"
+    with pytest.raises(loop.BenchError, match="routed logic delays"):
+        loop.read_delays("ss", table)
+    table.write_text("[slow\np_ns = 2.3\n")
+    with pytest.raises(loop.BenchError, match="not TOML"):
+        loop.read_delays("ss", table)
+    table.write_text(DELAYS_TEXT.replace("[fast]", "[quick]"))
+    with pytest.raises(loop.BenchError, match=r"no \[fast\]"):
+        loop.read_delays("ff", table)
+    table.write_text(DELAYS_TEXT.replace("p_ns = 2.298", 'p_ns = "2.298"'))
+    with pytest.raises(loop.BenchError, match="p_ns"):
+        loop.read_delays("ss", table)
+    table.write_text(DELAYS_TEXT.replace("d_ns = 2.625\n", ""))
+    with pytest.raises(loop.BenchError, match="d_ns"):
+        loop.read_delays("ss", table)
+    with pytest.raises(loop.BenchError):
+        loop.read_delays("sf", table)
+
+
+def test_mmd_reads_five_periods_and_its_gates_after_div():
+    assert loop.mmd_read_ps("ss", 1.2e9) == pytest.approx(4455.0, abs=0.5)
+    assert loop.mmd_read_ps("tt", 1.2e9) == pytest.approx(4394.5, abs=0.5)
+    assert loop.mmd_read_ps("ff", 1.2e9) == pytest.approx(4356.8, abs=0.5)
+    with pytest.raises(loop.BenchError):
+        loop.mmd_read_ps("fs", 1.2e9)
+
+
+# Modulus bits against the MMD's load at the slow corner
+
+MODULUS_BENCH = """`timescale 1ps/1fs
+module bench;
+  parameter real READ_PS = 4412.0;
+  parameter real P_PS = 2298.0;
+  parameter real CLK_PS = 824.742;
+  parameter integer READS = 72;
+  logic div = 0, fb = 0, rst_n = 1;
+  logic [2:0] p_logic, p;
+  logic [7:0] d;
+  logic [4:0] o;
+  logic byp, tick;
+  logic [13:0] target;
+  integer cycles, late, last_cycles = 0, reads = 0;
+  real start = 20000.0, dtc_ps;
+
+  loop_logic logic_core (.clk(fb), .div, .rst_n, .q(1'b0), .int_mode(1'b0), .lms_en(1'b0), .lms_mu(3'd4),
+                         .frac(16'h9000), .g_preset(14'd5645), .p(p_logic), .d, .o, .byp);
+  loop_divider #(.READ_PS(READ_PS)) divider (.div, .p, .target, .tick, .cycles, .late);
+
+  // p reaches the MMD P_PS after the logic sets it
+  always @(p_logic) p <= #(P_PS) p_logic;
+
+  // DTC from 1.08 ns at code 0 to 2.68 ns at code 255 (transistor runs at ss)
+  always @(posedge div) begin
+    dtc_ps = 1080.0 + 1600.0 * d / 255.0;
+    fb <= #(dtc_ps) 1'b1;
+    fb <= #(dtc_ps + 2000.0) 1'b0;
+  end
+
+  // Raise div once the clk count reaches the sum of the moduli read
+  initial begin
+    #500 rst_n = 0;
+    #500 rst_n = 1;
+    #(start - $realtime) div = 1;
+    #2000 div = 0;
+  end
+  always @(cycles) if (cycles > 0) begin
+    $display("modulus %0d", cycles - last_cycles);
+    last_cycles = cycles;
+    reads = reads + 1;
+    if (reads == READS) begin
+      $display("late %0d", late);
+      $finish;
+    end
+    #(start + cycles * CLK_PS - $realtime) div = 1;
+    #2000 div = 0;
+  end
+endmodule
+"""
+
+
+def run_modulus_bench(folder, rtl, p_ps):
+    """Moduli read by the behavioural MMD and its late count, with the loop logic of folder rtl."""
+    print(f"modulus bench: {rtl}, p {p_ps:.0f} ps after its clock", flush=True)
+    bench = folder / "bench.sv"
+    bench.write_text(MODULUS_BENCH)
+    program = folder / "bench.vvp"
+    read_ps = loop.mmd_read_ps("ss", 1.2125e9)
+    command = ["iverilog", "-g2012", "-s", "bench", "-o", str(program), "-y", str(rtl), "-Y", ".sv", "-I", str(rtl),
+               f"-Pbench.READ_PS={read_ps:.1f}", f"-Pbench.P_PS={p_ps:.1f}",
+               str(rtl / "loop_logic.sv"), str(loop.BENCHES / "settle" / "loop_divider.sv"), str(bench)]
+    subprocess.run(command, check=True, capture_output=True)
+    lines = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True).stdout.split("\n")
+    moduli = [int(line.split()[1]) for line in lines if line.startswith("modulus ")]
+    late = [int(line.split()[1]) for line in lines if line.startswith("late ")]
+    assert len(late) == 1, "the modulus bench ended without its late count"
+    return moduli, late[0]
+
+
+def test_p_on_div_is_loaded_on_time_at_ss(tmp_path):
+    # The slow corner's routed p, loaded on the MMD's m1 at ss: every carry lands
+    delays = loop.read_delays("ss")
+    moduli, late = run_modulus_bench(tmp_path, ROOT / "rtl", delays["p_ns"] * 1e3)
+    assert late == 0
+    # Reset gives one modulus 11, then FRAC 0x9000 gives 12 seven times and 13 once in every eight (N 12.125)
+    assert moduli[0] == 11
+    assert moduli[1:65] == ([12] * 7 + [13]) * 8
+    assert np.mean(moduli[1:65]) == 12.125
+
+
+def test_p_on_fb_misses_its_load_at_ss(tmp_path):
+    # The planted bug registers p on fb again, with finding 67's routed 2.81 ns after fb
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    patch = ROOT / "tests" / "faults" / "p_on_fb.patch"
+    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True, capture_output=True)
+    assert "posedge clk or negedge rst_n) begin\n        if (!rst_n)\n            p <=" in (rtl / "frac_acc.sv").read_text()
+    moduli, late = run_modulus_bench(tmp_path, rtl, 2810.0)
+    # The carrying cycles have the highest codes, so each modulus 13 reaches the MMD late and is lost
+    assert late > 0
+    assert np.mean(moduli[1:65]) == 12.0
