@@ -303,6 +303,11 @@ left to the model bench.
    the model cycle by cycle. It also reads its own clk frequency ahead of the first reference edge against
    the fitted curve (`tran_free_gap_pct`).
 
+In both runs the logic's outputs take the delays of the routed logic at the corner, from `flow/delays.toml`
+(p after div_out, and d, byp and o after fb), and the settling run's MMD reads p when the transistor MMD
+loads it. `doc/modulus-timing.md` gives the figures, and the bench stops with an error when the table is
+missing or unreadable.
+
 `locked` needs both runs: in the settling run 64 consecutive cycles inside the lock detector's window with
 the output count right, held to the end, and a mean phase error over the fractional pattern that stays
 within a 20 ps band for 32 cycles up to the step; in the transistor run the right output count in every divider cycle and a correction of the right
@@ -325,6 +330,7 @@ transistor run with `tran_`.
 | ref | in | 100 MHz reference |
 | clk_out | out | 1.17 to 1.23 GHz output, for up to 100 fF |
 | fb, q | out | DTC output (the logic's second clock) and sampler output, to the logic |
+| div_out | out | MMD output, buffered, the clock of the logic's modulus register |
 | lock | out | lock detector, high outside the window |
 | hi | out | sense comparator, high when the replica I R at code s is above its target |
 | vtune | analog | tune line, for test |
