@@ -633,3 +633,11 @@ def test_p_on_fb_misses_its_load_at_ss(tmp_path):
     # The carrying cycles have the highest codes, so each modulus 13 reaches the MMD late and is lost
     assert late > 0
     assert np.mean(moduli[1:65]) == 12.0
+
+
+def test_both_tops_compile_with_the_routed_delays(tmp_path):
+    delays = loop.read_delays("ss")
+    for top, bridged in (("settle_cosim", {"d_ns"}), ("loop_cosim", {"p_ns", "d_ns"})):
+        print(f"compile {top}", flush=True)
+        parameters = {name: f"{value:.1f}" for name, value in loop.logic_delays(delays, bridged).items()}
+        assert loop.compile_logic(tmp_path, top, parameters).exists()
