@@ -289,6 +289,8 @@ adrive [clk_d out_d] [clk clkout] cmos_drive
 ain [clk] [clock] cmos_sense
 adiv clock count mmd_ratio
 aout [count] [div] cmos_drive
+* the bench times m1, the register's load, which here follows div
+rm1 div m1 1k
 .ends mmd
 
 .model tank_sense adc_bridge(in_low=0.94 in_high=0.94 rise_delay=1p fall_delay=1p)

@@ -45,6 +45,19 @@ delay of the table above (div to m1 less five periods of 1.2 GHz: 228 ps at tt, 
 ff). A p that changes after that read and before the next div edge counts in `settle_late_reads`. A late
 p with an unchanged value sets the same modulus and is not counted.
 
+The loop bench at ss with these delays (`make loop CORNER=ss`, schematic blocks around the extracted
+oscillator core, FRAC 0x9000) gave the following.
+
+| figure | value |
+|---|---|
+| settle_late_reads | 0 |
+| tran_count_errors | 0 |
+| locked | 1 |
+| step_mismatch_pct | 13.75 (settling run 11.92, transistor run 13.75) |
+| power_mw | 7.801 |
+
+The bench was not run at tt or ff with these delays.
+
 ## Test
 
 `tests/test_loop_bench.py` runs `loop_logic` with the behavioural MMD in Icarus at ss: the MMD reads p at
