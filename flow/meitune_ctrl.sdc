@@ -121,6 +121,12 @@ set held_words [get_cells {frac_active* g_preset* int_mode_active* lms_mu_active
 set_max_delay -ignore_clock_latency [expr {2 * $search_period}] -from $held_words -to [get_clocks {fb div}]
 set_false_path -hold -from $held_words -to [get_clocks {fb div}]
 
+# FRAC into the accumulator's preload
+# Hold loads FRAC into ahead on every held edge, and the last held edge can come one fb period after
+# a write that drops hold on the same reference edge, so this path has one period at the search rate.
+set_max_delay -ignore_clock_latency $search_period -from [get_cells frac_active*] \
+    -to [get_cells {accumulator.ahead* accumulator.carry_ahead*}]
+
 # fb to ref_clk, synchronisers
 # running and lms_sat enter two-flop synchronisers.
 set ref_sync [get_cells {search.busy_sync.meta* sat_sync.meta*}]
