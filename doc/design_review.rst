@@ -543,3 +543,50 @@ operands, and the old and new mirrors closed around the cocotb sampler). It foun
      - note
      - None needed. The mirror does the same.
      - ``tests/test_model_mirror.py`` (its scenarios do not drive G to an end).
+
+Findings of the plan's review on the modulus timing
+---------------------------------------------------
+
+The plan's review of the pipelined logic ran the MMD and DTC on transistors and timed the routed logic
+against them. These findings keep the plan's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 67 (plan)
+     - p was launched from fb. The MMD loads p on m1 4.31 to 4.37 ns after div, the DTC takes up to
+       2.68 ns at ss and the routed logic put p on its pin 2.81 ns after fb, so at ss every cycle with a
+       code above about 61 loaded p a cycle late. Those are the cycles that carry, so 0x9000 ran at N
+       12.000. The co-simulation gave the logic 300 ps and read p at a fixed 4.1 ns, so no bench showed it.
+     - blocking
+     - p is registered on div_out, the MMD's output through a two-inverter buffer in
+       ``cells/meitune.spice``. The co-simulation delays p after div_out and d, byp and o after fb by the
+       routed logic's delays at the corner (``flow/delays.toml``, written by ``flow/flow.py
+       --write-delays``), and its behavioural MMD reads p at the transistor MMD's load time, which the
+       divider bench now prints (``div_to_m1_max_ns``).
+     - ``tests/test_loop_bench.py`` (p on div gives no late read and N 12.125 at ss; the deliberate bug
+       ``tests/faults/p_on_fb.patch`` gives late reads and N 12.000). Row lock at ss with the routed
+       delays (``settle_late_reads``, ``tran_count_errors``). ``doc/modulus-timing.md``.
+   * - 68 (plan)
+     - The SDC timed the whole fb side at 5.5 ns, a rate at which the accumulator, product, code and LMS
+       never run, subtracted clock to Q from p's output delay, and left out the MMD's own div to m1.
+     - serious
+     - fb and div at 7.85 ns, fb carrying the DTC's largest delay for setup of the fb to div crossing and
+       its smallest for hold, the search-time paths bounded at 5.5 ns, p relative to div, and d, byp and o
+       with the DTC's largest delay and its setup. The accumulator is preloaded in hold, so its ``loaded``
+       select left the adder's loop, and the gain's high half selects between two sums by its carry. FRAC
+       into that preload is bounded at one fb period of the search.
+     - Rows flow_setup and flow_hold (flow bench). ``doc/failures/flow-fb-pipeline.md`` (try 4).
+   * - 69 (plan)
+     - The plan's "sum one cycle further ahead" for p would apply every modulus a cycle early, since div
+       of cycle k falls between fb edges k-1 and k.
+     - serious
+     - The div register takes the next state that the fb register took, with no further lookahead.
+     - ``modulus_sequence`` (``tb/cocotb_accumulator.py``), the mirror's comparison with ``meitune_ctrl``
+       (``tests/test_model_mirror.py``) and the modulus case of ``tests/test_loop_bench.py``.
