@@ -590,3 +590,54 @@ against them. These findings keep the plan's numbers.
      - The div register takes the next state that the fb register took, with no further lookahead.
      - ``modulus_sequence`` (``tb/cocotb_accumulator.py``), the mirror's comparison with ``meitune_ctrl``
        (``tests/test_model_mirror.py``) and the modulus case of ``tests/test_loop_bench.py``.
+
+Findings on the modulus bits on div
+-----------------------------------
+
+The change that registers p on div (the p register, the accumulator's preload in hold, the gain's carry
+select, band search's clock gate, the rewritten SDC and the co-simulation's routed delays) was reviewed by a
+reviewer who had only the requirements and that change. It read the files, worked the cases by hand and
+ran one short Icarus bench of the sequencer. Its findings are numbered R1 to R4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With band_ovr set and the pump trim already measured, Ready follows Quiet at once, so FRAC is
+       loaded and hold falls on the same reference edge. The last held fb edge can then be the first to
+       preload the new word, and the first sum follows one modulus-8 period later in bypass, 6.5 ns at
+       0xA5C3, where the flow times that path at 7.85 ns (about -1.0 ns at the slow Liberty). A bound of
+       the preload alone at 5.5 ns also timed FRAC through the adder and failed at -1.13 ns.
+     - moderate
+     - The sequencer leaves Ready only when load is low, so hold lasts a reference cycle past the load.
+       Every held edge after that preloads the settled word, and the held words' bound covers the
+       preload. The mirror does the same.
+     - ``tests/test_sequencer.py`` (the RTL and the mirror; the RTL before the fix fails it). Row
+       flow_setup.
+   * - R2
+     - On entry to hold after a FRAC write from lock, the next DTC input edge comes 8/f less the
+       converter's delay after fb, about 3.48 ns with its setup at 1.23 GHz and ss, where the SDC gives d,
+       byp and o 4.83 ns. The routed 2.595 ns fits, so nothing fails today.
+     - note
+     - Not mended. The SDC's window for d, byp and o should be the shorter one.
+     - Open, in ``signoff/pending`` (sdc_allowances).
+   * - R3
+     - The p output delay is taken from the logic's div port, after the div_out buffer, while the MMD's
+       load time is measured from div at the MMD, so the buffer's delay is not subtracted. The
+       co-simulation reads p at the latest of eight load times.
+     - note
+     - Not mended. The p outputs have about 1.9 ns of slack and the settling run 2.6 ns at ss.
+     - Open, in ``signoff/pending`` (sdc_allowances).
+   * - R4
+     - No fault found in the p register's next state, the order of div_edge and fb_edge in the mirror
+       and the cocotb plant, the clock gate's enable and its Icarus model, the carry-select sums and
+       ``--write-delays``.
+     - note
+     - None needed.
+     - The cocotb cases and the mirror's comparison with ``meitune_ctrl``.

@@ -117,15 +117,12 @@ set_false_path -hold -from [get_clocks ref_clk] -to $fb_sync
 # The active FRAC, gain preset, int_mode and lms_mu change only while the fb side is in reset or
 # held, and are first used two fb edges after the release passes release_sync, so they are
 # bounded by two fb periods at the search rate. int_mode also reaches the p register on div.
+# Hold preloads FRAC into the accumulator on every held edge. The sequencer keeps hold for a
+# reference cycle after it loads FRAC, so the last held edge comes at least 10 ns and one fb
+# period after the load, and the same bound covers the preload.
 set held_words [get_cells {frac_active* g_preset* int_mode_active* lms_mu_active*}]
 set_max_delay -ignore_clock_latency [expr {2 * $search_period}] -from $held_words -to [get_clocks {fb div}]
 set_false_path -hold -from $held_words -to [get_clocks {fb div}]
-
-# FRAC into the accumulator's preload
-# Hold loads FRAC into ahead on every held edge, and the last held edge can come one fb period after
-# a write that drops hold on the same reference edge, so this path has one period at the search rate.
-set_max_delay -ignore_clock_latency $search_period -from [get_cells frac_active*] \
-    -to [get_cells {accumulator.ahead* accumulator.carry_ahead*}]
 
 # fb to ref_clk, synchronisers
 # running and lms_sat enter two-flop synchronisers.

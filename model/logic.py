@@ -330,6 +330,7 @@ class Logic:
     def _sequencer(self, state, frac_write, search_done, trim_measured, locked, lost):
         timer = self.timer
         self.timer = (timer + 1) & 0xFFF
+        load = self.load
         self.load = 0
         self.apply = 0
         lol_set = 0
@@ -356,7 +357,7 @@ class Logic:
             elif self.search_phase == TRIALS:
                 if search_done:
                     self.search_phase = READY
-            elif trim_measured:
+            elif trim_measured and not load:
                 self.state = CLOSE
                 self.apply = 1
                 self.timer = 0

@@ -122,8 +122,10 @@ module sequencer (
                                     search_phase <= Ready;
                             end
 
+                            // Keep hold for a cycle after load, because hold preloads the
+                            // accumulator with FRAC and its first sum must find that word settled
                             default: begin
-                                if (trim_measured) begin
+                                if (trim_measured && !load) begin
                                     state <= Close;
                                     apply <= 1'b1;
                                     timer <= '0;
