@@ -10,19 +10,19 @@ time from div to m1, less the buffer and the routed logic.
 
 | corner | div to m1 (ns) | routed p after div (ns) | routed d, byp, o after fb (ns) | Liberty |
 |---|---|---|---|---|
-| tt | 4.3945 | 0.908 | 1.402 | typical (tt, 1.80 V, 25 C) |
-| ss | 4.4550 | 1.812 | 2.595 | slow (ss, 1.60 V, 100 C) |
-| ff | 4.3568 | 0.581 | 0.937 | fast (ff, 1.95 V, -40 C) |
+| tt | 4.3945 | 0.875 | 1.397 | typical (tt, 1.80 V, 25 C) |
+| ss | 4.4550 | 1.755 | 2.588 | slow (ss, 1.60 V, 100 C) |
+| ff | 4.3568 | 0.558 | 0.934 | fast (ff, 1.95 V, -40 C) |
 
 div to m1 is the latest of eight cycles at a 1.2 GHz clk, on the schematic (divider bench,
 `div_to_m1_max_ns`, run with `signoff sim signoff/meitune.toml divider --corner CORNER`). The routed
 delays come from `flow/delays.toml`, which `python3 flow/flow.py --write-delays` writes from the routed
 netlist and its parasitics. The copy here is that of the routed run that meets setup and hold at both
-corners (the clock-gated logic, try 4c in `doc/failures/flow-fb-pipeline.md`). The slow Liberty is at 1.60 V and 100 C, which is slower than ss at 1.71 V and 125 C, so the
+corners on one thread, as the flow bench runs it (try 4d in `doc/failures/flow-fb-pipeline.md`). The slow Liberty is at 1.60 V and 100 C, which is slower than ss at 1.71 V and 125 C, so the
 ss runs take the logic's delays with some margin.
 
 At FRAC 0x9000 (clk 1.2125 GHz) the MMD loads p 4.35 ns after div at tt, 4.41 ns at ss and 4.31 ns at ff,
-so the routed p leaves 3.44, 2.60 and 3.73 ns, less the buffer's delay.
+so the routed p leaves 3.48, 2.66 and 3.75 ns, less the buffer's delay.
 
 ## In the loop bench
 

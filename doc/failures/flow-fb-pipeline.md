@@ -131,3 +131,26 @@ and d/byp/o outputs above +1.9, path delay (search rate) +2.65, asynchronous +1.
 +0.30. Logic power at the workload 5.62 mW (from 6.42 mW in try 4b): sequential 2.62, clock 2.33,
 combinational 0.68 mW, still above the 3 mW stretch budget. The registers bank and the sequencer are the
 next reference-side banks that sit idle in lock.
+
+### Try 4d: the preload's word, and one thread
+
+A review of try 4c found that with band_ovr set and the pump trim already measured, the sequencer loaded
+FRAC and dropped hold on the same reference edge, so the last held fb edge could be the first to preload the
+new word and the first sum came one modulus-8 period later, 6.5 ns in bypass, where the flow times that path
+at 7.85 ns. A bound of 5.5 ns from `frac_active` to the accumulator's `ahead` and `carry_ahead` also timed
+FRAC through the adder, which is static while the sums run, and failed at -1.13 ns at the slow corner (flow
+run by hand on one thread, 05249db), with the gain's `high_carry` at -0.04 ns beside it. The sequencer now
+keeps hold a reference cycle past the load (`tests/test_sequencer.py`), so every held edge after it preloads
+the settled word and the held words' bound of two search periods covers the preload, and that bound was
+dropped.
+
+The flow bench runs on one thread, and the same tree routes differently on three: try 4c gave +0.301 ns of
+setup on three threads. On one thread, as the bench runs it (54c376c, run by hand):
+
+| try | setup slow | setup fast | hold slow | hold fast | router, DRC, LVS, antenna | power (mW) |
+|---|---|---|---|---|---|---|
+| 4d (54c376c, one thread) | +0.083 | +0.222 | +0.199 | +0.053 | 0, 0, 0, 0 | 6.02 |
+
+`flow/delays.toml` was written again from this run (p after div 1.755, 0.875 and 0.558 ns at the slow,
+typical and fast Liberty, and d, byp and o after fb 2.588, 1.397 and 0.934 ns).
+
