@@ -12,7 +12,8 @@ trim in every mode, so the loop bandwidth holds over corners and temperature.
 ref ──┬─────────────► pfd ─up/dn─► cp ──► lpf ──vtune──► vco ──► div2 ──► cml2cmos ─┬─► clk_out
       │                ▲  └─► lockdet ──► lock    ▲ t[3:0]  ▲ b[4:0]                   │
       ├─► bbpd.d       │ fb                       │         │                          ▼
-      │   bbpd.clk ◄───┴──── dtc ◄── mmd ◄────────┼─────────┼──────────── p[2:0] ◄── meitune_ctrl
+      │   bbpd.clk ◄───┴──── dtc ◄┬─ mmd ◄────────┼─────────┼──────────── p[2:0] ◄── meitune_ctrl
+      │                           └─ div_out ─────┼─────────┼───────────────────────►
       │   q ──────────────────────────────────────┼─────────┼───────────────────────► (rtl/)
       └── sense: replica I_cp R at code s[3:0] ──► hi ────────────────────────────────►
 ```
