@@ -35,8 +35,8 @@ make test
 
 ## Results
 
-Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit fab245f
-(`signoff run signoff/meitune.toml`, SIGNOFF OPEN, 8 cores; the time is given under Sign-off time below).
+Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit 293b784
+(`signoff run signoff/meitune.toml`, SIGNOFF PASS, 8 cores; the time is given under Sign-off time below).
 The transistor benches that hold the oscillator (osc, pump, trim, model and loop) simulate the drawn core's
 extracted netlist with every other block on its schematic; the other benches run schematics alone. Each
 figure is worst among the corners that its row judges. The model rows come from the model fitted to the
@@ -47,10 +47,10 @@ figures are the largest cycle-by-cycle gap to the model.
 |---|---|---|---|---|
 | lock_typical | loop.locked | 1 | at least 1 | tt |
 | lock | loop.locked | 1 at tt, ss and ff | at least 1 | every corner |
-| power | loop.power_mw | 8.96 mW (7.80 at ss and 10.30 at ff, not judged there) | at most 22 | tt, transistor run |
-| step_agreement | loop.step_mismatch_pct | 14.02 % at ss (7.03 at tt, 3.04 at ff) | at most 20 | ss |
+| power | loop.power_mw | 8.97 mW (7.80 at ss and 10.31 at ff, not judged there) | at most 22 | tt, transistor run |
+| step_agreement | loop.step_mismatch_pct | 13.83 % at ss (7.20 at tt, 3.06 at ff) | at most 20 | ss |
 | jitter | model.jitter_ps | 1.825 ps (estimate, channel common mode included; 2.55 at ss, not judged there) | at most 3 | tt |
-| frac_spur | model.frac_spur_dbc | -45.3 dBc | at most -38 | ff |
+| frac_spur | model.frac_spur_dbc | -44.8 dBc | at most -38 | ff |
 | dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.78 % | at most 2 | ss |
 | bw_low | model.bw_min_mhz | 1.268 MHz | at least 1.2 | ff |
 | bw_high | model.bw_max_mhz | 2.511 MHz | at most 3 | ss |
@@ -71,13 +71,13 @@ figures are the largest cycle-by-cycle gap to the model.
 | bias_start | bias.start_us | 0.018 us | at most 1 | ss |
 | logic_tests | logic.tests | 13 | at least 10 | no corner |
 | logic_failures | logic.failures | 0 | at most 0 | no corner |
-| flow_setup | flow.setup_slack_ns | -11.06 ns | at least 0 | slow corner, open in `signoff/pending` |
-| flow_hold | flow.hold_slack_ns | 0.117 ns | at least 0 | slow and fast corners |
+| flow_setup | flow.setup_slack_ns | 0.083 ns (fast corner 0.222) | at least 0 | slow corner |
+| flow_hold | flow.hold_slack_ns | 0.053 ns (slow corner 0.199) | at least 0 | fast corner |
 | flow_drc | flow.drc_violations | 0 | at most 0 | routed logic |
 | flow_lvs | flow.lvs_mismatches | 0 | at most 0 | routed logic |
 | flow_antenna | flow.antenna_violations | 0 | at most 0 | routed logic |
-| logic_power (stretch) | flow.power_mw | 5.35 mW | at most 3 | tt, missed |
-| total_power_mw (goal) | power + logic_power | 14.32 mW | at most 22 | tt |
+| logic_power (stretch) | flow.power_mw | 6.02 mW | at most 3 | tt, missed |
+| total_power_mw (goal) | power + logic_power | 14.99 mW | at most 22 | tt |
 | trim_margin (project) | trim.trim_margin_pct | 68.2 % | at least 0 | ff, 125 C |
 | trim_margin_mismatch (project) | pump.trim_margin_pct | 210.1 % | at least 0 | tt, five seeds |
 | trim_step (project) | trim.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
@@ -96,20 +96,22 @@ the corners and temperature ends. The loop bench puts the lock band's fitted cur
 tank at its lock voltage, where the fit had read 0.060 % off at tt, -0.028 % at ss and 0.073 % at ff
 (`fit_lock_gap_pct`), and the transistor runs, which start from 142 nodes of that tank run, ran within
 0.0044 % of the fitted curve ahead of their first reference edge (`tran_free_gap_pct`). The flow bench
-routes the logic to a GDS that is clean in Magic DRC, Netgen LVS and check_antennas, but its setup slack is
-negative at the slow corner with fb at 180 MHz, because the LMS gain update does not fit one fb cycle and
-the modulus bits p, launched from fb, settle after the MMD reads them.
+routes the logic to a GDS that is clean in Magic DRC, Netgen LVS and check_antennas, and meets setup and
+hold at the slow and fast Liberty corners with the 5 % derate: fb and div at their shortest period in lock
+(7.85 ns), the paths that run only while band search holds the datapath at 5.5 ns, and p registered on div
+and constrained to the MMD's load (`flow/meitune_ctrl.sdc`, `doc/modulus-timing.md`). The loop bench gives
+the logic's outputs the routed delays of that run (`flow/delays.toml`), and its settling run read no late
+modulus at tt, ss or ff (`settle_late_reads` 0).
 
 The drawn oscillator core (`doc/vco_layout.md`) passes `signoff run signoff/vco.toml` with SIGNOFF PASS:
 zero DRC errors in the kit's deck and Magic's full rules, an LVS match, and vco_cover, the least margin by
 which its extracted bands cover 2.34 to 2.46 GHz, at 115.1 MHz (ff, 125 C, extracted) against at least 0.
 Its area is 120,210 um2 and its wiring 4156 fF (`vco.wiring_fF`), 413 fF on outp and 403 fF on outn.
 
-A release run, `signoff run signoff/meitune.toml --release` on a clean clone of fab245f, ends SIGNOFF FAIL
-(exit 1). The one item that holds it back is flow_setup, -11.06 ns at the slow corner, since a release
-admits no open row. Every other check passed there: the lock, 39 of 40 rows, the goal total_power_mw and
-the three planted faults. The stretch row logic_power (5.35 mW against 3) is printed as missed and gates
-nothing.
+A release run, `signoff run signoff/meitune.toml --release`, was last made on a clean clone of fab245f,
+where it ended SIGNOFF FAIL (exit 1) on flow_setup alone (-11.06 ns at the slow corner then), since a
+release admits no open row; the lock, 39 of 40 rows, the goal and the three planted faults passed. It was
+not run again on 293b784, whose sign-off run above ends SIGNOFF PASS with no row open.
 
 ## Sign-off time
 
@@ -117,29 +119,30 @@ No script bounds a run by wall clock. Each run ends at its own stop time, each s
 sign-off's `minutes` on a bench is the only guard against a hung run. `.ci/run` prints its wall time, the
 number of cores and the minutes of each bench's runs, from the first to the last file of each run folder.
 
-On this 8-core machine the clean-clone run of fab245f took 79 min 47 s: under a minute of unit tests,
-52.3 minutes of sign-off of the loop (SIGNOFF OPEN), 23.1 minutes of its planted faults and about
-4 minutes for the drawn core (SIGNOFF PASS). The run folders of the loop's sign-off run add up as follows.
+On this 8-core machine the clean-clone run of 293b784 took 80 min 29 s: 2.3 minutes of unit tests,
+53.5 minutes of sign-off of the loop's rows, 21.1 minutes of its planted faults (SIGNOFF PASS) and about
+4 minutes for the oscillator's layout, extraction and sign-off (SIGNOFF PASS). The run folders of the
+loop's sign-off run add up as follows.
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| osc | 6 | 22.6 to 34.4 | 161.6 |
-| loop | 3 | 15.4 to 17.9 | 49.6 |
-| model | 3 | 10.2 to 12.7 | 35.1 |
-| dtc | 8 | 2.5 to 4.7 | 29.8 |
-| pump | 8 | 2.1 to 4.1 | 20.9 |
-| flow | 1 | 18.3 | 18.3 |
-| trim | 6 | 2.1 to 2.5 | 13.2 |
-| divider | 3 | 2.6 to 2.8 | 8.1 |
-| lockdet | 3 | 1.2 to 3.1 | 5.8 |
-| logic, lms, bias | 5 | | 1.6 |
-| all | 46 | | 344.2 |
+| osc | 6 | 22.6 to 34.4 | 161.4 |
+| loop | 3 | 15.6 to 21.5 | 53.8 |
+| model | 3 | 9.8 to 12.1 | 33.4 |
+| dtc | 8 | 2.4 to 4.4 | 28.0 |
+| pump | 8 | 2.3 to 3.9 | 21.2 |
+| flow | 1 | 19.3 | 19.3 |
+| trim | 6 | 2.0 to 2.5 | 13.0 |
+| divider | 3 | 1.9 to 2.3 | 6.5 |
+| lockdet | 3 | 1.0 to 2.7 | 4.9 |
+| lms, logic, bias | 5 | | 3.4 |
+| all | 46 | | 344.9 |
 
 The osc bench's start deck now runs at reltol 1e-5 (doc/failures/osc-tail-creep.md), for the start run
 through the search's first count window and for both band steps, and the osc runs more than doubled. The
 flow bench starts only when a worker frees up after the osc runs, so it ends the loop's sign-off. The
-planted faults took 23.1 minutes, most of it the DTC fault's model bench at three corners (35.2 minutes of
-runs), and the drawn core's six vco runs 17.4 minutes. CI's 30-minute aim is not met (`ci_time` in
+planted faults took 21.1 minutes, most of it the DTC fault's model bench at three corners (31.9 minutes of
+runs), and the drawn core's six vco runs 15.7 minutes. CI's 30-minute aim is not met (`ci_time` in
 `signoff/pending`).
 
 The sign-off runs of 92a7009 added up to 281.8 minutes and those of 6161696 to 483.5 minutes on this

@@ -16,7 +16,8 @@ trim in every mode, so the loop bandwidth holds over corners and temperature.
 ref ──┬─────────────► pfd ─up/dn─► cp ──► lpf ──vtune──► vco ──► div2 ──► cml2cmos ─┬─► clk_out
       │                ▲  └─► lockdet ──► lock    ▲ t[3:0]  ▲ b[4:0]                   │
       ├─► bbpd.d       │ fb                       │         │                          ▼
-      │   bbpd.clk ◄───┴──── dtc ◄── mmd ◄────────┼─────────┼──────────── p[2:0] ◄── meitune_ctrl
+      │   bbpd.clk ◄───┴──── dtc ◄┬─ mmd ◄────────┼─────────┼──────────── p[2:0] ◄── meitune_ctrl
+      │                           └─ div_out ─────┼─────────┼───────────────────────►
       │   q ──────────────────────────────────────┼─────────┼───────────────────────► (rtl/)
       └── sense: replica I_cp R at code s[3:0] ──► hi ────────────────────────────────►
 ```
@@ -32,6 +33,7 @@ You integrate the analog top (`cells/meitune.spice`) with the control logic (`me
 | ref | in | 100 MHz reference |
 | clk_out | out | 1.17 to 1.23 GHz output, for up to 100 fF |
 | fb, q | out | DTC output (the logic's second clock) and sampler output, to the logic |
+| div_out | out | MMD output, buffered, the clock of the logic's modulus register |
 | lock | out | lock detector, high outside the window |
 | hi | out | sense comparator, high when the replica I R at code s is above its target |
 | vtune | analog | tune line, for test |
@@ -92,9 +94,9 @@ the off state, and setting pd returns to off from any state.
 
 ## Performance
 
-Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF OPEN.
-1 of the run's 29 input files differ from the tree (`build/layout/vco.gds`), so the commit below does not describe the run exactly.
-The tree was at commit a3da2bc when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
+Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF PASS.
+Each of the run's 29 input files is the same as in the tree.
+The tree was at commit 293b784 when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
 
 The source column says where each figure comes from. Model figures come from the time-domain model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's extracted netlist, with every other block on its schematic. The status column is sign-off's own, and it says "on the schematic" for the rows whose benches hold the extracted core too. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
 
@@ -102,11 +104,11 @@ The source column says where each figure comes from. Model figures come from the
 |---|---|---|---|---|---|---|---|
 | lock_typical | the transistor loop reaches and holds lock from preset codes and voltages with a phase error | at least 1 | 1 |  | tt | schematic, vco extracted | met on the schematic |
 | lock | the transistor loop reaches and holds lock from preset codes and voltages with a phase error | at least 1 | 1 |  | tt | schematic, vco extracted | met on the schematic |
-| power | supply power of the locked transistor loop | at most 22 | 8.9648 | mW | tt | schematic, vco extracted | met on the schematic |
-| step_agreement | largest gap between model and transistors after a 200 ps reference phase step, as a share of the step | at most 20 | 14.02 | % | ss | schematic, vco extracted | met on the schematic |
+| power | supply power of the locked transistor loop | at most 22 | 8.9712 | mW | tt | schematic, vco extracted | met on the schematic |
+| step_agreement | largest gap between model and transistors after a 200 ps reference phase step, as a share of the step | at most 20 | 13.83 | % | ss | schematic, vco extracted | met on the schematic |
 | jitter | integrated jitter 10 kHz to 50 MHz, worst of the four jitter words, from .noise | at most 3 | 1.825 | ps | tt | model, fitted to schematic blocks, vco extracted | met on the schematic |
 | jitter_stretch | jitter_stretch | at most 2.5 | 1.825 | ps | tt | model, fitted to schematic blocks, vco extracted | met on the schematic (stretch) |
-| frac_spur | worst fractional spur after LMS trim, over the four jitter words and 1.201 GHz | at most -38 | -45.276 | dBc | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| frac_spur | worst fractional spur after LMS trim, over the four jitter words and 1.201 GHz | at most -38 | -44.84 | dBc | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
 | dtc_gain_error | converter gain error after LMS trim | at most 2 | 0.7836 | % | ss | model, fitted to schematic blocks, vco extracted | met on the schematic (stretch) |
 | bw_low | least closed-loop bandwidth over every band and both temperature ends | at least 1.2 | 1.2677 | MHz | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
 | bw_high | greatest closed-loop bandwidth over every band and both temperature ends | at most 3 | 2.5113 | MHz | ss | model, fitted to schematic blocks, vco extracted | met on the schematic |
@@ -127,12 +129,12 @@ The source column says where each figure comes from. Model figures come from the
 | bias_start | from enable to 90 % of every bias current | at most 1 | 0.017525 | us | ss | schematic | met on the schematic |
 | logic_tests | cocotb tests of the SystemVerilog closed around the model that ran | at least 10 | 13 |  | tt | configured netlist | met |
 | logic_failures | cocotb tests that failed | at most 0 | 0 |  | tt | configured netlist | met |
-| flow_setup | worst setup slack of the routed logic at the flow's slow and fast corners | at least 0 | -11.064 | ns | tt | configured netlist | missed |
-| flow_hold | worst hold slack of the routed logic at the flow's slow and fast corners | at least 0 | 0.117 | ns | tt | configured netlist | met |
+| flow_setup | worst setup slack of the routed logic at the flow's slow and fast corners | at least 0 | 0.0832 | ns | tt | configured netlist | met |
+| flow_hold | worst hold slack of the routed logic at the flow's slow and fast corners | at least 0 | 0.0525 | ns | tt | configured netlist | met |
 | flow_drc | design-rule violations of the routed logic's GDS | at most 0 | 0 |  | tt | configured netlist | met |
 | flow_lvs | mismatches between the routed logic's GDS, extracted by Magic, and its netlist, by Netgen | at most 0 | 0 |  | tt | configured netlist | met |
 | flow_antenna | antenna violations of the routed logic | at most 0 | 0 |  | tt | configured netlist | met |
-| logic_power | power of the routed logic at its workload (budget) | at most 3 | 5.3526 | mW | tt | configured netlist | missed (stretch) |
+| logic_power | power of the routed logic at its workload (budget) | at most 3 | 6.0175 | mW | tt | configured netlist | missed (stretch) |
 | lockdet_window_low (project) | narrower side of the lock detector window, feedback edge lagging or leading | at least 0.6 | 0.6522 | ns | ff | schematic | met on the schematic |
 | lockdet_window_high (project) | wider side of the lock detector window, feedback edge lagging or leading | at most 1.6 | 1.3686 | ns | ss | schematic | met on the schematic |
 | divider_range (project) | div2 periods off by more than 5 % at 1.8 and 3.0 GHz in, and MMD cycles of the wrong length at moduli 8 to 15 behind div2 at 3.0 GHz and behind the converter at 1.2 GHz | at most 0 | 0 |  | tt | schematic | met on the schematic |
@@ -145,7 +147,7 @@ The source column says where each figure comes from. Model figures come from the
 | osc_count_drift (project) | change of the output frequency from 0.2 to 2.76 us after fast falls, the search's first count window, preset band at vdd/2 | at least -0.26, at most 0.26 | -0.034 | % | ff temp=-40 | schematic, vco extracted | met on the schematic |
 | osc_band_settle (project) | time for the output frequency to come within 0.1 % of its level 400 to 500 ns after a band step from 24 to 20 or 16 to 8 at vdd/2, the longer of the two | at most 150 | 84.6 | ns | ss temp=-40 | schematic, vco extracted | met on the schematic |
 
-42 of 44 rows are met.
+43 of 44 rows are met.
 
 ## Open rows
 
@@ -153,18 +155,11 @@ These rows were not met in the run, or were not judged. Each status is given as 
 
 | row | status | worst | pending |
 |---|---|---|---|
-| flow_setup | missed | -11.064 ns at tt | `meitune:spec:flow_setup` |
-| logic_power | missed (stretch) | 5.3526 mW at tt | not on the list |
+| logic_power | missed (stretch) | 6.0175 mW at tt | not on the list |
 
 ## Open items
 
 `signoff/pending` lists what is not met or not built yet, each with its reason. Items of the form NAME:CHECK:ITEM are sign-off items. The others are parts of the specification not built yet and budgets of the architecture that no locked row holds.
-
-### Logic timing
-
-| item | reason |
-|---|---|
-| `meitune:spec:flow_setup` | -11.06 ns at the slow corner with fb at 180 MHz (flow bench, routed logic): the LMS gain update from the falling-edge sample through the add and saturation takes some 11.7 ns where one fb cycle gives 5.5 ns, and the modulus bits p, launched from fb, settle 2.55 ns after it where 0.83 ns is left before the MMD loads them (design review finding 39 of the plan, not yet in rtl/frac_acc.sv). Prefix adders and Booth multipliers reached -9.71 ns (doc/failures/flow-adder-chains.md). The fix is in the logic |
 
 ### Budgets of the architecture that the cells miss (no locked row)
 
@@ -181,7 +176,7 @@ These rows were not met in the run, or were not judged. Each status is given as 
 | `chanbias_noise` | the common-mode noise of the varactor channels at 1 MHz is 6.5 dB above the core's own (-119.7 against -126.2 dBc/Hz of clk_out, model fitted at tt with the vco extracted, sign-off run of the specification's rows), where the aim is 10 dB below: the channel bias is filtered ahead of its follower (4.7 nV/rtHz at 1 MHz in place of 11.2), and the follower's own noise and the 2.8 kOhm channel resistors remain. 8 MOhm channel resistors reached 9.6 dB below but held their nodes only at reltol 1e-5, and a 15 kOhm filter after the follower let the channels drift (doc/failures/osc-channel-noise.md). The fit measures the source and the model's jitter carries it (1.82 ps at tt) |
 | `tune_resistor_twice` | the tune line's filter resistor noise reaches the model twice: in the oscillator's spectrum from the fit's .noise runs, and again among the filter resistors (tune_r_ohm), so the jitter estimate counts it twice (reading of model/spectra.py and benches/fit_isf.spice) |
 | `supply_gain_slow` | the fit's supply gain to frequency (-132.7 MHz/V at tt) is read 4 to 8 ns after a vdd step, while the bias filters hold; the slow gain, with half and the tail filter following the step, is not measured |
-| `logic_power_stretch` | the routed logic draws 5.35 mW at its LMS workload at tt (flow bench), against the 3 mW budget of the stretch row logic_power: about 2.4 mW in the clock tree and 2.3 mW in the flip-flops |
+| `logic_power_stretch` | the routed logic draws 6.02 mW at its LMS workload at tt (flow bench in the sign-off run of .ci/run on a clean clone of 293b784, one thread, with band search's reference-side registers on the kit's clock gate, doc/failures/flow-fb-pipeline.md try 4d; 5.62 mW on three threads by hand, try 4c), against the 3 mW budget of the stretch row logic_power (try 4c: 2.62 mW sequential, 2.33 mW clock tree, 0.68 mW combinational). The register bank and the sequencer are not yet gated, and the LMS still updates on every fb edge (an update every k-th edge, with the 0x8042 and 0x8148 cases, frac_spur, dtc_gain_error and lock_time run with it, is not built) |
 | `vco_oxide` | the varactor gate oxide may see about 1.9 V at the tank peaks (estimate, not simulated against a rule) |
 | `bank_resistor_loss` | the loss that the bank's switch-node resistors add to the tank is not measured: the osc bench read their current from device names that only the schematic has, and the extracted core renames its devices (finding 36 of the plan, estimate only) |
 | `crossings_extracted` | the osc lines of doc/crossings.md come from the schematic core with its former 130 fF tank plate and 150 fF of estimated wiring, and were not run again on the extracted core |
@@ -192,7 +187,7 @@ These rows were not met in the run, or were not judged. Each status is given as 
 
 | item | reason |
 |---|---|
-| `ci_time` | .ci/run took 79 min 47 s on 8 cores in the clean-clone run of fab245f (unit tests under 1 min, sign-off of the loop 52.3 min, its faults 23.1 min, the drawn core about 4 min), over its 30-minute aim; its runs add up to 344.2 run-minutes for the loop's sign-off, 36.4 for the faults and 17.4 for the drawn core, so a 2-core machine would take about 200 minutes (estimate from those run-minutes). The osc bench's start deck at reltol 1e-5 takes 22.6 to 34.4 minutes an osc run (161.6 in all) for its start run and both band steps; band steps at the default tolerance, with the start run alone at 1e-5, were not tried. On the same machine with nothing else running, the benches of 37969fe took 30.5 minutes of CI |
+| `ci_time` | .ci/run took 80 min 29 s on 8 cores in the clean-clone run of 293b784 (unit tests 2.3 min, sign-off of the loop's rows 53.5 min, its faults 21.1 min, the drawn core about 4 min), over its 30-minute aim; its runs add up to 344.9 run-minutes for the loop's sign-off, 33.2 for the faults and 15.7 for the drawn core, so a 2-core machine would take about 200 minutes (estimate from those run-minutes). The osc bench's start deck at reltol 1e-5 takes 22.6 to 34.4 minutes an osc run (161.4 in all) for its start run and both band steps; band steps at the default tolerance, with the start run alone at 1e-5, cut an osc run at -40 C to 17.3 to 20.5 minutes (tt, ss and ff, two runs side by side) but moved the step settling times by up to 11.5 ns (band_settle_ns by 4.0 ns at tt) and the band frequencies by up to 0.12 %, so the band steps stay at 1e-5 (doc/failures/osc-tail-creep.md). On the same machine with nothing else running, the benches of 37969fe took 30.5 minutes of CI |
 | `sim_time` | the sign-off runs of 92a7009 add up to 281.8 run-folder minutes against 483.5 for 6161696 on this machine, 58 % where the aim is half. KLU, larger step caps, device bypass and save lists were tried on copies of the run folders and either moved a figure or saved no time (doc/failures/signoff-sim-time.md) |
 | `trim_mismatch_corners` | trim_margin_mismatch runs its seeds at tt and 27 C only; the plan asks for every corner and both temperature ends |
 | `settle_window` | the settling run keeps 60 cycles after its step where the plan's definition asks for 1.5 us; runs with 150 cycles showed no larger gap past cycle 60 at tt, ss or ff |
@@ -201,6 +196,10 @@ These rows were not met in the run, or were not judged. Each status is given as 
 | `fit_dtc_table` | the model fit's 12-code DTC table has not been compared with the 256-code sweep |
 | `tran_window` | the transistor run compares the nine cycles after its step, where a gap from its tank running off the fitted curve would peak some 230 to 300 ns after the step (design review finding 54, calculation); the tank now runs within 0.0044 % of the fitted curve at every corner (tran_free_gap_pct, loop bench, vco extracted, sign-off run of the specification's rows), but the window is not lengthened |
 | `settle_level` | the settle tests see only the slope of the mean over the fractional pattern, so a tail of some 24 ps at tt and 33 ps at ss can pass (estimate); a level test on the model's own prediction of the tail is not built (finding 58) |
+| `loop_logic_first_codes` | the co-simulation top loop_logic leaves reset without hold, so its code after edge 2 is 0 where it was the product of the word and the preset (review finding P3 in doc/design_review.rst, calculation); no cocotb case pins d on the first three edges |
+| `saturation_flag_lag` | lms_sat follows the G word one edge late, and the cocotb case saturation_flag compares them only every 50th edge, so it passes by where its samples fall (review finding P4 in doc/design_review.rst, reading); the case is not yet changed to compare every edge with one edge of lag |
+| `sdc_allowances` | the SDC takes 0.15 ns for the setup of the MMD's load register and 0.3 ns for the converter's own setup, neither measured by a run; its p load point, 4.14 ns after div at 1.27 GHz, is finding 67's 4.27 ns at ff and 1.23 GHz rescaled by five MMD clock periods, where the divider bench's own 4.3568 ns at ff and 1.2 GHz (div_to_m1_max_ns, schematic) rescales to 4.13 ns, inside the p outputs' slack of about 1.9 ns. The p output delay is also taken from the logic's div port, after the div_out buffer, whose delay is not subtracted, and the co-simulation reads p at the latest of eight load times (review finding R3). On entry to hold after a FRAC write the next DTC input edge leaves d, byp and o about 3.48 ns after fb at ss, where the SDC allows 4.83 ns; the routed 2.595 ns fits (review finding R2) |
+| `cosim_accumulator` | loop_logic, the co-simulation top, keeps the accumulator's loaded select (PreloadInHold = 0) because it leaves reset without hold, while meitune_ctrl preloads in hold, so the co-simulation's first edges after reset run a variant of the product's accumulator; the two give the same sums from the first sum on (the accumulator's cocotb case and the mirror's comparison with meitune_ctrl) |
 
 ## Plots
 
@@ -222,7 +221,7 @@ Made by `make plots`. It is a model run at FRAC 0x9000 from power-down through b
 
 ![Transistor lock transient](plots/loop_tt.png)
 
-Made by `make loop CORNER=tt`, the settling run of the loop bench. Every block is on the schematic's transistors except the oscillator and dividers, which are behavioural and fitted at tt, the oscillator from its extracted netlist. The run starts from preset codes with the reference 300 ps ahead, and takes a 200 ps reference step once it has locked. The plot was last committed in 934d4ee.
+Made by `make loop CORNER=tt`, the settling run of the loop bench. Every block is on the schematic's transistors except the oscillator and dividers, which are behavioural and fitted at tt, the oscillator from its extracted netlist. The run starts from preset codes with the reference 300 ps ahead, and takes a 200 ps reference step once it has locked. The plot has changes that are not committed.
 
 ### Phase noise by source
 

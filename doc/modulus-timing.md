@@ -45,26 +45,17 @@ delay of the table above (div to m1 less five periods of 1.2 GHz: 228 ps at tt, 
 ff). A p that changes after that read and before the next div edge counts in `settle_late_reads`. A late
 p with an unchanged value sets the same modulus and is not counted.
 
-The loop bench at ss (`make loop CORNER=ss`, schematic blocks around the extracted oscillator core, FRAC
-0x9000), run with the table of the first routed run, whose p (2.298 ns) and codes (2.625 ns) came later
-than the table's now, gave the following.
+The loop bench in the sign-off run of `.ci/run` on a clean clone of 293b784 (schematic blocks around the
+extracted oscillator core, FRAC 0x9000, the delays of the table above) gave the following.
 
-| figure | value |
-|---|---|
-| settle_late_reads | 0 |
-| tran_count_errors | 0 |
-| locked | 1 |
-| step_mismatch_pct | 13.75 (settling run 11.92, transistor run 13.75) |
-| power_mw | 7.801 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settle_late_reads | 0 | 0 | 0 |
+| tran_count_errors | 0 | 0 | 0 |
+| locked | 1 | 1 | 1 |
+| settle_step_mismatch_pct | 5.508 | 12.07 | 3.058 |
+| tran_step_mismatch_pct | 7.201 | 13.83 | 1.446 |
+| power_mw | 8.971 | 7.801 | 10.31 |
 
-The bench was not run by hand at tt or ff with these delays.
-
-## Test
-
-`tests/test_loop_bench.py` runs `loop_logic` with the behavioural MMD in Icarus at ss: the MMD reads p at
-the ss load time, fb follows div by the DTC's delay at ss (1.08 ns at code 0 to 2.68 ns at code 255), and
-p arrives the slow corner's routed delay after its clock. With p on div there are no late reads, and every
-eight cycles give 12 seven times and 13 once (N 12.125). The deliberate bug `tests/faults/p_on_fb.patch`,
-applied to a copy of `rtl/`, registers p on fb with the 2.81 ns that the routed logic of 40912f3 had there.
-Each modulus 13 then comes in a cycle with a high code, reaches the MMD after its load and is lost, and
-the mean is 12.000.
+A hand run at ss (`make loop CORNER=ss`) with the table of the first routed run, whose p (2.298 ns) and
+codes (2.625 ns) came later than the table's now, also locked with no late read (step_mismatch_pct 13.75).
