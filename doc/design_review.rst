@@ -580,8 +580,9 @@ against them. These findings keep the plan's numbers.
      - fb and div at 7.85 ns, fb carrying the DTC's largest delay for setup of the fb to div crossing and
        its smallest for hold, the search-time paths bounded at 5.5 ns, p relative to div, and d, byp and o
        with the DTC's largest delay and its setup. The accumulator is preloaded in hold, so its ``loaded``
-       select left the adder's loop, and the gain's high half selects between two sums by its carry. FRAC
-       into that preload is bounded at one fb period of the search.
+       select left the adder's loop, and the gain's high half selects between two sums by its carry. Hold
+       lasts a reference cycle past a FRAC load (finding R1), so the preload takes a settled word under
+       the held words' bound; an SDC bound of the preload alone was tried and dropped.
      - Rows flow_setup and flow_hold (flow bench). ``doc/failures/flow-fb-pipeline.md`` (try 4).
    * - 69 (plan)
      - The plan's "sum one cycle further ahead" for p would apply every modulus a cycle early, since div

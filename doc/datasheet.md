@@ -96,7 +96,7 @@ the off state, and setting pd returns to off from any state.
 
 Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF PASS.
 Each of the run's 29 input files is the same as in the tree.
-The tree was at commit 293b784 when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
+The tree was at commit 1b22a26 when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
 
 The source column says where each figure comes from. Model figures come from the time-domain model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's extracted netlist, with every other block on its schematic. The status column is sign-off's own, and it says "on the schematic" for the rows whose benches hold the extracted core too. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
 
@@ -199,6 +199,7 @@ These rows were not met in the run, or were not judged. Each status is given as 
 | `loop_logic_first_codes` | the co-simulation top loop_logic leaves reset without hold, so its code after edge 2 is 0 where it was the product of the word and the preset (review finding P3 in doc/design_review.rst, calculation); no cocotb case pins d on the first three edges |
 | `saturation_flag_lag` | lms_sat follows the G word one edge late, and the cocotb case saturation_flag compares them only every 50th edge, so it passes by where its samples fall (review finding P4 in doc/design_review.rst, reading); the case is not yet changed to compare every edge with one edge of lag |
 | `sdc_allowances` | the SDC takes 0.15 ns for the setup of the MMD's load register and 0.3 ns for the converter's own setup, neither measured by a run; its p load point, 4.14 ns after div at 1.27 GHz, is finding 67's 4.27 ns at ff and 1.23 GHz rescaled by five MMD clock periods, where the divider bench's own 4.3568 ns at ff and 1.2 GHz (div_to_m1_max_ns, schematic) rescales to 4.13 ns, inside the p outputs' slack of about 1.9 ns. The p output delay is also taken from the logic's div port, after the div_out buffer, whose delay is not subtracted, and the co-simulation reads p at the latest of eight load times (review finding R3). On entry to hold after a FRAC write the next DTC input edge leaves d, byp and o about 3.48 ns after fb at ss, where the SDC allows 4.83 ns; the routed 2.595 ns fits (review finding R2) |
+| `delays_table` | flow/delays.toml, which the loop bench reads, is written by `python3 flow/flow.py --write-delays` run by hand; nothing compares it with the p_delay_* and d_delay_* figures that the flow bench prints from the routed run of the same sign-off run (they agree to the table's three decimals in the clean-clone run of 293b784: slow 1.7548 and 2.5882 ns, typical 0.8749 and 1.3970, fast 0.5580 and 0.9345), so a change of the logic without a new table would leave the co-simulation on old delays |
 | `cosim_accumulator` | loop_logic, the co-simulation top, keeps the accumulator's loaded select (PreloadInHold = 0) because it leaves reset without hold, while meitune_ctrl preloads in hold, so the co-simulation's first edges after reset run a variant of the product's accumulator; the two give the same sums from the first sum on (the accumulator's cocotb case and the mirror's comparison with meitune_ctrl) |
 
 ## Plots
@@ -221,7 +222,7 @@ Made by `make plots`. It is a model run at FRAC 0x9000 from power-down through b
 
 ![Transistor lock transient](plots/loop_tt.png)
 
-Made by `make loop CORNER=tt`, the settling run of the loop bench. Every block is on the schematic's transistors except the oscillator and dividers, which are behavioural and fitted at tt, the oscillator from its extracted netlist. The run starts from preset codes with the reference 300 ps ahead, and takes a 200 ps reference step once it has locked. The plot has changes that are not committed.
+Made by `make loop CORNER=tt`, the settling run of the loop bench. Every block is on the schematic's transistors except the oscillator and dividers, which are behavioural and fitted at tt, the oscillator from its extracted netlist. The run starts from preset codes with the reference 300 ps ahead, and takes a 200 ps reference step once it has locked. The plot was last committed in 1b22a26.
 
 ### Phase noise by source
 

@@ -11,3 +11,7 @@ transistor MMD loads its bits five clk periods after its edge, which leaves room
 The fix makes the behavioural MMD read its bits five clk periods in, as the transistor MMD does. The
 converter's delay at code 255 must stay below 2.8 ns at every corner so that the bits still arrive in
 time.
+
+Later the routed logic put p on its pin 2.81 ns after fb at the slow corner, and the converter and that
+delay together passed the MMD's load at ss (`doc/failures/modulus-on-fb.md`). p is now registered on
+div_out, so the converter's delay no longer stands between p and the MMD's load.
