@@ -17,49 +17,109 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Draw contacts with their landing pads
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+# Paint a via area with its landing metals. Magic fills a large area with an array of cuts.
+set via_layers {1 {metal1 metal2 0.03 0.26} 2 {metal2 metal3 0.065 0.28} 3 {metal3 metal4 0.1 0.4} 4 {metal4 metal5 0.2 1.4}}
+
+proc vias {level x1 y1 x2 y2} {
+    global via_layers
+    lassign [dict get $via_layers $level] lower upper margin least
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    if {$xb - $xa < $least} { set xa [expr {($xa + $xb - $least) / 2.0}]; set xb [expr {$xa + $least}] }
+    if {$yb - $ya < $least} { set ya [expr {($ya + $yb - $least) / 2.0}]; set yb [expr {$ya + $least}] }
+    rect $lower [expr {$xa-$margin}] [expr {$ya-$margin}] [expr {$xb+$margin}] [expr {$yb+$margin}]
+    rect $upper [expr {$xa-$margin}] [expr {$ya-$margin}] [expr {$xb+$margin}] [expr {$yb+$margin}]
+    rect via$level $xa $ya $xb $yb
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x-0.205}] [expr {$y-0.205}] [expr {$x+0.205}] [expr {$y+0.205}]
-    rect metal3 [expr {$x-0.3}] [expr {$y-0.205}] [expr {$x+0.3}] [expr {$y+0.205}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+# Stack vias from one metal to another over the same area
+proc stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} { vias $level $x1 $y1 $x2 $y2 }
 }
 
-proc via3 {x y} {
-    rect metal3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    rect metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    rect via3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+proc via1 {x y} { vias 1 $x $y $x $y }
+proc via2 {x y} { vias 2 $x $y $x $y }
+
+# Current limits of the DC path at 125 C
+#
+# The kit's LEF gives average current limits at a 90 C junction only. They are taken to 125 C with
+# Black's equation (activation energy 0.9 eV, current exponent 2), a factor of 0.28, and every strap and
+# via array of the core's DC path is sized for the largest tail current, 3.0 mA at ff and -40 C.
+set derate 0.28
+set limit(metal1) [expr {2.8 * $derate}]
+set limit(metal2) [expr {2.8 * $derate}]
+set limit(metal3) [expr {6.8 * $derate}]
+set limit(metal4) [expr {6.8 * $derate}]
+set limit(via1) [expr {0.29 * $derate}]
+set limit(via2) [expr {0.48 * $derate}]
+set limit(via3) [expr {0.48 * $derate}]
+set tail_ma 3.0
+
+# Width in um of a metal strap, or cuts of a via array, for a current in mA
+proc need {layer current} {
+    global limit
+    if {[string match via* $layer]} { return [expr {int(ceil($current / $limit($layer)))}] }
+    return [expr {$current / $limit($layer)}]
 }
 
-proc via4 {x y} {
-    rect metal4 [expr {$x-0.9}] [expr {$y-0.9}] [expr {$x+0.9}] [expr {$y+0.9}]
-    rect metal5 [expr {$x-0.9}] [expr {$y-0.9}] [expr {$x+0.9}] [expr {$y+0.9}]
-    rect via4 [expr {$x-0.7}] [expr {$y-0.7}] [expr {$x+0.7}] [expr {$y+0.7}]
+proc check_width {what layer current width} {
+    set least [need $layer $current]
+    if {$width < $least} { error "$what: $width um of $layer for $current mA, needs $least um" }
+    puts "vco: $what, $current mA on $width um of $layer (limit [format %.2f $least] um)"
 }
 
-# Assign channel tracks, one a net and side
-set track_pitch 1.4
-set tracks(left) {outp vss vdd s0p s1p s2p s3p s4p b0 b1 b2 b3 b4 chanp vtf vtune chanbias half tail foot gate ib en fast}
-set tracks(right) {outn vss vdd s0n s1n s2n s3n s4n chann chanbias half}
-set column_edge 22.0
-set wide_trunk 3.0
+proc check_cuts {what layer current cuts} {
+    set least [need $layer $current]
+    if {$cuts < $least} { error "$what: $cuts $layer cuts for $current mA, needs $least" }
+    puts "vco: $what, $current mA on $cuts $layer cuts (limit $least)"
+}
+
+# Count the cuts that Magic places in a via area
+proc cuts {level x1 y1 x2 y2} {
+    set size {1 0.15 2 0.2 3 0.2 4 0.8}
+    set gap {1 0.17 2 0.2 3 0.2 4 0.8}
+    set border {1 0.055 2 0.04 3 0.1 4 0.3}
+    set count 1
+    foreach length [list [expr {abs($x2-$x1)}] [expr {abs($y2-$y1)}]] {
+        set free [expr {$length - 2 * [dict get $border $level] + [dict get $gap $level]}]
+        set count [expr {$count * max(1, int(floor($free / ([dict get $size $level] + [dict get $gap $level]) + 1e-6)))}]
+    }
+    return $count
+}
+
+# Routing channel outside each trunk, the same tracks on both sides
+set tracks {vss vdd b0 b1 b2 b3 b4 en gate ib fast vtune vtf chanbias half}
+set wide_tracks {vss 2.0 vdd 2.0}
+set trunk_x 50.5
+set trunk_width 10.0
+set cap_edge [expr {$trunk_x - $trunk_width / 2.0}]
+set channel_edge [expr {$trunk_x + $trunk_width / 2.0 + 1.5}]
+
+proc track_width {net} {
+    global wide_tracks
+    if {[dict exists $wide_tracks $net]} { return [dict get $wide_tracks $net] }
+    return 0.6
+}
 
 proc track_x {net side} {
-    global tracks track_pitch column_edge wide_trunk
-    set index [lsearch $tracks($side) $net]
-    if {$index < 0} { error "no $side track for $net" }
-    set offset [expr {$column_edge + 1.0 + $wide_trunk + 1.0 + $index * $track_pitch}]
-    if {$index == 0} { set offset [expr {$column_edge + 1.0 + $wide_trunk / 2.0}] }
-    if {$side eq "left"} { return [expr {-$offset}] }
-    return $offset
+    global tracks channel_edge
+    set index [lsearch $tracks $net]
+    if {$index < 0} { error "no track for $net" }
+    set x $channel_edge
+    for {set i 0} {$i < $index} {incr i} { set x [expr {$x + [track_width [lindex $tracks $i]] + 0.8}] }
+    set x [expr {$x + [track_width $net] / 2.0}]
+    if {$side eq "left"} { return [expr {-$x}] }
+    return $x
 }
 
-# Record taps, so each trunk spans its own
+proc channel_end {} {
+    global tracks
+    return [expr {abs([track_x [lindex $tracks end] right]) + 0.3}]
+}
+
+# Record taps, so each track spans its own
 proc tap {net side y} {
     global taps
     lappend taps([list $net $side]) $y
@@ -69,16 +129,15 @@ proc tap {net side y} {
 proc stub2 {net side x y {height 0.41}} {
     set xt [track_x $net $side]
     rect metal2 $x [expr {$y-$height/2}] $xt [expr {$y+$height/2}]
-    via2 $xt $y
+    set half [expr {[track_width $net] / 2.0 - 0.065}]
+    vias 2 [expr {$xt-$half}] [expr {$y-$height/2+0.065}] [expr {$xt+$half}] [expr {$y+$height/2-0.065}]
     tap $net $side $y
 }
 
-# Run a fourth metal stub out to a track
-proc stub4 {net side x y} {
-    set xt [track_x $net $side]
-    rect metal4 $x [expr {$y-0.3}] $xt [expr {$y+0.3}]
-    via3 $xt $y
-    tap $net $side $y
+# Run stubs to both sides, so the tank sees the same wiring on each
+proc stubs {net x y {height 0.41}} {
+    stub2 $net left $x $y $height
+    stub2 $net right $x $y $height
 }
 
 proc defaults {device args} {
@@ -106,6 +165,14 @@ proc mos_geometry {device w l nf} {
     return [dict create pitch $pitch pad $pad hx $hx hy $hy intc $intc w $w nf $nf pfet $pfet]
 }
 
+proc column_x {g cx k} {
+    return [expr {$cx + ($k - [dict get $g nf] / 2.0) * [dict get $g pitch]}]
+}
+
+proc finger_x {g cx i} {
+    return [expr {$cx + ($i - ([dict get $g nf] - 1) / 2.0) * [dict get $g pitch]}]
+}
+
 # Grow the gate pads outward. A lone generated pad is under the first metal minimum area.
 proc pads {g cx cy l} {
     set w [dict get $g w]
@@ -118,30 +185,8 @@ proc pads {g cx cy l} {
     }
 }
 
-proc column_x {g cx k} {
-    return [expr {$cx + ($k - [dict get $g nf] / 2.0) * [dict get $g pitch]}]
-}
-
-proc finger_x {g cx i} {
-    return [expr {$cx + ($i - ([dict get $g nf] - 1) / 2.0) * [dict get $g pitch]}]
-}
-
-# Join columns on a second metal bus
-proc bus {g cx y columns net side {height 0.41}} {
-    set xs {}
-    foreach k $columns {
-        set x [column_x $g $cx $k]
-        via1 $x $y
-        lappend xs $x
-    }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
-    rect metal2 $x1 [expr {$y-$height/2}] $x2 [expr {$y+$height/2}]
-    if {$side eq "left"} { stub2 $net left $x1 $y $height } else { stub2 $net right $x2 $y $height }
-}
-
-# Join the gate pads on first metal
-proc gate {g cx cy net side} {
+# Join the gate pads on first metal, and return the join's point for a via
+proc gate_join {g cx cy} {
     set w [dict get $g w]
     set nf [dict get $g nf]
     set pad [dict get $g pad]
@@ -163,58 +208,86 @@ proc gate {g cx cy net side} {
         rect metal1 $first $top1 $last $top2
         set xg $first
     }
-    set yg [expr {$cy + $w/2.0 + $pad + 0.15}]
-    via1 $xg $yg
-    if {$side eq "left"} { stub2 $net left $xg $yg } else { stub2 $net right $xg $yg }
+    return [list $xg [expr {$cy + $w/2.0 + $pad + 0.15}]]
 }
 
-# Draw one transistor with its buses, gate and well tie
-proc mos {device name w l nf cx cy drain gate_net source sides {well ""}} {
+# Draw one transistor. Drain columns land on a second metal bus over the upper half of the fingers and
+# source columns on one over the lower half; a device with one net on both lands on one bus over the
+# whole finger. Returns the buses' extents for the straps that join them.
+proc mos {device name w l nf cx cy {well ""} {ring_contacts viagb}} {
     set g [mos_geometry $device $w $l $nf]
     set params [defaults $device w $w l $l nf $nf topc 1 botc 1]
-    if {$well ne ""} { dict set params viagb 100 }
+    if {$well ne ""} { dict set params $ring_contacts 100 }
     place $device $name $cx $cy [dict get $g hx] [dict get $g hy] $params
-    lassign $sides drain_side gate_side source_side well_side
-    set even {}
-    set odd {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2 == 0} { lappend even $k } else { lappend odd $k }
-    }
-    if {$drain eq $source} {
-        bus $g $cx $cy [concat $even $odd] $drain $drain_side
-    } elseif {$w < 2.0} {
-        bus $g $cx [expr {$cy + 0.25}] $odd $drain $drain_side 0.32
-        bus $g $cx [expr {$cy - 0.25}] $even $source $source_side 0.32
+    set x1 [expr {[column_x $g $cx 0] - 0.16}]
+    set x2 [expr {[column_x $g $cx $nf] + 0.16}]
+    set top [expr {$cy + $w/2.0 - 0.2}]
+    set bottom [expr {$cy - $w/2.0 + 0.2}]
+    if {$w < 2.0} {
+        set upper [list [expr {$cy + 0.12}] [expr {$cy + 0.38}]]
+        set lower [list [expr {$cy - 0.38}] [expr {$cy - 0.12}]]
     } else {
-        bus $g $cx [expr {$cy + $w/4.0}] $odd $drain $drain_side
-        bus $g $cx [expr {$cy - $w/4.0}] $even $source $source_side
+        set upper [list [expr {$cy + 0.2}] $top]
+        set lower [list $bottom [expr {$cy - 0.2}]]
     }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [column_x $g $cx $k]
+        lassign [expr {$k % 2 ? $upper : $lower}] ya yb
+        vias 1 [expr {$x-0.13}] [expr {$ya+0.03}] [expr {$x+0.13}] [expr {$yb-0.03}]
+    }
+    rect metal2 $x1 [lindex $upper 0] $x2 [lindex $upper 1]
+    rect metal2 $x1 [lindex $lower 0] $x2 [lindex $lower 1]
     if {![dict get $g intc]} { pads $g $cx $cy $l }
-    gate $g $cx $cy $gate_net $gate_side
-    if {$well ne ""} {
-        set yw [expr {$cy - [dict get $g hy]}]
-        via1 $cx $yw
-        if {$well_side eq "left"} {
-            stub2 $well left $cx $yw
-        } else {
-            stub2 $well right $cx $yw
-        }
-    }
-    return [expr {2 * [dict get $g hy]}]
+    lassign [gate_join $g $cx $cy] xg yg
+    dict set g x1 $x1
+    dict set g x2 $x2
+    dict set g upper $upper
+    dict set g lower $lower
+    dict set g xg $xg
+    dict set g yg $yg
+    dict set g ring_bottom [expr {$cy - [dict get $g hy]}]
+    dict set g ring_top [expr {$cy + [dict get $g hy]}]
+    dict set g left [expr {$cx - [dict get $g hx]}]
+    dict set g right [expr {$cx + [dict get $g hx]}]
+    return $g
 }
 
-# Draw a cross-coupled pair as one common-centroid row of fingers with end dummies
-proc pair {device w l pattern cy a_drain b_drain common} {
+# Join both diffusions of a device whose drain and source are one net
+proc same_net {g} {
+    rect metal2 [dict get $g x1] [lindex [dict get $g lower] 0] [dict get $g x2] [lindex [dict get $g upper] 1]
+}
+
+# Take the gate out to both sides
+proc gate_out {g net} {
+    set xg [dict get $g xg]
+    set yg [dict get $g yg]
+    via1 $xg $yg
+    stubs $net $xg $yg
+}
+
+# Tie a device's guard ring to a track on both sides
+proc well_out {g net} {
+    set x [expr {([dict get $g left] + [dict get $g right]) / 2.0}]
+    set y [dict get $g ring_bottom]
+    via1 $x $y
+    stubs $net $x $y
+}
+
+# Draw a cross-coupled pair as one common-centroid row of fingers with end dummies. Each drain lands on
+# a third and fourth metal strap, the A side's over the lower half of the row and the B side's over the
+# upper half, and each gate on the other side's strap. The common source runs along the middle on second
+# metal and leaves from both ends of the row.
+proc pair {device w l pattern cy} {
+    global tail_ma cap_edge
     set g [mos_geometry $device $w $l 1]
     set pitch [expr {2 * [dict get $g hx]}]
     set count [expr {[string length $pattern] + 2}]
     set x0 [expr {-($count - 1) / 2.0 * $pitch}]
     set pad [dict get $g pad]
-    set yg [expr {$w/2.0 + $pad + 0.15}]
-    set tie [expr {[dict get $g pfet] ? "vdd" : "vss"}]
-    set drain_x(A) {}
-    set drain_x(B) {}
-    set source_x {}
+    set yg [expr {$cy + $w/2.0 + $pad + 0.15}]
+    set yb [expr {$cy - $w/2.0 - $pad - 0.15}]
+    set low [list [expr {$cy - $w/2.0 + 0.25}] [expr {$cy - 1.35}]]
+    set high [list [expr {$cy + 1.35}] [expr {$cy + $w/2.0 - 0.25}]]
     for {set i 0} {$i < $count} {incr i} {
         set cx [expr {$x0 + $i * $pitch}]
         set params [defaults $device w $w l $l nf 1 topc 1 botc 1]
@@ -230,45 +303,44 @@ proc pair {device w l pattern cy a_drain b_drain common} {
         place $device [string tolower $device]_$i $cx $cy [dict get $g hx] [dict get $g hy] $params
         set left [column_x $g $cx 0]
         set right [column_x $g $cx 1]
-        pads $g $cx $cy $l
+        pads $g $cx $cy [expr {$l}]
         if {$role eq "D"} {
             # Dummy: both terminals and gate joined on first metal and tied to the guard ring
             rect metal1 [expr {$left-0.115}] [expr {$cy+$w/2.0-0.3}] [expr {$right+0.115}] [expr {$cy+$w/2.0+$pad+0.23}]
-            set side [expr {$i == 0 ? "left" : "right"}]
             set ring [expr {$i == 0 ? $cx - [dict get $g hx] : $cx + [dict get $g hx]}]
             set edge [expr {$i == 0 ? $ring - 0.16 : $ring + 0.16}]
             rect metal1 $edge [expr {$cy-1.0}] [expr {$i == 0 ? $right : $left}] [expr {$cy+1.0}]
-            rect metal1 [expr {$ring-0.16}] [expr {$cy-1.0}] [expr {$ring+0.16}] [expr {$cy+1.6}]
-            via1 $ring [expr {$cy+1.2}]
-            stub2 $tie $side $ring [expr {$cy+1.2}]
             continue
         }
-        lappend source_x $left
-        lappend drain_x($role) $right
-        via1 $left $cy
-        if {$role eq "A"} {
-            via1 $right [expr {$cy-2.5}]
-            via1 $cx [expr {$cy+$yg}]
-            rect metal2 [expr {$cx-0.16}] [expr {$cy+2.5}] [expr {$cx+0.16}] [expr {$cy+$yg}]
-        } else {
-            via1 $right [expr {$cy+2.5}]
-            via1 $cx [expr {$cy-$yg}]
-            rect metal2 [expr {$cx-0.16}] [expr {$cy-$yg}] [expr {$cx+0.16}] [expr {$cy-2.5}]
-        }
+
+        # Source to the middle bus, drain up to its strap, gate to the other strap
+        vias 1 [expr {$left-0.13}] [expr {$cy-0.9}] [expr {$left+0.13}] [expr {$cy+0.9}]
+        lassign [expr {$role eq "A" ? $low : $high}] da db
+        stack 1 4 [expr {$right-0.13}] $da [expr {$right+0.13}] $db
+        set ygate [expr {$role eq "A" ? $yg : $yb}]
+        stack 1 4 [expr {$cx-0.13}] [expr {$ygate-0.13}] [expr {$cx+0.13}] [expr {$ygate+0.13}]
     }
-    set x1 [expr {$x0 + $pitch - 0.5}]
-    set x2 [expr {$x0 + ($count - 2) * $pitch + 0.5}]
-    rect metal2 $x1 [expr {$cy-0.205}] $x2 [expr {$cy+0.205}]
-    rect metal2 $x1 [expr {$cy-2.705}] $x2 [expr {$cy-2.295}]
-    rect metal2 $x1 [expr {$cy+2.295}] $x2 [expr {$cy+2.705}]
-    stub2 $common left $x1 $cy
-    stub2 $a_drain left $x1 [expr {$cy-2.5}]
-    stub2 $b_drain right $x2 [expr {$cy+2.5}]
-    return [expr {2 * [dict get $g hy]}]
+
+    # Straps from the row to the trunks, widened past the row's ends
+    set end [expr {$x0 + ($count - 0.5) * $pitch}]
+    set top [expr {$cy + [dict get $g hy] + 0.6}]
+    set bottom [expr {$cy - [dict get $g hy] - 0.6}]
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {-$end+0.3}] [expr {$yb-0.2}] [expr {$end-0.3}] [expr {[lindex $low 1]+0.1}]
+        rect $layer [expr {-$end+0.3}] [expr {[lindex $high 0]-0.1}] [expr {$end-0.3}] [expr {$yg+0.2}]
+    }
+    rect metal4 -$cap_edge $bottom [expr {-$end+0.3}] [expr {$cy-0.5}]
+    rect metal4 [expr {$end-0.3}] [expr {$cy+0.5}] $cap_edge $top
+
+    # Common source along the middle, out past both dummies
+    set source_end [expr {$end + 2.6}]
+    rect metal2 -$source_end [expr {$cy-1.0}] $source_end [expr {$cy+1.0}]
+    check_width "pair source bus, half the current each way" metal2 [expr {$tail_ma / 2.0}] 2.0
+    return [dict create end $end source_end $source_end top $top bottom $bottom cy $cy g $g]
 }
 
-# Draw a resistor as straight bars in series
-proc resistor {name w length bars cx cy end_a end_b side} {
+# Draw a resistor as straight bars in series, and return its two end contacts
+proc resistor {name w length bars cx cy} {
     set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
     set l [expr {$length / double($bars)}]
     set pitch [expr {$w + 0.48}]
@@ -286,214 +358,444 @@ proc resistor {name w length bars cx cy end_a end_b side} {
     set xa [expr {$cx - $outer}]
     set xb [expr {$cx + $outer}]
     set ya [expr {$top + 0.5}]
-    set yb [expr {$bars % 2 == 0 ? $top - 0.5 : $bottom}]
+    set yb [expr {$bars % 2 == 0 ? $top + 0.5 : $bottom - 0.5}]
     via1 $xa $ya
     via1 $xb $yb
-    if {$side eq "left"} {
-        stub2 $end_a left $xa $ya
-        stub2 $end_b left $xb $yb
-    } else {
-        stub2 $end_a right $xb $ya
-        stub2 $end_b right $xb $yb
-        rect metal2 $xa [expr {$ya-0.205}] $xb [expr {$ya+0.205}]
-    }
-    return [expr {2 * $hy}]
+    return [list $xa $ya $xb $yb [expr {2 * $hy}] [expr {2 * $hx}]]
 }
 
-# Draw a column of MIM plates with its top plate pin above and bottom plate pin below
-proc capacitor {name w plates cx cy top_net bottom_net side {both_below 0}} {
+# Place a MIM plate with its top plate toward the trunk on the given side. Returns the bottom plate's
+# inner edge, where its strap starts.
+proc capacitor {name w cy side} {
+    global cap_edge
+    set device sky130_fd_pr__cap_mim_m3_1
+    set width [expr {$w + 1.86}]
+    set height [expr {$w + 0.4}]
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$device $name {*}[defaults $device w $w l $w]
+    select cell $name
+    if {$side eq "right"} { sideways }
+    lassign [box values] bx1 by1 bx2 by2
+    set cx [expr {$side eq "left" ? -$cap_edge + $width / 2.0 : $cap_edge - $width / 2.0}]
+    set dx [expr {$cx - ($bx1 + $bx2) / 400.0}]
+    set dy [expr {$cy - ($by1 + $by2) / 400.0}]
+    move [expr {$dx < 0 ? "w" : "e"}] [grid [expr {abs($dx)}]]um
+    move [expr {$dy < 0 ? "s" : "n"}] [grid [expr {abs($dy)}]]um
+    select clear
+
+    # Join the top plate to the trunk along its whole side
+    set plate [expr {$height / 2.0 - 0.395}]
+    if {$side eq "left"} {
+        rect metal4 [expr {-$cap_edge - 0.5}] [expr {$cy-$plate}] [expr {-$cap_edge + 1.5}] [expr {$cy+$plate}]
+        return [expr {-$cap_edge + $width}]
+    }
+    rect metal4 [expr {$cap_edge - 1.5}] [expr {$cy-$plate}] [expr {$cap_edge + 0.5}] [expr {$cy+$plate}]
+    return [expr {$cap_edge - $width}]
+}
+
+# Draw a column of MIM plates with both pins below, for the filters outside the channels
+proc filter_column {name w plates cx cy top_net bottom_net side} {
     set device sky130_fd_pr__cap_mim_m3_1
     set width [expr {$w + 1.86}]
     set height [expr {$plates * ($w + 1.6) - 1.6 + 0.4}]
     box 0um 0um 0um 0um
     magic::gencell sky130::$device $name {*}[defaults $device w $w l $w ny $plates]
     select cell $name
+    if {$side eq "right"} { sideways }
     lassign [box values] bx1 by1 bx2 by2
     set dx [expr {$cx - ($bx1 + $bx2) / 400.0}]
     set dy [expr {$cy - ($by1 + $by2) / 400.0}]
     move [expr {$dx < 0 ? "w" : "e"}] [grid [expr {abs($dx)}]]um
     move [expr {$dy < 0 ? "s" : "n"}] [grid [expr {abs($dy)}]]um
     select clear
-    set xm [expr {$cx - 0.73}]
-    set strip1 [expr {$cx + $width/2.0 - 0.52}]
-    set strip2 [expr {$cx + $width/2.0}]
-    set top [expr {$cy + $height/2.0 - 0.2}]
-    set bottom [expr {$cy - $height/2.0 + 0.2}]
+    set bottom [expr {$cy - $height / 2.0 + 0.2}]
+    set xm [expr {$side eq "left" ? $cx - 0.73 : $cx + 0.73}]
+    set strip1 [expr {$side eq "left" ? $cx + $width/2.0 - 0.52 : $cx - $width/2.0}]
+    set strip2 [expr {$side eq "left" ? $cx + $width/2.0 : $cx - $width/2.0 + 0.52}]
+    rect metal4 [expr {$xm-0.26}] [expr {$bottom-3.1}] [expr {$xm+0.26}] [expr {$bottom+1.0}]
     rect metal4 $strip1 [expr {$bottom-1.9}] $strip2 $bottom
-    set yb [expr {$bottom - 1.6}]
-    if {$both_below && $side eq "left"} {
-        rect metal4 [expr {$xm-0.26}] [expr {$bottom-3.1}] [expr {$xm+0.26}] [expr {$bottom+1.0}]
-        set yt [expr {$bottom - 2.8}]
-    } elseif {$both_below} {
-        # Seen from the right the pins swap rows, so neither stub crosses the other's riser
-        rect metal4 [expr {$xm-0.26}] [expr {$bottom-1.9}] [expr {$xm+0.26}] [expr {$bottom+1.0}]
-        rect metal4 $strip1 [expr {$bottom-3.1}] $strip2 $bottom
-        set yt [expr {$bottom - 1.6}]
-        set yb [expr {$bottom - 2.8}]
-    } else {
-        rect metal4 [expr {$xm-0.4}] [expr {$top-1.0}] [expr {$xm+0.4}] [expr {$top+1.9}]
-        set yt [expr {$top + 1.6}]
+    set strip [expr {($strip1 + $strip2) / 2.0}]
+    foreach {net x y} [list $top_net $xm [expr {$bottom - 2.8}] $bottom_net $strip [expr {$bottom - 1.6}]] {
+        set xt [track_x $net $side]
+        rect metal4 $x [expr {$y-0.3}] $xt [expr {$y+0.3}]
+        vias 3 [expr {$xt-0.2}] [expr {$y-0.2}] [expr {$xt+0.2}] [expr {$y+0.2}]
+        tap $net $side $y
     }
-    if {$side eq "left"} {
-        stub4 $top_net left $xm $yt
-        stub4 $bottom_net left $strip2 $yb
-    } else {
-        stub4 $top_net right $xm $yt
-        stub4 $bottom_net right $strip1 $yb
-    }
-    return [expr {$height + 4.0}]
 }
 
-puts "vco: cross-coupled pairs and tail"
+puts "vco: cross-coupled pairs, tail and enable"
 
-# Stack rows down the device column
-set y -6.0
-set gap 2.0
-proc next {height} {
-    global y gap
-    set centre [expr {$y - $height / 2.0}]
-    set y [expr {$y - $height - $gap}]
-    return $centre
-}
 set nfet sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 
+# Stack rows down the device column
+set y -6.0
+proc next {height {gap 2.0}} {
+    global y
+    set centre [expr {$y - $height / 2.0}]
+    set y [expr {$y - $height - $gap}]
+    return $centre
+}
 
-mos $nfet xm6 8 0.15 7 0 [next 9.6] foot en vss {left left right}
-mos $nfet xm5 10 0.5 16 0 [next 11.6] tail gate foot {left left left}
-pair $nfet_lvt 8 0.15 ABBAABBAABBAAB [next 9.6] outp outn tail
-pair $pfet_lvt 7.5 0.35 ABBAABBABAABBAAB [next 9.2] outp outn vdd
+# Supply strap above the PMOS pair, pinned at both ends
+set vdd_bottom -3.0
+set vdd_top 5.0
+set vdd_inner [expr {$cap_edge - 1.5}]
+rect metal2 [expr {-[channel_end]}] $vdd_bottom [channel_end] $vdd_top
+rect metal3 -$vdd_inner $vdd_bottom $vdd_inner $vdd_top
+vias 2 [expr {-$vdd_inner+0.2}] [expr {$vdd_bottom+0.2}] [expr {$vdd_inner-0.2}] [expr {$vdd_top-0.2}]
+check_width "top vdd strap, half the current each way" metal2 [expr {$tail_ma / 2.0}] [expr {$vdd_top - $vdd_bottom}]
+foreach side {left right} {
+    set xt [track_x vdd $side]
+    vias 2 [expr {$xt-0.9}] [expr {$vdd_bottom+0.1}] [expr {$xt+0.9}] [expr {$vdd_top-0.1}]
+    check_cuts "top vdd strap to its track" via2 [expr {$tail_ma / 2.0}] [cuts 2 0 [expr {$vdd_bottom+0.1}] 1.8 [expr {$vdd_top-0.1}]]
+    tap vdd $side [expr {($vdd_bottom + $vdd_top) / 2.0}]
+}
+
+set pmos [pair $pfet_lvt 7.5 0.35 ABBAABBABAABBAAB [next 9.2 3.0]]
+set cy [dict get $pmos cy]
+set source_end [dict get $pmos source_end]
+foreach sign {-1 1} {
+    set x [expr {$sign * ($source_end - 1.0)}]
+    rect metal2 [expr {$x-1.0}] [expr {$cy-1.0}] [expr {$x+1.0}] -1.5
+    via1 [expr {$sign * [dict get $pmos end]}] $cy
+}
+check_width "PMOS source riser" metal2 [expr {$tail_ma / 2.0}] 2.0
+
+set nmos [pair $nfet_lvt 8 0.15 ABBAABBAABBAAB [next 9.6 3.0]]
+set cy_nmos [dict get $nmos cy]
+foreach side {left right} sign {-1 1} {
+    set x [expr {$sign * [dict get $nmos end]}]
+    via1 $x [expr {$cy_nmos + 2.6}]
+    stub2 vss $side $x [expr {$cy_nmos + 2.6}]
+}
+
+# Tail source under the NMOS pair, its drain joined to the pair's source at both ends of the row
+set tail [mos $nfet xm5 10 0.5 16 0 [next 11.6 3.0]]
+set riser [expr {[dict get $nmos source_end] - 1.0}]
+lassign [dict get $tail upper] ya yb
+rect metal2 [expr {-$riser-1.0}] $ya [expr {$riser+1.0}] $yb
+foreach sign {-1 1} {
+    set x [expr {$sign * $riser}]
+    vias 2 [expr {$x-0.9}] [expr {$cy_nmos-0.9}] [expr {$x+0.9}] [expr {$cy_nmos+0.9}]
+    vias 2 [expr {$x-0.9}] [expr {$ya+0.1}] [expr {$x+0.9}] [expr {$yb-0.1}]
+    rect metal3 [expr {$x-1.0}] $ya [expr {$x+1.0}] [expr {$cy_nmos+1.0}]
+}
+check_width "tail riser" metal3 [expr {$tail_ma / 2.0}] 2.0
+check_cuts "tail riser to the pair" via2 [expr {$tail_ma / 2.0}] [cuts 2 0 [expr {$cy_nmos-0.9}] 1.8 [expr {$cy_nmos+0.9}]]
+check_cuts "tail riser to the tail source" via2 [expr {$tail_ma / 2.0}] [cuts 2 0 [expr {$ya+0.1}] 1.8 [expr {$yb-0.1}]]
+check_cuts "tail source drain columns" via1 $tail_ma [expr {8 * [cuts 1 0 [expr {$ya+0.03}] 0.26 [expr {$yb-0.03}]]}]
+gate_out $tail gate
+
+# Enable switch under the tail source, with the mirror's input beside it on the same ground strap
+set enable [mos $nfet xm6 8 0.15 7 0 [next 9.6 3.0] vss]
+set cy_enable [expr {([dict get $enable ring_top] + [dict get $enable ring_bottom]) / 2.0}]
+lassign [dict get $tail lower] ya yb
+lassign [dict get $enable upper] yc yd
+rect metal2 -9.5 $ya 9.5 $yb
+rect metal2 -9.5 $yc 9.5 $yd
+foreach sign {-1 1} {
+    set x [expr {$sign * 8.5}]
+    vias 2 [expr {$x-0.9}] [expr {$ya+0.1}] [expr {$x+0.9}] [expr {$yb-0.1}]
+    vias 2 [expr {$x-0.9}] [expr {$yc+0.1}] [expr {$x+0.9}] [expr {$yd-0.1}]
+    rect metal3 [expr {$x-1.0}] $yc [expr {$x+1.0}] $yb
+}
+check_width "foot riser" metal3 [expr {$tail_ma / 2.0}] 2.0
+check_cuts "foot riser to the enable switch" via2 [expr {$tail_ma / 2.0}] [cuts 2 0 [expr {$yc+0.1}] 1.8 [expr {$yd-0.1}]]
+check_cuts "enable switch source columns" via1 $tail_ma [expr {4 * [cuts 1 0 [expr {[lindex [dict get $enable lower] 0]+0.03}] 0.26 [expr {[lindex [dict get $enable lower] 1]-0.03}]]}]
+gate_out $enable en
+
+# The mirror input's gate and drain leave to the right only, clear of the foot strap
+set mirror [mos $nfet xm7 1 0.5 1 13.0 $cy_enable]
+via1 [dict get $mirror xg] [dict get $mirror yg]
+rect metal2 [expr {[dict get $mirror x2]-0.32}] [lindex [dict get $mirror upper] 0] [dict get $mirror x2] [expr {[dict get $mirror yg]+0.16}]
+stub2 ib right [dict get $mirror xg] [dict get $mirror yg]
+
+# Ground strap under the enable switch and the mirror input, pinned at both ends
+set ground_top [expr {[dict get $enable ring_bottom] + 0.2}]
+set ground_bottom [expr {$ground_top - 8.0}]
+rect metal2 [expr {-[channel_end]}] $ground_bottom [channel_end] $ground_top
+rect metal3 -$vdd_inner $ground_bottom $vdd_inner [expr {$ground_top - 0.6}]
+vias 2 [expr {-$vdd_inner+0.2}] [expr {$ground_bottom+0.2}] [expr {$vdd_inner-0.2}] [expr {$ground_top-0.8}]
+rect metal2 [dict get $enable x1] [lindex [dict get $enable lower] 0] [dict get $enable x2] $ground_top
+rect metal2 [dict get $mirror x1] [lindex [dict get $mirror lower] 0] [dict get $mirror x2] $ground_top
+check_width "ground strap, half the current each way" metal2 [expr {$tail_ma / 2.0}] [expr {$ground_top - $ground_bottom}]
+foreach side {left right} {
+    set xt [track_x vss $side]
+    vias 2 [expr {$xt-0.9}] [expr {$ground_bottom+0.1}] [expr {$xt+0.9}] [expr {$ground_top-0.1}]
+    check_cuts "ground strap to its track" via2 [expr {$tail_ma / 2.0}] [cuts 2 0 [expr {$ground_bottom+0.1}] 1.8 [expr {$ground_top-0.1}]]
+    tap vss $side [expr {($ground_top + $ground_bottom) / 2.0}]
+}
+set y [expr {$ground_bottom - 3.0}]
+set trunk_top 2.0
 
 puts "vco: bank"
 
 # List each bit: switch fingers, pull-down width, resistor bars and bar length
 set bits {
-    0 3 1  4 25
-    1 6 1  4 25
-    2 12 1 4 19
-    3 24 2 2 19
-    4 48 4 1 19
+    0 3 1  8 12.5
+    1 6 1  8 12.5
+    2 12 1 8 9.5
+    3 24 2 4 9.5
+    4 48 4 2 9.5
 }
 
 # Name the devices of each bit
-set switch(0) {xm13 xm14 xr10 xr11}
-set switch(1) {xm15 xm16 xr20 xr21}
-set switch(2) {xm17 xm18 xr30 xr31}
-set switch(3) {xm19 xm20 xr40 xr41}
-set switch(4) {xm21 xm22 xr50 xr51}
+set switch(0) {xm13 xm14 xr10 xr11 xc10 xc11}
+set switch(1) {xm15 xm16 xr20 xr21 xc20 xc21}
+set switch(2) {xm17 xm18 xr30 xr31 xc30 xc31}
+set switch(3) {xm19 xm20 xr40 xr41 xc40 xc41}
+set switch(4) {xm21 xm22 xr50 xr51 xc50 xc51}
+set plate {0 5.64 1 8.04 2 11.43 3 16.22 4 23.0}
 
-# Mirror each bit about the tank axis, smallest bit nearest the pairs
+# Lay out each bit as a row: the two plates against the trunks, the switch on the axis with its
+# pull-down below, and a resistor beside each side of the switch. Each switch node runs on a third
+# metal strap from its plate's bottom plate over its half of the switch.
 foreach {bit fingers pulldown bars bar} $bits {
-    lassign $switch($bit) name_switch name_pulldown name_p name_n
-    mos $nfet $name_switch 8 0.15 $fingers 0 [next 9.6] s${bit}p b$bit s${bit}n {left left right}
-    mos $nfet $name_pulldown $pulldown 0.15 1 0 [next [expr {$pulldown + 1.6}]] s${bit}p b$bit vss {left left right}
-    set cy [next [expr {$bar + 5.3}]]
-    resistor $name_p 0.35 [expr {$bars * $bar}] $bars -8.0 $cy outp s${bit}p left
-    resistor $name_n 0.35 [expr {$bars * $bar}] $bars 8.0 $cy outn s${bit}n right
+    lassign $switch($bit) name_switch name_pulldown name_p name_n cap_p cap_n
+    set w [dict get $plate $bit]
+    set g [mos_geometry $nfet 8 0.15 $fingers]
+    set resistor_height [expr {$bar + 5.3}]
+    set device_height [expr {6.4 + 4.8 + 1.2 + $pulldown + 1.6 + 0.5}]
+    set height [expr {max($w + 0.4, $resistor_height, $device_height)}]
+    set top $y
+    set cy [expr {$y - $height / 2.0}]
+    set y [expr {$y - $height - 2.0}]
+
+    # Plates
+    set inner_p [capacitor $cap_p $w $cy left]
+    set inner_n [capacitor $cap_n $w $cy right]
+
+    # Switch and its straps
+    set cs [expr {$top - 6.4}]
+    set sw [mos $nfet $name_switch 8 0.15 $fingers 0 $cs]
+    lassign [dict get $sw upper] ua ub
+    lassign [dict get $sw lower] la lb
+    set x1 [dict get $sw x1]
+    set x2 [dict get $sw x2]
+    vias 2 [expr {$x1+0.1}] [expr {$ua+0.1}] [expr {$x2-0.1}] [expr {$ub-0.1}]
+    vias 2 [expr {$x1+0.1}] [expr {$la+0.1}] [expr {$x2-0.1}] [expr {$lb-0.1}]
+    set row_top $top
+    set row_bottom [expr {$top - $height}]
+    rect metal3 $inner_p $row_bottom [expr {$x1-0.4}] $row_top
+    rect metal3 [expr {$x1-0.6}] $ua $x2 $ub
+    rect metal3 [expr {$x2+0.4}] $row_bottom $inner_n $row_top
+    rect metal3 $x1 $la [expr {$x2+0.6}] $lb
+    gate_out $sw b$bit
+
+    # Pull-down of the p node under the switch
+    set pd_cy [expr {$cs - 4.8 - 1.2 - ($pulldown + 1.6) / 2.0}]
+    set pd [mos $nfet $name_pulldown $pulldown 0.15 1 [expr {$x1 + 1.0}] $pd_cy]
+    lassign [dict get $pd upper] pa pb
+    set xv [expr {[dict get $pd x1] - 0.6}]
+    set yv [expr {($pa + $pb) / 2.0}]
+    rect metal2 [expr {$xv-0.2}] $pa [dict get $pd x1] $pb
+    vias 2 [expr {$xv-0.14}] [expr {$yv-0.14}] [expr {$xv+0.14}] [expr {$yv+0.14}]
+    rect metal3 [expr {$x1-0.5}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
+    lassign [dict get $pd lower] pa pb
+    stubs vss [dict get $pd x2] [expr {($pa + $pb) / 2.0}] 0.28
+    via1 [dict get $pd xg] [dict get $pd yg]
+    stubs b$bit [dict get $pd xg] [dict get $pd yg]
+
+    # Resistors from each tank node to its switch node. Both ends of an even bar count are at the top,
+    # and the outer one goes to the trunk.
+    set res_width [expr {($bars - 1) * 0.83 + 0.35 + 1.13}]
+    foreach name [list $name_p $name_n] sign {-1 1} {
+        set cx [expr {$sign * ([dict get $sw right] + 1.5 + $res_width / 2.0)}]
+        lassign [resistor $name 0.35 [expr {$bars * $bar}] $bars $cx [expr {$top - $resistor_height / 2.0}]] xa ya xb yb
+        if {$sign > 0} { lassign [list $xb $yb $xa $ya] xa ya xb yb }
+        via2 $xb $yb
+        set trunk [expr {$sign * $trunk_x}]
+        rect metal2 $xa [expr {$ya-0.205}] $trunk [expr {$ya+0.205}]
+        stack 2 4 [expr {$trunk-0.2}] [expr {$ya-0.2}] [expr {$trunk+0.2}] [expr {$ya+0.2}]
+    }
 }
 
-puts "vco: varactors and channel bias"
-set cy [next 16.4]
-resistor xr3 1.41 11.04 1 -8.0 $cy chanbias chanp left
-resistor xr4 1.41 11.04 1 8.0 $cy chanbias chann right
-mos $pfet xm9 8 0.18 75 0 [next 9.7] chanp vtf chanp {left left left left} vdd
-mos $pfet xm10 8 0.18 75 0 [next 9.7] chanp vtf chanp {left left left left} vdd
-mos $pfet xm11 8 0.18 75 0 [next 9.7] chann vtf chann {right left right right} vdd
-mos $pfet xm12 8 0.18 75 0 [next 9.7] chann vtf chann {right left right right} vdd
-resistor xr2 2.85 7.52 1 0 [next 12.9] vtune vtf left
-mos $pfet xm30 8 0.18 5 0 [next 9.7] vss half chanbias {right left left right} vdd
-resistor xr5 0.35 4 1 0 [next 9.3] vdd chanbias right
-resistor xr6 0.35 40 2 0 [next 25.3] vdd half right
-resistor xr7 0.35 35 2 0 [next 22.8] half vss left
+puts "vco: varactors and coupling plates"
 
-puts "vco: bias input"
-mos $nfet_lvt xm8 10 0.15 1 0 [next 11.6] ib fast gate {left left left}
-mos $nfet xm7 1 0.5 1 0 [next 2.6] ib ib vss {left left right}
-resistor xr1 0.35 800 16 0 [next 55.3] ib gate left
+# Interleave the varactor rows, each device in two halves, beside the coupling plates
+set coupling_top $y
+set rows {xm9a chanp 38 xm11a chann 38 xm11b chann 37 xm9b chanp 37 xm10a chanp 38 xm12a chann 38 xm12b chann 37 xm10b chanp 37}
+set row_height 9.7
+set varactor_x 0.0
+set ry $y
+set strips {}
+foreach {name net fingers} $rows {
+    set cy [expr {$ry - $row_height / 2.0}]
+    set g [mos $pfet $name 8 0.18 $fingers $varactor_x $cy vdd viagr]
+    same_net $g
+    vias 2 [expr {[dict get $g x1]+0.1}] [expr {[lindex [dict get $g lower] 0]+0.1}] [expr {[dict get $g x2]-0.1}] [expr {[lindex [dict get $g upper] 1]-0.1}]
+    set spine [expr {$net eq "chanp" ? -17.0 : 17.0}]
+    rect metal3 [expr {min($spine, [dict get $g x1])}] [lindex [dict get $g lower] 0] [expr {max($spine, [dict get $g x2])}] [lindex [dict get $g upper] 1]
+
+    # Land both gate joins on second metal along the whole row
+    set x1 [expr {[column_x $g $varactor_x 0] - 0.48}]
+    set x2 [finger_x $g $varactor_x [expr {$fingers - 1}]]
+    set top [expr {$cy + 4.0 + 0.205}]
+    set bottom [expr {$cy - 4.0 - 0.205}]
+    vias 1 $x1 [expr {$top+0.03}] $x2 [expr {$top+0.29}]
+    vias 1 $x1 [expr {$bottom-0.29}] $x2 [expr {$bottom-0.03}]
+    lappend strips [expr {$top+0.32}] [expr {$bottom-0.32}]
+
+    # Tie the merged well at the ring's right side, clear of the gate join on the left
+    set x [expr {$varactor_x + [dict get $g hx] + 0.05}]
+    via1 $x $cy
+    stub2 vdd right $x $cy
+    set ry [expr {$ry - $row_height - 1.2}]
+}
+
+# Join the gate landings of neighbouring rows across the gap, so the varactors' differential current
+# crosses between rows in place of running out along the gate lines
+set half_span [expr {38 / 2.0 * 0.48 + 0.57 + 1.4}]
+set strips [lsort -real -decreasing $strips]
+set first [lindex $strips 0]
+set last [lindex $strips end]
+set ends [list [list [expr {$first-0.3}] [expr {$first+0.5}]] [list [expr {$last-0.5}] [expr {$last+0.3}]]]
+for {set i 1} {$i < [llength $strips] - 1} {incr i 2} {
+    lappend ends [list [lindex $strips [expr {$i+1}]] [lindex $strips $i]]
+}
+foreach pair $ends {
+    lassign $pair ya yb
+    rect metal2 -$half_span $ya $half_span $yb
+    foreach sign {-1 1} {
+        set x [expr {$sign * ($half_span - 0.3)}]
+        stack 2 4 [expr {$x-0.2}] [expr {($ya+$yb)/2.0-0.2}] [expr {$x+0.2}] [expr {($ya+$yb)/2.0+0.2}]
+    }
+}
+foreach sign {-1 1} {
+    set x [expr {$sign * ($half_span - 0.3)}]
+    rect metal4 [expr {$x-0.5}] [expr {$last-0.6}] [expr {$x+0.5}] [expr {$first+0.6}]
+}
+stubs vtf 0 [expr {$last - 0.1}] 0.3
+set rows_bottom $ry
+
+# Merge the rows' wells, which sit closer than the well spacing
+set half_rows [expr {38 / 2.0 * 0.48 + 0.57 + 0.4}]
+rect nwell -$half_rows [expr {$rows_bottom + 1.2 + 0.4 - 0.2}] $half_rows [expr {$coupling_top + 0.2}]
+
+# Coupling plates against the trunks, their bottom plates joined on a spine beside the rows
+set cy $coupling_top
+foreach {left right} {xc3a xc4a xc3b xc4b xc3c xc4c} {
+    set centre [expr {$cy - 26.07 / 2.0}]
+    set inner_p [capacitor $left 25.67 $centre left]
+    set inner_n [capacitor $right 25.67 $centre right]
+    rect metal3 $inner_p [expr {$centre-12.8}] -16.0 [expr {$centre+12.8}]
+    rect metal3 16.0 [expr {$centre-12.8}] $inner_n [expr {$centre+12.8}]
+    set cy [expr {$cy - 26.07 - 1.4}]
+}
+set trunk_bottom [expr {min($cy, $rows_bottom) + 1.0}]
+rect metal3 -18.0 $trunk_bottom -16.0 $coupling_top
+rect metal3 16.0 $trunk_bottom 18.0 $coupling_top
+set y [expr {min($cy, $rows_bottom) - 2.0}]
+
+# Channel resistors below the rows
+set cy [next 16.4]
+lassign [resistor xr3 1.41 11.04 1 -8.0 $cy] xa ya xb yb
+stub2 chanbias left $xa $ya
+via2 $xb $yb
+rect metal3 -17.0 [expr {$yb-0.3}] [expr {$xb+0.3}] [expr {$yb+0.3}]
+rect metal3 -18.0 [expr {$yb-0.3}] -16.0 $trunk_bottom
+lassign [resistor xr4 1.41 11.04 1 8.0 $cy] xa ya xb yb
+stub2 chanbias right $xa $ya
+via2 $xb $yb
+rect metal3 [expr {$xb-0.3}] [expr {$yb-0.3}] 17.0 [expr {$yb+0.3}]
+rect metal3 16.0 [expr {$yb-0.3}] 18.0 $trunk_bottom
+
+puts "vco: tank trunks"
+foreach sign {-1 1} {
+    set x [expr {$sign * $trunk_x}]
+    set half [expr {$trunk_width / 2.0}]
+    rect metal4 [expr {$x-$half}] $trunk_bottom [expr {$x+$half}] $trunk_top
+    vias 4 [expr {$x-$half+0.2}] [expr {$trunk_bottom+0.2}] [expr {$x+$half-0.2}] [expr {$trunk_top+10.0}]
+}
+
+puts "vco: tune filter, channel bias and bias input"
+
+# Take a transistor's drain, gate and source out to tracks
+proc terminals {g drain gate_net source {drain_side left} {source_side right}} {
+    lassign [dict get $g upper] ya yb
+    set x [expr {$drain_side eq "left" ? [dict get $g x1] : [dict get $g x2]}]
+    stub2 $drain $drain_side $x [expr {($ya + $yb) / 2.0}] [expr {min(0.41, $yb - $ya)}]
+    lassign [dict get $g lower] ya yb
+    set x [expr {$source_side eq "left" ? [dict get $g x1] : [dict get $g x2]}]
+    stub2 $source $source_side $x [expr {($ya + $yb) / 2.0}] [expr {min(0.41, $yb - $ya)}]
+    via1 [dict get $g xg] [dict get $g yg]
+    stub2 $gate_net left [dict get $g xg] [dict get $g yg]
+}
+
+proc resistor_out {name w length bars cx cy end_a end_b} {
+    lassign [resistor $name $w $length $bars $cx $cy] xa ya xb yb height
+    stub2 $end_a left $xa $ya
+    stub2 $end_b right $xb $yb
+}
+
+set cy [next 12.9]
+resistor_out xr2 2.85 7.52 1 0 $cy vtune vtf
+set g [mos $pfet xm30 8 0.18 5 0 [next 9.7] vdd]
+terminals $g vss half chanbias
+well_out $g vdd
+resistor_out xr5 0.35 4 1 0 [next 9.3] vdd chanbias
+resistor_out xr6 0.35 40 2 0 [next 25.3] vdd half
+resistor_out xr7 0.35 35 2 0 [next 22.8] half vss
+set g [mos $nfet_lvt xm8 10 0.15 1 0 [next 11.6]]
+terminals $g ib fast gate
+resistor_out xr1 0.35 800 16 0 [next 55.3] ib gate
 set column_bottom $y
 
-puts "vco: capacitors"
-set left_x [expr {[track_x fast left] - 2.0}]
-set right_x [expr {[track_x half right] + 2.0}]
-proc cap_column {x side start list} {
-    set yc $start
-    foreach {name w plates top bottom} $list {
-        set height [expr {$plates * ($w + 1.6) - 1.6 + 0.4 + 4.0}]
-        set half_width [expr {($w + 1.86) / 2.0}]
-        set cx [expr {$side eq "left" ? $x - $half_width : $x + $half_width}]
-        set mode $side
-        capacitor $name $w $plates $cx [expr {$yc - $height / 2.0}] $top $bottom $mode
-        set yc [expr {$yc - $height - 1.0}]
-    }
-    return $yc
-}
-cap_column $left_x left -22.0 {
-    xc10 5.64 1 outp s0p
-    xc20 8.04 1 outp s1p
-    xc30 11.43 1 outp s2p
-    xc40 16.22 1 outp s3p
-    xc50 23.0 1 outp s4p
-    xc3 25.67 3 outp chanp
-    xc1 27.24 2 gate vss
-}
-cap_column $right_x right -22.0 {
-    xc11 5.64 1 outn s0n
-    xc21 8.04 1 outn s1n
-    xc31 11.43 1 outn s2n
-    xc41 16.22 1 outn s3n
-    xc51 23.0 1 outn s4n
-    xc4 25.67 3 outn chann
-}
-
-# Place the filter plates of half with their pins below
+puts "vco: filter plates"
+set filter_x [expr {[channel_end] + 1.5 + 15.93}]
 set height [expr {11 * 31.6 - 1.6 + 0.4}]
 set cy [expr {$column_bottom + 8.0 + $height / 2.0}]
-capacitor xc5a 30 11 [expr {$left_x - 33.0 - 15.93}] $cy half vss left 1
-capacitor xc5b 30 11 [expr {$right_x + 33.0 + 15.93}] $cy half vss right 1
+filter_column xc5a 30 11 -$filter_x $cy half vss left
+filter_column xc5b 30 11 $filter_x $cy half vss right
+set height [expr {2 * 28.84 - 1.6 + 0.4}]
+filter_column xc1 27.24 2 [expr {-$filter_x - 1.33}] [expr {$cy + 11 * 31.6 / 2.0 + 6.0 + $height / 2.0}] gate vss left
 
-puts "vco: trunks and straps"
+puts "vco: tracks and bottom straps"
 set strap [expr {$column_bottom - 2.0}]
-foreach net {vss vdd chanbias half} {
+foreach net {vss vdd chanbias half ib} {
     set xl [track_x $net left]
     set xr [track_x $net right]
-    rect metal4 [expr {$xl-0.3}] [expr {$strap-0.3}] [expr {$xr+0.3}] [expr {$strap+0.3}]
-    via3 $xl $strap
-    via3 $xr $strap
+    set half [expr {$net in {vss vdd} ? 0.9 : 0.3}]
+    rect metal4 [expr {$xl-$half}] [expr {$strap-$half}] [expr {$xr+$half}] [expr {$strap+$half}]
+    vias 3 [expr {$xl-$half+0.1}] [expr {$strap-$half+0.1}] [expr {$xl+$half-0.1}] [expr {$strap+$half-0.1}]
+    vias 3 [expr {$xr-$half+0.1}] [expr {$strap-$half+0.1}] [expr {$xr+$half-0.1}] [expr {$strap+$half-0.1}]
     tap $net left $strap
     tap $net right $strap
-    set strap [expr {$strap - 1.4}]
+    set strap [expr {$strap - 2.6}]
 }
 foreach key [array names taps] {
     lassign $key net side
     set x [track_x $net $side]
     set y1 [expr {[tcl::mathfunc::min {*}$taps($key)] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$taps($key)] + 0.3}]
-    set half_width [expr {$net in {outp outn} ? $wide_trunk / 2.0 : 0.3}]
-    rect metal3 [expr {$x-$half_width}] $y1 [expr {$x+$half_width}] $y2
-    set trunk_top($net,$side) $y2
+    set half [expr {[track_width $net] / 2.0}]
+    rect metal3 [expr {$x-$half}] $y1 [expr {$x+$half}] $y2
+    set track_top($net,$side) $y2
+    set track_bottom($net,$side) $y1
 }
 
-puts "vco: outputs toward the coil and port labels"
-foreach {net side} {outp left outn right} {
-    set x [track_x $net $side]
-    set y2 $trunk_top($net,$side)
-    rect metal3 [expr {$x-1.5}] $y2 [expr {$x+1.5}] [expr {$y2+4.5}]
-    foreach dx {-1.0 0.0 1.0} { via3 [expr {$x+$dx}] [expr {$y2+3.5}] }
-    rect metal4 [expr {$x-1.5}] [expr {$y2+2.0}] [expr {$x+1.5}] [expr {$y2+5.0}]
-    via4 $x [expr {$y2 + 3.5}]
-    rect metal5 [expr {$x-2.0}] [expr {$y2+2.6}] [expr {$x+2.0}] [expr {$y2+12.0}]
-    box [grid [expr {$x-2.0}]]um [grid [expr {$y2+10.0}]]um [grid [expr {$x+2.0}]]um [grid [expr {$y2+12.0}]]um
-    label $net c metal5
+puts "vco: port labels"
+proc pin {net layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $net c $layer
     port make
 }
-foreach net {vtune b0 b1 b2 b3 b4 ib en fast vdd vss} {
+foreach net {outp outn} sign {-1 1} {
+    set x [expr {$sign * $trunk_x}]
+    pin $net metal5 [expr {$x-4.0}] [expr {$trunk_top+8.0}] [expr {$x+4.0}] [expr {$trunk_top+10.0}]
+}
+foreach net {vtune b0 b1 b2 b3 b4 ib en fast} {
     set x [track_x $net left]
-    set y2 $trunk_top($net,left)
-    box [grid [expr {$x-0.3}]]um [grid [expr {$y2-0.6}]]um [grid [expr {$x+0.3}]]um [grid $y2]um
-    label $net c metal3
-    port make
+    set y2 $track_top($net,left)
+    pin $net metal3 [expr {$x-0.3}] [expr {$y2-0.6}] [expr {$x+0.3}] $y2
+}
+set edge [channel_end]
+foreach x [list [expr {-$edge}] [expr {$edge-1.0}]] {
+    pin vdd metal2 $x $vdd_bottom [expr {$x+1.0}] $vdd_top
+    pin vss metal2 $x $ground_bottom [expr {$x+1.0}] $ground_top
 }
 
 puts "vco: writing GDS and .mag"
