@@ -91,13 +91,17 @@ layout:
 	@test -s build/layout/vco.gds || { echo "layout: no GDS written, see build/layout.log"; exit 1; }
 	@echo "layout: done"
 
-# The drawn core's netlist for the loop's benches: sign-off's extraction, matched with cells/vco.spice,
-# with identical fingers joined on one line (layout/join.py)
+# The drawn core's netlist for the benches: sign-off's extraction, matched with cells/vco.spice,
+# with identical fingers joined on one line (layout/join.py), then each net's drain and source diffusion
+# compared with the GDS (layout/diffusion.py)
+EXTRACT_LOGS = build/layout/extract
+
 extract: $(JOINED)
 
-$(JOINED): build/layout/vco.gds layout/join.py cells/vco.spice signoff/vco.toml
-	signoff extract signoff/vco.toml vco
+$(JOINED): build/layout/vco.gds layout/join.py layout/diffusion.py cells/vco.spice signoff/vco.toml
+	signoff extract signoff/vco.toml vco -D netlist= --out $(EXTRACT_LOGS)
 	$(PYTHON) layout/join.py build/extracted/vco.spice $@
+	$(PYTHON) layout/diffusion.py build/layout/vco.gds $(EXTRACT_LOGS) $@ || { rm -f $@; exit 1; }
 
 build/layout/vco.gds: layout/vco.tcl
 	$(MAKE) layout

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 CELLS = ["bias", "coil", "div2"]
-EXTRACTED = spice.ROOT / "build" / "extracted" / "vco.spice"
 TUNE_LOW = 0.35
 TUNE_HIGH = 1.45
 WINDOW = (2.34e9, 2.46e9)
@@ -30,15 +29,15 @@ def log(message):
 
 
 def setting():
-    """Run folder and includes, the extracted core from sign-off or from signoff extract by hand."""
+    """Run folder and includes, the extracted core from sign-off or from make extract by hand."""
     run = spice.setting(CELLS, "vco")
     cells = [str(spice.ROOT / "cells" / f"{cell}.spice") for cell in CELLS]
     if "SIGNOFF_NETLIST" in os.environ:
         run.includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], *cells]
     else:
-        if not EXTRACTED.exists():
-            raise spice.BenchError(f"no {EXTRACTED}; run signoff extract signoff/vco.toml vco first")
-        run.includes = [run.includes[0], str(EXTRACTED), *cells]
+        if not spice.EXTRACTED_VCO.exists():
+            raise spice.BenchError(f"no {spice.EXTRACTED_VCO}; run make extract first")
+        run.includes = [run.includes[0], str(spice.EXTRACTED_VCO), *cells]
     return run
 
 

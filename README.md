@@ -208,7 +208,7 @@ after the next search or from off.
 | `make tempsweep` | band search at each temperature end, then a sweep to the other end |
 | `make logic` | the cocotb bench of `meitune_ctrl` closed around the model, the unit tests of the loop logic, and synthesis of `rtl/` by Yosys with no latch |
 | `make layout` | the oscillator core drawn by `layout/vco.tcl` in batch Magic, GDS and .mag under `build/layout/`; `make signoff` builds and extracts it first (`make extract`), and `signoff run signoff/vco.toml` checks DRC and LVS, extracts it and runs the `vco` bench (`vco_cover`) |
-| `make extract` | `make layout`, then the drawn core's extraction (`signoff extract signoff/vco.toml vco`) with identical fingers joined by `layout/join.py` into `build/layout/vco_joined.spice`, the vco netlist of every loop bench; run it before `make bench`, `make fit` or `make loop` |
+| `make extract` | `make layout`, then the drawn core's extraction (`signoff extract signoff/vco.toml vco -D netlist=`) with identical fingers joined by `layout/join.py` into `build/layout/vco_joined.spice`, the vco netlist of every loop bench and of the `vco` bench, and each net's drain and source diffusion checked against the GDS by `layout/diffusion.py`; run it before `make bench`, `make fit` or `make loop` |
 | `make layout-plot` | `doc/plots/vco_layout.png` from the built GDS |
 | `make plots` | the model plots in `doc/plots/` from `model/params/$(CORNER).toml`, and the bandwidth of the tt, ss and ff fits over temperature |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off run in `build/signoff/meitune/`, this file and `doc/plots/` |
@@ -357,7 +357,7 @@ transistor run with `tran_`.
 | `benches/` | ngspice decks and the scripts that run and measure them |
 | `model/` | the Python model, and the parameter files that `make fit` writes |
 | `tb/` | cocotb tests of the logic |
-| `layout/` | the Magic script of the drawn oscillator core, the script that joins its extracted fingers, and its picture script |
+| `layout/` | the Magic script of the drawn oscillator core, the script that joins its extracted fingers, the check of their diffusion against the GDS, and its picture script |
 | `signoff/` | `meitune.toml` for the loop, `vco.toml` for the drawn core, the locked limits and `pending` |
 | `doc/` | design review, crossings, notes of design failures, plots, the datasheet and its generator |
 | `tests/` | tests of the measurement code and the model, inputs the project writes (`cases/`), deliberate test bugs (`faults/`) |

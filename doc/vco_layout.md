@@ -46,7 +46,11 @@ ff, -40 C), and the model bench's searches lock in bands 4 to 19 over the corner
 
 The loop's benches simulate this extraction: `make extract` writes it with `signoff extract` and joins
 identical fingers on one line with m (`layout/join.py`, doc/failures/loop-extracted-core.md), and
-`signoff/meitune.toml` gives the result to sign-off as the vco's extracted netlist.
+`signoff/meitune.toml` and `signoff/vco.toml` give the result to sign-off as the vco's extracted netlist.
+A finger whose drain and source are one net (the varactors and the end dummies) gets its drain's strip as
+its source as well, since Magic's netlist counts such a net's diffusion one and a half times
+(doc/failures/vco-extracted-diffusion.md). `make extract` fails unless every net's drain and source
+diffusion in the joined netlist equals the drawn total in the GDS (`layout/diffusion.py`).
 
 ## Band cover bench
 
@@ -55,5 +59,6 @@ load and the tail fed from the bias cell. It probes the tank common mode and the
 as `benches/osc.py` does, predicts from 1/f^2 which bands centre near 2.34 to 2.46 GHz, and sweeps those at
 0.35 and 1.45 V. cover_margin_mhz is the least distance, over the window in 1 MHz steps, from a frequency to
 the nearer end of the best band around it. A band left out can only lower the figure. By hand, run
-`signoff extract signoff/vco.toml vco` first, since the bench reads `build/extracted/vco.spice`.
-The six runs of sign-off take 2.1 to 3.1 minutes each.
+`make extract` first, since the bench reads `build/layout/vco_joined.spice`.
+The six runs of sign-off took 0.4 to 0.7 minutes each on the joined netlist, where Magic's own took 2.6 to 3.2
+(hand runs of `signoff run signoff/vco.toml` on 2 cores).
