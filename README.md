@@ -103,10 +103,12 @@ and constrained to the MMD's load (`flow/meitune_ctrl.sdc`, `doc/modulus-timing.
 the logic's outputs the routed delays of that run (`flow/delays.toml`), and its settling run read no late
 modulus at tt, ss or ff (`settle_late_reads` 0).
 
-The drawn oscillator core (`doc/vco_layout.md`) passes `signoff run signoff/vco.toml` with SIGNOFF PASS:
-zero DRC errors in the kit's deck and Magic's full rules, an LVS match, and vco_cover, the least margin by
-which its extracted bands cover 2.34 to 2.46 GHz, at 115.1 MHz (ff, 125 C, extracted) against at least 0.
-Its area is 120,210 um2 and its wiring 4156 fF (`vco.wiring_fF`), 413 fF on outp and 403 fF on outn.
+The drawn oscillator core (`doc/vco_layout.md`) has zero DRC errors in the kit's deck and Magic's full
+rules, an LVS match, and vco_cover, the least margin by which its extracted bands cover 2.34 to 2.46 GHz,
+at 115.1 MHz (ff, 125 C, extracted) against at least 0. Its area is 120,210 um2 and its wiring 4156 fF
+(`vco.wiring_fF`), 413 fF on outp and 403 fF on outn. On its resistance and capacitance extraction
+(`vco_rc` bench) the core does not start, so `signoff run signoff/vco.toml` ends SIGNOFF OPEN with the
+bench's eight rows in `signoff/pending` until the core is redrawn.
 
 A release run, `signoff run signoff/meitune.toml --release`, was last made on a clean clone of fab245f,
 where it ended SIGNOFF FAIL (exit 1) on flow_setup alone (-11.06 ns at the slow corner then), since a
@@ -207,7 +209,7 @@ after the next search or from off.
 | `make model FRAC=0x5A3C MODE=frac` | the time-domain model from a cold start: lock time, jitter, worst spur, bandwidth, peaking and a lock transient plot under `build/model/` (`MODE=int` for integer mode, `CORNER=` for another fit) |
 | `make tempsweep` | band search at each temperature end, then a sweep to the other end |
 | `make logic` | the cocotb bench of `meitune_ctrl` closed around the model, the unit tests of the loop logic, and synthesis of `rtl/` by Yosys with no latch |
-| `make layout` | the oscillator core drawn by `layout/vco.tcl` in batch Magic, GDS and .mag under `build/layout/`; `make signoff` builds and extracts it first (`make extract`), and `signoff run signoff/vco.toml` checks DRC and LVS, extracts it and runs the `vco` bench (`vco_cover`) |
+| `make layout` | the oscillator core drawn by `layout/vco.tcl` in batch Magic, GDS and .mag under `build/layout/`; `make signoff` builds and extracts it first (`make extract`), and `signoff run signoff/vco.toml` checks DRC and LVS, extracts it and runs the `vco` bench (`vco_cover`) and the `vco_rc` bench, which compares its resistance and capacitance extraction with the capacitance-only one |
 | `make extract` | `make layout`, then the drawn core's extraction (`signoff extract signoff/vco.toml vco`) with identical fingers joined by `layout/join.py` into `build/layout/vco_joined.spice`, the vco netlist of every loop bench; run it before `make bench`, `make fit` or `make loop` |
 | `make layout-plot` | `doc/plots/vco_layout.png` from the built GDS |
 | `make plots` | the model plots in `doc/plots/` from `model/params/$(CORNER).toml`, and the bandwidth of the tt, ss and ff fits over temperature |
