@@ -6,21 +6,39 @@ device is placed at the schematic's size, so the drawn core matches the schemati
 
 ## Floorplan
 
-The devices are stacked in one column on the tank axis, with a routing channel on each side. Each device
-carries its drain, source and gate out on second metal to a vertical third metal track of its net, and
-each capacitor carries its plates out on fourth metal. The outp side and its bank parts sit left of the
-axis and the outn side mirrors them on the right, so both tank nodes see the same wiring.
+The tank runs on two trunks, outp left of the axis and outn right of it, each 10 um of fourth metal with
+fifth metal over it and a via array across their whole width. The trunks run from the top edge, where outp
+and outn leave on fifth metal toward the coil, down the device column to the last coupling plate. The coil
+stays a pi model outside the cell.
 
-- The cross-coupled NMOS and PMOS pairs are single fingers in one row each, ABBA-interleaved so that
-  the row is the same under a swap of the two sides, with a dummy at each end tied to the guard ring.
-  The PMOS row (8 fingers a side) is common-centroid, and the NMOS row (7 a side) is off by a seventh
-  of a finger.
-- The bank bits follow the pairs from the smallest bit down. Each bit has its switch on the axis, its
-  pull-down below, and its two resistors and two plates mirrored about the axis.
-- The tail source and enable switch sit just above the pairs, and the varactors, channel bias and tail
-  filter below the bank. The 22 filter plates of half stand in two outer columns.
-- outp and outn leave the top of their tracks on 4 um of fifth metal toward the coil, which stays a pi
-  model outside the cell. Every port is labelled on its track in the top cell.
+- Every bank plate and coupling plate stands with its top plate against its trunk, joined along its whole
+  side, so both capacitor columns sit at the same distance from the axis. The right column is the left one
+  flipped.
+- Each bank bit is one row. Its switch sits on the axis, and each switch node runs on third metal from its
+  plate's bottom plate over its half of the switch, so a plate, its strap and its switch are side by side.
+  The pull-down sits under the switch and the two resistors beside it, one a side.
+- The varactors are eight rows of half devices, interleaved chanp, chann, chann, chanp and again, between
+  the coupling plates. Each row's channel lands on third metal across the row and runs to a spine along its
+  side's plates. The gate joins of neighbouring rows are tied across the gap between them on second metal,
+  so the varactors' differential current crosses between rows in place of running along the gate lines.
+  The rows share one well.
+- The cross-coupled rows sit at the top. Each finger lands its drain on a third and fourth metal strap,
+  the A side's over the lower half of the row and the B side's over the upper half, and its gate on the
+  other side's strap. Past the row's ends the straps widen on fourth metal into the trunks. The common
+  source runs along the middle of the row and leaves at both ends.
+- The tail source sits under the NMOS row, joined to the pair's source at both ends, and the enable switch
+  under it on short third metal risers. The mirror's input device shares the enable switch's ground strap.
+- Every other net runs out on second metal to a vertical third metal track in a channel outside each
+  trunk. Both channels carry the same track list, and the gates of the bank switches, tail and enable leave
+  to both sides. The 22 filter plates of half stand in two outer columns.
+
+The supply reaches the pairs on an 8 um strap above the PMOS row and leaves the enable switch on an 8 um
+ground strap under it, second metal over the whole width and third metal inside the trunks. Both straps
+run to the cell's left and right edges, where vdd and vss are labelled, and join the supply tracks, which
+are joined again at the bottom. Every strap and via array of the DC path is sized in `layout/vco.tcl` for
+3.0 mA, the largest tail current, against the kit's average current limits. The kit's LEF states those at
+90 C only, so the script takes them to 125 C with Black's equation (0.9 eV, current exponent 2, a factor of
+0.28) and prints each strap's current beside its limit when it runs.
 
 ## Results
 
@@ -62,3 +80,83 @@ the nearer end of the best band around it. A band left out can only lower the fi
 `make extract` first, since the bench reads `build/layout/vco_joined.spice`.
 The six runs of sign-off took 0.4 to 0.7 minutes each on the joined netlist, where Magic's own took 2.6 to 3.2
 (hand runs of `signoff run signoff/vco.toml` on 2 cores).
+
+## Resistance bench
+
+Sign-off simulates the capacitance-only extraction, which hides the series resistance of the tank and
+supply wiring. `benches/vco_rc.py` runs the same GDS on both extractions at tt and at ss (1.71 V, 125 C)
+and compares them. The capacitance-only netlist is the one sign-off hands the bench, the joined extraction
+that `make extract` writes. The bench extracts the RC netlist itself with `signoff extract` on a copy of
+`signoff/vco.toml` that sets `parasitics = "rc"` on the vco cell, and passes it through `layout/join.py`.
+On the RC netlist every finger sits on pieces of its own, so no finger is joined there, and only the
+same-net diffusion of the varactors and dummies is mended. By hand, run `make extract` first.
+
+| run | deck | what it gives |
+|---|---|---|
+| passive tank | `benches/vco_rc_tank.spice` | two-port admittance at 2.4 GHz with the cross-coupled pairs left out and the tank held at vdd/2, in bands 0, 16 and 31 at 0.35 and 1.45 V |
+| start | `benches/vco_rc_start.spice` | band 16 at 0.9 V for 12 ns after a 20 mV kick, with a 0 V probe in each enable finger and the device terminals saved |
+| bands | `benches/vco.spice` | bands 0, 16 and 31 at both tune ends for 9 ns, counted from 4 ns |
+
+Each netlist runs these five decks, two ngspice processes at a time, with KLU and the trapezoidal method.
+A run holds an oscillation when its last nanosecond swings at least 100 mV and at least 98 % of the
+nanosecond 4 ns earlier. The rows below hold the RC figures against the capacitance-only ones.
+
+| row | figure | limit |
+|---|---|---|
+| vco_rc_tank_q | tank Q (RC) as a share of capacitance-only, least of the six tank points | at least 80 % |
+| vco_rc_amplitude | swing (RC) as a share of capacitance-only, least of the seven runs | at least 90 % |
+| vco_rc_tail | tail current gap, start run | at most 5 % |
+| vco_rc_band_frequency | largest frequency gap of the six band points | at most 1 % |
+| vco_rc_supply_drop | vdd pin to the PMOS pair's sources (RC) | at most 20 mV |
+| vco_rc_ground_drop | vss pin to the enable switch's and mirror's sources (RC) | at most 20 mV |
+| vco_wiring_cap_balance | outp against outn, summed wiring capacitors (capacitance-only) | at most 1 % |
+| vco_wiring_loss_balance | outp against outn side conductance of the passive tank (RC), largest of six | at most 3 % |
+
+band_gap_pct is printed only when the RC core holds an oscillation at all six band points, so a core that
+does not leaves that row without a value. Note that the drops are zero by construction on the
+capacitance-only netlist, where every device terminal sits on the pin's own node.
+
+### Results
+
+On the present drawing (tank on fourth and fifth metal trunks) the bench reads as follows, one
+`signoff sim` run a corner. Six of the eight rows are open in `signoff/pending`.
+
+| figure | tt, capacitance only | tt, RC | ss, capacitance only | ss, RC |
+|---|---|---|---|---|
+| passive tank Q, band 0 at 0.35 V | 134.5 | 12.6 | 138.8 | 12.5 |
+| varactor span of band 31 | 26.9 % | 25.9 % | 24.8 % | 23.8 % |
+| swing after 12 ns, band 16 at 0.9 V | 2.42 V | 1.25 V | 1.91 V | 0.70 V |
+| start, band 16 at 0.9 V | 2.85 ns | 3.36 ns | 3.85 ns | 4.88 ns |
+| tail current | 2.72 mA | 2.41 mA | 2.42 mA | 1.93 mA |
+| PMOS pair sources below vdd | 0 | 34.7 mV | 0 | 27.8 mV |
+| enable switch and mirror sources above vss | 0 | 10.5 mV | 0 | 8.4 mV |
+| band 31 at 0.35 V | 1.981 GHz | 1.935 GHz | 1.904 GHz | dies away |
+| outp against outn wiring | 468.0 and 471.3 fF | 3.11 and 3.09 mS | 468.0 and 471.3 fF | 3.28 and 3.27 mS |
+
+Magic's RC extraction of one GDS is not repeatable. It names the pieces differently from run to run, and
+the networks differ as well (RTimothyEdwards/magic issue 538 traces such differences to a sort on pointer
+addresses). Tank Q and the frequencies move in the fourth digit, but the loss balance, whose worst point
+is band 0 at 1.45 V where the loss is least, read 3.9 to 6.1 % at ss over eight extractions of the
+present drawing, and 4.5 and 5.7 % in two runs at tt.
+
+The first drawing of the core (one via cut a tank stub, DC path on single cuts) was run at tt and ss
+before the redraw, and its figures sit close to those of the design review of that drawing. The review's
+resistance figures came from its own runs at tt.
+
+| figure, first drawing | bench, tt, C and RC | review, tt, C and RC |
+|---|---|---|
+| passive tank Q, band 0 at 0.35 V | 36.8 and 1.55 | 37 and 1.5 |
+| varactor span of band 31 | 24.4 and 3.70 % | 24 and 3.7 % |
+| swing after 12 ns, band 16 at 0.9 V | 2.08 V and 0.26 mV | 2.07 V and 1.2 uV |
+| tail current | 2.75 and 1.09 mA | 2.5 to 2.8 and about 1.0 mA |
+| foot above vss | 38 and 178 mV | 33 and 152 mV |
+| enable switch sources above vss (RC) | 112 mV | 95 mV |
+| PMOS pair sources below vdd (RC) | 30 mV | 52 mV |
+| outp against outn wiring, capacitance only | 413.0 and 402.7 fF | 413.0 and 402.7 fF |
+| outp against outn wiring, RC | 1496 and 1370 fF, 14.58 and 13.35 mS | 1422 and 1281 fF, 13.97 and 12.81 mS |
+
+On that drawing the RC core did not start at either corner. Its residual swing was a ring near 9 GHz,
+which fell only from 0.39 to 0.13 mV over 11 ns at tt, while the 2.4 GHz ring fell below 1 uV within
+3 ns of the kick.
+
+A corner run takes about 2.5 minutes on two cores, of which some 22 s are the RC extraction.
