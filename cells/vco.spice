@@ -79,10 +79,10 @@ XC5u half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC5v half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * varactor devices
-XM9 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=88.16 pd=630 ps=630 $ two devices a side, because one bin ends at w=1010
-XM10 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=88.16 pd=630 ps=630
-XM11 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=88.16 pd=630 ps=630
-XM12 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=75 ad=88.16 as=88.16 pd=630 ps=630
+XM9 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=300 ad=87.58 as=87 pd=691.58 ps=687 $ two devices a side, because one bin ends at w=1010; 2 um fingers keep the gate poly a small share of the tank loss
+XM10 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=300 ad=87.58 as=87 pd=691.58 ps=687
+XM11 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=300 ad=87.58 as=87 pd=691.58 ps=687
+XM12 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=300 ad=87.58 as=87 pd=691.58 ps=687
 
 * bank bit 0
 * While a bit is off, a resistor holds each switch node at the tank voltage, which reverse biases the

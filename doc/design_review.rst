@@ -544,6 +544,69 @@ operands, and the old and new mirrors closed around the cocotb sampler). It foun
      - None needed. The mirror does the same.
      - ``tests/test_model_mirror.py`` (its scenarios do not drive G to an end).
 
+Findings of the plan's review on the drawn core's resistance
+-------------------------------------------------------------
+
+The plan's review extracted the first drawing of the core (0731bb6) for resistance and capacitance with
+Magic and ran it against its capacitance-only netlist. These findings keep the plan's numbers; the
+figures after each fix come from the ``vco_rc`` bench on the present drawing
+(``signoff sim signoff/vco.toml vco_rc`` at tt and ss, ``doc/failures/vco-tank-resistance.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 63 (plan)
+     - Every tank connection was a narrow stub with one via cut. On the resistance extraction the passive
+       tank's Q fell from 37 to 1.5 (band 0 at 0.35 V) and the kicked core rang down to 1.2 uV by 12 ns
+       where the capacitance-only netlist held 2.07 V p-p.
+     - blocking
+     - The tank runs on 20 um trunks of fourth and fifth metal with via arrays across their width, each
+       bank and coupling plate against its trunk, and each switch and varactor beside its plate. The
+       varactors have 2 um fingers, since the gate poly of their 8 um fingers took about half of the
+       passive tank's loss. The core now starts at every point of the bench at tt and ss, and the tank's Q
+       on the resistance extraction is 23.3 % of the capacitance-only figure at tt and 21.9 % at ss
+       against at least 80 %; the swing, tail and band rows are open too, with four attempts recorded.
+     - Rows vco_rc_tank_q, vco_rc_amplitude and vco_rc_band_frequency (``vco_rc`` bench, open in
+       ``signoff/pending``).
+   * - 64 (plan)
+     - The DC path of the pairs, tail and enable switch ran on single via2 cuts, 0.41 um second metal
+       and 980 um of 0.6 um third metal, so the foot sat at 152 mV and the tail carried about 1.0 mA
+       where it should carry 2.5.
+     - blocking
+     - The tail source and enable switch sit under the NMOS pair on local straps, the mirror's source on
+       the enable switch's 8 um ground strap, vdd and vss pinned at both edges and joined at the bottom,
+       and every strap and via array sized for 3.0 mA against the kit's limits taken to 125 C, with each
+       check printed by ``layout/vco.tcl``. The enable switch's and mirror's sources sit 11.0 mV above
+       vss at tt (met). The PMOS sources sit 35.3 mV below vdd in the pieces by which the extraction
+       joins each finger's source to vdd, and the tail carries 10.8 % less than capacitance-only at tt
+       and 18.0 % at ss; both rows are open.
+     - Rows vco_rc_ground_drop (met), vco_rc_supply_drop and vco_rc_tail (open).
+   * - 65 (plan)
+     - Where a finger's drain and source are one net, Magic's netlist counted the net's diffusion one and
+       a half times (547 um2 against 364.64 drawn on each varactor net), so every band read 0.8 to 1.8 %
+       low.
+     - serious
+     - ``layout/join.py`` gives such a finger its drain's strip as its source, and ``make extract`` fails
+       unless every net's drain and source diffusion in the joined netlist equals the drawn total in the
+       GDS (``layout/diffusion.py``). All 24 nets agree on the present drawing.
+     - ``tests/test_join.py``, ``tests/test_diffusion.py``, ``make extract``.
+       ``doc/failures/vco-extracted-diffusion.md``.
+   * - 66 (plan)
+     - The tank was not mirrored: 24 tracks in the left channel and 11 in the right, 413.0 against
+       402.7 fF of wiring and 13.97 against 12.81 mS of loss.
+     - serious
+     - One track list on both sides, both capacitor columns at one distance from the axis, the varactor
+       rows interleaved, the pairs' common source taken from both ends, and an open vdd stub on the left
+       of each varactor row to match its well tie on the right. The wiring reads 551.9 fF on each side
+       (0.01 %) and the loss 0.87 % apart at tt and 1.49 % at ss.
+     - Rows vco_wiring_cap_balance and vco_wiring_loss_balance (``vco_rc`` bench).
+
 Findings of the plan's review on the modulus timing
 ---------------------------------------------------
 

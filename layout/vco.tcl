@@ -92,8 +92,11 @@ proc cuts {level x1 y1 x2 y2} {
 # Routing channel outside each trunk, the same tracks on both sides
 set tracks {vss vdd b0 b1 b2 b3 b4 en gate ib fast vtune vtf chanbias half}
 set wide_tracks {vss 2.0 vdd 2.0}
-set trunk_x 50.5
-set trunk_width 10.0
+# The trunks carry the whole tank current, some 20 mA at 1 V p-p, from the coil down the column. At
+# 10 um they held about a third of the passive tank's loss (RC extraction), so they are 20 um wide and
+# grow outward, with the plates where they were.
+set trunk_x 55.5
+set trunk_width 20.0
 set cap_edge [expr {$trunk_x - $trunk_width / 2.0}]
 set channel_edge [expr {$trunk_x + $trunk_width / 2.0 + 1.5}]
 
@@ -615,16 +618,24 @@ foreach {bit fingers pulldown bars bar} $bits {
 
 puts "vco: varactors and coupling plates"
 
-# Interleave the varactor rows, each device in two halves, beside the coupling plates
+# Interleave the varactor rows, each device in eight rows, beside the coupling plates
 set coupling_top $y
-set rows {xm9a chanp 38 xm11a chann 38 xm11b chann 37 xm9b chanp 37 xm10a chanp 38 xm12a chann 38 xm12b chann 37 xm10b chanp 37}
-set row_height 9.7
+# Each varactor is eight rows of 2 um fingers, 38 and 37 in turn, 300 in all. A finger's gate is
+# contacted at one end. At 8 um the gate poly took about half of the passive tank's loss at 2.4 GHz, and
+# a third at 4 um (RC extraction, band 0 at 0.35 V, tt); that loss falls with the square of the width.
+set varactor_w 2.0
+set rows {}
+foreach group {a b c d e f g h} fingers {38 37 38 37 38 37 38 37} {
+    set order [expr {$fingers == 38 ? {xm9 chanp xm11 chann xm12 chann xm10 chanp} : {xm10 chanp xm12 chann xm11 chann xm9 chanp}}]
+    foreach {device net} $order { lappend rows $device$group $net $fingers }
+}
+set row_height [expr {$varactor_w + 1.7}]
 set varactor_x 0.0
 set ry $y
 set strips {}
 foreach {name net fingers} $rows {
     set cy [expr {$ry - $row_height / 2.0}]
-    set g [mos $pfet $name 8 0.18 $fingers $varactor_x $cy vdd viagr]
+    set g [mos $pfet $name $varactor_w 0.18 $fingers $varactor_x $cy vdd viagr]
     same_net $g
     vias 2 [expr {[dict get $g x1]+0.1}] [expr {[lindex [dict get $g lower] 0]+0.1}] [expr {[dict get $g x2]-0.1}] [expr {[lindex [dict get $g upper] 1]-0.1}]
     set spine [expr {$net eq "chanp" ? -17.0 : 17.0}]
@@ -633,8 +644,8 @@ foreach {name net fingers} $rows {
     # Land both gate joins on second metal along the whole row
     set x1 [expr {[column_x $g $varactor_x 0] - 0.48}]
     set x2 [finger_x $g $varactor_x [expr {$fingers - 1}]]
-    set top [expr {$cy + 4.0 + 0.205}]
-    set bottom [expr {$cy - 4.0 - 0.205}]
+    set top [expr {$cy + $varactor_w / 2.0 + 0.205}]
+    set bottom [expr {$cy - $varactor_w / 2.0 - 0.205}]
     vias 1 $x1 [expr {$top+0.03}] $x2 [expr {$top+0.29}]
     vias 1 $x1 [expr {$bottom-0.29}] $x2 [expr {$bottom-0.03}]
     lappend strips [expr {$top+0.32}] [expr {$bottom-0.32}]
@@ -643,6 +654,8 @@ foreach {name net fingers} $rows {
     set x [expr {$varactor_x + [dict get $g hx] + 0.05}]
     via1 $x $cy
     stub2 vdd right $x $cy
+    # An open vdd stub of the same length on the left, so both trunks cross the same wiring
+    stub2 vdd left [expr {-$x - 0.5}] $cy
     set ry [expr {$ry - $row_height - 1.2}]
 }
 
@@ -681,10 +694,14 @@ foreach {left right} {xc3a xc4a xc3b xc4b xc3c xc4c} {
     set centre [expr {$cy - 26.07 / 2.0}]
     set inner_p [capacitor $left 25.67 $centre left]
     set inner_n [capacitor $right 25.67 $centre right]
-    rect metal3 $inner_p [expr {$centre-12.8}] -16.0 [expr {$centre+12.8}]
-    rect metal3 16.0 [expr {$centre-12.8}] $inner_n [expr {$centre+12.8}]
     set cy [expr {$cy - 26.07 - 1.4}]
 }
+# The column's bottom plates and the gaps between them are one sheet of third metal up to the spine, so
+# no row's strap ends beside a plate's corner
+set plates_top [expr {$coupling_top - 26.07 / 2.0 + 12.8}]
+set plates_bottom [expr {$centre - 12.8}]
+rect metal3 -$cap_edge $plates_bottom -16.0 $plates_top
+rect metal3 16.0 $plates_bottom $cap_edge $plates_top
 set trunk_bottom [expr {min($cy, $rows_bottom) + 1.0}]
 rect metal3 -18.0 $trunk_bottom -16.0 $coupling_top
 rect metal3 16.0 $trunk_bottom 18.0 $coupling_top

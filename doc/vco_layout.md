@@ -6,7 +6,7 @@ device is placed at the schematic's size, so the drawn core matches the schemati
 
 ## Floorplan
 
-The tank runs on two trunks, outp left of the axis and outn right of it, each 10 um of fourth metal with
+The tank runs on two trunks, outp left of the axis and outn right of it, each 20 um of fourth metal with
 fifth metal over it and a via array across their whole width. The trunks run from the top edge, where outp
 and outn leave on fifth metal toward the coil, down the device column to the last coupling plate. The coil
 stays a pi model outside the cell.
@@ -17,11 +17,13 @@ stays a pi model outside the cell.
 - Each bank bit is one row. Its switch sits on the axis, and each switch node runs on third metal from its
   plate's bottom plate over its half of the switch, so a plate, its strap and its switch are side by side.
   The pull-down sits under the switch and the two resistors beside it, one a side.
-- The varactors are eight rows of half devices, interleaved chanp, chann, chann, chanp and again, between
-  the coupling plates. Each row's channel lands on third metal across the row and runs to a spine along its
-  side's plates. The gate joins of neighbouring rows are tied across the gap between them on second metal,
-  so the varactors' differential current crosses between rows in place of running along the gate lines.
-  The rows share one well.
+- The varactors are 32 rows of 2 um fingers, eight rows a device, interleaved chanp, chann, chann, chanp
+  and again, beside the coupling plates. Each row's channel lands on third metal across the row and runs
+  to a spine along its side's plates, and the plates' bottom plates and the gaps between them are one
+  sheet of third metal up to the spine. The gate joins of neighbouring rows are tied across the gap
+  between them on second metal, so the varactors' differential current crosses between rows in place of
+  running along the gate lines. The rows share one well, tied on the right of each row; an open vdd stub
+  of the same length on the left gives the outp trunk the same crossings as the outn trunk.
 - The cross-coupled rows sit at the top. Each finger lands its drain on a third and fourth metal strap,
   the A side's over the lower half of the row and the B side's over the upper half, and its gate on the
   other side's strap. Past the row's ends the straps widen on fourth metal into the trunks. The common
