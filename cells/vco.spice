@@ -30,7 +30,7 @@ XR2 vtune vtf vss sky130_fd_pr__res_high_po w=2.85 l=7.52 $ about 1 kOhm, pole n
 * coupled to the tank and their wells sit on vdd, so the gate to well capacitance stays off the
 * tank. An accumulation varactor of this size would have a Q near 3, because the kit model gives
 * every instance a fixed 50 Ohm body network.
-XC3a outp chanp sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67 $ three 1.33 pF plates make 4 pF, about twice the varactor at its largest
+XC3a outp chanp sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67 $ three 1.33 pF plates make 4 pF, about 1.8 times the varactor at its largest
 XC3b outp chanp sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
 XC3c outp chanp sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
 XC4a outn chann sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
@@ -79,10 +79,10 @@ XC5u half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC5v half vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * varactor devices
-XM9 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=300 ad=87.58 as=87 pd=691.58 ps=687 $ two devices a side, because one bin ends at w=1010; 2 um fingers keep the gate poly a small share of the tank loss
-XM10 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=300 ad=87.58 as=87 pd=691.58 ps=687
-XM11 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=300 ad=87.58 as=87 pd=691.58 ps=687
-XM12 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=300 ad=87.58 as=87 pd=691.58 ps=687
+XM9 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=676 l=0.18 nf=338 ad=98.6 as=98.02 pd=778.6 ps=774.02 $ two devices a side, because one bin ends at w=1010; 2 um fingers keep the gate poly a small share of the tank loss
+XM10 chanp vtf chanp vdd sky130_fd_pr__pfet_01v8 w=676 l=0.18 nf=338 ad=98.6 as=98.02 pd=778.6 ps=774.02
+XM11 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=676 l=0.18 nf=338 ad=98.6 as=98.02 pd=778.6 ps=774.02
+XM12 chann vtf chann vdd sky130_fd_pr__pfet_01v8 w=676 l=0.18 nf=338 ad=98.6 as=98.02 pd=778.6 ps=774.02
 
 * bank bit 0
 * While a bit is off, a resistor holds each switch node at the tank voltage, which reverse biases the

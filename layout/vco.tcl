@@ -618,14 +618,14 @@ foreach {bit fingers pulldown bars bar} $bits {
 
 puts "vco: varactors and coupling plates"
 
-# Interleave the varactor rows, each device in eight rows, beside the coupling plates
+# Interleave the varactor rows, each device in nine rows, beside the coupling plates
 set coupling_top $y
-# Each varactor is eight rows of 2 um fingers, 38 and 37 in turn, 300 in all. A finger's gate is
+# Each varactor is nine rows of 2 um fingers, 38 and 37 in turn, 338 in all. A finger's gate is
 # contacted at one end. At 8 um the gate poly took about half of the passive tank's loss at 2.4 GHz, and
 # a third at 4 um (RC extraction, band 0 at 0.35 V, tt); that loss falls with the square of the width.
 set varactor_w 2.0
 set rows {}
-foreach group {a b c d e f g h} fingers {38 37 38 37 38 37 38 37} {
+foreach group {a b c d e f g h i} fingers {38 37 38 37 38 37 38 37 38} {
     set order [expr {$fingers == 38 ? {xm9 chanp xm11 chann xm12 chann xm10 chanp} : {xm10 chanp xm12 chann xm11 chann xm9 chanp}}]
     foreach {device net} $order { lappend rows $device$group $net $fingers }
 }

@@ -17,7 +17,7 @@ stays a pi model outside the cell.
 - Each bank bit is one row. Its switch sits on the axis, and each switch node runs on third metal from its
   plate's bottom plate over its half of the switch, so a plate, its strap and its switch are side by side.
   The pull-down sits under the switch and the two resistors beside it, one a side.
-- The varactors are 32 rows of 2 um fingers, eight rows a device, interleaved chanp, chann, chann, chanp
+- The varactors are 36 rows of 2 um fingers, nine rows a device, interleaved chanp, chann, chann, chanp
   and again, beside the coupling plates. Each row's channel lands on third metal across the row and runs
   to a spine along its side's plates, and the plates' bottom plates and the gaps between them are one
   sheet of third metal up to the spine. The gate joins of neighbouring rows are tied across the gap

@@ -57,6 +57,17 @@ the same length on the left the two sides read 523.2 and 523.3 fF.
 The drawn core passes DRC and LVS after each attempt, and vco_cover holds at ff (106.3 MHz at 125 C on
 attempt 4).
 
+## The loop's bandwidth after attempt 4
+
+The wider trunks and the 2 um fingers lowered K_vco: the wiring rose from 469.8 to 551.9 fF a side
+(capacitance only) and the varactor span of band 31 from 26.9 to 23.8 %. In the clean-clone CI run of
+bb271c5 the model bench read bw_low 1.191 MHz at ff, under its 1.2 MHz limit, with bw_high 1.977 MHz at
+ss. Each varactor grew by an eighth, from 300 to 338 fingers (nine rows a device). The model bench at tt,
+ss and ff (`signoff sim signoff/meitune.toml model --corner ff,ss,tt`) then read bw_low 1.267 MHz at ff,
+bw_high 2.027 MHz at ss and peaking 1.63 dB at ff, and vco_cover 111.2 MHz at ff and 125 C. On the
+resistance bench at tt this drawing reads tank Q 20.2 %, swing 52.9 %, tail gap 11.3 %, band gap 1.95 %
+and vdd drop 35.2 mV, with the wiring 561.4 fF on each side and the loss 1.35 % apart.
+
 ## Where it stands
 
 The wiring balance rows are met, the ground drop is met, and the tank Q is 5.5 times that of the redraw's
