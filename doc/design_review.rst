@@ -549,8 +549,8 @@ Findings of the plan's review on the drawn core's resistance
 
 The plan's review extracted the first drawing of the core (0731bb6) for resistance and capacitance with
 Magic and ran it against its capacitance-only netlist. These findings keep the plan's numbers; the
-figures after each fix come from the ``vco_rc`` bench on the present drawing
-(``signoff sim signoff/vco.toml vco_rc`` at tt and ss, ``doc/failures/vco-tank-resistance.md``).
+figures after each fix come from the ``vco_rc`` bench at tt and ss in the clean-clone CI run of 4fa1c5f
+(``doc/failures/vco-tank-resistance.md`` holds the attempts).
 
 .. list-table::
    :header-rows: 1
@@ -569,9 +569,10 @@ figures after each fix come from the ``vco_rc`` bench on the present drawing
      - The tank runs on 20 um trunks of fourth and fifth metal with via arrays across their width, each
        bank and coupling plate against its trunk, and each switch and varactor beside its plate. The
        varactors have 2 um fingers, since the gate poly of their 8 um fingers took about half of the
-       passive tank's loss. The core now starts at every point of the bench at tt and ss, and the tank's Q
-       on the resistance extraction is 23.3 % of the capacitance-only figure at tt and 21.9 % at ss
-       against at least 80 %; the swing, tail and band rows are open too, with four attempts recorded.
+       passive tank's loss, and nine rows a device, grown by an eighth to hold the loop's bandwidth. The
+       core now starts at every point of the bench at tt and ss, and the tank's Q on the resistance
+       extraction is 20.2 % of the capacitance-only figure at tt and 19.0 % at ss against at least 80 %;
+       the swing, tail and band rows are open too, with four attempts recorded.
      - Rows vco_rc_tank_q, vco_rc_amplitude and vco_rc_band_frequency (``vco_rc`` bench, open in
        ``signoff/pending``).
    * - 64 (plan)
@@ -583,9 +584,9 @@ figures after each fix come from the ``vco_rc`` bench on the present drawing
        the enable switch's 8 um ground strap, vdd and vss pinned at both edges and joined at the bottom,
        and every strap and via array sized for 3.0 mA against the kit's limits taken to 125 C, with each
        check printed by ``layout/vco.tcl``. The enable switch's and mirror's sources sit 11.0 mV above
-       vss at tt (met). The PMOS sources sit 35.3 mV below vdd in the pieces by which the extraction
-       joins each finger's source to vdd, and the tail carries 10.8 % less than capacitance-only at tt
-       and 18.0 % at ss; both rows are open.
+       vss at tt (met). The PMOS sources sit 35.2 mV below vdd in the pieces by which the extraction
+       joins each finger's source to vdd, and the tail carries 11.3 % less than capacitance-only at tt
+       and 18.8 % at ss; both rows are open.
      - Rows vco_rc_ground_drop (met), vco_rc_supply_drop and vco_rc_tail (open).
    * - 65 (plan)
      - Where a finger's drain and source are one net, Magic's netlist counted the net's diffusion one and
@@ -603,8 +604,8 @@ figures after each fix come from the ``vco_rc`` bench on the present drawing
      - serious
      - One track list on both sides, both capacitor columns at one distance from the axis, the varactor
        rows interleaved, the pairs' common source taken from both ends, and an open vdd stub on the left
-       of each varactor row to match its well tie on the right. The wiring reads 551.9 fF on each side
-       (0.01 %) and the loss 0.87 % apart at tt and 1.49 % at ss.
+       of each varactor row to match its well tie on the right. The wiring reads 561.4 fF on each side
+       (0.01 %) and the loss 1.35 % apart at tt and 1.53 % at ss.
      - Rows vco_wiring_cap_balance and vco_wiring_loss_balance (``vco_rc`` bench).
 
 Findings of the plan's review on the modulus timing

@@ -35,7 +35,7 @@ make test
 
 ## Results
 
-Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit 293b784
+Each figure below comes from the sign-off run made by `.ci/run` on a clean clone at commit 4fa1c5f
 (`signoff run signoff/meitune.toml`, SIGNOFF PASS, 8 cores; the time is given under Sign-off time below).
 The transistor benches that hold the oscillator (osc, pump, trim, model and loop) simulate the drawn core's
 extracted netlist with every other block on its schematic; the other benches run schematics alone. Each
@@ -47,25 +47,25 @@ figures are the largest cycle-by-cycle gap to the model.
 |---|---|---|---|---|
 | lock_typical | loop.locked | 1 | at least 1 | tt |
 | lock | loop.locked | 1 at tt, ss and ff | at least 1 | every corner |
-| power | loop.power_mw | 8.97 mW (7.80 at ss and 10.31 at ff, not judged there) | at most 22 | tt, transistor run |
-| step_agreement | loop.step_mismatch_pct | 13.83 % at ss (7.20 at tt, 3.06 at ff) | at most 20 | ss |
-| jitter | model.jitter_ps | 1.825 ps (estimate, channel common mode included; 2.55 at ss, not judged there) | at most 3 | tt |
-| frac_spur | model.frac_spur_dbc | -44.8 dBc | at most -38 | ff |
-| dtc_gain_error (stretch) | model.dtc_gain_error_pct | 0.78 % | at most 2 | ss |
-| bw_low | model.bw_min_mhz | 1.268 MHz | at least 1.2 | ff |
-| bw_high | model.bw_max_mhz | 2.511 MHz | at most 3 | ss |
-| peaking | model.peaking_max_db | 1.52 dB | at most 2 | ff |
-| lock_time | model.lock_time_us | 16.73 us | at most 25 | ff |
+| power | loop.power_mw | 8.81 mW (7.70 at ss and 10.10 at ff, not judged there) | at most 22 | tt, transistor run |
+| step_agreement | loop.step_mismatch_pct | 14.91 % at ss (6.78 at tt, 4.03 at ff) | at most 20 | ss |
+| jitter | model.jitter_ps | 1.727 ps (estimate, channel common mode included; 2.41 at ss, not judged there) | at most 3 | tt |
+| frac_spur | model.frac_spur_dbc | -45.0 dBc | at most -38 | ff |
+| dtc_gain_error (stretch) | model.dtc_gain_error_pct | 1.13 % | at most 2 | ff |
+| bw_low | model.bw_min_mhz | 1.267 MHz | at least 1.2 | ff |
+| bw_high | model.bw_max_mhz | 2.027 MHz | at most 3 | ss |
+| peaking | model.peaking_max_db | 1.63 dB | at most 2 | ff |
+| lock_time | model.lock_time_us | 21.02 us | at most 25 | ss |
 | sweep_locked | model.sweep_locked | 1 | at least 1 | every corner |
-| sweep_vtune_low | model.sweep_vtune_min_v | 0.690 V | at least 0.35 | ss |
-| sweep_vtune_high | model.sweep_vtune_max_v | 1.068 V | at most 1.45 | ff |
-| range_low | osc.fout_min_ghz | 1.0315 GHz | at most 1.17 | ff, -40 C |
-| range_high | osc.fout_max_ghz | 1.4011 GHz | at least 1.23 | ss, 125 C |
-| band_overlap | osc.overlap_min_pct | 89.1 % | at least 30 | ff, 125 C |
-| osc_start | osc.start_us | 0.138 us | at most 0.5 | ss, -40 C |
-| ref_spur | pump.ref_spur_dbc | -99.4 dBc | at most -42 | ff |
-| ref_spur_mismatch | pump.ref_spur_dbc | -98.0 dBc | at most -42 | tt, five seeds |
-| dead_zone | pump.small_gain_pct | 101.9 % | at least 80 | ss |
+| sweep_vtune_low | model.sweep_vtune_min_v | 0.642 V | at least 0.35 | ss |
+| sweep_vtune_high | model.sweep_vtune_max_v | 1.094 V | at most 1.45 | ff |
+| range_low | osc.fout_min_ghz | 1.0001 GHz | at most 1.17 | ff, -40 C |
+| range_high | osc.fout_max_ghz | 1.2922 GHz | at least 1.23 | ss, 125 C |
+| band_overlap | osc.overlap_min_pct | 86.6 % | at least 30 | ff, 125 C |
+| osc_start | osc.start_us | 0.151 us | at most 0.5 | ss, 125 C |
+| ref_spur | pump.ref_spur_dbc | -101.3 dBc | at most -42 | ff |
+| ref_spur_mismatch | pump.ref_spur_dbc | -100.0 dBc | at most -42 | tt, five seeds |
+| dead_zone | pump.small_gain_pct | 101.4 % | at least 80 | ss |
 | dtc_range | dtc.range_ns | 0.9863 ns | at least 0.9 | ff |
 | dtc_inl_mismatch (stretch) | dtc.inl_ps | 1.102 ps | at most 2.5 | tt, five seeds |
 | bias_start | bias.start_us | 0.018 us | at most 1 | ss |
@@ -77,25 +77,27 @@ figures are the largest cycle-by-cycle gap to the model.
 | flow_lvs | flow.lvs_mismatches | 0 | at most 0 | routed logic |
 | flow_antenna | flow.antenna_violations | 0 | at most 0 | routed logic |
 | logic_power (stretch) | flow.power_mw | 6.02 mW | at most 3 | tt, missed |
-| total_power_mw (goal) | power + logic_power | 14.99 mW | at most 22 | tt |
-| trim_margin (project) | trim.trim_margin_pct | 68.2 % | at least 0 | ff, 125 C |
-| trim_margin_mismatch (project) | pump.trim_margin_pct | 210.1 % | at least 0 | tt, five seeds |
+| total_power_mw (goal) | power + logic_power | 14.83 mW | at most 22 | tt |
+| trim_margin (project) | trim.trim_margin_pct | 67.0 % | at least 0 | ff, 125 C |
+| trim_margin_mismatch (project) | pump.trim_margin_pct | 215.2 % | at least 0 | tt, five seeds |
 | trim_step (project) | trim.trim_step_ps | 3.71 ps | at most 5 | tt, -40 C |
 | divider_range (project) | divider.wrong_cycles | 0 | at most 0 | every corner |
 | converter_duty (project) | divider.duty_pct | 48.9 % | 45 to 55 | ff |
 | lockdet_window_low (project) | lockdet.window_min_ns | 0.652 ns | at least 0.6 | ff |
 | lockdet_window_high (project) | lockdet.window_max_ns | 1.369 ns | at most 1.6 | ss |
 | lms_cases (project) | lms.failures | 0 | at most 0 | no corner |
-| osc_count_drift (project) | osc.count_drift_pct | -0.034 % (-0.003 to -0.023 % elsewhere) | -0.26 to 0.26 | ff, -40 C |
-| osc_band_settle (project) | osc.band_settle_ns | 84.6 ns | at most 150 | ss, -40 C |
+| osc_count_drift (project) | osc.count_drift_pct | -0.032 % (-0.003 to -0.028 % elsewhere) | -0.26 to 0.26 | ff, -40 C |
+| osc_band_settle (project) | osc.band_settle_ns | 75.4 ns | at most 150 | ss, -40 C |
 
 The loop locks at every corner on the extracted core. The bands of the extracted core sit lower than the
-schematic's, because the drawn wiring puts 413 fF on outp and 403 fF on outn. The fixed 130 fF plate
-across the tank was therefore taken out, and the searches of the model bench now lock in bands 4 to 19 over
-the corners and temperature ends. The loop bench puts the lock band's fitted curve through a run of the
-tank at its lock voltage, where the fit had read 0.060 % off at tt, -0.028 % at ss and 0.073 % at ff
-(`fit_lock_gap_pct`), and the transistor runs, which start from 142 nodes of that tank run, ran within
-0.0044 % of the fitted curve ahead of their first reference edge (`tran_free_gap_pct`). The flow bench
+schematic's, because the drawn wiring puts 561.4 fF on each of outp and outn, and the varactors were grown
+by an eighth to hold the loop's bandwidth (doc/failures/vco-tank-resistance.md). The searches of the model
+bench lock in bands 0 to 12 over the corners and temperature ends; at ss 8 of its 12 searches end in band 0,
+the top of the bank, which is open in `signoff/pending` (band_plan_top). The loop bench puts the lock
+band's fitted curve through a run of the tank at its lock voltage, where the fit had read 0.041 % off at tt,
+0.067 % at ss and 0.112 % at ff (`fit_lock_gap_pct`), and the transistor runs, which start from the nodes
+of that tank run, ran within 0.0063 % of the fitted curve ahead of their first reference edge
+(`tran_free_gap_pct`). The flow bench
 routes the logic to a GDS that is clean in Magic DRC, Netgen LVS and check_antennas, and meets setup and
 hold at the slow and fast Liberty corners with the 5 % derate: fb and div at their shortest period in lock
 (7.85 ns), the paths that run only while band search holds the datapath at 5.5 ns, and p registered on div
@@ -105,15 +107,18 @@ modulus at tt, ss or ff (`settle_late_reads` 0).
 
 The drawn oscillator core (`doc/vco_layout.md`) has zero DRC errors in the kit's deck and Magic's full
 rules, an LVS match, and vco_cover, the least margin by which its extracted bands cover 2.34 to 2.46 GHz,
-at 115.1 MHz (ff, 125 C, extracted) against at least 0. Its area is 120,210 um2 and its wiring 4156 fF
-(`vco.wiring_fF`), 413 fF on outp and 403 fF on outn. On its resistance and capacitance extraction
-(`vco_rc` bench) the redrawn core starts but misses six of the bench's eight rows, which stand in
-`signoff/pending`, so `signoff run signoff/vco.toml` ends SIGNOFF OPEN.
+at 111.2 MHz (ff, 125 C, extracted) against at least 0. Its area is 135,574 um2 and its wiring 6176 fF
+(`vco.wiring_fF`), 561.4 fF on each of outp and outn. On its resistance and capacitance extraction
+(`vco_rc` bench, same run) the core starts at every point of the bench, the ground drop (10.96 mV) and the
+balance of the two tank nodes (0.01 % in wiring capacitance, 1.53 % in loss) are met, and five rows are
+open in `signoff/pending`: tank Q 19.0 % of the capacitance-only figure, swing 30.7 %, tail current
+18.8 % low, band frequency 2.30 % low (each at ss) and the PMOS sources 35.2 mV below vdd (tt). So
+`signoff run signoff/vco.toml` ends SIGNOFF OPEN.
 
 A release run, `signoff run signoff/meitune.toml --release`, was last made on a clean clone of fab245f,
 where it ended SIGNOFF FAIL (exit 1) on flow_setup alone (-11.06 ns at the slow corner then), since a
 release admits no open row; the lock, 39 of 40 rows, the goal and the three planted faults passed. It was
-not run again on 293b784, whose sign-off run above ends SIGNOFF PASS with no row open.
+not run again on 4fa1c5f, whose sign-off run of the loop above ends SIGNOFF PASS with no row open.
 
 ## Sign-off time
 
@@ -121,31 +126,31 @@ No script bounds a run by wall clock. Each run ends at its own stop time, each s
 sign-off's `minutes` on a bench is the only guard against a hung run. `.ci/run` prints its wall time, the
 number of cores and the minutes of each bench's runs, from the first to the last file of each run folder.
 
-On this 8-core machine the clean-clone run of 293b784 took 80 min 29 s: 2.3 minutes of unit tests,
-53.5 minutes of sign-off of the loop's rows, 21.1 minutes of its planted faults (SIGNOFF PASS) and about
-4 minutes for the oscillator's layout, extraction and sign-off (SIGNOFF PASS). The run folders of the
-loop's sign-off run add up as follows.
+On this 8-core machine the clean-clone run of 4fa1c5f took 84 min 30 s: 1.8 minutes of unit tests,
+52.8 minutes of sign-off of the loop's rows, 22.1 minutes of its planted faults (SIGNOFF PASS) and about
+8 minutes for the oscillator's layout, extraction and sign-off (SIGNOFF OPEN, its five resistance rows on
+the pending list). The run folders of the loop's sign-off run add up as follows.
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| osc | 6 | 22.6 to 34.4 | 161.4 |
-| loop | 3 | 15.6 to 21.5 | 53.8 |
-| model | 3 | 9.8 to 12.1 | 33.4 |
-| dtc | 8 | 2.4 to 4.4 | 28.0 |
-| pump | 8 | 2.3 to 3.9 | 21.2 |
-| flow | 1 | 19.3 | 19.3 |
-| trim | 6 | 2.0 to 2.5 | 13.0 |
-| divider | 3 | 1.9 to 2.3 | 6.5 |
-| lockdet | 3 | 1.0 to 2.7 | 4.9 |
-| lms, logic, bias | 5 | | 3.4 |
-| all | 46 | | 344.9 |
+| osc | 6 | 23.0 to 35.4 | 173.3 |
+| loop | 3 | 14.2 to 15.9 | 44.6 |
+| model | 3 | 8.9 to 10.4 | 28.9 |
+| dtc | 8 | 2.0 to 4.2 | 26.7 |
+| flow | 1 | 20.5 | 20.5 |
+| pump | 8 | 1.8 to 3.1 | 17.1 |
+| trim | 6 | 2.0 to 2.4 | 13.2 |
+| divider | 3 | 2.6 to 3.1 | 8.8 |
+| lockdet | 3 | 1.2 to 3.1 | 5.7 |
+| lms, logic, bias | 5 | | 3.3 |
+| all | 46 | | 342.1 |
 
-The osc bench's start deck now runs at reltol 1e-5 (doc/failures/osc-tail-creep.md), for the start run
-through the search's first count window and for both band steps, and the osc runs more than doubled. The
-flow bench starts only when a worker frees up after the osc runs, so it ends the loop's sign-off. The
-planted faults took 21.1 minutes, most of it the DTC fault's model bench at three corners (31.9 minutes of
-runs), and the drawn core's six vco runs 15.7 minutes. CI's 30-minute aim is not met (`ci_time` in
-`signoff/pending`).
+The osc bench's start deck runs at reltol 1e-5 (doc/failures/osc-tail-creep.md), for the start run
+through the search's first count window and for both band steps. The flow bench starts only when a worker
+frees up after the osc runs, so it ends the loop's sign-off. The planted faults took 22.1 minutes, most of
+it the DTC fault's model bench at three corners (33.6 minutes of runs). The drawn core's runs took 17.9
+minutes: its six vco runs 3.6 and its two vco_rc runs 14.3, each a corner on two ngspice processes. CI's
+30-minute aim is not met (`ci_time` in `signoff/pending`).
 
 The sign-off runs of 92a7009 added up to 281.8 minutes and those of 6161696 to 483.5 minutes on this
 machine (`sim_time` in `signoff/pending`). The solver, step and save settings that were tried either moved

@@ -96,7 +96,7 @@ the off state, and setting pd returns to off from any state.
 
 Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF PASS.
 Each of the run's 29 input files is the same as in the tree.
-The tree was at commit 1b22a26 when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
+The tree was at commit 4fa1c5f when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
 
 The source column says where each figure comes from. Model figures come from the time-domain model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's extracted netlist, with every other block on its schematic. The status column is sign-off's own, and it says "on the schematic" for the rows whose benches hold the extracted core too. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
 
@@ -104,26 +104,26 @@ The source column says where each figure comes from. Model figures come from the
 |---|---|---|---|---|---|---|---|
 | lock_typical | the transistor loop reaches and holds lock from preset codes and voltages with a phase error | at least 1 | 1 |  | tt | schematic, vco extracted | met on the schematic |
 | lock | the transistor loop reaches and holds lock from preset codes and voltages with a phase error | at least 1 | 1 |  | tt | schematic, vco extracted | met on the schematic |
-| power | supply power of the locked transistor loop | at most 22 | 8.9712 | mW | tt | schematic, vco extracted | met on the schematic |
-| step_agreement | largest gap between model and transistors after a 200 ps reference phase step, as a share of the step | at most 20 | 13.83 | % | ss | schematic, vco extracted | met on the schematic |
-| jitter | integrated jitter 10 kHz to 50 MHz, worst of the four jitter words, from .noise | at most 3 | 1.825 | ps | tt | model, fitted to schematic blocks, vco extracted | met on the schematic |
-| jitter_stretch | jitter_stretch | at most 2.5 | 1.825 | ps | tt | model, fitted to schematic blocks, vco extracted | met on the schematic (stretch) |
-| frac_spur | worst fractional spur after LMS trim, over the four jitter words and 1.201 GHz | at most -38 | -44.84 | dBc | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
-| dtc_gain_error | converter gain error after LMS trim | at most 2 | 0.7836 | % | ss | model, fitted to schematic blocks, vco extracted | met on the schematic (stretch) |
-| bw_low | least closed-loop bandwidth over every band and both temperature ends | at least 1.2 | 1.2677 | MHz | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
-| bw_high | greatest closed-loop bandwidth over every band and both temperature ends | at most 3 | 2.5113 | MHz | ss | model, fitted to schematic blocks, vco extracted | met on the schematic |
-| peaking | greatest closed-loop peaking over every band and both temperature ends | at most 2 | 1.5165 | dB | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
-| lock_time | enable to lock detect, band search included, converter gain preset from its register | at most 25 | 16.73 | us | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| power | supply power of the locked transistor loop | at most 22 | 8.8077 | mW | tt | schematic, vco extracted | met on the schematic |
+| step_agreement | largest gap between model and transistors after a 200 ps reference phase step, as a share of the step | at most 20 | 14.91 | % | ss | schematic, vco extracted | met on the schematic |
+| jitter | integrated jitter 10 kHz to 50 MHz, worst of the four jitter words, from .noise | at most 3 | 1.7268 | ps | tt | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| jitter_stretch | jitter_stretch | at most 2.5 | 1.7268 | ps | tt | model, fitted to schematic blocks, vco extracted | met on the schematic (stretch) |
+| frac_spur | worst fractional spur after LMS trim, over the four jitter words and 1.201 GHz | at most -38 | -44.958 | dBc | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| dtc_gain_error | converter gain error after LMS trim | at most 2 | 1.1327 | % | ff | model, fitted to schematic blocks, vco extracted | met on the schematic (stretch) |
+| bw_low | least closed-loop bandwidth over every band and both temperature ends | at least 1.2 | 1.2675 | MHz | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| bw_high | greatest closed-loop bandwidth over every band and both temperature ends | at most 3 | 2.0274 | MHz | ss | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| peaking | greatest closed-loop peaking over every band and both temperature ends | at most 2 | 1.6307 | dB | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| lock_time | enable to lock detect, band search included, converter gain preset from its register | at most 25 | 21.02 | us | ss | model, fitted to schematic blocks, vco extracted | met on the schematic |
 | sweep_locked | after band search at either temperature end, lock holds while temperature sweeps to the other | at least 1 | 1 |  | tt | model, fitted to schematic blocks, vco extracted | met on the schematic |
-| sweep_vtune_low | lowest tune voltage during both temperature sweeps | at least 0.35 | 0.69027 | V | ss | model, fitted to schematic blocks, vco extracted | met on the schematic |
-| sweep_vtune_high | highest tune voltage during both temperature sweeps | at most 1.45 | 1.0679 | V | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
-| range_low | lowest output frequency (VCO/2) over all bands, tune 0.35 to 1.45 V | at most 1.17 | 1.0315 | GHz | ff temp=-40 | schematic, vco extracted | met on the schematic |
-| range_high | highest output frequency (VCO/2) over all bands, tune 0.35 to 1.45 V | at least 1.23 | 1.4011 | GHz | ss temp=125 | schematic, vco extracted | met on the schematic |
-| band_overlap | least overlap of adjacent bands, as a share of a band's varactor range | at least 30 | 89.1 | % | ff temp=125 | schematic, vco extracted | met on the schematic |
-| osc_start | from oscillator enable to amplitude and frequency within 1 % of final | at most 0.5 | 0.1381 | us | ss temp=-40 | schematic, vco extracted | met on the schematic |
-| ref_spur | reference spur at the output, from the locked PFD, pump and filter ripple and the measured oscillator gain | at most -42 | -99.4 | dBc | ff | schematic, vco extracted | met on the schematic |
-| ref_spur_mismatch | reference spur with device mismatch, five fixed seeds at the typical corner | at most -42 | -98 | dBc | tt sample 2 | schematic, vco extracted | met on the schematic |
-| dead_zone | pump charge per ps at 10 ps phase error, as a share of that at 100 ps | at least 80 | 101.9 | % | ss | schematic, vco extracted | met on the schematic |
+| sweep_vtune_low | lowest tune voltage during both temperature sweeps | at least 0.35 | 0.64209 | V | ss | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| sweep_vtune_high | highest tune voltage during both temperature sweeps | at most 1.45 | 1.094 | V | ff | model, fitted to schematic blocks, vco extracted | met on the schematic |
+| range_low | lowest output frequency (VCO/2) over all bands, tune 0.35 to 1.45 V | at most 1.17 | 1.0001 | GHz | ff temp=-40 | schematic, vco extracted | met on the schematic |
+| range_high | highest output frequency (VCO/2) over all bands, tune 0.35 to 1.45 V | at least 1.23 | 1.2922 | GHz | ss temp=125 | schematic, vco extracted | met on the schematic |
+| band_overlap | least overlap of adjacent bands, as a share of a band's varactor range | at least 30 | 86.6 | % | ff temp=125 | schematic, vco extracted | met on the schematic |
+| osc_start | from oscillator enable to amplitude and frequency within 1 % of final | at most 0.5 | 0.1513 | us | ss temp=125 | schematic, vco extracted | met on the schematic |
+| ref_spur | reference spur at the output, from the locked PFD, pump and filter ripple and the measured oscillator gain | at most -42 | -101.3 | dBc | ff | schematic, vco extracted | met on the schematic |
+| ref_spur_mismatch | reference spur with device mismatch, five fixed seeds at the typical corner | at most -42 | -100 | dBc | tt sample 2 | schematic, vco extracted | met on the schematic |
+| dead_zone | pump charge per ps at 10 ps phase error, as a share of that at 100 ps | at least 80 | 101.4 | % | ss | schematic, vco extracted | met on the schematic |
 | dtc_range | delay span of the converter from code 0 to code 255 | at least 0.9 | 0.9863 | ns | ff | schematic | met on the schematic |
 | dtc_inl_mismatch | converter integral nonlinearity after a best-fit gain, with device mismatch (budget of the fractional spur) | at most 2.5 | 1.102 | ps | tt sample 2 | schematic | met on the schematic (stretch) |
 | bias_start | from enable to 90 % of every bias current | at most 1 | 0.017525 | us | ss | schematic | met on the schematic |
@@ -139,13 +139,13 @@ The source column says where each figure comes from. Model figures come from the
 | lockdet_window_high (project) | wider side of the lock detector window, feedback edge lagging or leading | at most 1.6 | 1.3686 | ns | ss | schematic | met on the schematic |
 | divider_range (project) | div2 periods off by more than 5 % at 1.8 and 3.0 GHz in, and MMD cycles of the wrong length at moduli 8 to 15 behind div2 at 3.0 GHz and behind the converter at 1.2 GHz | at most 0 | 0 |  | tt | schematic | met on the schematic |
 | converter_duty (project) | duty cycle of the converter's clk and clkout farthest from 50 %, from a 0.5 V differential drive at 1.2 GHz | at least 45, at most 55 | 48.91 | % | ff | schematic | met on the schematic |
-| trim_margin (project) | reach of the sampler trim on the side the pump's balance offset needs, as a share of that offset (at least 1 ps), less 125 % | at least 0 | 68.2 | % | ff temp=125 | schematic, vco extracted | met on the schematic |
-| trim_margin_mismatch (project) | sampler trim margin over the pump's balance offset with device mismatch, five fixed seeds | at least 0 | 210.1 | % | tt sample 2 | schematic, vco extracted | met on the schematic |
+| trim_margin (project) | reach of the sampler trim on the side the pump's balance offset needs, as a share of that offset (at least 1 ps), less 125 % | at least 0 | 67 | % | ff temp=125 | schematic, vco extracted | met on the schematic |
+| trim_margin_mismatch (project) | sampler trim margin over the pump's balance offset with device mismatch, five fixed seeds | at least 0 | 215.2 | % | tt sample 2 | schematic, vco extracted | met on the schematic |
 | trim_step (project) | largest step of the sampler trim between adjacent codes | at most 5 | 3.71 | ps | tt temp=-40 | schematic, vco extracted | met on the schematic |
 | lms_cases (project) | failed cases of the sign-LMS gain loop at 0x8042 and 0x8148 and with a delayed logic clock | at most 0 | 0 |  | tt | configured netlist | met |
 | lms_cases_run (project) | cases of the sign-LMS gain loop that ran | at least 7 | 7 |  | tt | configured netlist | met |
-| osc_count_drift (project) | change of the output frequency from 0.2 to 2.76 us after fast falls, the search's first count window, preset band at vdd/2 | at least -0.26, at most 0.26 | -0.034 | % | ff temp=-40 | schematic, vco extracted | met on the schematic |
-| osc_band_settle (project) | time for the output frequency to come within 0.1 % of its level 400 to 500 ns after a band step from 24 to 20 or 16 to 8 at vdd/2, the longer of the two | at most 150 | 84.6 | ns | ss temp=-40 | schematic, vco extracted | met on the schematic |
+| osc_count_drift (project) | change of the output frequency from 0.2 to 2.76 us after fast falls, the search's first count window, preset band at vdd/2 | at least -0.26, at most 0.26 | -0.032 | % | ff temp=-40 | schematic, vco extracted | met on the schematic |
+| osc_band_settle (project) | time for the output frequency to come within 0.1 % of its level 400 to 500 ns after a band step from 24 to 20 or 16 to 8 at vdd/2, the longer of the two | at most 150 | 75.4 | ns | ss temp=-40 | schematic, vco extracted | met on the schematic |
 
 43 of 44 rows are met.
 
@@ -172,22 +172,23 @@ These rows were not met in the run, or were not judged. Each status is given as 
 | `dtc_inl_corners` | an INL built from the bit steps reads 0.53 ps above the full sweep at ss, 0.40 ps at ff and 0.33 ps at tt seed 5, against the 0.25 ps the two forms were to agree within (doc/failures/dtc-bit-table-corners.md), so the dtc bench keeps the 256-code sweep on its mismatch samples, where dtc_inl_mismatch reads the INL, and prints the bit-step INL at a corner only as inl_bits_ps |
 | `dtc_jitter` | the converter's jitter estimate is 164 fs at tt and 367 fs at ff from the ramp current alone (model fit); the slicer and output stages are not in the estimate, and the budget is 0.3 ps |
 | `sense_settle` | the sense cell's settling after a code change is not measured; the logic waits 32 reference cycles before it samples hi |
-| `fit_tune_curves` | the fit measures the full tune curve only for the lowest and highest fitted bands, at five tune voltages, and interpolates the others from their 0.9 V points. The loop bench puts the lock band's curve through a tank run at its lock voltage, where the fitted curve read 0.060 % off at tt, -0.028 % at ss and 0.073 % at ff (fit_lock_gap_pct, loop bench, vco extracted, sign-off run of the specification's rows); elsewhere in a band the interpolation error is not measured |
-| `chanbias_noise` | the common-mode noise of the varactor channels at 1 MHz is 6.5 dB above the core's own (-119.7 against -126.2 dBc/Hz of clk_out, model fitted at tt with the vco extracted, sign-off run of the specification's rows), where the aim is 10 dB below: the channel bias is filtered ahead of its follower (4.7 nV/rtHz at 1 MHz in place of 11.2), and the follower's own noise and the 2.8 kOhm channel resistors remain. 8 MOhm channel resistors reached 9.6 dB below but held their nodes only at reltol 1e-5, and a 15 kOhm filter after the follower let the channels drift (doc/failures/osc-channel-noise.md). The fit measures the source and the model's jitter carries it (1.82 ps at tt) |
+| `fit_tune_curves` | the fit measures the full tune curve only for the lowest and highest fitted bands, at five tune voltages, and interpolates the others from their 0.9 V points. The loop bench puts the lock band's curve through a tank run at its lock voltage, where the fitted curve read 0.041 % off at tt, 0.067 % at ss and 0.112 % at ff (fit_lock_gap_pct, loop bench, vco extracted, sign-off run of 4fa1c5f); elsewhere in a band the interpolation error is not measured |
+| `chanbias_noise` | the common-mode noise of the varactor channels at 1 MHz is 7.3 dB above the core's own (-117.8 against -125.1 dBc/Hz of clk_out, model fitted at tt with the vco extracted, sign-off run of 4fa1c5f), where the aim is 10 dB below: the channel bias is filtered ahead of its follower (4.7 nV/rtHz at 1 MHz in place of 11.2), and the follower's own noise and the 2.8 kOhm channel resistors remain. 8 MOhm channel resistors reached 9.6 dB below but held their nodes only at reltol 1e-5, and a 15 kOhm filter after the follower let the channels drift (doc/failures/osc-channel-noise.md). The fit measures the source and the model's jitter carries it (1.73 ps at tt) |
 | `tune_resistor_twice` | the tune line's filter resistor noise reaches the model twice: in the oscillator's spectrum from the fit's .noise runs, and again among the filter resistors (tune_r_ohm), so the jitter estimate counts it twice (reading of model/spectra.py and benches/fit_isf.spice) |
 | `supply_gain_slow` | the fit's supply gain to frequency (-132.7 MHz/V at tt) is read 4 to 8 ns after a vdd step, while the bias filters hold; the slow gain, with half and the tail filter following the step, is not measured |
 | `logic_power_stretch` | the routed logic draws 6.02 mW at its LMS workload at tt (flow bench in the sign-off run of .ci/run on a clean clone of 293b784, one thread, with band search's reference-side registers on the kit's clock gate, doc/failures/flow-fb-pipeline.md try 4d; 5.62 mW on three threads by hand, try 4c), against the 3 mW budget of the stretch row logic_power (try 4c: 2.62 mW sequential, 2.33 mW clock tree, 0.68 mW combinational). The register bank and the sequencer are not yet gated, and the LMS still updates on every fb edge (an update every k-th edge, with the 0x8042 and 0x8148 cases, frac_spur, dtc_gain_error and lock_time run with it, is not built) |
 | `vco_oxide` | the varactor gate oxide may see about 1.9 V at the tank peaks (estimate, not simulated against a rule) |
 | `bank_resistor_loss` | the loss that the bank's switch-node resistors add to the tank is not measured: the osc bench read their current from device names that only the schematic has, and the extracted core renames its devices (finding 36 of the plan, estimate only) |
 | `crossings_extracted` | the osc lines of doc/crossings.md come from the schematic core with its former 130 fF tank plate and 150 fF of estimated wiring, and were not run again on the extracted core |
-| `bw_supply_pairings` | the bandwidth rows at ss with 1.89 V and at ff with 1.71 V (finding 62 of the plan) are not in signoff/meitune.toml; bw_low at ff and 1.89 V is 1.268 MHz on the extracted core (sign-off run of the specification's rows), against 1.342 on the schematic |
+| `bw_supply_pairings` | the bandwidth rows at ss with 1.89 V and at ff with 1.71 V (finding 62 of the plan) are not in signoff/meitune.toml; bw_low at ff and 1.89 V is 1.267 MHz on the extracted core (sign-off run of 4fa1c5f), against 1.342 on the schematic |
+| `band_plan_top` | the redrawn core's wiring (561 fF a tank node, capacitance only) and its larger varactors put the targets near the top of the bank: at ss 8 of the model bench's 12 searches end in band 0 and lock in 19.4 to 21.0 us, against 16.5 to 17.0 us in the other bands (lock_time 21.02 us against at most 25; searches lock in bands 0 to 12 over the corners; model bench, vco extracted, sign-off run of 4fa1c5f). range_high holds at 1.2922 GHz (ss, 125 C) against at least 1.23. The band plan is not set again; a smaller coil or less fixed capacitance on the tank would centre the targets |
 | `model_bins` | cp keeps multi-finger mirror devices whose 2 and 4 um fingers fall in another model bin than their total width, so they run outside their fit |
 
 ### Sign-off time and the benches' review (design review findings 45 to 61)
 
 | item | reason |
 |---|---|
-| `ci_time` | .ci/run took 80 min 29 s on 8 cores in the clean-clone run of 293b784 (unit tests 2.3 min, sign-off of the loop's rows 53.5 min, its faults 21.1 min, the drawn core about 4 min), over its 30-minute aim; its runs add up to 344.9 run-minutes for the loop's sign-off, 33.2 for the faults and 15.7 for the drawn core, so a 2-core machine would take about 200 minutes (estimate from those run-minutes). The osc bench's start deck at reltol 1e-5 takes 22.6 to 34.4 minutes an osc run (161.4 in all) for its start run and both band steps; band steps at the default tolerance, with the start run alone at 1e-5, cut an osc run at -40 C to 17.3 to 20.5 minutes (tt, ss and ff, two runs side by side) but moved the step settling times by up to 11.5 ns (band_settle_ns by 4.0 ns at tt) and the band frequencies by up to 0.12 %, so the band steps stay at 1e-5 (doc/failures/osc-tail-creep.md). On the same machine with nothing else running, the benches of 37969fe took 30.5 minutes of CI |
+| `ci_time` | .ci/run took 84 min 30 s on 8 cores in the clean-clone run of 4fa1c5f (unit tests 1.8 min, sign-off of the loop's rows 52.8 min, its faults 22.1 min, the drawn core with its layout, extraction and resistance bench about 8 min), over its 30-minute aim; its runs add up to 342.1 run-minutes for the loop's sign-off, 35.1 for the faults and 17.9 for the drawn core (14.3 of them the vco_rc bench), so a 2-core machine would take about 200 minutes (estimate from those run-minutes). The osc bench's start deck at reltol 1e-5 takes 22.6 to 34.4 minutes an osc run (161.4 in all) for its start run and both band steps; band steps at the default tolerance, with the start run alone at 1e-5, cut an osc run at -40 C to 17.3 to 20.5 minutes (tt, ss and ff, two runs side by side) but moved the step settling times by up to 11.5 ns (band_settle_ns by 4.0 ns at tt) and the band frequencies by up to 0.12 %, so the band steps stay at 1e-5 (doc/failures/osc-tail-creep.md). On the same machine with nothing else running, the benches of 37969fe took 30.5 minutes of CI |
 | `sim_time` | the sign-off runs of 92a7009 add up to 281.8 run-folder minutes against 483.5 for 6161696 on this machine, 58 % where the aim is half. KLU, larger step caps, device bypass and save lists were tried on copies of the run folders and either moved a figure or saved no time (doc/failures/signoff-sim-time.md) |
 | `trim_mismatch_corners` | trim_margin_mismatch runs its seeds at tt and 27 C only; the plan asks for every corner and both temperature ends |
 | `settle_window` | the settling run keeps 60 cycles after its step where the plan's definition asks for 1.5 us; runs with 150 cycles showed no larger gap past cycle 60 at tt, ss or ff |
@@ -202,6 +203,16 @@ These rows were not met in the run, or were not judged. Each status is given as 
 | `delays_table` | flow/delays.toml, which the loop bench reads, is written by `python3 flow/flow.py --write-delays` run by hand; nothing compares it with the p_delay_* and d_delay_* figures that the flow bench prints from the routed run of the same sign-off run (they agree to the table's three decimals in the clean-clone run of 293b784: slow 1.7548 and 2.5882 ns, typical 0.8749 and 1.3970, fast 0.5580 and 0.9345), so a change of the logic without a new table would leave the co-simulation on old delays |
 | `cosim_accumulator` | loop_logic, the co-simulation top, keeps the accumulator's loaded select (PreloadInHold = 0) because it leaves reset without hold, while meitune_ctrl preloads in hold, so the co-simulation's first edges after reset run a variant of the product's accumulator; the two give the same sums from the first sum on (the accumulator's cocotb case and the mirror's comparison with meitune_ctrl) |
 
+### Drawn core on its resistance and capacitance extraction (design review findings 63 to 66)
+
+| item | reason |
+|---|---|
+| `vco:spec:vco_rc_tank_q` | passive tank Q on the RC extraction 20.2 % of the capacitance-only figure at tt and 19.0 % at ss, least in band 0 at 0.35 V (32.6 against 161.5 at tt, 31.5 against 166.0 at ss); four recorded attempts in doc/failures/vco-tank-resistance.md (vco_rc bench, sign-off run of 4fa1c5f) |
+| `vco:spec:vco_rc_amplitude` | the RC core's swing is at worst 52.9 % of the capacitance-only swing at tt and 30.7 % at ss; in band 16 at 0.9 V it holds 1.38 against 2.27 V p-p at tt and 0.82 against 1.77 V at ss; four recorded attempts in doc/failures/vco-tank-resistance.md (vco_rc bench, sign-off run of 4fa1c5f) |
+| `vco:spec:vco_rc_tail` | tail current on the RC extraction 2.43 mA against 2.73 mA capacitance-only at tt (11.3 % low) and 1.96 against 2.42 mA at ss (18.8 % low); the tail source runs in triode and the foot reads 54.5 against 38.0 mV at tt; four recorded attempts in doc/failures/vco-tank-resistance.md (vco_rc bench, sign-off run of 4fa1c5f) |
+| `vco:spec:vco_rc_band_frequency` | the RC core runs up to 1.95 % below the capacitance-only one at tt (band 31 at 0.35 V, 1.885 against 1.923 GHz) and 2.30 % at ss (band 16 at 0.35 V, 1.977 against 2.023 GHz); four recorded attempts in doc/failures/vco-tank-resistance.md (vco_rc bench, sign-off run of 4fa1c5f) |
+| `vco:spec:vco_rc_supply_drop` | the PMOS pair's sources sit up to 35.2 mV below the vdd pin at tt and 28.6 mV at ss on the RC extraction, in the pieces by which Magic joins each finger's source to vdd (292 Ohm to 3.9 kOhm at tt on the drawing before the varactors grew); four recorded attempts in doc/failures/vco-tank-resistance.md (vco_rc bench, sign-off run of 4fa1c5f) |
+
 ## Plots
 
 Each plot names the run or parameter file that made it. Model plots are model figures, not transistor results.
@@ -210,13 +221,13 @@ Each plot names the run or parameter file that made it. Model plots are model fi
 
 ![Tuning curves](plots/tuning_extracted.png)
 
-Made by `make plots` (`python3 -m model plots`), from the model fit at tt of the oscillator runs on the drawn core's extracted netlist. The fit measures whole curves only for its lowest and highest band and takes the others from their 0.9 V points. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f.
+Made by `make plots` (`python3 -m model plots`), from the model fit at tt of the oscillator runs on the drawn core's extracted netlist. The fit measures whole curves only for its lowest and highest band and takes the others from their 0.9 V points. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed.
 
 ### Lock transient from enable
 
 ![Lock transient from enable](plots/lock_model_tt.png)
 
-Made by `make plots`. It is a model run at FRAC 0x9000 from power-down through bias, search, close and lock. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f.
+Made by `make plots`. It is a model run at FRAC 0x9000 from power-down through bias, search, close and lock. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed.
 
 ### Transistor lock transient
 
@@ -228,23 +239,23 @@ Made by `make loop CORNER=tt`, the settling run of the loop bench. Every block i
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-Made by `make plots`. It is a model estimate from the noise spectra of the fit at FRAC 0x9000, not a simulated noise figure. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f.
+Made by `make plots`. It is a model estimate from the noise spectra of the fit at FRAC 0x9000, not a simulated noise figure. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed.
 
 ### Fractional spurs at 1.201 GHz
 
 ![Fractional spurs at 1.201 GHz](plots/spur_tt.png)
 
-Made by `make plots`. These are model runs without random noise at 0x8148 (1.2010 GHz) and 0x8042 (1.2002 GHz), each after LMS has settled, as the model bench runs them. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f.
+Made by `make plots`. These are model runs without random noise at 0x8148 (1.2010 GHz) and 0x8042 (1.2002 GHz), each after LMS has settled, as the model bench runs them. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed.
 
 ### Bandwidth over corners and temperature
 
 ![Bandwidth over corners and temperature](plots/bandwidth_corners.png)
 
-Made by `make plots` (`python3 -m model corners`). It is the small-signal model at the lock voltage of every band the search can pick, with the pump trims that the search and the tracker can leave. The plot was last committed in 3bf9f4f. `model/params/tt.toml` was last committed in 3bf9f4f. `model/params/ss.toml` was last committed in 3bf9f4f. `model/params/ff.toml` was last committed in 3bf9f4f.
+Made by `make plots` (`python3 -m model corners`). It is the small-signal model at the lock voltage of every band the search can pick, with the pump trims that the search and the tracker can leave. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed. `model/params/ss.toml` has changes that are not committed. `model/params/ff.toml` has changes that are not committed.
 It covers tt (`model/params/tt.toml`), ss (`model/params/ss.toml`), ff (`model/params/ff.toml`). Every curve stays within 1.2 to 3 MHz and 2 dB.
 
 ### Oscillator layout
 
 ![Oscillator layout](plots/vco_layout.png)
 
-Made by the layout flow of the drawn oscillator core. The plot was last committed in 3bf9f4f.
+Made by the layout flow of the drawn oscillator core. The plot has changes that are not committed.

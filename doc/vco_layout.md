@@ -44,25 +44,25 @@ are joined again at the bottom. Every strap and via array of the DC path is size
 
 ## Results
 
-The figures come from `signoff run signoff/vco.toml` in the clean-clone CI run of fab245f (SIGNOFF PASS,
-8 cores).
+The figures come from `signoff run signoff/vco.toml` in the clean-clone CI run of 4fa1c5f (8 cores), which
+ends SIGNOFF OPEN with the five resistance rows below on the pending list.
 
 | check | result |
 |---|---|
-| DRC, kit KLayout deck and Magic full rules | 0 errors (22 s) |
-| LVS, Magic and Netgen | circuits match uniquely (6 s) |
-| extraction, capacitance only | 4156 fF of wiring in all (6 s) |
-| area | 120,210 um2 |
-| vco_cover, extracted core at 3 corners and both temperature ends | 115.1 MHz worst (ff, 125 C), at least 0 |
+| DRC, kit KLayout deck and Magic full rules | 0 errors (25 s) |
+| LVS, Magic and Netgen | circuits match uniquely (8 s) |
+| extraction, capacitance only | 6176 fF of wiring in all (7 s) |
+| area | 135,574 um2 |
+| vco_cover, extracted core at 3 corners and both temperature ends | 111.2 MHz worst (ff, 125 C), at least 0 |
 | planted layout slip (`tests/faults/vco_gate_via.patch`) | fails lvs |
 
-The extracted tank nodes carry 413 fF (outp) and 403 fF (outn), summed from the capacitors on each node in
-`build/extracted/vco.spice`. The separate fingers of the pairs add junction capacitance that the schematic's
-shared diffusions do not have. With the 130 fF plate across the tank in place, this wiring put 2.4 GHz in
-band 4 at tt. The plate is gone, and the wiring stands in for it (doc/failures/vco-extracted-band-plan.md):
-the extracted bands now run from 1.90 GHz (band 31 at 0.35 V, ss, 125 C) to 2.94 GHz (band 0 at 1.45 V,
-ff, -40 C), and the model bench's searches lock in bands 4 to 19 over the corners and temperature ends
-(model bench in the same CI run, extracted vco).
+The extracted tank nodes carry 561.4 fF each (outp and outn), summed from the capacitors on each node of
+the capacitance-only netlist by the `vco_rc` bench. The 20 um trunks and the 36 varactor rows put more
+wiring on the tank than the first drawing's 413 and 403 fF, and the bands sit lower: they run from
+1.846 GHz (band 31 at 0.35 V, ss, 125 C) to 2.698 GHz (band 0 at 1.45 V, ff, -40 C) in the osc bench, and
+the model bench's searches lock in bands 0 to 12 over the corners and temperature ends, 8 of the 12 at ss
+in band 0 (osc and model benches in the CI run of 4fa1c5f, extracted vco; band_plan_top in
+`signoff/pending`).
 
 The loop's benches simulate this extraction: `make extract` writes it with `signoff extract` and joins
 identical fingers on one line with m (`layout/join.py`, doc/failures/loop-extracted-core.md), and
@@ -120,26 +120,30 @@ capacitance-only netlist, where every device terminal sits on the pin's own node
 
 ### Results
 
-On the present drawing (tank on fourth and fifth metal trunks) the bench reads as follows, one
-`signoff sim` run a corner. Six of the eight rows are open in `signoff/pending`.
+The bench in the clean-clone CI run of 4fa1c5f reads as follows. Five of the eight rows are open in
+`signoff/pending`, with four attempts recorded in doc/failures/vco-tank-resistance.md.
 
 | figure | tt, capacitance only | tt, RC | ss, capacitance only | ss, RC |
 |---|---|---|---|---|
-| passive tank Q, band 0 at 0.35 V | 134.5 | 12.6 | 138.8 | 12.5 |
-| varactor span of band 31 | 26.9 % | 25.9 % | 24.8 % | 23.8 % |
-| swing after 12 ns, band 16 at 0.9 V | 2.42 V | 1.25 V | 1.91 V | 0.70 V |
-| start, band 16 at 0.9 V | 2.85 ns | 3.36 ns | 3.85 ns | 4.88 ns |
-| tail current | 2.72 mA | 2.41 mA | 2.42 mA | 1.93 mA |
-| PMOS pair sources below vdd | 0 | 34.7 mV | 0 | 27.8 mV |
-| enable switch and mirror sources above vss | 0 | 10.5 mV | 0 | 8.4 mV |
-| band 31 at 0.35 V | 1.981 GHz | 1.935 GHz | 1.904 GHz | dies away |
-| outp against outn wiring | 468.0 and 471.3 fF | 3.11 and 3.09 mS | 468.0 and 471.3 fF | 3.28 and 3.27 mS |
+| passive tank Q, band 0 at 0.35 V | 161.5 | 32.6 | 166.0 | 31.5 |
+| varactor span of band 31 | 24.0 % | 24.0 % | 22.3 % | 22.3 % |
+| swing after 12 ns, band 16 at 0.9 V | 2.27 V | 1.38 V | 1.77 V | 0.82 V |
+| least swing of the seven runs, RC against capacitance only | | 52.9 % | | 30.7 % |
+| start, band 16 at 0.9 V | 3.45 ns | 3.99 ns | 4.51 ns | 5.59 ns |
+| tail current | 2.73 mA | 2.43 mA | 2.42 mA | 1.96 mA |
+| PMOS pair sources below vdd | 0 | 35.2 mV | 0 | 28.6 mV |
+| enable switch and mirror sources above vss | 0 | 11.0 mV | 0 | 8.9 mV |
+| band 31 at 0.35 V | 1.923 GHz | 1.885 GHz | 1.846 GHz | 1.805 GHz |
+| outp against outn wiring | 561.4 and 561.4 fF | 1.34 and 1.35 mS | 561.4 and 561.4 fF | 1.46 and 1.46 mS |
+
+The RC core starts at all seven points at both corners. A corner run takes 7.1 to 7.2 minutes on two
+ngspice processes, most of it the RC netlist's start and band runs.
 
 Magic's RC extraction of one GDS is not repeatable. It names the pieces differently from run to run, and
 the networks differ as well (RTimothyEdwards/magic issue 538 traces such differences to a sort on pointer
 addresses). Tank Q and the frequencies move in the fourth digit, but the loss balance, whose worst point
 is band 0 at 1.45 V where the loss is least, read 3.9 to 6.1 % at ss over eight extractions of the
-present drawing, and 4.5 and 5.7 % in two runs at tt.
+drawing of 94c9d3b, and 4.5 and 5.7 % in two runs at tt.
 
 The first drawing of the core (one via cut a tank stub, DC path on single cuts) was run at tt and ss
 before the redraw, and its figures sit close to those of the design review of that drawing. The review's
@@ -161,4 +165,5 @@ On that drawing the RC core did not start at either corner. Its residual swing w
 which fell only from 0.39 to 0.13 mV over 11 ns at tt, while the 2.4 GHz ring fell below 1 uV within
 3 ns of the kick.
 
-A corner run takes about 2.5 minutes on two cores, of which some 22 s are the RC extraction.
+On the first drawing a corner run took about 2.5 minutes on two cores, of which some 22 s were the RC
+extraction.

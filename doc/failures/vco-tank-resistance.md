@@ -70,9 +70,11 @@ and vdd drop 35.2 mV, with the wiring 561.4 fF on each side and the loss 1.35 % 
 
 ## Where it stands
 
-The wiring balance rows are met, the ground drop is met, and the tank Q is 5.5 times that of the redraw's
-first form. Tank Q, swing, tail, band frequency and supply drop are open in `signoff/pending` with the
-figures of attempt 4. What is left, in order of its share:
+In the clean-clone CI run of 4fa1c5f (attempt 4 with the varactors grown) the wiring balance rows are met
+(0.01 % in capacitance, 1.35 % at tt and 1.53 % at ss in loss) and so is the ground drop (10.96 mV). Tank
+Q (20.2 % at tt, 19.0 % at ss), swing (52.9 % and 30.7 %), tail (11.3 % and 18.8 % low), band frequency
+(1.95 % and 2.30 % low) and the vdd drop (35.2 mV at tt) are open in `signoff/pending`. What is left, in
+order of its share:
 
 - The trunks: a 20 um trunk of fourth and fifth metal some 330 um long, fed from one end. Third metal
   under the trunk, or the varactors and coupling plates moved up next to the pairs where the coil feeds
