@@ -442,20 +442,27 @@ proc next {height {gap 2.0}} {
     return $centre
 }
 
+# A supply strap across the core on second metal, third metal inside the trunks, pinned to the net's
+# track on both sides. Half the tail current runs each way.
+proc supply_strap {net name bottom top inner_top} {
+    global vdd_inner tail_ma
+    rect metal2 [expr {-[channel_end]}] $bottom [channel_end] $top
+    rect metal3 -$vdd_inner $bottom $vdd_inner $inner_top
+    vias 2 [expr {-$vdd_inner+0.2}] [expr {$bottom+0.2}] [expr {$vdd_inner-0.2}] [expr {$inner_top-0.2}]
+    check_width "$name, half the current each way" metal2 [expr {$tail_ma / 2.0}] [expr {$top - $bottom}]
+    foreach side {left right} {
+        set xt [track_x $net $side]
+        vias 2 [expr {$xt-0.9}] [expr {$bottom+0.1}] [expr {$xt+0.9}] [expr {$top-0.1}]
+        check_cuts "$name to its track" via2 [expr {$tail_ma / 2.0}] [cuts 2 0 [expr {$bottom+0.1}] 1.8 [expr {$top-0.1}]]
+        tap $net $side [expr {($bottom + $top) / 2.0}]
+    }
+}
+
 # Supply strap above the PMOS pair, pinned at both ends
 set vdd_bottom -3.0
 set vdd_top 5.0
 set vdd_inner [expr {$cap_edge - 1.5}]
-rect metal2 [expr {-[channel_end]}] $vdd_bottom [channel_end] $vdd_top
-rect metal3 -$vdd_inner $vdd_bottom $vdd_inner $vdd_top
-vias 2 [expr {-$vdd_inner+0.2}] [expr {$vdd_bottom+0.2}] [expr {$vdd_inner-0.2}] [expr {$vdd_top-0.2}]
-check_width "top vdd strap, half the current each way" metal2 [expr {$tail_ma / 2.0}] [expr {$vdd_top - $vdd_bottom}]
-foreach side {left right} {
-    set xt [track_x vdd $side]
-    vias 2 [expr {$xt-0.9}] [expr {$vdd_bottom+0.1}] [expr {$xt+0.9}] [expr {$vdd_top-0.1}]
-    check_cuts "top vdd strap to its track" via2 [expr {$tail_ma / 2.0}] [cuts 2 0 [expr {$vdd_bottom+0.1}] 1.8 [expr {$vdd_top-0.1}]]
-    tap vdd $side [expr {($vdd_bottom + $vdd_top) / 2.0}]
-}
+supply_strap vdd "top vdd strap" $vdd_bottom $vdd_top $vdd_top
 
 set pmos [pair $pfet_lvt 7.5 0.35 ABBAABBABAABBAAB [next 9.2 3.0]]
 set cy [dict get $pmos cy]
@@ -519,18 +526,9 @@ stub2 ib right [dict get $mirror xg] [dict get $mirror yg]
 # Ground strap under the enable switch and the mirror input, pinned at both ends
 set ground_top [expr {[dict get $enable ring_bottom] + 0.2}]
 set ground_bottom [expr {$ground_top - 8.0}]
-rect metal2 [expr {-[channel_end]}] $ground_bottom [channel_end] $ground_top
-rect metal3 -$vdd_inner $ground_bottom $vdd_inner [expr {$ground_top - 0.6}]
-vias 2 [expr {-$vdd_inner+0.2}] [expr {$ground_bottom+0.2}] [expr {$vdd_inner-0.2}] [expr {$ground_top-0.8}]
+supply_strap vss "ground strap" $ground_bottom $ground_top [expr {$ground_top - 0.6}]
 rect metal2 [dict get $enable x1] [lindex [dict get $enable lower] 0] [dict get $enable x2] $ground_top
 rect metal2 [dict get $mirror x1] [lindex [dict get $mirror lower] 0] [dict get $mirror x2] $ground_top
-check_width "ground strap, half the current each way" metal2 [expr {$tail_ma / 2.0}] [expr {$ground_top - $ground_bottom}]
-foreach side {left right} {
-    set xt [track_x vss $side]
-    vias 2 [expr {$xt-0.9}] [expr {$ground_bottom+0.1}] [expr {$xt+0.9}] [expr {$ground_top-0.1}]
-    check_cuts "ground strap to its track" via2 [expr {$tail_ma / 2.0}] [cuts 2 0 [expr {$ground_bottom+0.1}] 1.8 [expr {$ground_top-0.1}]]
-    tap vss $side [expr {($ground_top + $ground_bottom) / 2.0}]
-}
 set y [expr {$ground_bottom - 3.0}]
 set trunk_top 2.0
 
