@@ -171,6 +171,11 @@ DTC output. After reset every block is off. Clearing pd in CTRL starts the seque
 | close | preset falls and the pump is enabled | until 64 cycles in a row inside the lock window |
 | locked | LMS runs; loss of lock is 4 cycles outside the window in any 16 | |
 
+The fractional spur meets its row once LMS has settled, which from the reset DTC_GAIN takes up to 77824
+reference cycles (0.78 ms) after lock at 0x8148 at ss and at ff, a model figure from
+`make model CORNER=ss FRAC=0x8148` and its ff run on the fits of the clean-clone CI run of 4fa1c5f in
+`model/params/`. Writing DTC_GAIN near the corner's gain before you clear pd shortens it.
+
 The search keeps a trial bit when the count of DTC output edges is at or above 32 (11 + FRAC / 2^15). When the
 result is band 0, one more window counts band 0 itself. search_fail is set when the final band's count is
 more than 12 counts off the target. After 4096 cycles without lock the search runs again. With band_ovr set
