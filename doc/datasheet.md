@@ -101,7 +101,7 @@ the off state, and setting pd returns to off from any state.
 
 Every row of the specification is given below as the run in `build/signoff/meitune/` of `signoff/meitune.toml` judged it, with the verdict SIGNOFF PASS.
 Each of the run's 29 input files is the same as in the tree.
-The tree was at commit 4fa1c5f when this file was generated (`git rev-parse --short HEAD`), with changes that were not committed. That is the run's commit only when the run was made from the same tree.
+The tree was at commit ec67be2 when this file was generated (`git rev-parse --short HEAD`). That is the run's commit only when the run was made from the same tree.
 
 The source column says where each figure comes from. Model figures come from the time-domain model fitted to the block runs of the row's corner. Schematic figures come from transistor benches on the schematic netlists, and extracted figures from benches that hold the drawn oscillator core's extracted netlist, with every other block on its schematic. The status column is sign-off's own, and it says "on the schematic" for the rows whose benches hold the extracted core too. A row marked (project) is one of the project's own rows, and a stretch row gates nothing.
 
@@ -226,13 +226,13 @@ Each plot names the run or parameter file that made it. Model plots are model fi
 
 ![Tuning curves](plots/tuning_extracted.png)
 
-Made by `make plots` (`python3 -m model plots`), from the model fit at tt of the oscillator runs on the drawn core's extracted netlist. The fit measures whole curves only for its lowest and highest band and takes the others from their 0.9 V points. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed.
+Made by `make plots` (`python3 -m model plots`), from the model fit at tt of the oscillator runs on the drawn core's extracted netlist. The fit measures whole curves only for its lowest and highest band and takes the others from their 0.9 V points. The plot was last committed in ed2390a. `model/params/tt.toml` was last committed in ed2390a.
 
 ### Lock transient from enable
 
 ![Lock transient from enable](plots/lock_model_tt.png)
 
-Made by `make plots`. It is a model run at FRAC 0x9000 from power-down through bias, search, close and lock. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed.
+Made by `make plots`. It is a model run at FRAC 0x9000 from power-down through bias, search, close and lock. The plot was last committed in ed2390a. `model/params/tt.toml` was last committed in ed2390a.
 
 ### Transistor lock transient
 
@@ -244,23 +244,23 @@ Made by `make loop CORNER=tt`, the settling run of the loop bench. Every block i
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-Made by `make plots`. It is a model estimate from the noise spectra of the fit at FRAC 0x9000, not a simulated noise figure. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed.
+Made by `make plots`. It is a model estimate from the noise spectra of the fit at FRAC 0x9000, not a simulated noise figure. The plot was last committed in ed2390a. `model/params/tt.toml` was last committed in ed2390a.
 
 ### Fractional spurs at 1.201 GHz
 
 ![Fractional spurs at 1.201 GHz](plots/spur_tt.png)
 
-Made by `make plots`. These are model runs without random noise at 0x8148 (1.2010 GHz) and 0x8042 (1.2002 GHz), each after LMS has settled, as the model bench runs them. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed.
+Made by `make plots`. These are model runs without random noise at 0x8148 (1.2010 GHz) and 0x8042 (1.2002 GHz), each after LMS has settled, as the model bench runs them. The plot was last committed in ed2390a. `model/params/tt.toml` was last committed in ed2390a.
 
 ### Bandwidth over corners and temperature
 
 ![Bandwidth over corners and temperature](plots/bandwidth_corners.png)
 
-Made by `make plots` (`python3 -m model corners`). It is the small-signal model at the lock voltage of every band the search can pick, with the pump trims that the search and the tracker can leave. The plot has changes that are not committed. `model/params/tt.toml` has changes that are not committed. `model/params/ss.toml` has changes that are not committed. `model/params/ff.toml` has changes that are not committed.
+Made by `make plots` (`python3 -m model corners`). It is the small-signal model at the lock voltage of every band the search can pick, with the pump trims that the search and the tracker can leave. The plot was last committed in ed2390a. `model/params/tt.toml` was last committed in ed2390a. `model/params/ss.toml` was last committed in ed2390a. `model/params/ff.toml` was last committed in ed2390a.
 It covers tt (`model/params/tt.toml`), ss (`model/params/ss.toml`), ff (`model/params/ff.toml`). Every curve stays within 1.2 to 3 MHz and 2 dB.
 
 ### Oscillator layout
 
 ![Oscillator layout](plots/vco_layout.png)
 
-Made by the layout flow of the drawn oscillator core. The plot has changes that are not committed.
+Made by the layout flow of the drawn oscillator core. The plot was last committed in ed2390a.
